@@ -17,3 +17,40 @@
   as `name = number`. Save only what is measured.
 - Working runs: `signoff sim CONFIG BENCH --corner tt_1v20_27c` from the project root, one bench, one
   corner. Corners: tt_1v20_27c, ss_1v08_125c, ff_1v32_m40c, sf_1v08_125c, fs_1v08_m40c.
+
+## Block ports (the order in each `.subckt` line)
+
+| block | ports |
+|---|---|
+| cell12t | BL BLN WLN VDD VSS |
+| tile2x4 | BL0 BL1 BL2 BL3 BLN0 BLN1 BLN2 BLN3 WLN0 WLN1 VDD VSS |
+| cell6t | BL BLN WL VDD VSS |
+| wlload | WLN VDD |
+| rowdec | A0 A1 A2 A3 PREN ACT WACT SEEN WLN0 .. WLN15 WLDUM VDD VSS |
+| precharge | BL BLN PREN VDD |
+| wdrv | BL BLN D PREN WACT VDD VSS |
+| senseamp | BL BLN SE Q VDD VSS |
+| sedelay | IN SES0 SES1 SES2 SES3 OUT VDD VSS |
+| ctrl | CLK WE SE PREN ACT WACT SEEN VDD VSS |
+
+- Input latches: A0..3 are latched in rowdec, WE in ctrl, each D in its wdrv; each latch is
+  transparent only while PREN is low (precharge) and holds through the access phase, so inputs may
+  change right at CLK rise while a wordline is still closing.
+- ctrl: CLK falls -> PREN rises (precharge off) -> ACT rises (>= 0.2 ns later at ff); WACT = ACT in a
+  write cycle (latched WE high); SEEN high in a read cycle. In a read, ACT falls once SE has fired
+  (SE-fired latch, reset by CLK high). CLK rises -> ACT and WACT fall -> PREN falls once the
+  wordlines are closed (>= 0.2 ns at ff).
+- rowdec: WLNi low while ACT is high and the latched address is i. WLDUM, the 17th driver on a
+  dummy line matched to a real wordline, falls while ACT and SEEN are both high (reads only), so
+  SE never fires in a write. WACT is the write-assist input (assist not built in the first cut).
+- sedelay: IN is WLDUM (active low); OUT (= SE, active high) rises a chosen delay after IN falls
+  and falls after IN rises again. The setting SES0..3 comes from signoff/ses.sp (one file, every
+  bench includes it).
+
+## Wire estimates (until the tile is drawn)
+- Cell pitch 6.0 um along the wordline (x) by 2.0 um along the bitlines (y), 12 um2; bitlines run
+  along the short side. Metal with its coupling: 0.15 fF/um.
+- Wordline: 0.9 fF of wire a cell; a row of 16 cells 14.4 fF plus 32 access gates.
+- Bitline: 0.3 fF of wire a cell; a column of 16 cells 4.8 fF plus 16 access drains, plus the
+  periphery (precharge, write driver, sense amp), under 20 fF in all.
+- Wire loads are `Xw NET VSS cparasitic c=...` lines, one per estimated wire.
