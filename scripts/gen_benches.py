@@ -281,9 +281,318 @@ def strikemc_deck():
     return "".join(L)
 
 
+# ---------------------------------------------------------------- macro benches
+CYCLE = 20.0          # ns; CLK high (precharge) in the first half of each cycle
+TSTEP = 0.1           # ns; .tran step with .option interp: samples on a uniform 100 ps grid
+
+
+def pattern(word, inverse=False):
+    """Checkerboard: bit b of word w is (w + b) mod 2; the inverse flips every bit."""
+    return [((word + b) % 2) ^ (1 if inverse else 0) for b in range(16)]
+
+
+def macro_stimulus(ops, t0=0.0):
+    """PWL drivers for CLK, A0..3, WE, D0..15 from a list of cycles (op, word, bits).
+    Inputs change right at CLK rise (each cycle's start), with 100 ps edges, through kit
+    buffers on vdrv (docs/conventions.md)."""
+    n = len(ops)
+    lv = lambda b: "{vdrv}" if b else "0"
+    clk = [(0, "{vdrv}")]
+    for k in range(n):
+        ts = t0 + k * CYCLE
+        clk += [(ts + 10.0, "{vdrv}"), (ts + 10.1, "0"), (ts + 20.0, "0"), (ts + 20.1, "{vdrv}")]
+    nets = [("clk", pwl(clk))]
+
+    def level_wave(values):
+        pts = [(0, lv(values[0]))]
+        for k in range(1, n):
+            if values[k] != values[k - 1]:
+                ts = t0 + k * CYCLE
+                pts += [(ts, lv(values[k - 1])), (ts + 0.1, lv(values[k]))]
+        return pwl(pts)
+
+    for a in range(4):
+        nets.append((f"a{a}", level_wave([(w >> a) & 1 for _, w, _ in ops])))
+    nets.append(("we", level_wave([1 if op == "w" else 0 for op, _, _ in ops])))
+    for b in range(16):
+        # D holds its last written value through reads
+        vals, last = [], 0
+        for op, _, bits in ops:
+            if op == "w":
+                last = bits[b]
+            vals.append(last)
+        nets.append((f"d{b}", level_wave(vals)))
+    return drivers(nets)
+
+
+MACRO_PINS = ("clk a0 a1 a2 a3 we " + " ".join(f"d{b}" for b in range(16)) + " "
+              + " ".join(f"q{b}" for b in range(16)) + " ses0 ses1 ses2 ses3 vdda vddp 0")
+
+
+def macro_circuit():
+    return ["* circuit: the macro, the sense-enable setting of spice/ses.sp, output loads\n",
+            ".include spice/array.sp\n", ".include spice/sram16x16.sp\n", ".include spice/ses.sp\n",
+            f"Xdut {MACRO_PINS} sram16x16\n",
+            "Xses ses0 ses1 ses2 ses3 vdrv 0 ses_setting\n",
+            "* each Q drives a kit inverter input and 5 fF\n"] + \
+           [f"Xld{b} qb{b} q{b} vdrv 0 sg13g2_inv_1\nXcl{b} q{b} 0 cparasitic c=5f\n"
+            for b in range(16)]
+
+
+def cell_ics(state_of):
+    """.ic lines for all 256 cells: state_of(r, c) -> 0 or 1."""
+    sys.path.insert(0, os.path.join(ROOT, "scripts"))
+    from gen_levels import cell_path
+    out = []
+    for r in range(16):
+        for c in range(16):
+            p = "xdut.xarr." + cell_path(r, c)
+            st = state_of(r, c)
+            hi, lo = "{vdd}", "0"
+            q, qn = (hi, lo) if st else (lo, hi)
+            out.append(f".ic v({p}.q)={q} v({p}.qn)={qn} v({p}.s1)={q} v({p}.s0)={qn}\n")
+    return out
+
+
+def grid_index(t_ns):
+    return int(round(t_ns / TSTEP))
+
+
+def checkerboard_deck():
+    """64 cycles: write the checkerboard into all 16 words, read them all, write the inverse,
+    read them all. Every read word's 16 outputs are checked, and just before the cycle after
+    each read sweep every one of the 256 cells is checked (the signs of Q-QN and S1-S0 against
+    the written data): a read that destroys a bit is an error even when its output was right."""
+    sys.path.insert(0, os.path.join(ROOT, "scripts"))
+    from gen_levels import cell_path
+    ops = ([("w", w, pattern(w)) for w in range(16)] + [("r", w, pattern(w)) for w in range(16)]
+           + [("w", w, pattern(w, True)) for w in range(16)]
+           + [("r", w, pattern(w, True)) for w in range(16)])
+    t_end = len(ops) * CYCLE
+    L = ["checkerboard: checkerboard and inverse written and read in all 16 words, 50 MHz\n",
+         HEADER,
+         "* errors = wrong output bits over the 32 reads (512 bits) + cells whose Q-QN or S1-S0\n"
+         "* sign differs from the written data at the end of each read sweep (2 x 256 cells);\n"
+         "* bits_checked counts both. Currents: VDDA (array) and VDD (periphery) apart; bench\n"
+         "* drivers and loads sit on vdrv and are not counted.\n",
+         ".option method=gear reltol=1e-4 interp\n",
+         "* supplies\n", "Vdda vdda 0 {vdd}\n", "Vddp vddp 0 {vdd}\n", "Vdrv vdrv 0 {vdrv}\n",
+         "* stimulus\n"]
+    L += macro_stimulus(ops)
+    L += macro_circuit()
+    L += ["* start: every cell holds the inverse of the first pattern, so every first write flips\n"]
+    L += cell_ics(lambda r, c: 1 - pattern(r)[c])
+    L += [f".tran {TSTEP:g}n {t_end:g}n uic\n"]
+    save = ["v(q%d)" % b for b in range(16)] + ["i(vdda)", "i(vddp)", "v(vdda)"]
+    for r in range(16):
+        for c in range(16):
+            p = "xdut.xarr." + cell_path(r, c)
+            save += [f"v({p}.{n})" for n in ("q", "qn", "s0", "s1")]
+    L += [".save " + " ".join(save) + "\n", ".control\n", "run\n"]
+    L += ["let ok = 1\n"]
+    # the grid check: with interp the samples are on a uniform grid; stop if not
+    ti = grid_index(t_end - 0.5)
+    L += [f"if abs(time[{ti}] - {(t_end - 0.5) * 1e-9:.6e}) > 1e-12\n"
+          "  echo \"checkerboard: time grid is not uniform, no figure\"\n  let ok = 0\nend\n"]
+    L += ["let err_out = 0\n", "let err_cell = 0\n", "let half = v(vdda)[0] / 2\n"]
+    nchk = 0
+    for k, (op, w, bits) in enumerate(ops):
+        if op != "r":
+            continue
+        i = grid_index(k * CYCLE + CYCLE - 0.3)
+        for b in range(16):
+            cmp_ = "lt" if bits[b] else "gt"
+            L.append(f"if v(q{b})[{i}] {cmp_} half\n  let err_out = err_out + 1\nend\n")
+            nchk += 1
+    for end_cycle, inv in ((32, False), (64, True)):
+        i = grid_index(end_cycle * CYCLE - 0.3)
+        for r in range(16):
+            bits = pattern(r, inv)
+            for c in range(16):
+                p = "xdut.xarr." + cell_path(r, c)
+                op_ = "<" if bits[c] else ">"
+                L.append(f"if (v({p}.q)[{i}] - v({p}.qn)[{i}] {op_} 0) or "
+                         f"(v({p}.s1)[{i}] - v({p}.s0)[{i}] {op_} 0)\n"
+                         "  let err_cell = err_cell + 1\nend\n")
+                nchk += 1
+    L += [f"meas tran ia avg i(vdda) from=0 to={t_end:g}n\n",
+          f"meas tran ip avg i(vddp) from=0 to={t_end:g}n\n",
+          "let errors = err_out + err_cell\n",
+          "let i_vdda_ua = -ia * 1e6\n", "let i_vdd_ua = -ip * 1e6\n",
+          "let i_avg_ua = i_vdda_ua + i_vdd_ua\n",
+          "if ok\n",
+          '  echo "errors = $&errors"\n', '  echo "errors_output = $&err_out"\n',
+          '  echo "errors_cells = $&err_cell"\n', f'  echo "bits_checked = {nchk}"\n',
+          "end\n",
+          'echo "i_avg_ua = $&i_avg_ua"\n', 'echo "i_vdda_ua = $&i_vdda_ua"\n',
+          'echo "i_vdd_ua = $&i_vdd_ua"\n', ".endc\n", ".end\n"]
+    return "".join(L)
+
+
+def read_deck():
+    """Read access at the cell farthest from the wordline driver and the sense amp (row 15,
+    column 15): WLN15 (50 %) to Q15 (50 %), reading 1 after a 0 and 0 after a 1, the worse.
+    Cycles: write word 15 = all 1, write word 14 = all 0, read 14 (Q -> 0), read 15 (Q -> 1,
+    timed), write word 15 = all 0, read 15 (Q -> 0, timed)."""
+    ones, zeros = [1] * 16, [0] * 16
+    ops = [("w", 15, ones), ("w", 14, zeros), ("r", 14, zeros), ("r", 15, ones),
+           ("w", 15, zeros), ("r", 15, zeros)]
+    t_end = len(ops) * CYCLE
+    L = ["read: read access, wordline edge to valid output, at row 15 column 15\n", HEADER,
+         ".option method=gear reltol=1e-4\n",
+         "* supplies\n", "Vdda vdda 0 {vdd}\n", "Vddp vddp 0 {vdd}\n", "Vdrv vdrv 0 {vdrv}\n",
+         "* stimulus\n"]
+    L += macro_stimulus(ops)
+    L += macro_circuit()
+    L += ["* start: rows 14 and 15 hold the inverse of what is written first\n"]
+    L += [ln for ln in cell_ics(lambda r, c: 0 if r == 15 else 1)]
+    L += [f".tran {TSTEP:g}n {t_end:g}n uic\n"]
+    L += [".save v(q15) v(xdut.wln15) v(xdut.se) v(xdut.bl15) v(xdut.bln15) v(vdda)\n",
+          ".control\n", "run\n", "let half = v(vdda)[0] / 2\n"]
+    for name, k, edge in (("t1", 3, "rise"), ("t0", 5, "fall")):
+        ts = k * CYCLE + 10.0
+        L += [f"meas tran {name}_wl when v(xdut.wln15)=half fall=1 from={ts:g}n to={ts + 10:g}n\n",
+              f"meas tran {name}_q when v(q15)=half {edge}=1 from={ts:g}n to={ts + 10:g}n\n",
+              f"meas tran {name}_se when v(xdut.se)=half rise=1 from={ts:g}n to={ts + 10:g}n\n",
+              f"meas tran {name}_bl find v(xdut.bl15) when v(xdut.se)=half rise=1 "
+              f"from={ts:g}n to={ts + 10:g}n\n",
+              f"meas tran {name}_bln find v(xdut.bln15) when v(xdut.se)=half rise=1 "
+              f"from={ts:g}n to={ts + 10:g}n\n"]
+    L += ["let ta1 = (t1_q - t1_wl) * 1e9\n", "let ta0 = (t0_q - t0_wl) * 1e9\n",
+          "let t_access_ns = ta1\n", "if ta0 > ta1\n  let t_access_ns = ta0\nend\n",
+          "let sp1 = (t1_bl - t1_bln) * 1000\n", "let sp0 = (t0_bln - t0_bl) * 1000\n",
+          "let split_mv = sp1\n", "if sp0 < sp1\n  let split_mv = sp0\nend\n",
+          "let se_ns = (t1_se - t1_wl) * 1e9\n",
+          'echo "t_access_ns = $&t_access_ns"\n', 'echo "t_access_1_ns = $&ta1"\n',
+          'echo "t_access_0_ns = $&ta0"\n', 'echo "split_mv = $&split_mv"\n',
+          'echo "se_after_wl_ns = $&se_ns"\n', ".endc\n", ".end\n"]
+    return "".join(L)
+
+
+def standby_deck():
+    """Standby: clock stopped high (precharge, every wordline closed), inputs still; the current
+    of VDDA and VDD averaged over the last 100 ns of a 300 ns transient from a checkerboard
+    state (no operating point is trusted for latches: design notes)."""
+    L = ["standby: whole-macro current with the clock stopped\n", HEADER,
+         ".option method=gear reltol=1e-4\n",
+         "* supplies\n", "Vdda vdda 0 {vdd}\n", "Vddp vddp 0 {vdd}\n", "Vdrv vdrv 0 {vdrv}\n",
+         "* stimulus: CLK stopped high, inputs held low\n"]
+    nets = [("clk", pwl([(0, "{vdrv}")]))] + [(n, pwl([(0, "0")])) for n in
+                                               ["a0", "a1", "a2", "a3", "we"]
+                                               + [f"d{b}" for b in range(16)]]
+    L += drivers(nets)
+    L += macro_circuit()
+    L += cell_ics(lambda r, c: pattern(r)[c])
+    L += [".tran 1n 300n uic\n", ".save i(vdda) i(vddp)\n", ".control\n", "run\n",
+          "meas tran ia avg i(vdda) from=200n to=300n\n",
+          "meas tran ip avg i(vddp) from=200n to=300n\n",
+          "let i_vdda_ua = -ia * 1e6\n", "let i_vdd_ua = -ip * 1e6\n",
+          "let i_ua = i_vdda_ua + i_vdd_ua\n",
+          'echo "i_ua = $&i_ua"\n', 'echo "i_vdda_ua = $&i_vdda_ua"\n',
+          'echo "i_vdd_ua = $&i_vdd_ua"\n', ".endc\n", ".end\n"]
+    return "".join(L)
+
+
+def wrmm_deck():
+    """Mismatch write and read on column16: the critical cell (row 15, far end, a wlload on
+    every WLN) written 0, read, written 1, read, in four 20 ns cycles with a 10 ns write
+    wordline. fails = wrong outputs + cells (all 16) whose Q-QN or S1-S0 sign differs from
+    their data just before the cycle after each read (a read that destroys the bit fails)."""
+    ops = [("w", 15, 0), ("r", 15, 0), ("w", 15, 1), ("r", 15, 1)]
+    t_end = len(ops) * CYCLE
+    lv = lambda b: "{vdrv}" if b else "0"
+    clk = [(0, "{vdrv}")]
+    for k in range(len(ops)):
+        ts = k * CYCLE
+        clk += [(ts + 10.0, "{vdrv}"), (ts + 10.1, "0"), (ts + 20.0, "0"), (ts + 20.1, "{vdrv}")]
+    nets = [("clk", pwl(clk))] + [(f"a{a}", pwl([(0, lv((15 >> a) & 1))])) for a in range(4)]
+    we = [(0, "{vdrv}")]
+    d = [(0, "0")]
+    for k in range(1, len(ops)):
+        ts = k * CYCLE
+        prev, cur = ops[k - 1], ops[k]
+        we += [(ts, lv(prev[0] == "w")), (ts + 0.1, lv(cur[0] == "w"))]
+        if cur[0] == "w":
+            d += [(ts, lv(prev[2])), (ts + 0.1, lv(cur[2]))]
+    nets += [("we", pwl(we)), ("d", pwl(d))]
+    L = ["wrmm: write and read of the critical cell of a full-load column, for the mismatch run\n",
+         HEADER, ".option method=gear reltol=1e-4 interp\n",
+         "* supplies\n", "Vdda vdda 0 {vdd}\n", "Vddp vddp 0 {vdd}\n", "Vdrv vdrv 0 {vdrv}\n",
+         "* stimulus\n"]
+    L += drivers(nets)
+    L += ["* circuit\n", ".include spice/column16.sp\n", ".include spice/ses.sp\n",
+          "Xdut clk a0 a1 a2 a3 we d q ses0 ses1 ses2 ses3 vdda vddp 0 column16\n",
+          "Xses ses0 ses1 ses2 ses3 vdrv 0 ses_setting\n",
+          "Xld qb q vdrv 0 sg13g2_inv_1\n", "Xcl q 0 cparasitic c=5f\n"]
+    other = {r: r % 2 for r in range(15)}
+    L += ["* start: the critical cell holds 1 (the first write flips it); the others alternate\n"]
+    for r in range(16):
+        st = 1 if r == 15 else other[r]
+        p = f"xdut.xc_{r}"
+        q, qn = ("{vdd}", "0") if st else ("0", "{vdd}")
+        L.append(f".ic v({p}.q)={q} v({p}.qn)={qn} v({p}.s1)={q} v({p}.s0)={qn}\n")
+    L += [f".tran 20p {t_end:g}n uic\n"]
+    save = ["v(q)", "v(vdda)", "v(xdut.wln15)", "v(xdut.se)", "v(xdut.bl)", "v(xdut.bln)"]
+    for r in range(16):
+        save += [f"v(xdut.xc_{r}.{n})" for n in ("q", "qn", "s0", "s1")]
+    L += [".save " + " ".join(save) + "\n", ".control\n", "run\n",
+          "let half = v(vdda)[0] / 2\n", "let fails = 0\n"]
+    # write time: WLN15 falls (50 %) to the last of Q, QN, S0, S1 past mid-rail
+    for k, (op, w, bit) in enumerate(ops):
+        ts = k * CYCLE + 10.0
+        if op == "w":
+            c = "xdut.xc_15"
+            e1, e2 = ("rise", "fall") if bit else ("fall", "rise")
+            L += [f"meas tran w{k}_wl when v(xdut.wln15)=half fall=1 from={ts:g}n to={ts + 10:g}n\n",
+                  f"meas tran w{k}_wl10 when v(xdut.wln15)='0.9*half*2' fall=1 from={ts:g}n "
+                  f"to={ts + 10:g}n\n",
+                  f"meas tran w{k}_wl90 when v(xdut.wln15)='0.1*half*2' fall=1 from={ts:g}n "
+                  f"to={ts + 10:g}n\n"]
+            # crossing time by counting grid samples past mid-rail in [ts, ts + 12 ns]: never
+            # fails; a node that does not cross gives ts + 12 ns, past the 10 ns wordline
+            i1, i2 = int(round(ts / 0.02)), int(round((ts + 12.0) / 0.02))
+            for n, e in (("q", e1), ("qn", e2), ("s1", e1), ("s0", e2)):
+                rel = "gt" if e == "rise" else "lt"
+                L += [f"let m = v({c}.{n})[{i1},{i2}] {rel} half\n",
+                      f"let w{k}_{n} = {(ts + 12.0) * 1e-9:.6e} - mean(m) * length(m) * 20e-12\n"]
+        else:
+            edge = "rise" if bit else "fall"
+            L += [f"meas tran r{k}_q find v(q) at={ts + 9.7:g}n\n",
+                  f"if r{k}_q {'lt' if bit else 'gt'} half\n  let fails = fails + 1\nend\n",
+                  f"meas tran r{k}_bl find v(xdut.bl) when v(xdut.se)=half rise=1 "
+                  f"from={ts:g}n to={ts + 10:g}n\n",
+                  f"meas tran r{k}_bln find v(xdut.bln) when v(xdut.se)=half rise=1 "
+                  f"from={ts:g}n to={ts + 10:g}n\n"]
+            t_chk = (k + 1) * CYCLE - 0.3
+            for r in range(16):
+                st = bit if r == 15 else other[r]
+                p = f"xdut.xc_{r}"
+                L += [f"meas tran c{k}_{r}q find v({p}.q) at={t_chk:g}n\n",
+                      f"meas tran c{k}_{r}qn find v({p}.qn) at={t_chk:g}n\n",
+                      f"meas tran c{k}_{r}s1 find v({p}.s1) at={t_chk:g}n\n",
+                      f"meas tran c{k}_{r}s0 find v({p}.s0) at={t_chk:g}n\n",
+                      f"if (c{k}_{r}q - c{k}_{r}qn) * {1 if st else -1} < 0 or "
+                      f"(c{k}_{r}s1 - c{k}_{r}s0) * {1 if st else -1} < 0\n"
+                      "  let fails = fails + 1\nend\n"]
+    L += ["let tw0 = (max(w0_q, w0_qn) - w0_wl) * 1e9\n",
+          "let tw0b = (max(w0_s1, w0_s0) - w0_wl) * 1e9\n",
+          "let tw2 = (max(w2_q, w2_qn) - w2_wl) * 1e9\n",
+          "let tw2b = (max(w2_s1, w2_s0) - w2_wl) * 1e9\n",
+          "let t_write_ns = max(max(tw0, tw0b), max(tw2, tw2b))\n",
+          "let wl_edge_ns = max(w0_wl90 - w0_wl10, w2_wl90 - w2_wl10) * 1e9\n",
+          "let split_mv = min(r1_bln - r1_bl, r3_bl - r3_bln) * 1000\n",
+          'echo "fails = $&fails"\n', 'echo "reads_checked = 2"\n', 'echo "cells_checked = 32"\n',
+          'echo "t_write_ns = $&t_write_ns"\n', 'echo "wl_edge_ns = $&wl_edge_ns"\n',
+          'echo "split_mv = $&split_mv"\n', ".endc\n", ".end\n"]
+    return "".join(L)
+
+
 def main():
     for name, text in (("benches/strike.sp", strike_deck()),
-                       ("benches/strikemc.sp", strikemc_deck())):
+                       ("benches/strikemc.sp", strikemc_deck()),
+                       ("benches/checkerboard.sp", checkerboard_deck()),
+                       ("benches/read.sp", read_deck()), ("benches/standby.sp", standby_deck()),
+                       ("benches/wrmm.sp", wrmm_deck())):
         with open(os.path.join(ROOT, name), "w") as f:
             f.write(text)
     return 0

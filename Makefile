@@ -1,0 +1,41 @@
+# rhbd_sram16x16. `make sim`: the checkerboard at the typical corner. `make test`: what CI runs.
+PYTHON ?= python3
+export PYTHONPATH := $(CURDIR)/python
+GENERATED = spice/array.sp spice/sram16x16.sp spice/column16.sp \
+            benches/strike.sp benches/strikemc.sp benches/checkerboard.sp benches/read.sp \
+            benches/standby.sp benches/wrmm.sp
+
+.PHONY: all levels benches generated check-generated pytest sim signoff test
+
+all: generated
+
+levels:
+	$(PYTHON) scripts/gen_levels.py
+
+benches:
+	$(PYTHON) scripts/gen_benches.py
+
+generated: levels benches
+
+# the committed generated files must equal what their generators write now
+check-generated: generated
+	git diff --exit-code -- $(GENERATED)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+sim: generated
+	signoff sim signoff/sram.toml checkerboard --corner tt_1v20_27c
+
+signoff: generated
+	signoff run signoff/sram.toml
+
+# CI: unit tests, then the whole sign-off; the pending list and the time are printed either way
+test:
+	@start=$$(date +%s); status=0; \
+	$(MAKE) --no-print-directory check-generated || status=1; \
+	$(MAKE) --no-print-directory pytest || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	echo "== make test took $$(( $$(date +%s) - start )) s"; \
+	exit $$status

@@ -1,0 +1,28 @@
+# Design failures
+
+Each entry: what failed, its cause, its fix. Figures name the run that made them.
+
+## The bit cell did not write at tt (cell12t, first sizing)
+- **Failed:** a 10 ns write of 0 into a cell holding 1 left Q at 0.48 V, S0 at 0.11 V and S1 high;
+  the cell fell back to 1 on the next read (dev bench, tt_1v20_27c, 2026-12-23).
+- **Cause:** with pMOS access, Q only falls to about |Vtp|, so P3 (gate Q) has a few hundred mV
+  of overdrive against N3, whose gate sits at a full VDD. With P1/P3 0.3/0.13 and N1/N3
+  0.15/0.5, N3 won and the S0/S1 pair never flipped.
+- **Fix:** P1/P3 0.6/0.13 (strong) and N1/N3 0.15/2.0 (weak): both values write at tt,
+  ss_1v08_125c, sf_1v08_125c and ff_1v32_m40c. At fs_1v08_m40c and ss at -40 C the unassisted
+  write still fails (Q stays at 0.48-0.52 V, above P3's threshold reach): the write assist of
+  design-review finding R7 is the fix, not built yet (signoff/pending).
+
+## Strike on S0 or S1 right after a read flips the cell at fs_1v08_m40c
+- **Failed:** strike bench, fs_1v08_m40c, 2026-12-23: 70 fC on S0 (state 1) 0.5 ns after the read
+  wordline closes flips the S0/S1 pair (S1 to 0 V); the same strike from the .ic start or 20 ns
+  after a write recovers.
+- **Cause:** the read raises the 0-side node (QN in state 1) to about 0.6 V through the access
+  device; after the wordline closes, P7 (a pMOS passing a 0) can only pull it back to about
+  |Vtp|, 0.5 V at fs -40 C. P1's gate sits there, so P1 barely conducts and cannot hold S1
+  against N1, whose gate the strike has driven above VDD.
+- **Tried:** N1/N3 0.15/4.0; P7/P8 and N2/N4 0.6 um; P1/P3 1.2 um; N1/N3 0.15/0.5; P1/P3 1.2 um
+  with N1/N3 0.3/0.3. Each still flipped the same four strikes (after-read starts of S0, S1 and
+  S0+S1) at fs_1v08_m40c.
+- **Fix:** open. Once the write assist is built (finding R7), N1/N3 can be made stronger without
+  losing the write; whether that is enough is the next attempt. Listed in signoff/pending.
