@@ -84,8 +84,8 @@ def flip_checks(strikes, t_end_of):
             meas.append(f"meas tran d{tag}{k}p find v{tag}{k} at={s.t - 0.05:g}n\n")
             for when, t in (("a", s.t + 5.0), ("b", t_end_of(s))):
                 meas.append(f"meas tran d{tag}{k}{when} find v{tag}{k} at={t:g}n\n")
-                count.append(f"if d{tag}{k}{when}*d{tag}{k}p < 0\n  let f{k} = 1\nend\n")
-            count.append(f"if d{tag}{k}p*{want} < 0\n  let u{k} = 1\nend\n")
+                count.append(f"if d{tag}{k}{when}*d{tag}{k}p lt 0\n  let f{k} = 1\nend\n")
+            count.append(f"if d{tag}{k}p*{want} lt 0\n  let u{k} = 1\nend\n")
     return meas, count
 
 
@@ -209,7 +209,7 @@ def strike_deck():
         node = s.nodes()[0][0].split(".")[-1]
         L += [f"let dd = abs(v({s.cell}.{node}) - v({s.twin}.{node}))\n",
               f"meas tran ex{k} max dd from={s.t:g}n to={s.t + 5:g}n\n",
-              f"if ex{k} > exmax\n  let exmax = ex{k}\nend\n"]
+              f"if ex{k} gt exmax\n  let exmax = ex{k}\nend\n"]
     groups = {"flips_qn": [k for k, s in enumerate(strikes) if s.kind == "qn"],
               "flips_q": [k for k, s in enumerate(strikes) if s.kind == "qn" and s.state == 0],
               "flips_s0": [k for k, s in enumerate(strikes) if s.kind == "s0"],
@@ -270,10 +270,10 @@ def strikemc_deck():
         L += [f"meas tran pre{k} find v({node}) at={t_s - 0.1:g}n\n",
               f"let dd = abs(v({node}) - pre{k})\n",
               f"meas tran ex{k} max dd from={t_s:g}n to={t_s + 5:g}n\n",
-              f"if ex{k} > exmax\n  let exmax = ex{k}\nend\n"]
+              f"if ex{k} gt exmax\n  let exmax = ex{k}\nend\n"]
     L.append("let flipped = 0\n")
     for k in range(len(strikes)):
-        L.append(f"if f{k} > 0\n  let flipped = 1\nend\n")
+        L.append(f"if f{k} gt 0\n  let flipped = 1\nend\n")
     L.append("let unwritten = " + " + ".join(f"u{k}" for k in range(len(strikes))) + "\n")
     L += ['echo "unwritten = $&unwritten"\n']
     L += ['echo "flipped = $&flipped"\n', f'echo "cells_struck = {len(strikes)}"\n',
@@ -283,7 +283,19 @@ def strikemc_deck():
 
 # ---------------------------------------------------------------- macro benches
 CYCLE = 20.0          # ns; CLK high (precharge) in the first half of each cycle
-TSTEP = 0.1           # ns; .tran step with .option interp: samples on a uniform 100 ps grid
+TSTEP = 0.1           # ns; .tran step, and the grid that `linearize` puts the samples on
+# Macro benches: time steps up to 1 ns in quiet phases (a read at tt gave the access time within
+# 2 % of 100 ps steps, in under half the time; dev runs, 2026-12-23). reltol=1e-4: with the
+# default 1e-3 a checkerboard at tt stopped with 'timestep too small' at 613 ns.
+MACRO_OPTIONS = ".option method=gear reltol=1e-4\n"
+
+
+def reached(t_end_ns, bench):
+    """Control lines that clear `ok` when the transient stopped before t_end (ngspice keeps the
+    vectors of an aborted run, and a measure over them would silently cover less time)."""
+    return ["let ok = 1\n", "let tlast = time[length(time) - 1]\n",
+            f"if tlast lt {t_end_ns * 1e-9 - 1e-12:.6e}\n",
+            f'  echo "{bench}: the transient stopped early, no figure"\n', "  let ok = 0\nend\n"]
 
 
 def pattern(word, inverse=False):
@@ -375,22 +387,25 @@ def checkerboard_deck():
          "* sign differs from the written data at the end of each read sweep (2 x 256 cells);\n"
          "* bits_checked counts both. Currents: VDDA (array) and VDD (periphery) apart; bench\n"
          "* drivers and loads sit on vdrv and are not counted.\n",
-         ".option method=gear reltol=1e-4 interp\n",
+         MACRO_OPTIONS,
          "* supplies\n", "Vdda vdda 0 {vdd}\n", "Vddp vddp 0 {vdd}\n", "Vdrv vdrv 0 {vdrv}\n",
          "* stimulus\n"]
     L += macro_stimulus(ops)
     L += macro_circuit()
     L += ["* start: every cell holds the inverse of the first pattern, so every first write flips\n"]
     L += cell_ics(lambda r, c: 1 - pattern(r)[c])
-    L += [f".tran {TSTEP:g}n {t_end:g}n uic\n"]
+    L += [f".tran {TSTEP:g}n {t_end:g}n 0 1n uic\n"]
     save = ["v(q%d)" % b for b in range(16)] + ["i(vdda)", "i(vddp)", "v(vdda)"]
     for r in range(16):
         for c in range(16):
             p = "xdut.xarr." + cell_path(r, c)
             save += [f"v({p}.{n})" for n in ("q", "qn", "s0", "s1")]
     L += [".save " + " ".join(save) + "\n", ".control\n", "run\n"]
-    L += ["let ok = 1\n"]
-    # the grid check: with interp the samples are on a uniform grid; stop if not
+    L += reached(t_end, "checkerboard")
+    L += [f"meas tran ia avg i(vdda) from=0 to={t_end:g}n\n",
+          f"meas tran ip avg i(vddp) from=0 to={t_end:g}n\n",
+          "* onto a uniform 100 ps grid, so that a sample is an index\n", "linearize\n"]
+    # the grid check: after linearize the samples are on a uniform grid; stop if not
     ti = grid_index(t_end - 0.5)
     L += [f"if abs(time[{ti}] - {(t_end - 0.5) * 1e-9:.6e}) > 1e-12\n"
           "  echo \"checkerboard: time grid is not uniform, no figure\"\n  let ok = 0\nend\n"]
@@ -410,22 +425,19 @@ def checkerboard_deck():
             bits = pattern(r, inv)
             for c in range(16):
                 p = "xdut.xarr." + cell_path(r, c)
-                op_ = "<" if bits[c] else ">"
+                op_ = "lt" if bits[c] else "gt"
                 L.append(f"if (v({p}.q)[{i}] - v({p}.qn)[{i}] {op_} 0) or "
                          f"(v({p}.s1)[{i}] - v({p}.s0)[{i}] {op_} 0)\n"
                          "  let err_cell = err_cell + 1\nend\n")
                 nchk += 1
-    L += [f"meas tran ia avg i(vdda) from=0 to={t_end:g}n\n",
-          f"meas tran ip avg i(vddp) from=0 to={t_end:g}n\n",
-          "let errors = err_out + err_cell\n",
+    L += ["let errors = err_out + err_cell\n",
           "let i_vdda_ua = -ia * 1e6\n", "let i_vdd_ua = -ip * 1e6\n",
           "let i_avg_ua = i_vdda_ua + i_vdd_ua\n",
           "if ok\n",
           '  echo "errors = $&errors"\n', '  echo "errors_output = $&err_out"\n',
           '  echo "errors_cells = $&err_cell"\n', f'  echo "bits_checked = {nchk}"\n',
-          "end\n",
-          'echo "i_avg_ua = $&i_avg_ua"\n', 'echo "i_vdda_ua = $&i_vdda_ua"\n',
-          'echo "i_vdd_ua = $&i_vdd_ua"\n', ".endc\n", ".end\n"]
+          '  echo "i_avg_ua = $&i_avg_ua"\n', '  echo "i_vdda_ua = $&i_vdda_ua"\n',
+          '  echo "i_vdd_ua = $&i_vdd_ua"\n', "end\n", ".endc\n", ".end\n"]
     return "".join(L)
 
 
@@ -439,14 +451,14 @@ def read_deck():
            ("w", 15, zeros), ("r", 15, zeros)]
     t_end = len(ops) * CYCLE
     L = ["read: read access, wordline edge to valid output, at row 15 column 15\n", HEADER,
-         ".option method=gear reltol=1e-4\n",
+         MACRO_OPTIONS,
          "* supplies\n", "Vdda vdda 0 {vdd}\n", "Vddp vddp 0 {vdd}\n", "Vdrv vdrv 0 {vdrv}\n",
          "* stimulus\n"]
     L += macro_stimulus(ops)
     L += macro_circuit()
     L += ["* start: rows 14 and 15 hold the inverse of what is written first\n"]
     L += [ln for ln in cell_ics(lambda r, c: 0 if r == 15 else 1)]
-    L += [f".tran {TSTEP:g}n {t_end:g}n uic\n"]
+    L += [f".tran {TSTEP:g}n {t_end:g}n 0 1n uic\n"]
     L += [".save v(q15) v(xdut.wln15) v(xdut.se) v(xdut.bl15) v(xdut.bln15) v(vdda)\n",
           ".control\n", "run\n", "let half = v(vdda)[0] / 2\n"]
     for name, k, edge in (("t1", 3, "rise"), ("t0", 5, "fall")):
@@ -459,9 +471,9 @@ def read_deck():
               f"meas tran {name}_bln find v(xdut.bln15) when v(xdut.se)=half rise=1 "
               f"from={ts:g}n to={ts + 10:g}n\n"]
     L += ["let ta1 = (t1_q - t1_wl) * 1e9\n", "let ta0 = (t0_q - t0_wl) * 1e9\n",
-          "let t_access_ns = ta1\n", "if ta0 > ta1\n  let t_access_ns = ta0\nend\n",
+          "let t_access_ns = ta1\n", "if ta0 gt ta1\n  let t_access_ns = ta0\nend\n",
           "let sp1 = (t1_bl - t1_bln) * 1000\n", "let sp0 = (t0_bln - t0_bl) * 1000\n",
-          "let split_mv = sp1\n", "if sp0 < sp1\n  let split_mv = sp0\nend\n",
+          "let split_mv = sp1\n", "if sp0 lt sp1\n  let split_mv = sp0\nend\n",
           "let se_ns = (t1_se - t1_wl) * 1e9\n",
           'echo "t_access_ns = $&t_access_ns"\n', 'echo "t_access_1_ns = $&ta1"\n',
           'echo "t_access_0_ns = $&ta0"\n', 'echo "split_mv = $&split_mv"\n',
@@ -474,7 +486,7 @@ def standby_deck():
     of VDDA and VDD averaged over the last 100 ns of a 300 ns transient from a checkerboard
     state (no operating point is trusted for latches: design notes)."""
     L = ["standby: whole-macro current with the clock stopped\n", HEADER,
-         ".option method=gear reltol=1e-4\n",
+         MACRO_OPTIONS,
          "* supplies\n", "Vdda vdda 0 {vdd}\n", "Vddp vddp 0 {vdd}\n", "Vdrv vdrv 0 {vdrv}\n",
          "* stimulus: CLK stopped high, inputs held low\n"]
     nets = [("clk", pwl([(0, "{vdrv}")]))] + [(n, pwl([(0, "0")])) for n in
@@ -483,13 +495,14 @@ def standby_deck():
     L += drivers(nets)
     L += macro_circuit()
     L += cell_ics(lambda r, c: pattern(r)[c])
-    L += [".tran 1n 300n uic\n", ".save i(vdda) i(vddp)\n", ".control\n", "run\n",
-          "meas tran ia avg i(vdda) from=200n to=300n\n",
+    L += [".tran 1n 300n uic\n", ".save i(vdda) i(vddp)\n", ".control\n", "run\n"]
+    L += reached(300.0, "standby")
+    L += ["meas tran ia avg i(vdda) from=200n to=300n\n",
           "meas tran ip avg i(vddp) from=200n to=300n\n",
           "let i_vdda_ua = -ia * 1e6\n", "let i_vdd_ua = -ip * 1e6\n",
           "let i_ua = i_vdda_ua + i_vdd_ua\n",
-          'echo "i_ua = $&i_ua"\n', 'echo "i_vdda_ua = $&i_vdda_ua"\n',
-          'echo "i_vdd_ua = $&i_vdd_ua"\n', ".endc\n", ".end\n"]
+          "if ok\n", '  echo "i_ua = $&i_ua"\n', '  echo "i_vdda_ua = $&i_vdda_ua"\n',
+          '  echo "i_vdd_ua = $&i_vdd_ua"\n', "end\n", ".endc\n", ".end\n"]
     return "".join(L)
 
 
@@ -516,7 +529,7 @@ def wrmm_deck():
             d += [(ts, lv(prev[2])), (ts + 0.1, lv(cur[2]))]
     nets += [("we", pwl(we)), ("d", pwl(d))]
     L = ["wrmm: write and read of the critical cell of a full-load column, for the mismatch run\n",
-         HEADER, ".option method=gear reltol=1e-4 interp\n",
+         HEADER, MACRO_OPTIONS,
          "* supplies\n", "Vdda vdda 0 {vdd}\n", "Vddp vddp 0 {vdd}\n", "Vdrv vdrv 0 {vdrv}\n",
          "* stimulus\n"]
     L += drivers(nets)
@@ -531,11 +544,13 @@ def wrmm_deck():
         p = f"xdut.xc_{r}"
         q, qn = ("{vdd}", "0") if st else ("0", "{vdd}")
         L.append(f".ic v({p}.q)={q} v({p}.qn)={qn} v({p}.s1)={q} v({p}.s0)={qn}\n")
-    L += [f".tran 20p {t_end:g}n uic\n"]
+    L += [f".tran 20p {t_end:g}n 0 1n uic\n"]
     save = ["v(q)", "v(vdda)", "v(xdut.wln15)", "v(xdut.se)", "v(xdut.bl)", "v(xdut.bln)"]
     for r in range(16):
         save += [f"v(xdut.xc_{r}.{n})" for n in ("q", "qn", "s0", "s1")]
-    L += [".save " + " ".join(save) + "\n", ".control\n", "run\n",
+    L += [".save " + " ".join(save) + "\n", ".control\n", "run\n"]
+    L += reached(t_end, "wrmm")
+    L += ["* onto a uniform 20 ps grid, so that a sample is an index\n", "linearize\n",
           "let half = v(vdda)[0] / 2\n", "let fails = 0\n"]
     # write time: WLN15 falls (50 %) to the last of Q, QN, S0, S1 past mid-rail
     for k, (op, w, bit) in enumerate(ops):
@@ -571,8 +586,8 @@ def wrmm_deck():
                       f"meas tran c{k}_{r}qn find v({p}.qn) at={t_chk:g}n\n",
                       f"meas tran c{k}_{r}s1 find v({p}.s1) at={t_chk:g}n\n",
                       f"meas tran c{k}_{r}s0 find v({p}.s0) at={t_chk:g}n\n",
-                      f"if (c{k}_{r}q - c{k}_{r}qn) * {1 if st else -1} < 0 or "
-                      f"(c{k}_{r}s1 - c{k}_{r}s0) * {1 if st else -1} < 0\n"
+                      f"if (c{k}_{r}q - c{k}_{r}qn) * {1 if st else -1} lt 0 or "
+                      f"(c{k}_{r}s1 - c{k}_{r}s0) * {1 if st else -1} lt 0\n"
                       "  let fails = fails + 1\nend\n"]
     L += ["let tw0 = (max(w0_q, w0_qn) - w0_wl) * 1e9\n",
           "let tw0b = (max(w0_s1, w0_s0) - w0_wl) * 1e9\n",
@@ -581,9 +596,10 @@ def wrmm_deck():
           "let t_write_ns = max(max(tw0, tw0b), max(tw2, tw2b))\n",
           "let wl_edge_ns = max(w0_wl90 - w0_wl10, w2_wl90 - w2_wl10) * 1e9\n",
           "let split_mv = min(r1_bln - r1_bl, r3_bl - r3_bln) * 1000\n",
-          'echo "fails = $&fails"\n', 'echo "reads_checked = 2"\n', 'echo "cells_checked = 32"\n',
-          'echo "t_write_ns = $&t_write_ns"\n', 'echo "wl_edge_ns = $&wl_edge_ns"\n',
-          'echo "split_mv = $&split_mv"\n', ".endc\n", ".end\n"]
+          "if ok\n", '  echo "fails = $&fails"\n', '  echo "reads_checked = 2"\n',
+          '  echo "cells_checked = 32"\n', '  echo "t_write_ns = $&t_write_ns"\n',
+          '  echo "wl_edge_ns = $&wl_edge_ns"\n', '  echo "split_mv = $&split_mv"\n', "end\n",
+          ".endc\n", ".end\n"]
     return "".join(L)
 
 

@@ -26,3 +26,41 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
   S0+S1) at fs_1v08_m40c.
 - **Fix:** open. Once the write assist is built (finding R7), N1/N3 can be made stronger without
   losing the write; whether that is enough is the next attempt. Listed in signoff/pending.
+
+## Precharge could fall before the wordline had closed (ctrl, first cut)
+- **Failed:** WLN rise to PREN fall was 0.098 ns at tt (decctrl bench, 2026-12-23), against the
+  0.2 ns non-overlap the plan asks at ff.
+- **Cause:** two margin inverters only, and a replica of the row path that was 37 ps (ff) to
+  88 ps (ss) faster than the real row, because its early stages were lighter loaded.
+- **Fix:** the replica loaded as the row decoder loads its stages, and four margin stages (two
+  long-channel): 0.27 ns at ff, the replica 4 ps later than the real row.
+
+## ACT could rise too soon after PREN at ff (ctrl)
+- **Failed:** PREN to ACT was 0.19 ns at ff_1v32_m40c.
+- **Fix:** the middle inverter of the PREN-to-ACT delay made long-channel: 0.26 ns at ff.
+
+## Sense amp repeated its last result (senseamp, first cut)
+- **Failed:** after a +20 mV read every later read returned Q = 0 (sa bench, tt).
+- **Cause:** a NAND latch straight on the StrongARM outputs loaded them unequally, depending on
+  the latch's state: a memory of more than 30 mV.
+- **Fix:** an inverter on each StrongARM output (the same state at the start of every read) and
+  a NOR set-reset latch behind them.
+
+## Sense amp offset sigma 20 mV (senseamp)
+- **Failed:** 20 mV offset sigma at tt (30 samples) with a 2.0/0.30 input pair and 1.0/0.20 latch
+  nMOS.
+- **Cause:** the input pair's drains (about 3 fF) collapse into the tail within 50 ps, so the
+  latch nMOS decide; a 10 mV threshold step on one of them moved the offset by 15 mV.
+- **Fix:** 10 fF kit MIM capacitors on the drains, input pair 2.5/0.40, latch nMOS 1.2/0.40:
+  sigma 10.1 mV over 30 samples (tt). Cost: about 80 fC a read and 0.84 ns to resolve at ss,
+  both over their budgets (docs/review.md).
+
+## ngspice traps met in the benches
+- A subcircuit parameter named `ln` breaks ngspice (it is the logarithm): renamed.
+- In a `.control` block, `>` inside `let` is an output redirect: `gt` and `lt` are used.
+- With `.option interp` and a maximum step above the output step, a long macro run returned
+  fewer rows than the grid and its measures fell out of range: the macro benches use
+  `linearize` after the run instead.
+- A macro run's operating point failed in gmin stepping (4000 devices): the macro benches start
+  with `uic` from `.ic` on every cell and from the precharge phase (CLK high), which sets every
+  latch of the periphery in the first 10 ns.
