@@ -291,12 +291,18 @@ MACRO_OPTIONS = ".option method=gear reltol=1e-4\n"
 
 
 def reached(t_end_ns, bench):
-    """Control lines that clear `ok` when the transient stopped before t_end (ngspice keeps the
-    vectors of an aborted run, and a measure over them would silently cover less time)."""
-    return ["let ok = 1\n", "let tlast = time[length(time) - 1]\n",
+    """Control lines, in the run's own plot, that set the shell variable `stopped` when the
+    transient ended before t_end (ngspice keeps the vectors of an aborted run, and a measure or
+    `linearize` over them would silently cover less time, or extrapolate)."""
+    return ["let tlast = time[length(time) - 1]\n",
             f"if tlast lt {t_end_ns * 1e-9 - 1e-12:.6e}\n",
-            f'  echo "{bench}: the transient stopped early, no figure"\n', "  let ok = 0\nend\n"]
+            f'  echo "{bench}: the transient stopped early, no figure"\n', "  set stopped\nend\n"]
 
+
+def ok_lines():
+    """`ok` = 1 unless the run stopped early; a vector of the current plot, so it is set again
+    after `linearize` (which makes a new plot)."""
+    return ["let ok = 1\n", "if $?stopped\n  let ok = 0\nend\n"]
 
 def pattern(word, inverse=False):
     """Checkerboard: bit b of word w is (w + b) mod 2; the inverse flips every bit."""
@@ -404,7 +410,13 @@ def checkerboard_deck():
     L += reached(t_end, "checkerboard")
     L += [f"meas tran ia avg i(vdda) from=0 to={t_end:g}n\n",
           f"meas tran ip avg i(vddp) from=0 to={t_end:g}n\n",
+          "let i_vdda_ua = -ia * 1e6\n", "let i_vdd_ua = -ip * 1e6\n",
+          "let i_avg_ua = i_vdda_ua + i_vdd_ua\n"]
+    L += ok_lines()
+    L += ["if ok\n", '  echo "i_avg_ua = $&i_avg_ua"\n', '  echo "i_vdda_ua = $&i_vdda_ua"\n',
+          '  echo "i_vdd_ua = $&i_vdd_ua"\n', "end\n",
           "* onto a uniform 100 ps grid, so that a sample is an index\n", "linearize\n"]
+    L += ok_lines()
     # the grid check: after linearize the samples are on a uniform grid; stop if not
     ti = grid_index(t_end - 0.5)
     L += [f"if abs(time[{ti}] - {(t_end - 0.5) * 1e-9:.6e}) > 1e-12\n"
@@ -431,13 +443,10 @@ def checkerboard_deck():
                          "  let err_cell = err_cell + 1\nend\n")
                 nchk += 1
     L += ["let errors = err_out + err_cell\n",
-          "let i_vdda_ua = -ia * 1e6\n", "let i_vdd_ua = -ip * 1e6\n",
-          "let i_avg_ua = i_vdda_ua + i_vdd_ua\n",
           "if ok\n",
           '  echo "errors = $&errors"\n', '  echo "errors_output = $&err_out"\n',
           '  echo "errors_cells = $&err_cell"\n', f'  echo "bits_checked = {nchk}"\n',
-          '  echo "i_avg_ua = $&i_avg_ua"\n', '  echo "i_vdda_ua = $&i_vdda_ua"\n',
-          '  echo "i_vdd_ua = $&i_vdd_ua"\n', "end\n", ".endc\n", ".end\n"]
+          "end\n", ".endc\n", ".end\n"]
     return "".join(L)
 
 
@@ -496,7 +505,7 @@ def standby_deck():
     L += macro_circuit()
     L += cell_ics(lambda r, c: pattern(r)[c])
     L += [".tran 1n 300n uic\n", ".save i(vdda) i(vddp)\n", ".control\n", "run\n"]
-    L += reached(300.0, "standby")
+    L += reached(300.0, "standby") + ok_lines()
     L += ["meas tran ia avg i(vdda) from=200n to=300n\n",
           "meas tran ip avg i(vddp) from=200n to=300n\n",
           "let i_vdda_ua = -ia * 1e6\n", "let i_vdd_ua = -ip * 1e6\n",
@@ -550,8 +559,11 @@ def wrmm_deck():
         save += [f"v(xdut.xc_{r}.{n})" for n in ("q", "qn", "s0", "s1")]
     L += [".save " + " ".join(save) + "\n", ".control\n", "run\n"]
     L += reached(t_end, "wrmm")
-    L += ["* onto a uniform 20 ps grid, so that a sample is an index\n", "linearize\n",
-          "let half = v(vdda)[0] / 2\n", "let fails = 0\n"]
+    L += ["* onto a uniform 20 ps grid, so that a sample is an index\n", "linearize\n"]
+    L += ok_lines()
+    L += [
+          "let half = v(vdda)[0] / 2\n", "let lv90 = 1.8 * half\n", "let lv10 = 0.2 * half\n",
+          "let fails = 0\n"]
     # write time: WLN15 falls (50 %) to the last of Q, QN, S0, S1 past mid-rail
     for k, (op, w, bit) in enumerate(ops):
         ts = k * CYCLE + 10.0
@@ -559,9 +571,9 @@ def wrmm_deck():
             c = "xdut.xc_15"
             e1, e2 = ("rise", "fall") if bit else ("fall", "rise")
             L += [f"meas tran w{k}_wl when v(xdut.wln15)=half fall=1 from={ts:g}n to={ts + 10:g}n\n",
-                  f"meas tran w{k}_wl10 when v(xdut.wln15)='0.9*half*2' fall=1 from={ts:g}n "
+                  f"meas tran w{k}_wl10 when v(xdut.wln15)=lv90 fall=1 from={ts:g}n "
                   f"to={ts + 10:g}n\n",
-                  f"meas tran w{k}_wl90 when v(xdut.wln15)='0.1*half*2' fall=1 from={ts:g}n "
+                  f"meas tran w{k}_wl90 when v(xdut.wln15)=lv10 fall=1 from={ts:g}n "
                   f"to={ts + 10:g}n\n"]
             # crossing time by counting grid samples past mid-rail in [ts, ts + 12 ns]: never
             # fails; a node that does not cross gives ts + 12 ns, past the 10 ns wordline

@@ -114,11 +114,20 @@ def column16():
     for r in range(ROWS):
         out.append(f"Xc_{r} BL BLN WLN{r} VDDA VSS cell12t\n")
         out.append(f"Xl_{r} WLN{r} VDDA wlload\n")
-    out.append(f"* bitline wire: 16 cells x 0.3 fF; the SE line and the 15 sense amps it does not carry\n")
+    out.append("* bitline wire: 16 cells x 0.3 fF\n")
     out.append(f"XWB BL VSS cparasitic c={ROWS * C_BL_CELL:.2f}f\n")
     out.append(f"XWBN BLN VSS cparasitic c={ROWS * C_BL_CELL:.2f}f\n")
+    out.append("* control lines as long as the macro's, so that SE and the write phase arrive as late\n")
     for net in ("PREN", "WACT", "SE"):
         out.append(f"XW{net} {net} VSS cparasitic c={C_PERIPH_LINE:.2f}f\n")
+    out.append("* the SE gates of the macro's 15 other sense amps: 0.18 um2 of gate each (tail 0.8/0.13,\n"
+               "* four 0.15/0.13 resets) at about 13 fF/um2 with overlap, 2.4 fF each, as a lump\n")
+    out.append("XLSE SE VSS cparasitic c=36f\n")
+    out.append("* the PREN gates of 15 other columns (precharge 3 x 0.3/0.13, write-driver latch\n"
+               "* 0.21 um2 in all): 2.8 fF each; the WACT gates (write driver 2 x 0.8/0.13 and its\n"
+               "* 0.9/0.13 inverter, 0.33 um2): 4.2 fF each\n")
+    out.append("XLPREN PREN VSS cparasitic c=42f\n")
+    out.append("XLWACT WACT VSS cparasitic c=63f\n")
     out.append(".ends column16\n")
     return "".join(out)
 

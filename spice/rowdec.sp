@@ -7,6 +7,10 @@
 *   ACT      wordline phase (high = open the addressed wordline)
 *   WACT     write-assist input. NOT BUILT in this first cut (the later version takes the selected
 *            WLN below VSS in writes by a bootstrap): the port is kept and left unconnected here.
+*            Rule for the assist when it is built: no wordline-driver, assist or access device may
+*            see more than 1.5 V between any two terminals during a write, at 1.32 V, ss and ff,
+*            -40 and 125 C (a clamp set by thresholds moves with the corner); a project row of
+*            the configuration will judge it (signoff/pending until then).
 *   SEEN     high in read cycles; WLDUM falls only while ACT and SEEN are both high
 *   WLN0..15 wordlines, active low (the cell's access devices are pMOS): WLNi low while ACT is high
 *            and the latched address is i
