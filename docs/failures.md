@@ -64,3 +64,16 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
 - A macro run's operating point failed in gmin stepping (4000 devices): the macro benches start
   with `uic` from `.ic` on every cell and from the precharge phase (CLK high), which sets every
   latch of the periphery in the first 10 ns.
+
+## Sense amps took most of the supply-current budget (senseamp with drain capacitors)
+- **Failed:** 70-85 fC from VDD a read for each of the 16 sense amps (sa bench, tt), about 20 uA
+  of the 60 uA limit at 50 MHz on reads alone, and a 0.3 V kick on the bitlines.
+- **Cause:** the 10 fF drain capacitors and the large input pair that held the offset sigma to
+  10 mV.
+- **Fix:** a lean StrongARM (input pair 0.5/0.20, latch nMOS 0.4/0.20, no drain capacitors):
+  23.5 fC a read and a 62 mV kick at tt. Cost: offset sigma >= 24.5 mV at tt (30 samples), over
+  the plan's 10 mV budget; the split at SE is several hundred mV with the chosen setting.
+- **Tried without success:** shrinking the pair and latch with a weaker or longer tail
+  (15-17 mV per 10 mV latch step); latch nMOS 0.4/0.4 or 0.3/0.5 (worse); a double-tail latch
+  (latch pMOS set the offset; 20-35 fC a read). Meeting both 10 mV and the charge budget needs
+  another topology.
