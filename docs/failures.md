@@ -9,23 +9,29 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
   of overdrive against N3, whose gate sits at a full VDD. With P1/P3 0.3/0.13 and N1/N3
   0.15/0.5, N3 won and the S0/S1 pair never flipped.
 - **Fix:** P1/P3 0.6/0.13 (strong) and N1/N3 0.15/2.0 (weak): both values write at tt,
-  ss_1v08_125c, sf_1v08_125c and ff_1v32_m40c. At fs_1v08_m40c and ss at -40 C the unassisted
-  write still fails (Q stays at 0.48-0.52 V, above P3's threshold reach): the write assist of
-  design-review finding R7 is the fix, not built yet (signoff/pending).
+  ss_1v08_125c, sf_1v08_125c and ff_1v32_m40c. With P1/P3 later 1.0/0.13 (the strike fix below)
+  the write works at fs_1v08_m40c too (checkerboard errors 0 over 1024 checks, 2026-12-23, with
+  the earlier sense amp). At ss, -40 C, 1.08 V the unassisted write still fails (lowest V(Q)
+  0.53 V; wrmm fails = 2): the write assist of design-review finding R7 is the fix, not built
+  yet (signoff/pending).
 
-## Strike on S0 or S1 right after a read flips the cell at fs_1v08_m40c
-- **Failed:** strike bench, fs_1v08_m40c, 2026-12-23: 70 fC on S0 (state 1) 0.5 ns after the read
-  wordline closes flips the S0/S1 pair (S1 to 0 V); the same strike from the .ic start or 20 ns
-  after a write recovers.
+## Strike on S0 or S1 right after a read flips the cell
+- **Failed:** strike bench, 2026-12-23: at fs_1v08_m40c, 70 fC on S0 (state 1) 0.5 ns after the
+  read wordline closes flipped the S0/S1 pair (S1 to 0 V), while the same strike from the .ic
+  start recovered; at ss_1v08_125c, 50 fC on S0 and S1 together right after a read flipped it
+  (flips_s0s1 = 2), with P1/P3 0.6/0.13 and P7/P8/N2/N4 0.3/0.13.
 - **Cause:** the read raises the 0-side node (QN in state 1) to about 0.6 V through the access
   device; after the wordline closes, P7 (a pMOS passing a 0) can only pull it back to about
   |Vtp|, 0.5 V at fs -40 C. P1's gate sits there, so P1 barely conducts and cannot hold S1
   against N1, whose gate the strike has driven above VDD.
-- **Tried:** N1/N3 0.15/4.0; P7/P8 and N2/N4 0.6 um; P1/P3 1.2 um; N1/N3 0.15/0.5; P1/P3 1.2 um
-  with N1/N3 0.3/0.3. Each still flipped the same four strikes (after-read starts of S0, S1 and
-  S0+S1) at fs_1v08_m40c.
-- **Fix:** open. Once the write assist is built (finding R7), N1/N3 can be made stronger without
-  losing the write; whether that is enough is the next attempt. Listed in signoff/pending.
+- **Tried at fs_1v08_m40c:** N1/N3 0.15/4.0; P7/P8 and N2/N4 0.6 um; P1/P3 1.2 um; N1/N3
+  0.15/0.5; P1/P3 1.2 um with N1/N3 0.3/0.3. Each still flipped the same strikes.
+- **Fix at ss 125 C (and tt, ff, sf):** P1/P3 1.0/0.13 with P7/P8 and N2/N4 0.6/0.13 (a read lifts
+  QN less and it settles sooner): no flip from any start at tt, ss, ff, sf.
+- **Still open at fs_1v08_m40c:** flips_s0 = 2, flips_s1 = 2, flips_s0s1 = 4 (after a write and
+  after a read). The weak 0 at |Vtp| is the reference cell's own weakness (its Section III-B);
+  with the write assist built, QN is written lower and N1/N3 can be made stronger, the next
+  attempt. Listed in signoff/pending.
 
 ## Precharge could fall before the wordline had closed (ctrl, first cut)
 - **Failed:** WLN rise to PREN fall was 0.098 ns at tt (decctrl bench, 2026-12-23), against the
@@ -77,3 +83,10 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
   (15-17 mV per 10 mV latch step); latch nMOS 0.4/0.4 or 0.3/0.5 (worse); a double-tail latch
   (latch pMOS set the offset; 20-35 fC a read). Meeting both 10 mV and the charge budget needs
   another topology.
+
+## Macro transients stopped with 'timestep too small' at ngspice's default tolerance
+- **Failed:** the checkerboard at tt stopped at 613 ns (gear, reltol 1e-3) and at 373 ns (trap,
+  reltol 1e-3), each at a node of a kit buffer that drives CLK (dev runs, 2026-12-23).
+- **Fix:** reltol=1e-4 with gear for the macro benches: the whole 1280 ns ran at tt, ss and fs
+  (about 48 min a run with six runs side by side). Every macro bench now prints no figure when
+  its transient ends early, so a stop can never pass as a result.
