@@ -13,7 +13,7 @@ run that covers it, and its state. Figures are schematic, from the runs named be
 | R6 | critical charge that never brackets | the qcrit bisection (bench and python/rhbd/qcrit.py with its tests) | not built yet (signoff/pending) |
 | R7 | the write cannot flip S0/S1 at 1.08 V cold | unassisted margin measured: dev cell bench, 2026-12-23: lowest V(Q) in a write 0.37 V (tt), 0.33 V (ss 125 C), 0.50 V (fs -40 C), 0.53 V (ss -40 C, write fails); wrmm at ss both ends: t_write_ns 2.89 ns at 125 C, fails = 2 at -40 C | write assist not built (signoff/pending); mismatch_write_read missed at ss -40 C |
 | R8 | the current budget did not add up | benches/checkerboard.sp prints i_vdda_ua (array) and i_vdd_ua (periphery) apart; read wordline closed once SE fires (ctrl) | covered; see the README's table for the figures and signoff/pending where missed. The periphery's break-down by block is in the block benches (sa, sedelay, decctrl), not yet in a datasheet |
-| R9 | CI time | each bench timed once (below); `make test` prints its run time | table below; over the 30-minute aim |
+| R9 | CI time | each bench timed once (below); `make test` prints its run time | table below; about 400 core-minutes, so the whole run takes about an hour on 8 cores, over the 30-minute aim: the checkerboard alone runs 45 minutes |
 | C1 | a read that destroys the stored bit passes every row | checkerboard: every cell's Q-QN and S1-S0 signs against the written data just before the cycle after each read sweep (errors_cells); wrmm: all 16 cells after each read | fixed in the benches |
 | C2 | inputs may change at CLK rise while the write wordline is still open | A latched in rowdec, WE in ctrl, D in each wdrv, transparent only while PREN is low; ctrl lets PREN fall only after a replica of the wordline path has closed; benches change every input right at CLK rise | fixed in the circuit; checked by the checkerboard at every corner |
 | C3 | no bench judges the 1.5 V device limit under the write assist | the rule is written in rowdec's description; the project row (greatest voltage across any two terminals of wordline-driver, assist and access devices in writes, at most 1.5 V, at 1.32 V, ss and ff, -40 and 125 C) comes with the assist | not built yet (signoff/pending) |
@@ -26,10 +26,10 @@ Wall time of one run, schematic, on this machine (8 cores), dev runs of 2026-12-
 
 | bench | runs | time a run | core-min |
 |---|---|---|---|
-| checkerboard | 5 | see the README's run | |
-| read | 5 | 2.5 min (tt) | 13 |
+| checkerboard | 5 | 44-49 min (tt, ss, fs, six runs side by side) | 235 |
+| read | 5 | 2.5 min (tt, alone), 4.3 min (ss, beside five others) | 20 |
 | standby | 1 | not timed alone | |
 | strike | 5 | 1.0 min (tt) | 5 |
 | strikemc | 100 | 15 s (tt) | 25 |
 | hsnm | 400 | 0.85 s | 6 |
-| wrmm | 100 | 80 s (ss) | 133 |
+| wrmm | 100 | 80 s (ss, beside five others) | 133 |
