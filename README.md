@@ -34,11 +34,46 @@ hand-written SPICE subcircuit in `spice/`, with the reason for each size beside 
 
 ## Results
 
-The table is written from signoff's `spec/table.md` of the run named under it. Every figure
+The table is written from signoff's `spec/table.md` of the run named in its first line. Every figure
 comes from the schematic (the tile is not drawn yet, so the rows marked "extracted tile" run on
 the schematic tile); no figure comes from a model yet.
 
-RESULTS-TABLE
+<!-- results: written by scripts/readme_table.py from a signoff run; do not edit -->
+
+Run: `signoff run signoff/sram.toml` (configuration sram, kind models; corners tt_1v20_27c, ss_1v08_125c, ff_1v32_m40c, sf_1v08_125c, fs_1v08_m40c; 50 fixed-seed mismatch samples where a row asks), commit 14dbffc, run of 2026-12-23 (finished 2026-12-24 00:33 UTC), 44 min on 8 cores; verdict SIGNOFF OPEN (every miss on signoff/pending). Source of every figure: the schematic (transistors, the tile not yet drawn); no figure comes from a model or an extracted layout.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| checkerboard and inverse, every word, 50 MHz, typical (transistors) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic |
+| checkerboard and inverse written and read, 50 MHz, every corner (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic |
+| read access, wordline edge to valid latch output (transistors, extracted tile) | at most 8 | 3.9305 | ns | ss_1v08_125c | 3.9305 | 3.9305 | met on the schematic |
+| read access, stretch (transistors, extracted tile) | at most 5 | 3.9305 | ns | ss_1v08_125c | 3.9305 | 3.9305 | met on the schematic (stretch) |
+| 70 fC on QN, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic |
+| 70 fC on S0, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 2 |  | fs_1v08_m40c | 0 | 2 | missed on the schematic |
+| 70 fC on S1, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 2 |  | fs_1v08_m40c | 0 | 2 | missed on the schematic |
+| simultaneous 50 fC on S0 and S1, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 4 |  | fs_1v08_m40c | 0 | 4 | missed on the schematic |
+| a plain 6T cell on the same bench flips at the same 70 fC pulse, both stored values (transistors) | at least 2 | 2 |  | tt_1v20_27c | 2 | 2 | met on the schematic |
+| hold SNM, butterfly across Q and QN with S0 and S1 free, every sample (schematic) | at least 150 | 306.45 | mV | ff_1v32_m40c temp=125 vdd=1.08 sample 47 | 306.45 | 402.42 | met on the schematic |
+| writes within a 10 ns wordline pulse and reads at the chosen sense-enable setting, every sample (schematic) | at most 0 | 2 |  | ss_1v08_125c temp=-40 vdd=1.08 sample 1 | 0 | 2 | missed on the schematic |
+| hold retained at 0.9 V: signed hold SNM above zero in every sample, stretch (schematic) | at least 0 | 267.98 | mV | ff_1v32_m40c temp=125 vdd=0.9 sample 47 | 267.98 | 353.08 | met on the schematic (stretch) |
+| average supply current over the checkerboard pattern at 50 MHz (transistors) | at most 60 | 51.59 | uA | tt_1v20_27c | 51.59 | 51.59 | met on the schematic |
+| standby current of the whole macro, clock stopped, reported at fast, 1.32 V, 125 C (transistors) | no limit | 14.25 | uA | ff_1v32_m40c temp=125 vdd=1.32 | 14.25 | 14.25 | measured on the schematic (stretch) |
+| failure probability: samples in which any strike of the set flipped a cell, over samples (transistors) | no limit | 0 |  | ss_1v08_125c, mean of 50 samples | 0 | 0 | measured on the schematic (stretch) |
+| critical charge of QN (state 1) and Q (state 0), the lower, by bisection (transistors) | no limit |  | fC |  |  |  | not measured (stretch) |
+| critical charge of S0, the lower of both stored values (transistors) | no limit |  | fC |  |  |  | not measured (stretch) |
+| critical charge of S1, the lower of both stored values (transistors) | no limit |  | fC |  |  |  | not measured (stretch) |
+| critical charge on each of S0 and S1 struck together (transistors) | no limit |  | fC |  |  |  | not measured (stretch) |
+| critical charge of the plain 6T cell (transistors) | no limit |  | fC |  |  |  | not measured (stretch) |
+| model's read access time within 15 % of the transistors' at the same corner (model) | at most 15 |  | % |  |  |  | not measured |
+| full 256-bit March C- on the model with this corner's block parameters (model) | at most 0 |  |  |  |  |  | not measured |
+| QN's drains to S0's and S1's drains, least distance in any cell of the tile (layout) | at least 1.5 |  | um |  |  |  | not measured |
+| self-checking bench of the March C- controller around the model (RTL) | at most 0 |  |  |  |  |  | not measured |
+| outputs unknown after reset, Icarus (RTL and routed netlist) | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack of the routed controller, slow and fast, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack of the routed controller, slow and fast, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| detailed-router and antenna violations of the routed controller | at most 0 |  |  |  |  |  | not measured |
+
+<!-- end of results -->
 
 ## Tools
 
@@ -53,7 +88,7 @@ RESULTS-TABLE
     make sim     # the main job: the whole macro's checkerboard at the typical corner
     make test    # what CI runs: generated files current, pytest, then `signoff run signoff/sram.toml`
 
-`make sim` takes about a quarter of an hour on one core; `make test` runs every bench at every
+`make sim` takes about 45 minutes on one core; `make test` runs every bench at every
 corner and sample on all cores (see docs/review.md, CI time).
 
 ## Where things are
