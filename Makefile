@@ -3,7 +3,8 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 GENERATED = spice/array.sp spice/sram16x16.sp spice/column16.sp \
             benches/strike.sp benches/strikemc.sp benches/checkerboard.sp benches/read.sp \
-            benches/standby.sp benches/wrmm.sp
+            benches/standby.sp benches/wrmm.sp \
+            spice/rowdec.sp benches/decctrl.sp benches/sa.sp benches/sedelay.sp
 
 .PHONY: all levels benches generated check-generated pytest sim signoff test
 
@@ -11,9 +12,13 @@ all: generated
 
 levels:
 	$(PYTHON) scripts/gen_levels.py
+	$(PYTHON) scripts/gen_rowdec.py
 
 benches:
 	$(PYTHON) scripts/gen_benches.py
+	$(PYTHON) scripts/gen_decctrl.py
+	$(PYTHON) scripts/gen_sa.py
+	$(PYTHON) scripts/gen_sed.py
 
 generated: levels benches
 
