@@ -21,16 +21,17 @@
 * Junctions: a contacted diffusion end is 0.34 um long (W x 0.34, perimeter W + 0.68); a
 * diffusion shared between two gates with no contact is 0.24 um (W x 0.24, perimeter 0.48).
 
-* Figures (benches/sedelay.sp, schematic, signoff sim, 2026-12-23; OUT loaded by 16 senseamp SE
-* inputs, a kit inverter and 15 fF of wire):
+* Figures (benches/sedelay.sp, schematic, signoff sim, 2026-12-24, commit 5772d54; OUT loaded by 16
+* senseamp SE inputs of the lean sense amp, a kit inverter and 15 fF of wire):
 *   corner          setting 0   setting 15   step avg (min..max)      charge a cycle, SES 0 / 8 / 15
-*   tt_1v20_27c     0.35 ns     7.79 ns      0.496 (0.494..0.506) ns  125 / 180 / 227 fC
-*   ss_1v08_125c    0.56 ns     13.85 ns     0.886 (0.883..0.908) ns  111 / 158 / 198 fC
-*   ff_1v32_m40c    0.23 ns     5.01 ns      0.319 (0.317..0.320) ns  139 / 206 / 263 fC
-*   sf_1v08_125c    0.42 ns     11.52 ns     0.740 (0.729..0.743) ns  114 / 165 / 209 fC
-*   fs_1v08_m40c    0.45 ns     7.78 ns      0.489 (0.483..0.529) ns  111 / 159 / 200 fC
-*   monotonic at all five (no step <= 0); IN rise to OUT fall <= 0.53 ns (ss).
-*   Unmet: charge (budget about 100 fC a cycle; SE's own load is most of setting 0's charge).
+*   tt_1v20_27c     0.32 ns     7.76 ns      0.496 (0.494..0.504) ns   93 / 149 / 196 fC
+*   ss_1v08_125c    0.51 ns     13.81 ns     0.886 (0.883..0.906) ns   84 / 131 / 171 fC
+*   ff_1v32_m40c    0.21 ns     4.99 ns      0.319 (0.317..0.320) ns  102 / 170 / 227 fC
+*   sf_1v08_125c    0.39 ns     11.49 ns     0.740 (0.727..0.743) ns   86 / 137 / 181 fC
+*   fs_1v08_m40c    0.41 ns     7.75 ns      0.489 (0.485..0.528) ns   82 / 131 / 172 fC
+*   monotonic at all five (no step <= 0); IN rise to OUT fall <= 0.48 ns (ss).
+*   Unmet: charge (budget about 100 fC a cycle; met at setting 0 except at ff, over it from
+*   setting 8 on; SE's own load is most of setting 0's charge).
 
 * --- gates used here (prefixed so that no other block's names clash) ---
 * inverter with given widths, L = 0.13
