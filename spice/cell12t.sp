@@ -7,20 +7,25 @@
 * Junctions: a contacted diffusion end is 0.34 um long (area W x 0.34, perimeter 2 x 0.34 + W);
 * a diffusion shared between two gates with no contact is 0.24 um for each side (W x 0.24,
 * 2 x 0.24). Q's and QN's strips: access, pull-up and follower drains meet in one pMOS strip each.
-* Sizes from the dev runs of 2026-12-23: unassisted write of both values at tt, ss 125 C, sf, ff
-* and (slowly) fs -40 C; it fails at ss -40 C, the case the write assist is for. Strike bench
-* (all three starts) recovers at tt, ss, ff and sf; at fs -40 C strikes on S0/S1 after a write or a
-* read still flip the cell (docs/failures.md).
+* Sizes: P1/P3 4.0/0.13 (four fingers) from the S-pair race analysis of 2026-12-24
+* (docs/failures.md). Strike bench, schematic, 2026-12-24: flips 0 for every strike and start at
+* tt_1v20_27c, ss_1v08_125c, ff_1v32_m40c, sf_1v08_125c and fs_1v08_m40c. The unassisted write
+* fails at ss -40 C (Q stops at about |Vtp|): the write assist in rowdec is for that case.
 .subckt cell12t BL BLN WLN VDD VSS
-* S1 pull-up, gate QN: strong (1.0/0.13) so that it holds and restores S1 after a strike on S0
-* or S1 even with its gate at the weak 0 (about |Vtp|) that QN keeps after a read (0.6 um let
-* 50 fC on S0+S1 flip the cell right after a read at ss 125 C)
-XP1 S1 QN VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.24p pd=1.68u ps=0.48u
+* S1 pull-up, gate QN: 4.0/0.13 folded in four 1.0 um fingers (S-D-S-D-S: two inner drains on S1).
+* After a strike that drives S0 above VDD, N1 (gate S0, about 1.3 V) pulls S1 down while P1, its
+* gate at QN's weak 0 (0.48-0.50 V right after a read at ss/fs, -40 C), holds it up; S0 comes back
+* only through N3, gated by S1. A DC race (P1 at its gate's weak 0 against N1 at 1.3 V, ss -40 C)
+* gives P1 0.76 uA/um at 0.55 V, 2.4 uA/um at 0.50 V against N1 (0.15/2.0) 11 uA: 4 um holds S1
+* high enough that N3 discharges S0 within 5 ns. A longer N1/N3 (4 or 10 um) is weaker but puts
+* its gate (0.6-1.5 um2) on S0 and slows that discharge (docs/failures.md); 3 um failed S0+S1.
+XP1 S1 QN VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=4 ad=0.76p as=1.06p pd=1.52u ps=4.12u
 * QN pull-up, gate Q: minimum, so that the access device wins the write of QN's low side
 XP2 QN Q VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.036p as=0.036p pd=0.48u ps=0.48u
-* S0 pull-up, gate Q: strong (1.0/0.13) so that at Q = |Vtp| in a write it beats N3 and flips S0,
-* and as P1 for strikes
-XP3 S0 Q VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.24p pd=1.68u ps=0.48u
+* S0 pull-up, gate Q: as P1 (4.0/0.13, four fingers). In a write it must beat N3 (gate S1 at VDD)
+* with its gate at the written Q: about |Vtp| unassisted (fails at ss -40 C), |Vtp| less the
+* assist's 0.1-0.15 V with the write assist (rowdec)
+XP3 S0 Q VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=4 ad=0.76p as=1.06p pd=1.52u ps=4.12u
 * Q pull-up, gate QN: minimum, the access device must overpower it in a write
 XP4 Q QN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.036p as=0.036p pd=0.48u ps=0.48u
 * QN access to BLN, gate WLN: 0.3/0.13 gives about 2.4 uA of read current at tt (dev run), two
