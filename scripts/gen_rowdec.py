@@ -13,6 +13,8 @@ S = dict(
  n3_n="0.3u", n3_p="0.2u",    # row NAND3
  d1_n="0.3u", d1_p="0.6u",     # driver stage 1
  d2_n="1.0u", d2_p="2.0u",     # driver stage 2 (WLN)
+ sw_n="4.0u",                  # assist switch, VNEG to VSS, in series with the selected driver
+ cb_w="1.8u", cb_l="1.8u",     # assist capacitor (cap_cmim, 1.5 fF/um2)
 )
 if len(sys.argv) > 1:
     for kv in sys.argv[1:]:
@@ -36,12 +38,17 @@ a("""* rowdec: row decoder of rhbd_sram16x16 (16 wordlines, active low) with add
 *            hold while it is high, so the decoder stays on the old address while the previous
 *            wordline closes (ctrl lets PREN fall only after the wordlines are closed).
 *   ACT      wordline phase (high = open the addressed wordline)
-*   WACT     write-assist input. NOT BUILT in this first cut (the later version takes the selected
-*            WLN below VSS in writes by a bootstrap): the port is kept and left unconnected here.
-*            Rule for the assist when it is built: no wordline-driver, assist or access device may
-*            see more than 1.5 V between any two terminals during a write, at 1.32 V, ss and ff,
-*            -40 and 125 C (a clamp set by thresholds moves with the corner); a project row of
-*            the configuration will judge it (signoff/pending until then).
+*   WACT     write phase (high in write cycles while ACT is high): starts the write assist. About
+*            0.5 ns after WACT rises (the selected WLN has fallen to VSS by then), the common source
+*            VNEG of the 16 row drivers' pull-down nMOS is let go from VSS and a kit MIM capacitor
+*            (cap_cmim) pulls it, and with it the selected WLN, below VSS by a capacitive divider:
+*            VNEG = -VDD x CB / (CB + C_WLN + C_VNEG). When WACT falls the capacitor is driven back
+*            and VNEG is tied to VSS again. Rule: no wordline-driver, assist or access device sees
+*            more than 1.5 V between any two terminals in a write at 1.32 V, ss and ff, -40 and
+*            125 C: the worst pairs are VDD to the boosted WLN or VNEG, so the depth at 1.32 V must
+*            stay under 0.18 V; the divider (no threshold clamp, which would move with the corner)
+*            gives a depth in proportion to VDD. Judged by benches/assistv.sp (project row
+*            assist_device_voltage).
 *   SEEN     high in read cycles; WLDUM falls only while ACT and SEEN are both high
 *   WLN0..15 wordlines, active low (the cell's access devices are pMOS): WLNi low while ACT is high
 *            and the latched address is i
@@ -49,7 +56,7 @@ a("""* rowdec: row decoder of rhbd_sram16x16 (16 wordlines, active low) with add
 *            row, so the sense-enable delay (its input, a few fF) starts from a wordline-like edge
 * Path: latch -> 2+2 static predecode (NAND2 + inverter, one-hot, active high) -> NAND3 of the two
 * predecode lines and ACT -> two inverters -> WLN. The last inverter's nMOS pulls WLN low (select).
-* Load on each WLN (outside this block): 16 cells = 32 access-pMOS gates (w=0.3u l=0.13u) + 14.4 fF
+* Load on each WLN (outside this block): 16 cells = 32 access-pMOS gates (w=0.45u l=0.13u) + 14.4 fF
 * of wire. Stack diffusions: a contacted end is w x 0.34 um (the kit's z1), perimeter 2(w+0.34 um);
 * each side of an uncontacted 0.2 um gap between two series gates gets half: w x 0.1 um, 0.2 um.
 * Sizes: minimum-ish everywhere except the driver, because the decoder's switching charge budget
@@ -92,7 +99,7 @@ for g in range(2):
         a(f"XMPI{g}{k}P {p} {n} VDD VDD sg13_lv_pmos w={S['pi_p']} l=0.13u  $ 2x the nMOS")
         a(f"Xw_p{g}{k} {p} VSS cparasitic c=4.8f  $ predecode line along 16 rows x 2 um = 32 um at 0.15 fF/um")
 a("Xw_act ACT VSS cparasitic c=5.1f  $ ACT along 17 rows x 2 um = 34 um at 0.15 fF/um")
-def row(tag, top, mid, out, comment):
+def row(tag, top, mid, out, comment, src="VNEG"):
     a(f"* ---- {comment}")
     nd = f"ND{tag}"; x1 = f"NX{tag}"; x2 = f"NY{tag}"; d1 = f"D1{tag}"
     a(dev(f"MR{tag}N3", nd, top, x1, "VSS", "n", S['n3_n'], False, True, "NAND3 stack, top: 2x minimum for a 3-stack; small to keep ACT's load low"))
@@ -103,16 +110,46 @@ def row(tag, top, mid, out, comment):
     a(f"XMR{tag}P1 {nd} ACT VDD VDD sg13_lv_pmos w={S['n3_p']} l=0.13u  $ NAND3 pull-up on ACT: deselect edge")
     a(f"XMR{tag}D1N {d1} {nd} VSS VSS sg13_lv_nmos w={S['d1_n']} l=0.13u  $ driver stage 1: fan-out about 3 into stage 2")
     a(f"XMR{tag}D1P {d1} {nd} VDD VDD sg13_lv_pmos w={S['d1_p']} l=0.13u  $ 2x the nMOS")
-    a(f"XMR{tag}D2N {out} {d1} VSS VSS sg13_lv_nmos w={S['d2_n']} l=0.13u  $ WLN pull-down (select): 10-90 % <= 0.3 ns at ss into 32 gates + 14.4 fF")
+    a(f"XMR{tag}D2N {out} {d1} {src} VSS sg13_lv_nmos w={S['d2_n']} l=0.13u  $ WLN pull-down (select), source on {src}: 10-90 % <= 0.3 ns at ss into 32 gates + 14.4 fF")
     a(f"XMR{tag}D2P {out} {d1} VDD VDD sg13_lv_pmos w={S['d2_p']} l=0.13u  $ WLN pull-up (deselect): 2x the nMOS for the same edge")
 for i in range(16):
     row(str(i), f"P0_{i%4}", f"P1_{i//4}", f"WLN{i}", f"row {i}: P0_{i%4} (A1A0 = {i%4}) and P1_{i//4} (A3A2 = {i//4})")
-row("D", "SEEN", "VDD", "WLDUM", "dummy row: same NAND3 and driver; SEEN in the top input's place, middle input tied high")
-a("* ---- dummy line load, the same as a real row's: 32 access-pMOS gates (w=0.3u l=0.13u, gate only:")
+row("D", "SEEN", "VDD", "WLDUM", "dummy row: same NAND3 and driver; SEEN in the top input's place, middle input tied high", "VSD")
+a(f"XMSWD VSD VDD VSS VSS sg13_lv_nmos w={S['sw_n']} l=0.13u  $ the dummy's match of the assist switch MSW (always on), so WLDUM falls as a real row does")
+a("* ---- dummy line load, the same as a real row's: 32 access-pMOS gates (w=0.45u l=0.13u, gate only:")
 a("* drain, source and bulk on VDD) and 16 cells x 0.9 fF = 14.4 fF of wire")
 for j in range(32):
-    a(f"XGD{j} VDD WLDUM VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ dummy access gate {j+1} of 32, the cell's P5/P6 size")
+    a(f"XGD{j} VDD WLDUM VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ dummy access gate {j+1} of 32, the cell's P5/P6 size")
 a("Xw_dum WLDUM VSS cparasitic c=14.4f  $ dummy wordline wire, 16 cells x 0.9 fF")
+a("* ---- write assist. SWG = NAND3(ACT, WACT, WACT delayed): falls (switch MSW off) about 0.5 ns")
+a("* after WACT rises, once the selected WLN is at VSS, and rises at once when ACT or WACT falls, one")
+a("* stage after ACT, before the row's own driver (three stages) lets the wordline go. SWG goes to")
+a("* VSS, not to VNEG: a switch gate pulled to VNEG dumped its charge there and lifted VNEG by 0.17 V")
+a("* in a first try; while VNEG is boosted MSW sees VGS = the depth (0.1-0.15 V), below threshold.")
+a("* BDRV = SWG two stages later: the capacitor pulls only once the switch is off, and lets go")
+a("* after it is on again. (A release on WACT through three stages let the selected row close first,")
+a("* and its falling driver gate coupled VNEG 0.02 V deeper.)")
+a(f"XMAD1N AD1 WACT VSS VSS sg13_lv_nmos w=0.15u l=0.5u  $ delay stage: long channel, slow")
+a(f"XMAD1P AD1 WACT VDD VDD sg13_lv_pmos w=0.3u l=0.5u  $ delay stage")
+a(f"XMAD2N AD2 AD1 VSS VSS sg13_lv_nmos w=0.15u l=0.5u  $ delay stage")
+a(f"XMAD2P AD2 AD1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u  $ delay stage")
+a(f"XMAD3N AD3 AD2 VSS VSS sg13_lv_nmos w=0.15u l=0.5u  $ delay stage")
+a(f"XMAD3P AD3 AD2 VDD VDD sg13_lv_pmos w=0.3u l=0.5u  $ delay stage")
+a(f"XMAD4N AD4 AD3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ last stage, short channel: drives the NAND3's 1.2 um top gate firmly")
+a(f"XMAD4P AD4 AD3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ AD4 = WACT delayed (a long-channel stage here let the NAND3's rising inner node kick AD4 0.2 V above VDD)")
+a(dev("MSGN1", "SWG", "AD4", "SGX", "VSS", "n", "1.2u", False, True, "NAND3 stack, top: WACT delayed, the late rising input; drives MSW's 4 um gate (about 7 fF) and BD2"))
+a(dev("MSGN2", "SGX", "WACT", "SGY", "VSS", "n", "1.2u", True, True, "NAND3 stack, middle"))
+a(dev("MSGN3", "SGY", "ACT", "VSS", "VSS", "n", "1.2u", True, False, "NAND3 stack, bottom: ACT, the first to fall, so the stack's inner nodes are cut from VSS first and follow SWG up (with ACT on top they floated at 0 and the falling gates coupled them to -0.26 V: 1.56 V across the top device at 1.32 V)"))
+a("XMSGP1 SWG ACT VDD VDD sg13_lv_pmos w=1.2u l=0.13u  $ NAND3 pull-up on ACT: the switch back on one stage after ACT falls")
+a("XMSGP2 SWG WACT VDD VDD sg13_lv_pmos w=1.2u l=0.13u  $ NAND3 pull-up on WACT")
+a("XMSGP3 SWG AD4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ NAND3 pull-up on WACT delayed")
+a(f"XMSW VNEG SWG VSS VSS sg13_lv_nmos w={S['sw_n']} l=0.13u  $ assist switch: holds VNEG at VSS; carries the selected WLN's fall, 4x the driver so the edge stays <= 0.3 ns at ss")
+a("XMBD1N BD2 SWG VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ capacitor driver, stage 1: after SWG")
+a("XMBD1P BD2 SWG VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ 2x the nMOS")
+a("XMBD2N BDRV BD2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u  $ capacitor driver, stage 2: BDRV falls VDD -> 0 after the switch is off")
+a("XMBD2P BDRV BD2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u  $ 2x the nMOS")
+a(f"XCB VNEG BDRV cap_cmim w={S['cb_w']} l={S['cb_l']}  $ assist capacitor: sets the depth, -VDD x CB / (CB + about 60 fF of WLN and VNEG)")
+a("Xw_vneg VNEG VSS cparasitic c=5.1f  $ VNEG along the 17 drivers, 34 um at 0.15 fF/um")
 a(".ends rowdec")
 _text = "\n".join(L) + "\n"
 _lines = _text.split('\n')

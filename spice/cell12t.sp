@@ -28,11 +28,14 @@ XP2 QN Q VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.036p as=0.036p pd=0.48u ps=0.
 XP3 S0 Q VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=4 ad=0.76p as=1.06p pd=1.52u ps=4.12u
 * Q pull-up, gate QN: minimum, the access device must overpower it in a write
 XP4 Q QN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.036p as=0.036p pd=0.48u ps=0.48u
-* QN access to BLN, gate WLN: 0.3/0.13 gives about 2.4 uA of read current at tt (dev run), two
-* gates per cell on the wordline; its bitline end is contacted and shared with the mirrored row
-XP5 QN WLN BLN VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.072p as=0.051p pd=0.48u ps=0.49u
+* QN access to BLN, gate WLN: 0.45/0.13. P3's and P1's 4 um gates put about 5 fF more on Q and
+* QN, and the write assist may go only about 0.13 V below VSS at 1.08 V (the 1.5 V rule at 1.32 V):
+* with 0.3 um the write at ss -40 C took 5.6 ns (dev bench, S pair crossed), with 0.45 um 3.9 ns;
+* 0.6 um (3.2 ns) cut the margin of a 50 fC S0+S1 strike right after a read (its lift of QN) to
+* 0.62 V. Its bitline end is contacted and shared with the mirrored row.
+XP5 QN WLN BLN VDD sg13_lv_pmos w=0.45u l=0.13u ad=0.108p as=0.0765p pd=0.48u ps=0.64u
 * Q access to BL, as P5
-XP6 Q WLN BL VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.072p as=0.051p pd=0.48u ps=0.49u
+XP6 Q WLN BL VDD sg13_lv_pmos w=0.45u l=0.13u ad=0.108p as=0.0765p pd=0.48u ps=0.64u
 * QN pull-down, upper, gate S0: pMOS follower, passes the weak 0 (about |Vtp|), read path;
 * 0.6/0.13, twice the access width, so that a read lifts QN less and it settles back sooner
 XP7 QN S0 M0 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.144p as=0.204p pd=0.48u ps=1.28u

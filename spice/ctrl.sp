@@ -86,7 +86,7 @@ XMWP2 WN WEL VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ NAND2 pull-up
 XMW1N WACT WN VSS VSS sg13_lv_nmos w=0.8u l=0.13u  $ WACT driver: 16 write drivers + 96 um wire, about 45 fF
 XMW1P WACT WN VDD VDD sg13_lv_pmos w=1.6u l=0.13u  $ 2x the nMOS
 * ---- replica of one row of rowdec: NAND3 and stage 1 as rowdec's, stage 1 loaded as in rowdec,
-* stage 2 and its load at a quarter
+* stage 2 and its load at a quarter (access gates the cell's P5/P6 size, 0.45/0.13)
 XMRN3 RND VDD RX1 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.03p ps=0.2u  $ as rowdec's NAND3, input tied high
 XMRN2 RX1 VDD RX2 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.03p pd=0.2u as=0.03p ps=0.2u  $ as rowdec's NAND3, input tied high
 XMRN1 RX2 ACT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.03p pd=0.2u as=0.102p ps=1.28u  $ as rowdec's NAND3, ACT at the bottom
@@ -99,14 +99,14 @@ XMRL1N VSS RD1 VSS VSS sg13_lv_nmos w=0.75u l=0.13u  $ gate-only load: with stag
 XMRL1P VDD RD1 VDD VDD sg13_lv_pmos w=1.5u l=0.13u  $ gate-only load, the other 3/4 of rowdec's stage-2 pMOS gate
 XMRD2N RWLN RD1 VSS VSS sg13_lv_nmos w=0.25u l=0.13u  $ driver stage 2 at 1/4 of rowdec's 1.0/2.0
 XMRD2P RWLN RD1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u  $ 1/4 of rowdec's WLN pull-up: sets the tracked edge
-XGR0 VDD RWLN VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ replica load: access gate 1 of 8 (1/4 of a row's 32)
-XGR1 VDD RWLN VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ access gate 2 of 8
-XGR2 VDD RWLN VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ access gate 3 of 8
-XGR3 VDD RWLN VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ access gate 4 of 8
-XGR4 VDD RWLN VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ access gate 5 of 8
-XGR5 VDD RWLN VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ access gate 6 of 8
-XGR6 VDD RWLN VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ access gate 7 of 8
-XGR7 VDD RWLN VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ access gate 8 of 8
+XGR0 VDD RWLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ replica load: access gate 1 of 8 (1/4 of a row's 32)
+XGR1 VDD RWLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ access gate 2 of 8
+XGR2 VDD RWLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ access gate 3 of 8
+XGR3 VDD RWLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ access gate 4 of 8
+XGR4 VDD RWLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ access gate 5 of 8
+XGR5 VDD RWLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ access gate 6 of 8
+XGR6 VDD RWLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ access gate 7 of 8
+XGR7 VDD RWLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ access gate 8 of 8
 Xw_rwln RWLN VSS cparasitic c=3.6f  $ 1/4 of a row's 14.4 fF of wire
 * ---- RDONE: the replica wordline closed, through four inverters (margin for the real rows' spread
 * and for the 0.2 ns non-overlap at ff); the middle two are long-channel to add delay at little area
