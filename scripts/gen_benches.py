@@ -166,13 +166,25 @@ def strike_deck():
          "* stimulus: kit buffers on vdrv, 100 ps edges. PREN low = precharge; WLN active low\n"]
     acc_on = [t + 0.5 for t in writes] + [t + 0.5 for t in reads]
     acc_off = [t + 12.5 for t in writes] + [t + 5.5 for t in reads]
+    # the wordlines come from the real row decoder (so a write is assisted as in the macro):
+    # ACT opens the addressed row, WACT (= ACT in a write, as ctrl makes it) drives the bitlines
+    # and starts the assist, SEEN is high in read cycles; the address is set at each cycle's
+    # start, while PREN is low and the decoder's latches are open
     nets = [("pren", square(acc_on, acc_off, "0", "{vdrv}")),
-            ("wact", square([t + 1.0 for t in writes], [t + 12.0 for t in writes], "0", "{vdrv}"))]
-    for r in range(4):
-        won = [writes[k] + 1.5 for k in range(8) if wrow[k] == r]
-        woff = [writes[k] + 11.5 for k in range(8) if wrow[k] == r]
-        nets.append((f"wln{r}", square(won + [reads[r] + 1.5], woff + [reads[r] + 4.5],
-                                       "{vdrv}", "0")))
+            ("act", square([t + 1.0 for t in writes] + [t + 1.5 for t in reads],
+                           [t + 11.0 for t in writes] + [t + 4.5 for t in reads], "0", "{vdrv}")),
+            ("wact", square([t + 1.0 for t in writes], [t + 11.0 for t in writes], "0", "{vdrv}")),
+            ("seen", pwl([(0, "0"), (reads[0], "0"), (reads[0] + 0.1, "{vdrv}")]))]
+    rows_in_cycle = list(wrow) + list(range(4))
+    starts = writes + reads
+    for b in range(2):
+        lv_ = lambda x: "{vdrv}" if x else "0"
+        pts = [(0, lv_((rows_in_cycle[0] >> b) & 1))]
+        for k in range(1, len(starts)):
+            prev, cur = (rows_in_cycle[k - 1] >> b) & 1, (rows_in_cycle[k] >> b) & 1
+            if prev != cur:
+                pts += [(starts[k], lv_(prev)), (starts[k] + 0.1, lv_(cur))]
+        nets.append((f"a{b}", pwl(pts)))
     for c in range(4):
         # inverse data from the first write cycle, the data from the fifth (changes at the
         # cycle's start, while the latch in wdrv is closed)
@@ -181,8 +193,15 @@ def strike_deck():
                                    (writes[0] + 0.1, lv(1 - data[c])), (writes[4], lv(1 - data[c])),
                                    (writes[4] + 0.1, lv(data[c]))])))
     L += drivers(nets)
-    L += ["* circuit: two tiles on four bitline pairs (rows 0-3), with precharge and write drivers\n",
-          "Xta bl0 bl1 bl2 bl3 bln0 bln1 bln2 bln3 wln0 wln1 vdd 0 tile2x4\n",
+    L += ["* circuit: the row decoder (rows 0-3 used; A2 = A3 = 0), two tiles on four bitline\n"
+          "* pairs, with precharge and write drivers\n",
+          "Xdec a0 a1 0 0 pren act wact seen wln0 wln1 wln2 wln3 wln4 wln5 wln6 wln7 wln8 wln9\n"
+          "+ wln10 wln11 wln12 wln13 wln14 wln15 wldum vdd 0 rowdec\n",
+          "* the other twelve wordlines: one row's wire each (their drivers hold them at VDD)\n"]
+    L += [f"XWL{r} wln{r} 0 cparasitic c=14.4f\n" for r in range(4, 16)]
+    L += ["* rows 0-3: a wlload (15 cells' access gates and wire) beside the tile's 4 cells, a row's load\n"]
+    L += [f"XLL{r} wln{r} vdd wlload\n" for r in range(4)]
+    L += ["Xta bl0 bl1 bl2 bl3 bln0 bln1 bln2 bln3 wln0 wln1 vdd 0 tile2x4\n",
           "Xtb bl0 bl1 bl2 bl3 bln0 bln1 bln2 bln3 wln2 wln3 vdd 0 tile2x4\n"]
     L += periphery_4col()
     L += ["* the 6T reference cells, in hold (WL low, bitlines at VDD)\n",
@@ -554,7 +573,8 @@ def wrmm_deck():
         q, qn = ("{vdd}", "0") if st else ("0", "{vdd}")
         L.append(f".ic v({p}.q)={q} v({p}.qn)={qn} v({p}.s1)={q} v({p}.s0)={qn}\n")
     L += [f".tran 20p {t_end:g}n 0 1n uic\n"]
-    save = ["v(q)", "v(vdda)", "v(xdut.wln15)", "v(xdut.se)", "v(xdut.bl)", "v(xdut.bln)"]
+    save = ["v(q)", "v(vdda)", "v(xdut.wln15)", "v(xdut.se)", "v(xdut.bl)", "v(xdut.bln)",
+            "i(vdda)", "i(vddp)"]
     for r in range(16):
         save += [f"v(xdut.xc_{r}.{n})" for n in ("q", "qn", "s0", "s1")]
     L += [".save " + " ".join(save) + "\n", ".control\n", "run\n"]
@@ -601,6 +621,16 @@ def wrmm_deck():
                       f"if (c{k}_{r}q - c{k}_{r}qn) * {1 if st else -1} lt 0 or "
                       f"(c{k}_{r}s1 - c{k}_{r}s0) * {1 if st else -1} lt 0\n"
                       "  let fails = fails + 1\nend\n"]
+    # the write assist: lowest WLN15 in the writes; lowest V(Q) in the write of 0 (the assisted
+    # write margin: P3's gate; unassisted it stops at about |Vtp|)
+    # supply currents over the write of 0 and the precharge after it (10-30 ns): the array's
+    # (VDDA, 16 cells) and the periphery's (VDD, one column with the decoder and control)
+    L += ["meas tran iwa avg i(vdda) from=10n to=30n\n", "meas tran iwp avg i(vddp) from=10n to=30n\n",
+          "let i_write_vdda_ua = -iwa * 1e6\n", "let i_write_vdd_ua = -iwp * 1e6\n"]
+    L += ["meas tran wlmin min v(xdut.wln15) from=10n to=21n\n",
+          "meas tran wlmin2 min v(xdut.wln15) from=50n to=61n\n",
+          "meas tran qlow min v(xdut.xc_15.q) from=10n to=21n\n",
+          "if wlmin2 lt wlmin\n  let wlmin = wlmin2\nend\n"]
     L += ["let tw0 = (max(w0_q, w0_qn) - w0_wl) * 1e9\n",
           "let tw0b = (max(w0_s1, w0_s0) - w0_wl) * 1e9\n",
           "let tw2 = (max(w2_q, w2_qn) - w2_wl) * 1e9\n",
@@ -610,8 +640,129 @@ def wrmm_deck():
           "let split_mv = min(r1_bln - r1_bl, r3_bl - r3_bln) * 1000\n",
           "if ok\n", '  echo "fails = $&fails"\n', '  echo "reads_checked = 2"\n',
           '  echo "cells_checked = 32"\n', '  echo "t_write_ns = $&t_write_ns"\n',
-          '  echo "wl_edge_ns = $&wl_edge_ns"\n', '  echo "split_mv = $&split_mv"\n', "end\n",
+          '  echo "wl_edge_ns = $&wl_edge_ns"\n', '  echo "split_mv = $&split_mv"\n',
+          '  echo "wln_min_v = $&wlmin"\n', '  echo "q_low_v = $&qlow"\n',
+          '  echo "i_write_vdda_ua = $&i_write_vdda_ua"\n', '  echo "i_write_vdd_ua = $&i_write_vdd_ua"\n',
+          "end\n",
           ".endc\n", ".end\n"]
+    return "".join(L)
+
+
+# Devices whose terminals the assist can stress, in column16 (xdut): name and (d, g, s, b) nets.
+# The selected row (15) and an unselected one (0): driver stage 2 and the cells' access devices;
+# every device of the assist.  "0" is VSS.
+ASSIST_DEVICES = [
+    ("row15 driver nMOS", ("xdut.wln15", "xdut.xdec.d115", "xdut.xdec.vneg", "0")),
+    ("row15 driver pMOS", ("xdut.wln15", "xdut.xdec.d115", "vddp", "vddp")),
+    ("row0 driver nMOS", ("xdut.wln0", "xdut.xdec.d10", "xdut.xdec.vneg", "0")),
+    ("row0 driver pMOS", ("xdut.wln0", "xdut.xdec.d10", "vddp", "vddp")),
+    ("cell15 P5", ("xdut.xc_15.qn", "xdut.wln15", "xdut.bln", "vdda")),
+    ("cell15 P6", ("xdut.xc_15.q", "xdut.wln15", "xdut.bl", "vdda")),
+    ("cell0 P5", ("xdut.xc_0.qn", "xdut.wln0", "xdut.bln", "vdda")),
+    ("cell0 P6", ("xdut.xc_0.q", "xdut.wln0", "xdut.bl", "vdda")),
+    ("row15 load gates", ("vdda", "xdut.wln15", "vdda", "vdda")),
+    ("assist switch MSW", ("xdut.xdec.vneg", "xdut.xdec.swg", "0", "0")),
+    ("SWG NAND3 nMOS, top", ("xdut.xdec.swg", "xdut.xdec.ad4", "xdut.xdec.sgx", "0")),
+    ("SWG NAND3 nMOS, middle", ("xdut.xdec.sgx", "xdut.wact", "xdut.xdec.sgy", "0")),
+    ("SWG NAND3 nMOS, bottom", ("xdut.xdec.sgy", "xdut.act", "0", "0")),
+    ("SWG NAND3 pMOS on ACT", ("xdut.xdec.swg", "xdut.act", "vddp", "vddp")),
+    ("capacitor driver nMOS", ("xdut.xdec.bdrv", "xdut.xdec.bd2", "0", "0")),
+    ("capacitor driver pMOS", ("xdut.xdec.bdrv", "xdut.xdec.bd2", "vddp", "vddp")),
+]
+
+
+def assistv_deck():
+    """Greatest voltage between any two terminals of the wordline-driver, assist and access
+    devices (ASSIST_DEVICES) during two writes of the critical cell of column16 (0, then 1), from
+    the corner's supply (the row runs it at 1.32 V). Prints vmax_v, the device and pair that
+    set it as an index (vmax_at, into the list in the deck's comments), and the lowest WLN15 and
+    VNEG."""
+    ops = [("w", 15, 0), ("w", 15, 1)]
+    t_end = len(ops) * CYCLE
+    lv = lambda b: "{vdrv}" if b else "0"
+    clk = [(0, "{vdrv}")]
+    for k in range(len(ops)):
+        ts = k * CYCLE
+        clk += [(ts + 10.0, "{vdrv}"), (ts + 10.1, "0"), (ts + 20.0, "0"), (ts + 20.1, "{vdrv}")]
+    nets = [("clk", pwl(clk))] + [(f"a{a}", pwl([(0, lv((15 >> a) & 1))])) for a in range(4)]
+    nets += [("we", pwl([(0, "{vdrv}")])),
+             ("d", pwl([(0, "0"), (20.0, "0"), (20.1, "{vdrv}")]))]
+    L = ["assistv: greatest voltage across any two terminals of wordline-driver, assist and access "
+         "devices in writes\n", HEADER,
+         "* Pairs checked (index: device, terminals):\n"]
+    pairs = []
+    names = "dgsb"
+    for dev, nodes in ASSIST_DEVICES:
+        for i in range(4):
+            for j in range(i + 1, 4):
+                if nodes[i] == nodes[j]:
+                    continue
+                pairs.append((dev, names[i] + names[j], nodes[i], nodes[j]))
+    for k, (dev, tp, a, b) in enumerate(pairs):
+        L.append(f"*   {k}: {dev}, {tp[0]}-{tp[1]}\n")
+    L += [MACRO_OPTIONS, "* supplies: the host logic (vdrv) at the macro's supply in this bench\n",
+          "Vdda vdda 0 {vdd}\n", "Vddp vddp 0 {vdd}\n", "Vdrv vdrv 0 {vdd}\n", "* stimulus\n"]
+    L += drivers(nets)
+    L += ["* circuit\n", ".include spice/column16.sp\n", ".include spice/ses.sp\n",
+          "Xdut clk a0 a1 a2 a3 we d q ses0 ses1 ses2 ses3 vdda vddp 0 column16\n",
+          "Xses ses0 ses1 ses2 ses3 vdrv 0 ses_setting\n",
+          "Xld qb q vdrv 0 sg13g2_inv_1\n", "Xcl q 0 cparasitic c=5f\n"]
+    L += ["* start: the critical cell holds 1 (the first write flips it); the others alternate\n"]
+    for r in range(16):
+        st = 1 if r == 15 else r % 2
+        p = f"xdut.xc_{r}"
+        q, qn = ("{vdd}", "0") if st else ("0", "{vdd}")
+        L.append(f".ic v({p}.q)={q} v({p}.qn)={qn} v({p}.s1)={q} v({p}.s0)={qn}\n")
+    L += [f".tran 20p {t_end:g}n 0 0.2n uic\n"]
+    save = sorted({n for _, nodes in ASSIST_DEVICES for n in nodes if n != "0"})
+    L += [".save " + " ".join(f"v({n})" for n in save) + "\n", ".control\n", "run\n"]
+    L += reached(t_end, "assistv") + ok_lines()
+    vx = lambda n: "0" if n == "0" else f"v({n})"
+    L += ["let vmax = 0\n", "let vat = -1\n"]
+    for k, (dev, tp, a, b) in enumerate(pairs):
+        L += [f"let dv = abs({vx(a)} - {vx(b)})\n",
+              f"meas tran m{k} max dv from=5n to={t_end:g}n\n",
+              f"if m{k} gt vmax\n  let vmax = m{k}\n  let vat = {k}\nend\n"]
+    L += [f"meas tran wlmin min v(xdut.wln15) from=5n to={t_end:g}n\n",
+          f"meas tran vnmin min v(xdut.xdec.vneg) from=5n to={t_end:g}n\n",
+          "if ok\n", '  echo "vmax_v = $&vmax"\n', '  echo "vmax_at = $&vat"\n',
+          f'  echo "pairs_checked = {len(pairs)}"\n',
+          '  echo "wln_min_v = $&wlmin"\n', '  echo "vneg_min_v = $&vnmin"\n', "end\n",
+          ".endc\n", ".end\n"]
+    return "".join(L)
+
+
+def wrua_deck():
+    """Unassisted write margin (design-review R7: measured first, kept on record): one cell12t on
+    a bitline pair with its precharge and write driver, its wordline from a kit buffer that goes
+    only to VSS (no assist), written from 1 to 0 in a 10 ns wordline pulse. Prints the lowest
+    V(Q) in the pulse (P3's gate), whether the S pair had flipped 10 ns after the wordline closed
+    (s_flipped, 1 or 0) and whether the whole cell had (flipped, 1 or 0)."""
+    L = ["wrua: unassisted write of one cell, 1 -> 0 in a 10 ns wordline pulse\n", HEADER,
+         ".option method=gear reltol=1e-4\n",
+         "* supplies\n", "Vdd vdd 0 {vdd}\n", "Vdrv vdrv 0 {vdrv}\n",
+         "* stimulus: kit buffers on vdrv, 100 ps edges; the wordline low level is VSS\n"]
+    nets = [("pren", square([0.5], [12.5], "0", "{vdrv}")),
+            ("wact", square([1.0], [12.0], "0", "{vdrv}")),
+            ("wln", square([1.5], [11.5], "{vdrv}", "0")),
+            ("d", pwl([(0, "0")]))]
+    L += drivers(nets)
+    L += ["* circuit: one cell, a column's bitline load (16 cells' wire and drains as 20 fF)\n",
+          "Xc bl bln wln vdd 0 cell12t\n", "Xpc bl bln pren vdd precharge\n",
+          "Xwd bl bln d pren wact vdd 0 wdrv\n",
+          "XWB bl 0 cparasitic c=20f\n", "XWBN bln 0 cparasitic c=20f\n",
+          "* the rest of the wordline: 15 cells' access gates and wire\n", "XL wln vdd wlload\n",
+          "* start: the cell holds 1\n",
+          ".ic v(xc.q)={vdd} v(xc.qn)=0 v(xc.s1)={vdd} v(xc.s0)=0\n",
+          ".tran 20p 25n\n",
+          ".save v(xc.q) v(xc.qn) v(xc.s0) v(xc.s1) v(wln)\n", ".control\n", "run\n",
+          "meas tran qlow min v(xc.q) from=1.5n to=11.6n\n",
+          "meas tran s0e find v(xc.s0) at=21.5n\n", "meas tran s1e find v(xc.s1) at=21.5n\n",
+          "meas tran qe find v(xc.q) at=21.5n\n", "meas tran qne find v(xc.qn) at=21.5n\n",
+          "let s_flipped = 0\n", "if s0e gt s1e\n  let s_flipped = 1\nend\n",
+          "let flipped = 0\n", "if (s0e gt s1e) and (qne gt qe)\n  let flipped = 1\nend\n",
+          'echo "q_low_v = $&qlow"\n', 'echo "s_flipped = $&s_flipped"\n',
+          'echo "flipped = $&flipped"\n', ".endc\n", ".end\n"]
     return "".join(L)
 
 
@@ -620,7 +771,9 @@ def main():
                        ("benches/strikemc.sp", strikemc_deck()),
                        ("benches/checkerboard.sp", checkerboard_deck()),
                        ("benches/read.sp", read_deck()), ("benches/standby.sp", standby_deck()),
-                       ("benches/wrmm.sp", wrmm_deck())):
+                       ("benches/wrmm.sp", wrmm_deck()),
+                       ("benches/assistv.sp", assistv_deck()),
+                       ("benches/wrua.sp", wrua_deck())):
         with open(os.path.join(ROOT, name), "w") as f:
             f.write(text)
     return 0

@@ -37,7 +37,7 @@ XP5 QN WLN BLN VDD sg13_lv_pmos w=0.45u l=0.13u ad=0.108p as=0.0765p pd=0.48u ps
 * Q access to BL, as P5
 XP6 Q WLN BL VDD sg13_lv_pmos w=0.45u l=0.13u ad=0.108p as=0.0765p pd=0.48u ps=0.64u
 * QN pull-down, upper, gate S0: pMOS follower, passes the weak 0 (about |Vtp|), read path;
-* 0.6/0.13, twice the access width, so that a read lifts QN less and it settles back sooner
+* 0.6/0.13, wider than the 0.45 um access device, so that a read lifts QN less and it settles back
 XP7 QN S0 M0 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.144p as=0.204p pd=0.48u ps=1.28u
 * QN pull-down, lower, gate Q: 0.6/0.13, as P7, so that the read path is set by the pMOS devices
 XN2 M0 Q VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.28u ps=1.28u
