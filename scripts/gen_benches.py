@@ -166,14 +166,18 @@ def strike_deck():
          "* stimulus: kit buffers on vdrv, 100 ps edges. PREN low = precharge; WLN active low\n"]
     acc_on = [t + 0.5 for t in writes] + [t + 0.5 for t in reads]
     acc_off = [t + 12.5 for t in writes] + [t + 5.5 for t in reads]
-    # the wordlines come from the real row decoder (so a write is assisted as in the macro):
+    # the wordlines come from the real row decoder (so a write is assisted as in the macro);
+    # ACT leads the wordline by the decoder's delay (about 0.4 ns at ss -40 C), so that the read
+    # wordline is open from about +1.5 to +4.5 ns and the after-read strike (+5.0 ns) comes 0.5 ns
+    # after it has closed, as with the buffer-driven wordlines before (with ACT falling at +4.5 ns
+    # the strike hit the closing wordline, still at 0.18 V, at ss -40 C):
     # ACT opens the addressed row, WACT (= ACT in a write, as ctrl makes it) drives the bitlines
     # and starts the assist, SEEN is high in read cycles; the address is set at each cycle's
     # start, while PREN is low and the decoder's latches are open
     nets = [("pren", square(acc_on, acc_off, "0", "{vdrv}")),
-            ("act", square([t + 1.0 for t in writes] + [t + 1.5 for t in reads],
-                           [t + 11.0 for t in writes] + [t + 4.5 for t in reads], "0", "{vdrv}")),
-            ("wact", square([t + 1.0 for t in writes], [t + 11.0 for t in writes], "0", "{vdrv}")),
+            ("act", square([t + 1.1 for t in writes] + [t + 1.1 for t in reads],
+                           [t + 11.1 for t in writes] + [t + 4.1 for t in reads], "0", "{vdrv}")),
+            ("wact", square([t + 1.1 for t in writes], [t + 11.1 for t in writes], "0", "{vdrv}")),
             ("seen", pwl([(0, "0"), (reads[0], "0"), (reads[0] + 0.1, "{vdrv}")]))]
     rows_in_cycle = list(wrow) + list(range(4))
     starts = writes + reads
