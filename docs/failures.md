@@ -90,3 +90,101 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
 - **Fix:** reltol=1e-4 with gear for the macro benches: the whole 1280 ns ran at tt, ss and fs
   (about 48 min a run with six runs side by side). Every macro bench now prints no figure when
   its transient ends early, so a stop can never pass as a result.
+
+## The S pair stayed inverted after a strike at 1.08 V cold (cell12t, design review V1, V3)
+- **Failed:** strike bench, fs_1v08_m40c (sign-off run of commit 14dbffc): flips_s0 = 2,
+  flips_s1 = 2, flips_s0s1 = 4, after a write and after a read; the review saw the same and worse
+  at ss, 1.08 V, -40 C (S0 stranded at 1.31 V, S1 at 0.18 V for 3 us).
+- **Cause, from a DC analysis** (one P1 and one N1 on the kit's models, 1.08 V, 2026-12-24): after
+  the strike S0 sits above VDD (about 1.3 V, held by P3's drain junction) and its only pull-down,
+  N3, is gated by S1; S1 is held by P1, whose gate is QN's weak 0, against N1, gated by S0. At
+  ss -40 C, P1 (1.0/0.13) gives 2.4 uA at a gate of 0.50 V and 0.76 uA at 0.55 V, against N1
+  (0.15/2.0) with its gate at 1.3 V: 11 uA (0.15/4.0: 5.9 uA; 0.15/10: 2.5 uA). With P1 at 1 um
+  S1 falls to 0.24 V (QN 0.50 V) and N3 is off: S0 floats, the pair stays inverted until leakage
+  brings S0 down. QN's weak 0 after a read (the worst start) is set by P7's subthreshold decay:
+  from 0.75 V it reaches 0.58 V 0.5 ns later, 0.48 V after 20 ns, 0.38 V after 1 us (ss -40 C);
+  a 4x wider P7 lowers it by 40 mV only. The criterion is the sign at strike + 5 ns, so S0 must
+  also come down within 5 ns: through N3, whose gate (N1's, by symmetry) is on S0 as load. A
+  longer N1/N3 is weaker against P1 but its gate (0.15 x L) loads S0 and slows that discharge;
+  a stronger P1 costs only area and its gate's load on QN.
+- **Attempts** (one-cell dev bench: write through the access path with its precharge and write
+  driver, read, strike 20 ns after the write and 0.5 ns after the read; ss 1.08 V -40 C; the
+  write's wordline at -0.3 V, the later assist's role, so that the cell is written at all;
+  2026-12-24; "+5 ns" is S1-S0 at strike + 5 ns, negative = flipped):
+  1. P1/P3 1.0, N1/N3 0.15/2.0 (the first cut): after a write recovered (QN written to 0.31 V);
+     70 fC on S0 after a read flipped (+5 ns -0.97 V, still -0.95 V at 85 ns, Q-QN +0.12 V: the
+     split state of V3).
+  2. N1/N3 0.15/4.0: after a read -0.92 V, flipped; N1/N3 0.15/10 without the assist: the write
+     itself failed. P1/P3 2.0 (two fingers) with N1/N3 0.15/4.0: recovered at the end but
+     -0.81 V at +5 ns (flipped by the criterion). P7/P8 and N2/N4 1.2 um: worse, Q itself flipped
+     (with S1 knocked down, P8 opens Q's pull-down P8-N4).
+  3. P1/P3 3.0, N1/N3 0.15/6: -0.15 V at +5 ns (flipped); P1/P3 4.0 with N1/N3 0.15/10: -0.30 V;
+     P1/P3 4.0 with N1/N3 0.15/4.0: +0.95 V, S0+S1 +0.10 V (thin); P1/P3 3.0 with 0.15/2.0: S0+S1
+     after a read -0.93 V; **P1/P3 4.0 with N1/N3 0.15/2.0: +1.08 V (S0) and +1.06 V (S0+S1)**, at
+     fs -40 C +1.08 V for both even without the assist.
+- **Weighed and not taken:** P7/P8 in their own n-well tied to QN/Q (no body effect) lowers the
+  weak 0 by 60-75 mV (dev transient), but it gives QN an n-well junction to the substrate: in
+  state 0 a strike through that well pulls the high QN down, a 1 -> 0 upset of a node that the
+  cell keeps to pMOS diffusions so that it has none; it also costs a well spacing in each cell.
+  Capacitance on S0/S1: to keep 70 fC from lifting S0 past VDD it would need about 65 fF a node
+  (about 5 um2 of MOS gate each), and it slows N3's discharge of S0 as much.
+- **Fix:** P1/P3 4.0/0.13 in four 1 um fingers (two inner drains on S1/S0); N1/N3 stay 0.15/2.0.
+  Strike bench (wordlines then from kit buffers, unassisted), 2026-12-24, commit fcfb2d5: every
+  strike and start recovers at tt_1v20_27c, ss_1v08_125c, ff_1v32_m40c, sf_1v08_125c and
+  fs_1v08_m40c (flips 0, unwritten 0). Area: two more fingers pairs each, about 4 um2 more a
+  cell by estimate (layout not drawn).
+
+## The write assist, first cut (rowdec: VNEG bootstrap)
+- **Built:** the 16 row drivers' pull-down nMOS share a source VNEG; a 4 um switch holds it at
+  VSS; in a write, about 0.5 ns after WACT rises (the selected WLN is at VSS by then), the switch
+  opens and a kit MIM capacitor (cap_cmim) driven from VDD to VSS pulls VNEG, and the selected
+  WLN through its driver, below VSS. Benches: assistv (column16, two writes, every terminal pair
+  of the drivers, the assist and the access devices, at 1.32 V) and wrmm.
+- **Failed, in order (assistv and wrmm, dev runs, 2026-12-24):**
+  1. No boost: the capacitor's driver had an even number of stages and held its plate high.
+  2. VNEG rose to +0.17 V instead: the switch's gate, pulled to VNEG to keep the switch off,
+     dumped its 1.32 V charge (about 7 fF) into VNEG. Fix: the switch's gate goes to VSS; while
+     VNEG is boosted the switch sees VGS = the depth, 0.1-0.15 V, below threshold.
+  3. 1.53 V at ff 1.32 V: with CB 2.3 x 2.3 um the depth was 0.20-0.21 V; VDD to WLN or VNEG is
+     the stress of every access device (gate to the '1' bitline and to its n-well), every
+     unselected driver nMOS and the selected driver pMOS. The depth of a capacitive divider is in
+     proportion to VDD, so 0.18 V at 1.32 V leaves at most 0.147 V at 1.08 V. A threshold clamp
+     was not used: its level moves by 0.2-0.3 V over corners and temperature.
+  4. 1.56 V (ss 1.32 V -40 C) inside the switch's NAND3: with ACT on top of the stack, its inner
+     nodes floated at VSS when ACT fell and the falling gates coupled them to -0.26 V. Fix: ACT,
+     the first input to fall, at the bottom.
+  5. 1.53 V gate to body on the NAND3's top device: the delayed WACT came from a long-channel
+     stage that the NAND's rising inner node kicked 0.2 V above VDD. Fix: a short-channel last
+     stage.
+  6. 0.02 V more depth at 1.32 V from the release order: released on WACT through three stages,
+     the switch closed after the selected row's driver gate had fallen and coupled VNEG down.
+     Fix: the switch's gate is NAND3(ACT, WACT, WACT delayed), on one stage after ACT falls.
+- **Result:** CB 1.8 x 1.8 um (about 4.9 fF). assistv, 1.32 V, 2026-12-24: greatest voltage
+  1.478 V (ss -40 C), 1.475 V (ss 125 C), 1.472 V (ff -40 C), 1.465 V (ff 125 C), set by VDD to
+  VNEG; VNEG at least -0.158 V. At 1.08 V ss -40 C the selected WLN reaches -0.126 V (wrmm).
+  With that little assist the write at ss -40 C took 6-7.6 ns with 0.3/0.13 access devices (wrmm,
+  two samples, CB 1.6 x 1.6 um): P1's and P3's 4 um gates load Q and QN; the access devices
+  went to 0.45/0.13 (dev bench, ss -40 C, WLN at -0.13 V: S pair crossed 3.9 ns after the
+  wordline opened, against 5.6 ns).
+
+## Supply current at fs_1v08_m40c: the written cells fought the write (design review V2)
+- **Failed:** checkerboard at fs_1v08_m40c, sign-off run of commit 14dbffc: 108.7 uA (VDDA 54.5,
+  VDD 54.2) against 47-56 uA at the other corners.
+- **Where it flows:** wrmm (column16, supply currents over the write of 0 and the precharge after
+  it, 10-30 ns) on the first cut (commit 5772d54 with the current wrmm deck), 2026-12-24: VDDA
+  5.6-5.9 uA at fs -40 C against 1.0-1.05 uA at fs 125 C; VDD 19.4-19.6 uA against 17.5 uA; write
+  time 10.75 ns, longer than the wordline (fails = 2 at -40 C). One-cell dev bench (fs -40 C, a
+  write of 1, each device's current averaged over the 10 ns wordline): 3.7 uA through P1 and N1
+  (VDDA: P1 turns on as QN falls while N1 is still on, S0 not yet down) and 5.2 uA through N4
+  (VDD: the write driver's high bitline through P6 into Q and down P8-N4; P8 stays on while S1
+  stays low, and N4's gate is QN's weak 0, 0.5 V, on a fast nMOS).
+- **Cause:** at fs -40 C the access pMOS pulls the 0 side only to |Vtp| (0.50 V), so P3 (1 um)
+  barely beat N3 and the S pair flipped after the wordline had closed; both crowbars ran through
+  the whole write pulse and past it, in every cell of the written word. Sixteen columns, half the
+  cycles writes: the 45 uA more of VDDA and 12 uA more of VDD.
+- **After the fixes above** (P1/P3 4 um, access 0.45 um, the write assist): wrmm at fs -40 C,
+  2 samples, 2026-12-24: VDDA 1.28-1.41 uA (1.16-1.21 uA at 125 C), write time 2.6-2.8 ns; VDD
+  20.5-20.6 uA (20.8 uA at 125 C; the assist's switch, capacitor and deeper wordline add about
+  3 uA in this bench, whose decoder and control serve one column rather than sixteen). Dev bench,
+  same write with the new sizes and the wordline at -0.12 V: N4 0.8 uA. The checkerboard at fs
+  was not rerun.
