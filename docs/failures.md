@@ -128,11 +128,23 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
   cell keeps to pMOS diffusions so that it has none; it also costs a well spacing in each cell.
   Capacitance on S0/S1: to keep 70 fC from lifting S0 past VDD it would need about 65 fF a node
   (about 5 um2 of MOS gate each), and it slows N3's discharge of S0 as much.
-- **Fix:** P1/P3 4.0/0.13 in four 1 um fingers (two inner drains on S1/S0); N1/N3 stay 0.15/2.0.
-  Strike bench (wordlines then from kit buffers, unassisted), 2026-12-24, commit fcfb2d5: every
-  strike and start recovers at tt_1v20_27c, ss_1v08_125c, ff_1v32_m40c, sf_1v08_125c and
-  fs_1v08_m40c (flips 0, unwritten 0). Area: two more fingers pairs each, about 4 um2 more a
-  cell by estimate (layout not drawn).
+- **First fix:** P1/P3 4.0/0.13 in four 1 um fingers; N1/N3 stay 0.15/2.0. Strike bench (its
+  wordlines then from kit buffers, unassisted), 2026-12-24, commit fcfb2d5: every strike and start
+  recovers at tt_1v20_27c, ss_1v08_125c, ff_1v32_m40c, sf_1v08_125c and fs_1v08_m40c.
+- **Still failed at ss 1.08 V -40 C** (the project's rows strike_*_cold; strike bench with the
+  real row decoder and assisted writes, commits 3cce3df and a9e6714, 2026-12-24): flips_s0 1,
+  flips_s1 1, flips_s0s1 2, all struck 0.5 ns after a read (QN at 0.55 V, higher than in the
+  one-cell dev bench); each recovered by the end, but S1-S0 was still inverted at strike + 5 ns
+  (-0.69 V for S0, -0.88 V for S0+S1). Every other start recovered.
+- **Three more attempts, on that bench at ss -40 C** (cell12t edited in a copy of the run):
+  P1/P3 6.0 (six fingers): S0 and S1 recover, S0+S1 after a read still -0.03 V at + 5 ns (2
+  flips); P7/P8 1.2 um: no better (4 flips), and with P1/P3 6.0 worse than 6.0 alone; P1/P3 6.0
+  with N1/N3 0.15/1.5 or 0.15/3.0: S0+S1 -0.18 V (2 flips); **P1/P3 8.0 (eight fingers): no flip
+  (S1-S0 +1.06 V for S0, +1.04 V for S0+S1 at + 5 ns)**. The cost shows in Q: P3's drain-gate
+  overlap couples S0's fall into Q, so Q-QN at + 5 ns after a read drops to 0.075 V (0.45 V with
+  4 um); it stays right.
+- **Fix:** P1/P3 8.0/0.13 in eight 1 um fingers (four inner drains on S1/S0). Figures of the
+  committed cell: docs/review.md's run, or the report of the run that follows this change.
 
 ## The write assist, first cut (rowdec: VNEG bootstrap)
 - **Built:** the 16 row drivers' pull-down nMOS share a source VNEG; a 4 um switch holds it at
