@@ -4,9 +4,10 @@ export PYTHONPATH := $(CURDIR)/python
 GENERATED = spice/array.sp spice/sram16x16.sp spice/column16.sp \
             benches/strike.sp benches/strikemc.sp benches/checkerboard.sp benches/read.sp \
             benches/standby.sp benches/wrmm.sp \
-            spice/rowdec.sp benches/decctrl.sp benches/sa.sp benches/sedelay.sp
+            spice/rowdec.sp benches/decctrl.sp benches/sa.sp benches/sedelay.sp \
+            benches/tilestrike.sp
 
-.PHONY: all levels benches generated check-generated pytest sim signoff test
+.PHONY: all levels benches generated check-generated pytest sim signoff test layout
 
 all: generated
 
@@ -19,6 +20,12 @@ benches:
 	$(PYTHON) scripts/gen_decctrl.py
 	$(PYTHON) scripts/gen_sa.py
 	$(PYTHON) scripts/gen_sed.py
+	$(PYTHON) scripts/gen_tilestrike.py
+
+# the drawn tile's GDS (needs a Python with the klayout module); built, never committed
+KLAYOUT_PYTHON ?= $(PYTHON)
+layout:
+	$(KLAYOUT_PYTHON) layout/tile2x4.py build/gds/tile2x4.gds
 
 generated: levels benches
 

@@ -55,6 +55,7 @@ M2PAD = 380       # isolated Metal2/Metal3 pad: area >= 0.144 um2 (Mn.d)
 NW_ENC = 310      # NW.c
 PSD_ENC = 300     # pSD.c (180) and pSD over a pMOS gate (300)
 TRACK = 390       # Metal1 track pitch: 210 + 180 (M1.b)
+ENDV = 150        # Metal1 beyond a contact or via centre: 80 + 50 (M1.c1), 95 + 50 (V1.c1)
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
           "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
@@ -141,7 +142,7 @@ def y_plan():
     y["b"] = y["a"] + TRACK                        # S1 -> N3 gate line
     y["qn"] = y["b"] + TRACK                       # QN track
     y["q"] = y["qn"] + TRACK                       # Q track
-    y["p_b"] = y["q"] + PAD // 2 + 80              # P row bottom: poly pads 70 (Gat.d) + margin
+    y["p_b"] = y["q"] + M1W // 2 + 180 + ENDV - 150  # P row bottom: its Metal1 180 over the Q track
     y["c0"] = y["p_b"] + 150                       # P row bottom contact row
     y["p_t"] = y["p_b"] + max(W["P1"], W["P3"], W["P8"], W["P7"], PAD)
     y["v"] = y["p_t"] + 160                        # VDD line (M1) and rail (M3)
@@ -167,7 +168,7 @@ def draw_half(g, y, c):
     half.box("GatPoly", n1_g0, y["n1"] - W["N1"] // 2 - GEXT, n1_g1, y["n1"] + W["N1"] // 2 + GEXT)
     for x in (g["x_m1"], g["x_vss"], x_s):
         half.cont(x, y["n_c"])
-    half.box("Metal1", g["x_vss"] - M1W // 2, y["rail"], g["x_vss"] + M1W // 2, y["n_c"] + 105)
+    half.box("Metal1", g["x_vss"] - M1W // 2, y["rail"], g["x_vss"] + M1W // 2, y["n_c"] + ENDV)
     half.sq("Metal1", g["x_m1"], y["n_c"], PAD)
     half.via(1, g["x_m1"], y["n_c"])
     half.sq("Metal1", x_s, y["n_c"], PAD)
@@ -190,24 +191,24 @@ def draw_half(g, y, c):
         half.cont(g["x_q8"], yc0 + 340 * k)
     half.cont(g["x_bl"], yc0)
     top8 = yc0 + 340 * (n8 - 1)
-    for x in (g["x_m1"], g["x_q8"]):
-        half.box("Metal1", x - M1W // 2, yc0 - 105, x + M1W // 2, top8 + 105)
+    half.box("Metal1", g["x_m1"] - PAD // 2, yc0 - ENDV, g["x_m1"] + PAD // 2, top8 + ENDV)
+    half.box("Metal1", g["x_q8"] - M1W // 2, yc0 - ENDV, g["x_q8"] + M1W // 2, top8 + ENDV)
     half.via(1, g["x_m1"], yc0)
-    half.box("Metal1", g["x_q8"] - M1W // 2, yc0 - 105, g["x_bl"] + M1W // 2, yc0 + 105)  # Q bar
+    half.box("Metal1", g["x_q8"] - M1W // 2, yc0 - ENDV, g["x_bl"] + M1W // 2, yc0 + 105)  # Q bar
     # VDD: two contact columns in the VDD diffusion, strips up to the VDD line
     x_vdd = [g["p4_g1"] + 140 + CNT // 2, g["p1_g0"] - 110 - CNT // 2]
     n1c = ncont(W["P1"])
     for x in x_vdd:
         for k in range(n1c):
             half.cont(x, yc0 + 340 * k)
-        half.box("Metal1", x - M1W // 2, yc0 - 105, x + M1W // 2, y["v"])
+        half.box("Metal1", x - M1W // 2, yc0 - ENDV, x + M1W // 2, y["v"])
     half.box("Metal1", x_vdd[0] - M1W // 2, y["v"] - M1W // 2, x_vdd[1] + M1W // 2, y["v"] + M1W // 2)
     # P1's S1 drain: contact column and strip, a bar to the S link, Via1
     for k in range(n1c):
         half.cont(g["x_sd"], yc0 + 340 * k)
     top1 = yc0 + 340 * (n1c - 1)
-    half.box("Metal1", g["x_sd"] - M1W // 2, yc0 - 105, g["x_sd"] + M1W // 2, top1 + 105)
-    half.box("Metal1", g["x_sd"] - M1W // 2, yc0 - 105, x_s + M1W // 2, yc0 + 105)
+    half.box("Metal1", g["x_sd"] - M1W // 2, yc0 - ENDV, g["x_sd"] + M1W // 2, top1 + ENDV)
+    half.box("Metal1", g["x_sd"] - M1W // 2, yc0 - ENDV, x_s + M1W // 2, yc0 + 105)
     half.via(1, x_s, yc0)
     # M1-node link (N4's drain to P8's source) and S link (N1's pad to the S poly), Metal2
     half.box("Metal2", g["x_m1"] - M2W // 2, y["n_c"] - 145, g["x_m1"] + M2W // 2, yc0 + 145)
@@ -229,7 +230,7 @@ def draw_half(g, y, c):
     half.via(1, x_bl, h)
     half.box("Metal2", x_bl - BLW // 2, 0, x_bl + BLW // 2, 2 * h)     # bitline, both rows
     # Q link: P6's drain down to P4's Q pad (on the right half: QN's)
-    half.box("Metal1", x_bl - M1W // 2, yc0 - 105, x_bl + M1W // 2, h - 445)
+    half.box("Metal1", x_bl - M1W // 2, yc0 - ENDV, x_bl + M1W // 2, h - 525 + ENDV)
     # pMOS diffusions, for pSD
     half.pact = [(g["m"], yp, g["p_end"], yp + W["P1"]),
                  (x_bl - W["P6"] // 2, h - 675, x_bl + W["P6"] // 2, h + 150)]
@@ -263,7 +264,7 @@ def draw_cell():
     x_n2j = x_n2g - 490
     extra.box("GatPoly", xr(gr["n4_g1"]), y["n_b"] - GEXT, xr(gr["n4_g0"]), yqn + 65)
     extra.box("GatPoly", x_n2j, yqn - 65, xr(gr["n4_g0"]), yqn + 65)
-    extra.box("GatPoly", x_n2j - 65, yqn - 65, x_n2j + 65, yq)
+    extra.box("GatPoly", x_n2j - PAD // 2, yqn - 65, x_n2j + PAD // 2, yq)
     # P4/P1 gates (QN) from the QN track up; P2/P3 gates (Q) from the Q track up
     x_p4g, x_p1g = (gl["p4_g0"] + gl["p4_g1"]) // 2, (gl["p1_g0"] + gl["p1_g1"]) // 2
     x_p2g, x_p3g = xr((gr["p4_g0"] + gr["p4_g1"]) // 2), xr((gr["p1_g0"] + gr["p1_g1"]) // 2)
@@ -307,7 +308,7 @@ def draw_cell():
     extra.sq("Metal1", c, yw, PAD)
     # VSS: ptap under the Metal1 rail, contacts every 520 nm
     extra.box("Activ", 0, 0, width, 300)
-    extra.box("pSD", 0, -30, width, 330)
+    extra.box("pSD", -30, -30, width + 30, 330)     # pSD.c1
     extra.box("Metal1", 0, 0, width, 300)
     for k in range(width // 520):
         extra.cont(260 + 520 * k, y["rail"])
@@ -321,7 +322,7 @@ def draw_cell():
     extra.via(2, c, y["rail"])
     extra.sq("Metal3", c, y["rail"], M2PAD)
     extra.via(3, c, y["rail"])
-    extra.box("Metal4", c - 200, y["rail"], c + 200, 2 * h - y["rail"])
+    extra.box("Metal4", c - 200, 0, c + 200, 2 * h)
     # NWell over the P row and the access devices (merges with the mirrored row's)
     extra.box("NWell", -(m + NW_ENC), y["p_b"] - NW_ENC, width + m + NW_ENC, h)
     cell.add(extra)
