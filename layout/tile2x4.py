@@ -100,33 +100,39 @@ class Cell:
         self.labels += other.labels
 
 
-def x_plan(spacing):
+# the left half's devices and their mirror images in the right half (Q <-> QN, S1 <-> S0)
+LEFT = {"P8": "P8", "P4": "P4", "P1": "P1", "P6": "P6", "N4": "N4", "N1": "N1"}
+RIGHT = {"P8": "P7", "P4": "P2", "P1": "P3", "P6": "P5", "N4": "N2", "N1": "N3"}
+
+
+def x_plan(spacing, dev):
     """x positions of one half (left-half coordinates) for a given drain spacing, before the
-    middle is known."""
+    middle is known; dev names the half's devices (LEFT or RIGHT)."""
     m = ACT_SP // 2   # Activ margin to the cell edge
-    g = {"m": m}
+    L_ = {k: L[v] for k, v in dev.items()}
+    g = {"m": m, "dev": dev}
     # P row. P8: M1-node | gate S1 | Q ; P4: Q pad | gate QN | VDD (P1's source) ;
     # P1: VDD | gate QN | S1
     g["p8_g0"] = m + SD_C
-    g["p8_g1"] = g["p8_g0"] + L["P8"]
+    g["p8_g1"] = g["p8_g0"] + L_["P8"]
     g["p8_end"] = g["p8_g1"] + SD_C
     g["x_m1"] = m + 70 + CNT // 2                 # P8's M1-node contact (and N4's)
     g["x_q8"] = g["p8_g1"] + 110 + CNT // 2       # P8's Q contact
     g["p4_a"] = g["p8_end"] + ACT_SP              # P4's Q pad
     g["x_bl"] = g["p4_a"] + PAD // 2              # P4's Q contact, P6 and the bitline above it
     g["p4_g0"] = g["p4_a"] + SD_PAD
-    g["p4_g1"] = g["p4_g0"] + L["P4"]
+    g["p4_g1"] = g["p4_g0"] + L_["P4"]
     # P1's S1 drain starts `spacing` after P4's Q drain ends (at P4's gate)
     g["p1_g1"] = g["p4_g0"] + spacing
-    g["p1_g0"] = g["p1_g1"] - L["P1"]
+    g["p1_g0"] = g["p1_g1"] - L_["P1"]
     g["p_end"] = g["p1_g1"] + SD_C
     g["x_sd"] = g["p1_g1"] + 110 + CNT // 2       # P1's S1 contact column
     # N row. N4: M1-node | gate QN | VSS (shared with N1) ; N1: VSS | gate S0 (long) | S1 pad
     g["n4_g0"] = m + SD_C
-    g["n4_g1"] = g["n4_g0"] + L["N4"]
+    g["n4_g1"] = g["n4_g0"] + L_["N4"]
     g["x_vss"] = g["n4_g1"] + 110 + CNT // 2
     g["n1_g0"] = g["n4_g1"] + SD_C + 70           # narrow N1: 140 from the VSS contact (Gat.d)
-    g["n1_g1"] = g["n1_g0"] + L["N1"]
+    g["n1_g1"] = g["n1_g0"] + L_["N1"]
     g["n_end"] = g["n1_g1"] + SD_PAD
     return g
 
@@ -157,15 +163,16 @@ def y_plan():
 def draw_half(g, y, c):
     """One half in left-half coordinates: Q side (or, mirrored, QN side), middle at c."""
     half = Cell()
+    W_ = {k: W[v] for k, v in g["dev"].items()}
     m, h = g["m"], y["h"]
     x_s = c - m - 150                              # the S link: S1 pad of the N row, P1's drain
     shift_n = c - m - g["n_end"]                   # N row stretched to the middle (VSS region)
     n1_g0, n1_g1 = g["n1_g0"] + shift_n, g["n1_g1"] + shift_n
     # ------------------------------------------------------------ N row
-    half.box("Activ", m, y["n_b"], g["n4_g1"] + SD_C, y["n_b"] + W["N4"])
-    half.box("Activ", g["n4_g1"] + SD_C, y["n1"] - W["N1"] // 2, n1_g1 + 70, y["n1"] + W["N1"] // 2)
+    half.box("Activ", m, y["n_b"], g["n4_g1"] + SD_C, y["n_b"] + W_["N4"])
+    half.box("Activ", g["n4_g1"] + SD_C, y["n1"] - W_["N1"] // 2, n1_g1 + 70, y["n1"] + W_["N1"] // 2)
     half.box("Activ", n1_g1 + 70, y["n_b"], c - m, y["n_b"] + PAD)
-    half.box("GatPoly", n1_g0, y["n1"] - W["N1"] // 2 - GEXT, n1_g1, y["n1"] + W["N1"] // 2 + GEXT)
+    half.box("GatPoly", n1_g0, y["n1"] - W_["N1"] // 2 - GEXT, n1_g1, y["n1"] + W_["N1"] // 2 + GEXT)
     for x in (g["x_m1"], g["x_vss"], x_s):
         half.cont(x, y["n_c"])
     half.box("Metal1", g["x_vss"] - M1W // 2, y["rail"], g["x_vss"] + M1W // 2, y["n_c"] + ENDV)
@@ -175,17 +182,17 @@ def draw_half(g, y, c):
     half.via(1, x_s, y["n_c"])
     # ------------------------------------------------------------ P row
     yp, yc0 = y["p_b"], y["c0"]
-    half.box("Activ", m, yp, g["p8_end"], yp + W["P8"])                          # P8
+    half.box("Activ", m, yp, g["p8_end"], yp + W_["P8"])                          # P8
     half.box("Activ", g["p4_a"], yp, g["p4_a"] + PAD, yp + PAD)                  # P4's Q pad
-    half.box("Activ", g["p4_a"] + PAD, yp, g["p4_g1"] + 70, yp + W["P4"])        # P4's strip
-    half.box("Activ", g["p4_g1"] + 70, yp, g["p_end"], yp + W["P1"])             # VDD + P1
+    half.box("Activ", g["p4_a"] + PAD, yp, g["p4_g1"] + 70, yp + W_["P4"])        # P4's strip
+    half.box("Activ", g["p4_g1"] + 70, yp, g["p_end"], yp + W_["P1"])             # VDD + P1
     half.box("GatPoly", g["p8_g0"], yp - GEXT, g["p8_g1"], y["ps"] + 65)         # P8 gate (S1)
     half.box("GatPoly", g["p8_g0"], y["ps"] - 65, x_s, y["ps"] + 65)             # S1 poly line
     half.sq("GatPoly", x_s, y["ps"], PAD)
     half.cont(x_s, y["ps"])
     half.sq("Metal1", x_s, y["ps"], PAD)
     half.via(1, x_s, y["ps"])
-    n8 = ncont(W["P8"])
+    n8 = ncont(W_["P8"])
     for k in range(n8):
         half.cont(g["x_m1"], yc0 + 340 * k)
         half.cont(g["x_q8"], yc0 + 340 * k)
@@ -197,7 +204,7 @@ def draw_half(g, y, c):
     half.box("Metal1", g["x_q8"] - M1W // 2, yc0 - ENDV, g["x_bl"] + M1W // 2, yc0 + 105)  # Q bar
     # VDD: two contact columns in the VDD diffusion, strips up to the VDD line
     x_vdd = [g["p4_g1"] + 140 + CNT // 2, g["p1_g0"] - 110 - CNT // 2]
-    n1c = ncont(W["P1"])
+    n1c = ncont(W_["P1"])
     for x in x_vdd:
         for k in range(n1c):
             half.cont(x, yc0 + 340 * k)
@@ -223,7 +230,7 @@ def draw_half(g, y, c):
     half.via(2, x_nt, y["v"])
     # ------------------------------------------------------------ access device P6 and BL
     x_bl = g["x_bl"]
-    half.box("Activ", x_bl - W["P6"] // 2, h - 675, x_bl + W["P6"] // 2, h + 150)
+    half.box("Activ", x_bl - W_["P6"] // 2, h - 675, x_bl + W_["P6"] // 2, h + 150)
     half.cont(x_bl, h)
     half.cont(x_bl, h - 525)
     half.sq("Metal1", x_bl, h, PAD)
@@ -232,15 +239,15 @@ def draw_half(g, y, c):
     # Q link: P6's drain down to P4's Q pad (on the right half: QN's)
     half.box("Metal1", x_bl - M1W // 2, yc0 - ENDV, x_bl + M1W // 2, h - 525 + ENDV)
     # pMOS diffusions, for pSD
-    half.pact = [(g["m"], yp, g["p_end"], yp + W["P1"]),
-                 (x_bl - W["P6"] // 2, h - 675, x_bl + W["P6"] // 2, h + 150)]
+    half.pact = [(g["m"], yp, g["p_end"], yp + max(W_["P8"], W_["P4"], W_["P1"], PAD)),
+                 (x_bl - W_["P6"] // 2, h - 675, x_bl + W_["P6"] // 2, h + 150)]
     half.n1 = (n1_g0, n1_g1)
     return half
 
 
 def draw_cell():
     """The row-0 cell: returns (Cell, width, height)."""
-    gl, gr = x_plan(Q_S_MIN), x_plan(QN_S_MIN)
+    gl, gr = x_plan(Q_S_MIN, LEFT), x_plan(QN_S_MIN, RIGHT)
     y = y_plan()
     h = y["h"]
     m = gl["m"]
