@@ -90,3 +90,43 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
 - **Fix:** reltol=1e-4 with gear for the macro benches: the whole 1280 ns ran at tt, ss and fs
   (about 48 min a run with six runs side by side). Every macro bench now prints no figure when
   its transient ends early, so a stop can never pass as a result.
+
+## The first drawing of the tile broke ordinary logic rules (layout/tile2x4.py)
+- **Failed:** `signoff run signoff/tile.toml --only drc,lvs`, 2026-12-24, first script (commit
+  331b111): LVS matched, DRC found M1.c1 (136, contacts 25 nm inside the ends of 0.21 um Metal1
+  strips), V1.c1 (40, the same at Via1), M1.d (16, P8's and P7's single-contact Metal1 at
+  0.21 x 0.21 um), M1.b (56, the P row's Metal1 0.17 um above the Q track), Gat.b (8, a 0.175 um
+  notch between N2's gate jog and its pad), pSD.c1 (4, the ptap's pSD flush with its Activ at the
+  tile's ends) and M4.c1 (8, the VSS strap ending on its Via3).
+- **Cause:** Metal1 strips ended 105 nm (half a track) past a contact or via centre where the kit
+  wants a 50 nm end cap; a lone contact's pad under Metal1's least area; the P row placed by its
+  poly pads alone.
+- **Fix:** strips end 150 nm past each contact or via centre (ENDV), lone pads 0.30 um square, the
+  P row 0.18 um of Metal1 above the Q track, the jog's riser as wide as its pad, pSD 30 nm past the
+  ptap, the Metal4 strap over the whole tile: DRC clean, LVS match (same command, commit 50e5c58).
+
+## Tile strike at fs_1v08_m40c (drawn tile, cell of commit 94da310)
+- **Failed:** `signoff sim signoff/tile.toml tilestrike --corner fs_1v08_m40c`, 2026-12-24
+  (commit ca6f706), extracted tile: unwritten = 2, so no flips figure. 20 ns after row 1's write
+  wordline closed, its cells written to 1 still held S1 - S0 = -0.80 V (Q - QN only 0.33 V): the S
+  pair had not flipped; the cells written to 0 had S1 - S0 of only -0.26 and -0.36 V and were
+  inverted by their strikes. The same corner on the schematic tile (`--schematic`): unwritten = 0,
+  flips = 4 (70 fC on S0 in state 1, on S1 in state 0, 50 fC on S0+S1 in both states invert the S
+  pair at strike + 5 ns; it recovers by the end). tt, ss_1v08_125c, ff_1v32_m40c and sf_1v08_125c:
+  flips = 0 on the extracted tile.
+- **Cause:** the cell's weak 0 at |Vtp| on P1's/P3's gates at fs -40 C (the strike-after-read
+  entry above, design-review V1); the drawn wires add about 2.6-2.9 fF to S0 and S1 and 2.7-3.2 fF
+  to Q and QN (extracted, per cell), which slow the S pair's flip after a write further.
+- **Fix:** not in the layout: the cell's resizing and the write assist (signoff/pending).
+
+## Probes into the tiles of the macro benches (extracted tile)
+- **Failed:** `signoff sim signoff/sram.toml read --corner tt_1v20_27c`, 2026-12-24, with the
+  tile's layout key in signoff/sram.toml: ngspice stopped on `.ic syntax error` at
+  `v(xdut.xarr.xtile_0_3.x0_0.q)`; the strike and strikemc benches (tile instantiated in the deck)
+  ran on the extracted tile with their probes rewritten (`xta.x0_0_qn`).
+- **Cause:** signoff rewrites a probe into an extracted cell (`x.y.n` to `x.y_n`) only where the
+  deck itself instantiates the cell; checkerboard, read and standby reach the tiles through the
+  included array (`xdut.xarr.xtile_0_3.x0_0.q`), which is left as written.
+- **Fix:** not yet (signoff/pending, 'tool:' rows). A way on the project's side: the bench
+  generator writes the extracted names of the tiles' nets (`xdut.xarr.xtile_0_3.x0_0_q`) in the
+  macro benches, which then run on the extracted tile only.
