@@ -214,8 +214,9 @@ def draw_half(g, y, c):
     for k in range(n1c):
         half.cont(g["x_sd"], yc0 + 340 * k)
     top1 = yc0 + 340 * (n1c - 1)
-    half.box("Metal1", g["x_sd"] - M1W // 2, yc0 - ENDV, g["x_sd"] + M1W // 2, top1 + ENDV)
-    half.box("Metal1", g["x_sd"] - M1W // 2, yc0 - ENDV, x_s + M1W // 2, yc0 + 105)
+    sw = M1W if n1c > 1 else PAD                   # a lone contact's Metal1: M1.d
+    half.box("Metal1", g["x_sd"] - sw // 2, yc0 - ENDV, g["x_sd"] + sw // 2, top1 + ENDV)
+    half.box("Metal1", g["x_sd"] - M1W // 2, yc0 - ENDV, x_s + ENDV, yc0 + 105)
     half.via(1, x_s, yc0)
     # M1-node link (N4's drain to P8's source) and S link (N1's pad to the S poly), Metal2
     half.box("Metal2", g["x_m1"] - M2W // 2, y["n_c"] - 145, g["x_m1"] + M2W // 2, yc0 + 145)
