@@ -87,7 +87,7 @@ bitlines on Metal2, the VDD rail on Metal3, the VSS strap on Metal4. `make layou
 build/gds/tile2x4.gds; `signoff run signoff/tile.toml` checks it (DRC clean, LVS match, and the
 tile_strike row on the extracted tile alone); `python/rhbd/spacing.py` measures the drain
 spacing (the spacing bench). Figures: `signoff run signoff/tile.toml` and `signoff sim
-signoff/sram.toml spacing`, 2026-12-24, commit 8d8599a.
+signoff/sram.toml spacing`, 2026-12-24, commit 3fa5ec5.
 
 ## Tools
 
