@@ -129,4 +129,6 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
   included array (`xdut.xarr.xtile_0_3.x0_0.q`), which is left as written.
 - **Fix:** not yet (signoff/pending, 'tool:' rows). A way on the project's side: the bench
   generator writes the extracted names of the tiles' nets (`xdut.xarr.xtile_0_3.x0_0_q`) in the
-  macro benches, which then run on the extracted tile only.
+  macro benches, which then run on the extracted tile only. Tried by hand on that run's deck
+  (names renamed, plain ngspice with the run's .spiceinit, 2026-12-24): the read ran to its end
+  with t_access_ns = 2.24 and split_mv = 573 at tt (a hand run, no sign-off figure).
