@@ -15,11 +15,12 @@ The cell (row 0; row 1 is its mirror about the shared bitline contacts at y = H)
   y = 0      VSS rail (M1 on ptap)
 
 Q's drains (P6, P4, P8) sit at the left end and QN's (P5, P2, P7) at the right end; S0's and S1's
-drains (P1, P3, N1, N3) sit at the middle, so the VDD diffusion between P4 and P1 (and P2 and P3)
-and the long N1/N3 gates keep them at least QN_S_MIN apart. Bitlines BL/BLN on Metal2 (vertical),
+drains (P1, P3, N1, N3) sit at the middle: the VDD diffusion between P4 and P1 (P2 and P3) is as
+long as Q_S_MIN (QN_S_MIN) asks, and the long N1/N3 gates keep the N row's S drains further off. Bitlines BL/BLN on Metal2 (vertical),
 S0/S1/M0/M1 links and the QN drop on Metal2, VDD rail on Metal3, VSS strap on Metal4.
 
-The sizes below are the schematic's (spice/cell12t.sp); the geometry follows them. Every size
+The sizes below are the schematic's (spice/cell12t.sp), and LVS fails when the two differ; the
+geometry follows them (x from the lengths, y from the widths; single devices, no stacks or folds). Every size
 and placement is in nm; the rules used are the kit's ordinary logic rules (Act.a/b/c, Gat.a-d,
 Cnt.a-f, M1.a-d, V1.a-c, Mn.a-d, NW.c-e, pSD.c-e), quoted where they set a distance.
 """
@@ -69,11 +70,10 @@ def ncont(width):
 
 
 class Cell:
-    """Shapes by layer, in nm, with net-named labels; mirror() gives the right half."""
+    """Shapes by layer, in nm; mirrored() gives the right half from the left."""
 
     def __init__(self):
         self.shapes = {k: [] for k in LAYERS}
-        self.labels = []          # (layer, text, x, y)
 
     def box(self, layer, x0, y0, x1, y1):
         self.shapes[layer].append((min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
@@ -97,7 +97,6 @@ class Cell:
     def add(self, other):
         for layer, boxes in other.shapes.items():
             self.shapes[layer] += boxes
-        self.labels += other.labels
 
 
 # the left half's devices and their mirror images in the right half (Q <-> QN, S1 <-> S0)
