@@ -30,8 +30,10 @@ import sys
 import klayout.db as db
 
 # ---------------------------------------------------------------- device sizes (nm), = cell12t.sp
-W = {"P1": 1000, "P2": 150, "P3": 1000, "P4": 150, "P5": 300, "P6": 300, "P7": 600,
+# W is a device's total width; NG its fingers (the schematic's ng), each W / NG wide
+W = {"P1": 4000, "P2": 150, "P3": 4000, "P4": 150, "P5": 450, "P6": 450, "P7": 600,
      "N2": 600, "P8": 600, "N4": 600, "N1": 150, "N3": 150}
+NG = {"P1": 4, "P3": 4}
 L = {"P1": 130, "P2": 130, "P3": 130, "P4": 130, "P5": 130, "P6": 130, "P7": 130,
      "N2": 130, "P8": 130, "N4": 130, "N1": 2000, "N3": 2000}
 # least distance from Q's drains (left half) and from QN's drains (right half) to S0's and S1's
@@ -40,9 +42,15 @@ L = {"P1": 130, "P2": 130, "P3": 130, "P4": 130, "P5": 130, "P6": 130, "P7": 130
 Q_S_MIN = 1550
 QN_S_MIN = 1550
 
+
+def wf(dev):
+    """Width of one finger of a device (nm)."""
+    return W[dev] // NG.get(dev, 1)
+
 # ---------------------------------------------------------------- kit rules used (nm)
 ACT_SP = 210      # Act.b
 SD_C = 340        # gate to end of a contacted diffusion: 110 (Cnt.f) + 160 (Cnt.a) + 70 (Cnt.c)
+SD_IN = 380       # contacted diffusion between two fingers: 110 (Cnt.f) + 160 (Cnt.a) + 110
 SD_PAD = 370      # narrow device: 70 strip (Gat.d to the pad) + 300 pad
 GEXT = 180        # Gat.c: poly end cap over Activ
 CNT = 160         # Cnt.a
@@ -124,8 +132,21 @@ def x_plan(spacing, dev):
     # P1's S1 drain starts `spacing` after P4's Q drain ends (at P4's gate)
     g["p1_g1"] = g["p4_g0"] + spacing
     g["p1_g0"] = g["p1_g1"] - L_["P1"]
-    g["p_end"] = g["p1_g1"] + SD_C
-    g["x_sd"] = g["p1_g1"] + 110 + CNT // 2       # P1's S1 contact column
+    # P1's fingers, S-D-S-D-..., one contacted diffusion (SD_IN) between two: the diffusion after
+    # finger k is S1 (a drain) for even k and VDD (a source) for odd k
+    ng = NG.get(dev["P1"], 1)
+    g["p1_f"] = [(g["p1_g0"] + k * (L_["P1"] + SD_IN), g["p1_g1"] + k * (L_["P1"] + SD_IN))
+                 for k in range(ng)]
+    after = [g1 + 110 + CNT // 2 for _, g1 in g["p1_f"]]
+    g["x_sd"] = after[0::2]                         # P1's S1 contact columns
+    g["x_src"] = after[1::2]                        # P1's VDD contact columns past its first gate
+    if ng % 2:
+        # the last diffusion is a drain: it ends at the middle, clear of the mirrored half's
+        g["p_end"] = g["p1_f"][-1][1] + SD_C
+        g["p_mid"] = g["p_end"] + m
+    else:
+        # the last diffusion is VDD: shared with the mirrored half's, its contact column on the axis
+        g["p_end"] = g["p_mid"] = after[-1]
     # N row. N4: M1-node | gate QN | VSS (shared with N1) ; N1: VSS | gate S0 (long) | S1 pad
     g["n4_g0"] = m + SD_C
     g["n4_g1"] = g["n4_g0"] + L_["N4"]
@@ -149,8 +170,9 @@ def y_plan():
     y["q"] = y["qn"] + TRACK                       # Q track
     y["p_b"] = y["q"] + M1W // 2 + 180 + ENDV - 150  # P row bottom: its Metal1 180 over the Q track
     y["c0"] = y["p_b"] + 150                       # P row bottom contact row
-    y["p_t"] = y["p_b"] + max(W["P1"], W["P3"], W["P8"], W["P7"], PAD)
-    y["v"] = y["p_t"] + 160                        # VDD line (M1) and rail (M3)
+    y["p_t"] = y["p_b"] + max(wf("P1"), wf("P3"), wf("P8"), wf("P7"), PAD)
+    # VDD line (M1) and rail (M3): over the P row's top, 180 (M1.b) above the drain strips' ends
+    y["v"] = y["p_t"] - 70
     y["ps"] = y["p_t"] + GEXT + 180 + PAD // 2 + 20   # S0/S1 poly line to the P7/P8 gates
     y["nt_b"] = y["ps"] + 65 + 70                  # ntap (350 x 350: Act area >= 0.122 um2)
     y["nt_t"] = y["nt_b"] + 350
@@ -162,8 +184,12 @@ def y_plan():
 def draw_half(g, y, c):
     """One half in left-half coordinates: Q side (or, mirrored, QN side), middle at c."""
     half = Cell()
-    W_ = {k: W[v] for k, v in g["dev"].items()}
+    W_ = {k: wf(v) for k, v in g["dev"].items()}    # finger widths
     m, h = g["m"], y["h"]
+    # P row's end: at the axis when P1 ends on a source (shared with the mirrored P3's)
+    shared = NG.get(g["dev"]["P1"], 1) % 2 == 0
+    p_end = c if shared else g["p_end"]
+    x_src = g["x_src"][:-1] + [c] if shared else g["x_src"]
     x_s = c - m - 150                              # the S link: S1 pad of the N row, P1's drain
     shift_n = c - m - g["n_end"]                   # N row stretched to the middle (VSS region)
     n1_g0, n1_g1 = g["n1_g0"] + shift_n, g["n1_g1"] + shift_n
@@ -184,7 +210,7 @@ def draw_half(g, y, c):
     half.box("Activ", m, yp, g["p8_end"], yp + W_["P8"])                          # P8
     half.box("Activ", g["p4_a"], yp, g["p4_a"] + PAD, yp + PAD)                  # P4's Q pad
     half.box("Activ", g["p4_a"] + PAD, yp, g["p4_g1"] + 70, yp + W_["P4"])        # P4's strip
-    half.box("Activ", g["p4_g1"] + 70, yp, g["p_end"], yp + W_["P1"])             # VDD + P1
+    half.box("Activ", g["p4_g1"] + 70, yp, p_end, yp + W_["P1"])             # VDD + P1's fingers
     half.box("GatPoly", g["p8_g0"], yp - GEXT, g["p8_g1"], y["ps"] + 65)         # P8 gate (S1)
     half.box("GatPoly", g["p8_g0"], y["ps"] - 65, x_s, y["ps"] + 65)             # S1 poly line
     half.sq("GatPoly", x_s, y["ps"], PAD)
@@ -201,22 +227,28 @@ def draw_half(g, y, c):
     half.box("Metal1", g["x_q8"] - M1W // 2, yc0 - ENDV, g["x_q8"] + M1W // 2, top8 + ENDV)
     half.via(1, g["x_m1"], yc0)
     half.box("Metal1", g["x_q8"] - M1W // 2, yc0 - ENDV, g["x_bl"] + M1W // 2, yc0 + 105)  # Q bar
-    # VDD: two contact columns in the VDD diffusion, strips up to the VDD line
+    # VDD: two contact columns in the VDD diffusion and one in each of P1's sources past its first
+    # gate (the last on the axis when P1 ends on a source), strips up to the VDD line over them
     x_vdd = [g["p4_g1"] + 140 + CNT // 2, g["p1_g0"] - 110 - CNT // 2]
     n1c = ncont(W_["P1"])
-    for x in x_vdd:
+    for x in x_vdd + x_src:
         for k in range(n1c):
             half.cont(x, yc0 + 340 * k)
         half.box("Metal1", x - M1W // 2, yc0 - ENDV, x + M1W // 2, y["v"])
-    half.box("Metal1", x_vdd[0] - M1W // 2, y["v"] - M1W // 2, x_vdd[1] + M1W // 2, y["v"] + M1W // 2)
-    # P1's S1 drain: contact column and strip, a bar to the S link, Via1
-    for k in range(n1c):
-        half.cont(g["x_sd"], yc0 + 340 * k)
-    top1 = yc0 + 340 * (n1c - 1)
-    sw = M1W if n1c > 1 else PAD                   # a lone contact's Metal1: M1.d
-    half.box("Metal1", g["x_sd"] - sw // 2, yc0 - ENDV, g["x_sd"] + sw // 2, top1 + ENDV)
-    half.box("Metal1", g["x_sd"] - M1W // 2, yc0 - ENDV, x_s + ENDV, yc0 + 105)
-    half.via(1, x_s, yc0)
+    x_vend = max(x_vdd + x_src)
+    half.box("Metal1", x_vdd[0] - M1W // 2, y["v"] - M1W // 2, x_vend + M1W // 2, y["v"] + M1W // 2)
+    # P1's S1 drains: contact columns whose strips end 180 (M1.b) under the VDD line (one contact
+    # fewer than the sources), a Via1 each, and a Metal2 bar to the S link
+    nd = max(1, n1c - 1)
+    top1 = yc0 + 340 * (nd - 1)
+    sw = M1W if nd > 1 else PAD                    # a lone contact's Metal1: M1.d
+    assert top1 + ENDV + 180 <= y["v"] - M1W // 2, "S1 drain strip too near the VDD line"
+    for x in g["x_sd"]:
+        for k in range(nd):
+            half.cont(x, yc0 + 340 * k)
+        half.box("Metal1", x - sw // 2, yc0 - ENDV, x + sw // 2, top1 + ENDV)
+        half.via(1, x, yc0)
+    half.box("Metal2", min(g["x_sd"]) - 145, yc0 - 145, max(g["x_sd"] + [x_s]) + 145, yc0 + 145)
     # M1-node link (N4's drain to P8's source) and S link (N1's pad to the S poly), Metal2
     half.box("Metal2", g["x_m1"] - M2W // 2, y["n_c"] - 145, g["x_m1"] + M2W // 2, yc0 + 145)
     half.box("Metal2", x_s - M2W // 2, y["n_c"] - 145, x_s + M2W // 2, y["ps"] + 145)
@@ -239,7 +271,7 @@ def draw_half(g, y, c):
     # Q link: P6's drain down to P4's Q pad (on the right half: QN's)
     half.box("Metal1", x_bl - M1W // 2, yc0 - ENDV, x_bl + M1W // 2, h - 525 + ENDV)
     # pMOS diffusions, for pSD
-    half.pact = [(g["m"], yp, g["p_end"], yp + max(W_["P8"], W_["P4"], W_["P1"], PAD)),
+    half.pact = [(g["m"], yp, p_end, yp + max(W_["P8"], W_["P4"], W_["P1"], PAD)),
                  (x_bl - W_["P6"] // 2, h - 675, x_bl + W_["P6"] // 2, h + 150)]
     half.n1 = (n1_g0, n1_g1)
     return half
@@ -251,7 +283,7 @@ def draw_cell():
     y = y_plan()
     h = y["h"]
     m = gl["m"]
-    c = max(gl["p_end"], gr["p_end"], gl["n_end"]) + m
+    c = max(gl["p_mid"], gr["p_mid"], gl["n_end"] + m, gr["n_end"] + m)
     width = 2 * c
     xr = lambda x: width - x     # noqa: E731  (right half: mirror of a left-half x)
     left = draw_half(gl, y, c)
@@ -275,12 +307,17 @@ def draw_cell():
     # P4/P1 gates (QN) from the QN track up; P2/P3 gates (Q) from the Q track up
     x_p4g, x_p1g = (gl["p4_g0"] + gl["p4_g1"]) // 2, (gl["p1_g0"] + gl["p1_g1"]) // 2
     x_p2g, x_p3g = xr((gr["p4_g0"] + gr["p4_g1"]) // 2), xr((gr["p1_g0"] + gr["p1_g1"]) // 2)
-    top4 = y["p_b"] + max(W["P4"], W["P2"]) + GEXT
-    top1 = y["p_b"] + max(W["P1"], W["P3"]) + GEXT
+    top4 = y["p_b"] + max(wf("P4"), wf("P2")) + GEXT
+    top1 = y["p_b"] + max(wf("P1"), wf("P3")) + GEXT
     extra.box("GatPoly", gl["p4_g0"], yqn, gl["p4_g1"], top4)
-    extra.box("GatPoly", gl["p1_g0"], yqn, gl["p1_g1"], top1)
     extra.box("GatPoly", xr(gr["p4_g1"]), yq, xr(gr["p4_g0"]), top4)
-    extra.box("GatPoly", xr(gr["p1_g1"]), yq, xr(gr["p1_g0"]), top1)
+    # P1's (P3's) fingers down to a poly bar on the QN (Q) track, its contact at the first finger
+    for g0, g1 in gl["p1_f"]:
+        extra.box("GatPoly", g0, yqn - 65, g1, top1)
+    extra.box("GatPoly", gl["p1_f"][0][0], yqn - 65, gl["p1_f"][-1][1], yqn + 65)
+    for g0, g1 in gr["p1_f"]:
+        extra.box("GatPoly", xr(g1), yq - 65, xr(g0), top1)
+    extra.box("GatPoly", xr(gr["p1_f"][-1][1]), yq - 65, xr(gr["p1_f"][0][0]), yq + 65)
     for x, yy in ((x_n4g, yqn), (x_p4g, yqn), (x_p1g, yqn), (x_n2j, yq), (x_p2g, yq), (x_p3g, yq)):
         extra.sq("GatPoly", x, yy, PAD)
         extra.cont(x, yy)
