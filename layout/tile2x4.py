@@ -9,19 +9,33 @@ The cell (row 0; row 1 is its mirror about the shared bitline contacts at y = H)
   y = H      BL contact (P6) ................. WLN poly (P5, P6) ................ BLN contact (P5)
              Q link (M1)      ntap   VDD (M3 rail)      ntap         QN link (M1)
              S1 poly (P8 gate) <- S1 contact   S0 contact -> S0 poly (P7 gate)
-  P row      P8 | P4 | VDD .............. | P1 S1 || S0 P3 | .............. VDD | P2 | P7
+  P row      P8 | P4 | VDD ....... | P1: S1 | VDD | S1 | VDD (axis) | P3: S0 | VDD | S0 | ....... VDD | P2 | P7
              Q track (M1), QN track (M1), S1 -> N3 gate (M1), S0 -> N1 gate (M1)
   N row      N4 | N1 (long) S1 || S0 (long) N3 | N2
   y = 0      VSS rail (M1 on ptap)
 
 Q's drains (P6, P4, P8) sit at the left end and QN's (P5, P2, P7) at the right end; S0's and S1's
-drains (P1, P3, N1, N3) sit at the middle: the VDD diffusion between P4 and P1 (P2 and P3) is as
-long as Q_S_MIN (QN_S_MIN) asks, and the long N1/N3 gates keep the N row's S drains further off. Bitlines BL/BLN on Metal2 (vertical),
-S0/S1/M0/M1 links and the QN drop on Metal2, VDD rail on Metal3, VSS strap on Metal4.
+drains (P1, P3, N1, N3) sit in the middle: the VDD diffusion between P4 and P1's first gate (P2 and
+P3's) is as long as Q_S_MIN (QN_S_MIN) asks, and the long N1/N3 gates keep the N row's S drains
+further off. A folded device (NG fingers, each W / NG wide) runs S-D-S-D-S along x with a 0.38 um
+contacted diffusion between two fingers; with an even NG, P1 and P3 end on a VDD source shared on
+the cell's axis. Their S drains are joined on Metal2 (a bar to the S link), their sources by
+Metal1 strips up to the VDD line, which runs over the P row's top, 0.18 um above the drain strips'
+ends (the drains carry one contact fewer than the sources); their gates meet on a poly bar on the
+QN (Q) track. Bitlines BL/BLN on Metal2 (vertical), S0/S1/M0/M1 links and the QN drop on Metal2,
+VDD rail on Metal3, VSS strap on Metal4.
 
-The sizes below are the schematic's (spice/cell12t.sp), and LVS fails when the two differ; the
-geometry follows them (x from the lengths, y from the widths; single devices, no stacks or folds). Every size
-and placement is in nm; the rules used are the kit's ordinary logic rules (Act.a/b/c, Gat.a-d,
+What sets the pitch: along the wordline (x), per half, the P row: the Activ margin (0.105 um), P8
+(0.81), Act.b to P4 (0.21), P4's Q pad (0.37), the 1.55 um from P4's Q drain to P1's first S1
+drain (the specification's 1.5 um and a 50 nm margin), P1's remaining three finger pitches
+(3 x 0.51) and half the shared source (0.19). Along the bitlines (y): the VSS rail and ptap, the N
+row, four Metal1 tracks (S0, S1, QN, Q), the P row (one 1.0 um finger), the S poly line over the P
+gates' end caps, the ntap, WLN and half the bitline contact.
+
+The sizes below are the schematic's (spice/cell12t.sp), and LVS fails when the two differ (the
+fingers of a folded device are matched as one device of total width W); the geometry follows
+them (x from the lengths and fingers, y from the finger widths; no stacks). Every size and
+placement is in nm; the rules used are the kit's ordinary logic rules (Act.a/b/c, Gat.a-d,
 Cnt.a-f, M1.a-d, V1.a-c, Mn.a-d, NW.c-e, pSD.c-e), quoted where they set a distance.
 """
 import os
@@ -44,8 +58,10 @@ QN_S_MIN = 1550
 
 
 def wf(dev):
-    """Width of one finger of a device (nm)."""
-    return W[dev] // NG.get(dev, 1)
+    """Width of one finger of a device (nm): W / NG, which must come out whole."""
+    ng = NG.get(dev, 1)
+    assert W[dev] % ng == 0, f"{dev}: {W[dev]} nm in {ng} fingers is no whole nm a finger"
+    return W[dev] // ng
 
 # ---------------------------------------------------------------- kit rules used (nm)
 ACT_SP = 210      # Act.b

@@ -18,4 +18,7 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.zoom_fit()
-view.save_image(os.path.join(ROOT, "docs/tile2x4.png"), 1100, 410)
+# the picture's height follows the tile's aspect (with KLayout's 3 % border)
+box = view.active_cellview().layout().top_cell().dbbox()
+WIDTH = 1200
+view.save_image(os.path.join(ROOT, "docs/tile2x4.png"), WIDTH, int(WIDTH * box.height() / box.width()) + 40)
