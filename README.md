@@ -81,13 +81,16 @@ Run: `signoff run signoff/sram.toml` (configuration sram, kind models; corners t
 
 `layout/tile2x4.py` (klayout.db) draws the 2 x 4 tile of cells on the kit's layers under its
 ordinary logic rules: rows mirrored about the shared bitline contacts, Q's drains at the left
-end of each cell and QN's at the right, S0's and S1's in the middle, 1.55 um from both. Cell pitch
-6.98 um along the wordline by 5.175 um along the bitlines (36.1 um2), tile 27.92 um x 10.35 um;
-bitlines on Metal2, the VDD rail on Metal3, the VSS strap on Metal4. `make layout` writes
-build/gds/tile2x4.gds; `signoff run signoff/tile.toml` checks it (DRC clean, LVS match, and the
-tile_strike row on the extracted tile alone); `python/rhbd/spacing.py` measures the drain
-spacing (the spacing bench). Figures: `signoff run signoff/tile.toml` and `signoff sim
-signoff/sram.toml spacing`, 2026-12-24, commit 3fa5ec5.
+end of each cell and QN's at the right, S0's and S1's in the middle, 1.55 um from both. P1 and P3
+(4.0/0.13) are drawn as the schematic gives them, four 1.0 um fingers each, and share a VDD
+diffusion on the cell's axis. Cell pitch 9.53 um along the wordline by 5.175 um along the
+bitlines (49.3 um2), tile 38.12 um x 10.35 um (406.2 um2); bitlines on Metal2, the VDD rail on
+Metal3, the VSS strap on Metal4, the wordline in poly. `make layout` writes
+build/gds/tile2x4.gds; `signoff run signoff/tile.toml` checks it (DRC clean, LVS match of 96
+devices, extraction, and the tile_strike row on the extracted tile alone: flips 0 at all five
+corners); `python/rhbd/spacing.py` measures the drain spacing (the spacing bench: 1.55 um for QN
+and for Q). Figures: `signoff run signoff/tile.toml` and `signoff sim signoff/sram.toml spacing`,
+2026-12-24, commit 7a01c49.
 
 ## Tools
 

@@ -117,7 +117,20 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
 - **Cause:** the cell's weak 0 at |Vtp| on P1's/P3's gates at fs -40 C (the strike-after-read
   entry above, design-review V1); the drawn wires add about 2.6-2.9 fF to S0 and S1 and 2.7-3.2 fF
   to Q and QN (extracted, per cell), which slow the S pair's flip after a write further.
-- **Fix:** not in the layout: the cell's resizing and the write assist (signoff/pending).
+- **Fix:** not in the layout: the cell's resizing (P1/P3 4.0/0.13 in four fingers, access devices
+  0.45/0.13). The tile redrawn with those sizes: unwritten 0 and flips 0 at all five corners,
+  fs_1v08_m40c included, on the extracted tile (`signoff run signoff/tile.toml`, 2026-12-24,
+  commit 7a01c49).
+
+## The planted spacing fault stopped applying when the tile script changed
+- **Failed:** `git apply --check tests/faults/qn_near_s0.patch`, 2026-12-24, after the tile script
+  learnt folded devices (commit da2d176): "patch does not apply" at its QN_S_MIN line. signoff's
+  fault run would have found no fault to plant.
+- **Cause:** the patch carries three lines of context on each side, and the lines after QN_S_MIN
+  had changed (the new finger-width helper).
+- **Fix:** the patch rewritten against the new script (the same one-line change, 1.55 um typed
+  0.95 um); applied by hand to a copy, the spacing measure gives qn_min_um below 1.5 (see the
+  review table).
 
 ## Probes into the tiles of the macro benches (extracted tile)
 - **Failed:** `signoff sim signoff/sram.toml read --corner tt_1v20_27c`, 2026-12-24, with the
