@@ -90,7 +90,17 @@ build/gds/tile2x4.gds; `signoff run signoff/tile.toml` checks it (DRC clean, LVS
 devices, extraction, and the tile_strike row on the extracted tile alone: flips 0 at all five
 corners); `python/rhbd/spacing.py` measures the drain spacing (the spacing bench: 1.55 um for QN
 and for Q). Figures: `signoff run signoff/tile.toml` and `signoff sim signoff/sram.toml spacing`,
-2026-12-24, commit 7a01c49.
+2026-12-24, commit cca553a.
+
+Drawn junctions against the schematic's (spice/cell12t.sp), from the script's geometry (Magic's
+extraction gives the same areas): P1's and P3's drains, two inner 1.0 x 0.38 um diffusions, are
+0.76 um2 with 1.52 um of edge off the gates, as in the schematic. Their sources are not: the first
+is the 1.29 um VDD diffusion shared with P4 (P2), 1.23 um2 and 3.43 um of edge, the inner one 0.38
+um2 and 0.76 um, the last the axis diffusion shared with P3 (P1), 0.38 um2 and 0.76 um; counted
+half for each sharer, 1.19 um2 and 2.86 um against the schematic's 1.06 um2 and 4.12 um (at VDD,
+over the well at VDD). P5's and P6's Q/QN ends are contacted, 0.45 x 0.34 um: 0.153 um2 and 1.13 um
+against 0.108 um2 and 0.48 um; their bitline ends, half of the shared 0.45 x 0.41 um, 0.092 um2
+and 0.41 um against 0.0765 um2 and 0.64 um. P4's and P2's Q/QN pads are 0.10 um2 against 0.036 um2.
 
 ## Tools
 

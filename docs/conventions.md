@@ -50,7 +50,7 @@
 ## Pitch and wire estimates
 - Drawn cell pitch (layout/tile2x4.py): 9.53 um along the wordline (x) by 5.175 um along the
   bitlines (y), 49.3 um2; the tile 38.12 um x 10.35 um. Extracted wire (Magic, capacitance only,
-  `signoff run signoff/tile.toml`, 2026-12-24, commit 7a01c49): the wordline (poly) 1.10 fF a cell,
+  `signoff run signoff/tile.toml`, 2026-12-24, commit cca553a): the wordline (poly) 1.10 fF a cell,
   BL 0.66 fF and BLN 0.77 fF a cell; inside a cell Q 4.0 fF, QN 4.3 fF, S0 3.2 fF, S1 3.5 fF.
 - Estimates for the cells that are not yet drawn (the array outside the tile), from a first pitch
   of 6.0 um x 2.0 um and metal with its coupling at 0.15 fF/um: wordline 0.9 fF of wire a cell (a

@@ -120,7 +120,7 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
 - **Fix:** not in the layout: the cell's resizing (P1/P3 4.0/0.13 in four fingers, access devices
   0.45/0.13). The tile redrawn with those sizes: unwritten 0 and flips 0 at all five corners,
   fs_1v08_m40c included, on the extracted tile (`signoff run signoff/tile.toml`, 2026-12-24,
-  commit 7a01c49).
+  commit cca553a).
 
 ## The planted spacing fault stopped applying when the tile script changed
 - **Failed:** `git apply --check tests/faults/qn_near_s0.patch`, 2026-12-24, after the tile script
