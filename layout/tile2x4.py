@@ -253,9 +253,10 @@ def draw_half(g, y, c):
         half.box("Metal1", x - M1W // 2, yc0 - ENDV, x + M1W // 2, y["v"])
     x_vend = max(x_vdd + x_src)
     half.box("Metal1", x_vdd[0] - M1W // 2, y["v"] - M1W // 2, x_vend + M1W // 2, y["v"] + M1W // 2)
-    # P1's S1 drains: contact columns whose strips end 180 (M1.b) under the VDD line (one contact
-    # fewer than the sources), a Via1 each, and a Metal2 bar to the S link
-    nd = max(1, n1c - 1)
+    # P1's S1 drains: contact columns whose strips end 180 (M1.b) under the VDD line (at least one
+    # contact fewer than the sources), a Via1 each, and a Metal2 bar to the S link
+    room = y["v"] - M1W // 2 - 180 - ENDV - yc0   # the top drain contact's centre, at most
+    nd = max(1, min(n1c - 1, room // 340 + 1))
     top1 = yc0 + 340 * (nd - 1)
     sw = M1W if nd > 1 else PAD                    # a lone contact's Metal1: M1.d
     assert top1 + ENDV + 180 <= y["v"] - M1W // 2, "S1 drain strip too near the VDD line"
@@ -403,7 +404,37 @@ def draw_cell():
     return cell, width, h
 
 
+SCHEMATIC = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "spice", "cell12t.sp")
+
+
+def schematic_sizes(path=SCHEMATIC):
+    """{device: (w nm, l nm, ng)} of the cell's schematic; LVS merges fingers and so never
+    compares ng, hence this check."""
+    def nm(v):
+        assert v.endswith("u"), f"{path}: size {v} not in um"
+        return round(float(v[:-1]) * 1000)
+    sizes = {}
+    with open(path) as f:
+        for line in f:
+            tok = line.split()
+            if tok and tok[0][0] in "Xx" and tok[0][1:] in W:
+                kv = dict(t.split("=", 1) for t in tok[6:] if "=" in t)
+                sizes[tok[0][1:]] = (nm(kv["w"]), nm(kv["l"]), int(kv.get("ng", 1)))
+    return sizes
+
+
+def check_sizes(path=SCHEMATIC):
+    """Fails unless every device's w, l and ng here equal the schematic's."""
+    sch = schematic_sizes(path)
+    here = {d: (W[d], L[d], NG.get(d, 1)) for d in W}
+    wrong = [f"{d}: drawn {here[d]}, schematic {sch.get(d)}" for d in here if sch.get(d) != here[d]]
+    if wrong or set(sch) != set(here):
+        raise SystemExit("tile2x4: sizes (w nm, l nm, ng) differ from the schematic's: "
+                         + "; ".join(wrong or [f"devices {sorted(set(sch) ^ set(here))}"]))
+
+
 def build(path):
+    check_sizes()
     cell, width, h = draw_cell()
     ly = db.Layout()
     ly.dbu = 0.001
