@@ -83,7 +83,8 @@ Run: `signoff run signoff/sram.toml` (configuration sram, kind models; corners t
 ordinary logic rules: rows mirrored about the shared bitline contacts, Q's drains at the left
 end of each cell and QN's at the right, S0's and S1's in the middle, 1.55 um from both. P1 and P3
 (4.0/0.13) are drawn as the schematic gives them, four 1.0 um fingers each, and share a VDD
-diffusion on the cell's axis. Cell pitch 9.53 um along the wordline by 5.175 um along the
+diffusion on the cell's axis (the script stops unless its w, l and ng equal the schematic's, as
+LVS merges fingers). Cell pitch 9.53 um along the wordline by 5.175 um along the
 bitlines (49.3 um2), tile 38.12 um x 10.35 um (406.2 um2); bitlines on Metal2, the VDD rail on
 Metal3, the VSS strap on Metal4, the wordline in poly. `make layout` writes
 build/gds/tile2x4.gds; `signoff run signoff/tile.toml` checks it (DRC clean, LVS match of 96

@@ -132,6 +132,17 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
   0.95 um); applied by hand to a copy, the spacing measure gives qn_min_um below 1.5 (see the
   review table).
 
+## A tile drawn with the wrong finger count passed LVS
+- **Failed:** `signoff run signoff/tile.toml --only lvs`, 2026-12-24, on a copy of commit 1435bc5
+  with P1 and P3 drawn in two 2.0 um fingers against the schematic's ng=4: LVS matched (96
+  devices), so a drawing that is not the schematic's device would have signed off (it was also DRC
+  clean, at 7.49 um x 6.175 um).
+- **Cause:** LVS merges parallel devices before it compares sizes (total w within 1 %), so the
+  number of fingers is never compared.
+- **Fix:** layout/tile2x4.py reads w, l and ng of every device from spice/cell12t.sp and stops
+  unless its own equal them (tests/test_tile2x4.py: another ng, swapped w and l, a missing device,
+  a missing schematic all fail).
+
 ## Probes into the tiles of the macro benches (extracted tile)
 - **Failed:** `signoff sim signoff/sram.toml read --corner tt_1v20_27c`, 2026-12-24, with the
   tile's layout key in signoff/sram.toml: ngspice stopped on `.ic syntax error` at
