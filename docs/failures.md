@@ -133,10 +133,10 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
   review table).
 
 ## A tile drawn with the wrong finger count passed LVS
-- **Failed:** `signoff run signoff/tile.toml --only lvs`, 2026-12-24, on a copy of commit 1435bc5
-  with P1 and P3 drawn in two 2.0 um fingers against the schematic's ng=4: LVS matched (96
-  devices), so a drawing that is not the schematic's device would have signed off (it was also DRC
-  clean, at 7.49 um x 6.175 um).
+- **Failed:** `signoff run signoff/tile.toml --only lvs` (and `--only drc`), 2026-12-24, on a copy
+  of the script of commit 8534a0a without its size check, P1 and P3 drawn in two 2.0 um fingers
+  against the schematic's ng=4: LVS matched (96 devices) and DRC was clean (cell 7.49 um x
+  6.175 um), so a drawing that is not the schematic's device passed both.
 - **Cause:** LVS merges parallel devices before it compares sizes (total w within 1 %), so the
   number of fingers is never compared.
 - **Fix:** layout/tile2x4.py reads w, l and ng of every device from spice/cell12t.sp and stops
