@@ -45,9 +45,9 @@ import klayout.db as db
 
 # ---------------------------------------------------------------- device sizes (nm), = cell12t.sp
 # W is a device's total width; NG its fingers (the schematic's ng), each W / NG wide
-W = {"P1": 4000, "P2": 150, "P3": 4000, "P4": 150, "P5": 450, "P6": 450, "P7": 600,
+W = {"P1": 8000, "P2": 150, "P3": 8000, "P4": 150, "P5": 450, "P6": 450, "P7": 600,
      "N2": 600, "P8": 600, "N4": 600, "N1": 150, "N3": 150}
-NG = {"P1": 4, "P3": 4}
+NG = {"P1": 8, "P3": 8}
 L = {"P1": 130, "P2": 130, "P3": 130, "P4": 130, "P5": 130, "P6": 130, "P7": 130,
      "N2": 130, "P8": 130, "N4": 130, "N1": 2000, "N3": 2000}
 # least distance from Q's drains (left half) and from QN's drains (right half) to S0's and S1's
