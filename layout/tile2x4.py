@@ -48,6 +48,9 @@ import klayout.db as db
 W = {"P1": 8000, "P2": 150, "P3": 8000, "P4": 150, "P5": 450, "P6": 450, "P7": 600,
      "N2": 600, "P8": 600, "N4": 600, "N1": 150, "N3": 150}
 NG = {"P1": 8, "P3": 8}
+# stripes of a folded device: its fingers in ROWS Activ strips stacked along y (Act.b apart),
+# NG / ROWS fingers a strip, the strips' gates one poly line each across all of them
+ROWS = {"P1": 2, "P3": 2}
 L = {"P1": 130, "P2": 130, "P3": 130, "P4": 130, "P5": 130, "P6": 130, "P7": 130,
      "N2": 130, "P8": 130, "N4": 130, "N1": 2000, "N3": 2000}
 # least distance from Q's drains (left half) and from QN's drains (right half) to S0's and S1's
@@ -150,7 +153,9 @@ def x_plan(spacing, dev):
     g["p1_g0"] = g["p1_g1"] - L_["P1"]
     # P1's fingers, S-D-S-D-..., one contacted diffusion (SD_IN) between two: the diffusion after
     # finger k is S1 (a drain) for even k and VDD (a source) for odd k
-    ng = NG.get(dev["P1"], 1)
+    rows = ROWS.get(dev["P1"], 1)
+    assert NG.get(dev["P1"], 1) % rows == 0, f"{dev['P1']}: {NG[dev['P1']]} fingers in {rows} strips"
+    ng = NG.get(dev["P1"], 1) // rows                 # fingers along x
     g["p1_f"] = [(g["p1_g0"] + k * (L_["P1"] + SD_IN), g["p1_g1"] + k * (L_["P1"] + SD_IN))
                  for k in range(ng)]
     after = [g1 + 110 + CNT // 2 for _, g1 in g["p1_f"]]
@@ -186,7 +191,12 @@ def y_plan():
     y["q"] = y["qn"] + TRACK                       # Q track
     y["p_b"] = y["q"] + M1W // 2 + 180 + ENDV - 150  # P row bottom: its Metal1 180 over the Q track
     y["c0"] = y["p_b"] + 150                       # P row bottom contact row
-    y["p_t"] = y["p_b"] + max(wf("P1"), wf("P3"), wf("P8"), wf("P7"), PAD)
+    # P1's (P3's) strips, Act.b apart; the P row's top is the upper strip's
+    rows = max(ROWS.get("P1", 1), ROWS.get("P3", 1))
+    assert ROWS.get("P1", 1) == ROWS.get("P3", 1) and wf("P1") == wf("P3"), "P1 and P3 drawn alike"
+    y["strips"] = [(y["p_b"] + k * (wf("P1") + ACT_SP), y["p_b"] + k * (wf("P1") + ACT_SP) + wf("P1"))
+                   for k in range(rows)]
+    y["p_t"] = max(y["strips"][-1][1], y["p_b"] + max(wf("P8"), wf("P7"), PAD))
     # VDD line (M1) and rail (M3): over the P row's top, 180 (M1.b) above the drain strips' ends
     y["v"] = y["p_t"] - 70
     y["ps"] = y["p_t"] + GEXT + 180 + PAD // 2 + 20   # S0/S1 poly line to the P7/P8 gates
@@ -227,6 +237,10 @@ def draw_half(g, y, c):
     half.box("Activ", g["p4_a"], yp, g["p4_a"] + PAD, yp + PAD)                  # P4's Q pad
     half.box("Activ", g["p4_a"] + PAD, yp, g["p4_g1"] + 70, yp + W_["P4"])        # P4's strip
     half.box("Activ", g["p4_g1"] + 70, yp, p_end, yp + W_["P1"])             # VDD + P1's fingers
+    for y0, y1 in y["strips"][1:]:                                              # P1's upper strips
+        half.box("Activ", g["p1_g0"] - SD_C, y0, p_end, y1)
+    # contact rows of P1's strips
+    cys = [y0 + 150 + 340 * k for y0, _ in y["strips"] for k in range(ncont(W_["P1"]))]
     half.box("GatPoly", g["p8_g0"], yp - GEXT, g["p8_g1"], y["ps"] + 65)         # P8 gate (S1)
     half.box("GatPoly", g["p8_g0"], y["ps"] - 65, x_s, y["ps"] + 65)             # S1 poly line
     half.sq("GatPoly", x_s, y["ps"], PAD)
@@ -246,23 +260,22 @@ def draw_half(g, y, c):
     # VDD: two contact columns in the VDD diffusion and one in each of P1's sources past its first
     # gate (the last on the axis when P1 ends on a source), strips up to the VDD line over them
     x_vdd = [g["p4_g1"] + 140 + CNT // 2, g["p1_g0"] - 110 - CNT // 2]
-    n1c = ncont(W_["P1"])
     for x in x_vdd + x_src:
-        for k in range(n1c):
-            half.cont(x, yc0 + 340 * k)
+        # the first VDD column lies before the upper strips begin
+        for cy in (cys if x != x_vdd[0] else cys[:ncont(W_["P1"])]):
+            half.cont(x, cy)
         half.box("Metal1", x - M1W // 2, yc0 - ENDV, x + M1W // 2, y["v"])
     x_vend = max(x_vdd + x_src)
     half.box("Metal1", x_vdd[0] - M1W // 2, y["v"] - M1W // 2, x_vend + M1W // 2, y["v"] + M1W // 2)
     # P1's S1 drains: contact columns whose strips end 180 (M1.b) under the VDD line (at least one
     # contact fewer than the sources), a Via1 each, and a Metal2 bar to the S link
-    room = y["v"] - M1W // 2 - 180 - ENDV - yc0   # the top drain contact's centre, at most
-    nd = max(1, min(n1c - 1, room // 340 + 1))
-    top1 = yc0 + 340 * (nd - 1)
-    sw = M1W if nd > 1 else PAD                    # a lone contact's Metal1: M1.d
-    assert top1 + ENDV + 180 <= y["v"] - M1W // 2, "S1 drain strip too near the VDD line"
+    dys = [cy for cy in cys if cy + ENDV + 180 <= y["v"] - M1W // 2]
+    assert dys and dys[0] == yc0, "no room for the S1 drain contacts under the VDD line"
+    top1 = dys[-1]
+    sw = M1W if len(dys) > 1 else PAD              # a lone contact's Metal1: M1.d
     for x in g["x_sd"]:
-        for k in range(nd):
-            half.cont(x, yc0 + 340 * k)
+        for cy in dys:
+            half.cont(x, cy)
         half.box("Metal1", x - sw // 2, yc0 - ENDV, x + sw // 2, top1 + ENDV)
         half.via(1, x, yc0)
     half.box("Metal2", min(g["x_sd"]) - 145, yc0 - 145, max(g["x_sd"] + [x_s]) + 145, yc0 + 145)
@@ -288,7 +301,8 @@ def draw_half(g, y, c):
     # Q link: P6's drain down to P4's Q pad (on the right half: QN's)
     half.box("Metal1", x_bl - M1W // 2, yc0 - ENDV, x_bl + M1W // 2, h - 525 + ENDV)
     # pMOS diffusions, for pSD
-    half.pact = [(g["m"], yp, p_end, yp + max(W_["P8"], W_["P4"], W_["P1"], PAD)),
+    half.pact = [(g["m"], yp, p_end, yp + max(W_["P8"], W_["P4"], W_["P1"], PAD))] + \
+        [(g["p1_g0"] - SD_C, y0, p_end, y1) for y0, y1 in y["strips"][1:]] + [
                  (x_bl - W_["P6"] // 2, h - 675, x_bl + W_["P6"] // 2, h + 150)]
     half.n1 = (n1_g0, n1_g1)
     return half
@@ -325,7 +339,7 @@ def draw_cell():
     x_p4g, x_p1g = (gl["p4_g0"] + gl["p4_g1"]) // 2, (gl["p1_g0"] + gl["p1_g1"]) // 2
     x_p2g, x_p3g = xr((gr["p4_g0"] + gr["p4_g1"]) // 2), xr((gr["p1_g0"] + gr["p1_g1"]) // 2)
     top4 = y["p_b"] + max(wf("P4"), wf("P2")) + GEXT
-    top1 = y["p_b"] + max(wf("P1"), wf("P3")) + GEXT
+    top1 = y["strips"][-1][1] + GEXT
     extra.box("GatPoly", gl["p4_g0"], yqn, gl["p4_g1"], top4)
     extra.box("GatPoly", xr(gr["p4_g1"]), yq, xr(gr["p4_g0"]), top4)
     # P1's (P3's) fingers down to a poly bar on the QN (Q) track, its contact at the first finger
