@@ -4,6 +4,7 @@ fingers, so the drawn ng is compared with the schematic's here."""
 from __future__ import annotations
 
 import os
+import re
 import sys
 
 import pytest
@@ -23,11 +24,13 @@ def _copy(tmp_path, old=None, new=None):
     return str(path)
 
 
-def test_reads_folded_device():
-    sizes = tile2x4.schematic_sizes()
-    assert sizes["P1"] == (4000, 130, 4)
-    assert sizes["N1"] == (150, 2000, 1)
-    assert sizes["P6"] == (450, 130, 1)
+def test_reads_folded_device(tmp_path):
+    path = tmp_path / "cell12t.sp"
+    path.write_text("* two devices\n"
+                    "XP1 S1 QN VDD VDD sg13_lv_pmos w=8.0u l=0.13u ng=8 ad=1.52p as=1.82p\n"
+                    "XN1 S1 S0 VSS VSS sg13_lv_nmos w=0.15u l=2.0u ad=0.051p\n")
+    sizes = tile2x4.schematic_sizes(str(path))
+    assert sizes == {"P1": (8000, 130, 8), "N1": (150, 2000, 1)}
 
 
 def test_project_sizes_agree():
@@ -35,7 +38,9 @@ def test_project_sizes_agree():
 
 
 def test_other_ng_fails(tmp_path):
-    path = _copy(tmp_path, "w=4.0u l=0.13u ng=4 ad=0.76p", "w=4.0u l=0.13u ng=2 ad=0.76p")
+    line = next(l for l in open(tile2x4.SCHEMATIC) if l.startswith("XP1 "))
+    ng = int(re.search(r"ng=(\d+)", line).group(1))
+    path = _copy(tmp_path, line, line.replace(f"ng={ng}", f"ng={ng // 2}"))
     with pytest.raises(SystemExit, match="P1"):
         tile2x4.check_sizes(path)
 
