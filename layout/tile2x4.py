@@ -10,6 +10,7 @@ The cell (row 0; row 1 is its mirror about the shared bitline contacts at y = H)
              Q link (M1)      ntap   VDD (M3 rail)      ntap         QN link (M1)
              S1 poly (P8 gate) <- S1 contact   S0 contact -> S0 poly (P7 gate)
   P row      P8 | P4 | VDD ....... | P1: S1 | VDD | S1 | VDD (axis) | P3: S0 | VDD | S0 | ....... VDD | P2 | P7
+                                   (P1's and P3's second strip of fingers above the first)
              Q track (M1), QN track (M1), S1 -> N3 gate (M1), S0 -> N1 gate (M1)
   N row      N4 | N1 (long) S1 || S0 (long) N3 | N2
   y = 0      VSS rail (M1 on ptap)
@@ -18,22 +19,27 @@ Q's drains (P6, P4, P8) sit at the left end and QN's (P5, P2, P7) at the right e
 drains (P1, P3, N1, N3) sit in the middle: the VDD diffusion between P4 and P1's first gate (P2 and
 P3's) is as long as Q_S_MIN (QN_S_MIN) asks, and the long N1/N3 gates keep the N row's S drains
 further off. A folded device (NG fingers, each W / NG wide) runs S-D-S-D-S along x with a 0.38 um
-contacted diffusion between two fingers; with an even NG, P1 and P3 end on a VDD source shared on
-the cell's axis. Their S drains are joined on Metal2 (a bar to the S link), their sources by
-Metal1 strips up to the VDD line, which runs over the P row's top, 0.18 um above the drain strips'
-ends (the drains carry one contact fewer than the sources); their gates meet on a poly bar on the
-QN (Q) track. Bitlines BL/BLN on Metal2 (vertical), S0/S1/M0/M1 links and the QN drop on Metal2,
-VDD rail on Metal3, VSS strap on Metal4.
+contacted diffusion between two fingers, in ROWS Activ strips stacked along y (0.21 um apart,
+Act.b) under the same gates; with an even number of fingers a strip, P1 and P3 end on a VDD source
+shared on the cell's axis. Their S drains are joined on Metal2 (a bar to the S link), their
+sources by Metal1 strips up to the VDD line, which runs over the P row's top, 0.18 um above the
+drain strips' ends (the drains carry fewer contacts than the sources); their gates meet on a poly
+bar on the QN (Q) track. Bitlines BL/BLN on Metal2 (vertical), S0/S1/M0/M1 links and the QN drop
+on Metal2, VDD rail on Metal3, VSS strap on Metal4.
 
 What sets the pitch: along the wordline (x), per half, the P row: the Activ margin (0.105 um), P8
 (0.81), Act.b to P4 (0.21), P4's Q pad (0.37), the 1.55 um from P4's Q drain to P1's first S1
-drain (the specification's 1.5 um and a 50 nm margin), P1's remaining three finger pitches
-(3 x 0.51) and half the shared source (0.19). Along the bitlines (y): the VSS rail and ptap, the N
-row, four Metal1 tracks (S0, S1, QN, Q), the P row (one 1.0 um finger), the S poly line over the P
-gates' end caps, the ntap, WLN and half the bitline contact.
+drain (the specification's 1.5 um and a 50 nm margin), P1's remaining three finger pitches in a
+strip (3 x 0.51) and half the shared source (0.19): 4.765 um. Along the bitlines (y): the VSS rail
+and ptap, the N row, four Metal1 tracks (S0, S1, QN, Q), the P row (two 1.0 um strips 0.21 apart),
+the S poly line over the P gates' end caps, the ntap, WLN and half the bitline contact: 6.385 um.
+P1/P3's eight 1.0 um fingers in one strip would make the cell 13.61 x 5.175 um (70.4 um2), in two
+strips it is 9.53 x 6.385 um (60.9 um2), in four 7.49 x 8.805 um (65.9 um2, the script's
+figure, not checked).
 
-The sizes below are the schematic's (spice/cell12t.sp), and LVS fails when the two differ (the
-fingers of a folded device are matched as one device of total width W); the geometry follows
+The sizes below are the schematic's (spice/cell12t.sp). LVS fails when w or l differ, but it
+matches a folded device's fingers as one device of total width W and never compares ng, so the
+script stops unless its w, l and ng equal the schematic's (check_sizes); the geometry follows
 them (x from the lengths and fingers, y from the finger widths; no stacks). Every size and
 placement is in nm; the rules used are the kit's ordinary logic rules (Act.a/b/c, Gat.a-d,
 Cnt.a-f, M1.a-d, V1.a-c, Mn.a-d, NW.c-e, pSD.c-e), quoted where they set a distance.
