@@ -48,14 +48,14 @@
   bench includes it).
 
 ## Pitch and wire estimates
-- Drawn cell pitch (layout/tile2x4.py): 9.53 um along the wordline (x) by 5.175 um along the
-  bitlines (y), 49.3 um2; the tile 38.12 um x 10.35 um. Extracted wire (Magic, capacitance only,
-  `signoff run signoff/tile.toml`, 2026-12-24, commit cca553a): the wordline (poly) 1.10 fF a cell,
-  BL 0.66 fF and BLN 0.77 fF a cell; inside a cell Q 4.0 fF, QN 4.3 fF, S0 3.2 fF, S1 3.5 fF.
+- Drawn cell pitch (layout/tile2x4.py): 9.53 um along the wordline (x) by 6.385 um along the
+  bitlines (y), 60.85 um2; the tile 38.12 um x 12.77 um. Extracted wire (Magic, capacitance only,
+  `signoff run signoff/tile.toml`, 2026-12-24, commit 301a981): the wordline (poly) 1.10 fF a cell,
+  BL 0.77 fF and BLN 0.88 fF a cell; inside a cell Q 4.4 fF, QN 4.7 fF, S0 4.2 fF, S1 4.4 fF.
 - Estimates for the cells that are not yet drawn (the array outside the tile), from a first pitch
   of 6.0 um x 2.0 um and metal with its coupling at 0.15 fF/um: wordline 0.9 fF of wire a cell (a
   row of 16 cells 14.4 fF plus 32 access gates); bitline 0.3 fF of wire a cell (a column of 16
   cells 4.8 fF plus 16 access drains, plus the periphery: precharge, write driver, sense amp,
-  under 20 fF in all). Both are below the drawn tile's extracted wire (1.10 and 0.66-0.77 fF a
+  under 20 fF in all). Both are below the drawn tile's extracted wire (1.10 and 0.77-0.88 fF a
   cell).
 - Wire loads are `Xw NET VSS cparasitic c=...` lines, one per estimated wire.

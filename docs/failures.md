@@ -117,10 +117,11 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
 - **Cause:** the cell's weak 0 at |Vtp| on P1's/P3's gates at fs -40 C (the strike-after-read
   entry above, design-review V1); the drawn wires add about 2.6-2.9 fF to S0 and S1 and 2.7-3.2 fF
   to Q and QN (extracted, per cell), which slow the S pair's flip after a write further.
-- **Fix:** not in the layout: the cell's resizing (P1/P3 4.0/0.13 in four fingers, access devices
-  0.45/0.13). The tile redrawn with those sizes: unwritten 0 and flips 0 at all five corners,
-  fs_1v08_m40c included, on the extracted tile (`signoff run signoff/tile.toml`, 2026-12-24,
-  commit cca553a).
+- **Fix:** not in the layout: the cell's resizing (access devices 0.45/0.13; P1/P3 first 4.0/0.13
+  in four fingers, then 8.0/0.13 in eight). The tile redrawn with each: unwritten 0 and flips 0 at
+  all five corners, fs_1v08_m40c included, on the extracted tile (`signoff run
+  signoff/tile.toml`, 2026-12-24: four fingers at commit cca553a, eight fingers in two strips at
+  commit 301a981).
 
 ## The planted spacing fault stopped applying when the tile script changed
 - **Failed:** `git apply --check tests/faults/qn_near_s0.patch`, 2026-12-24, after the tile script
@@ -129,8 +130,8 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
 - **Cause:** the patch carries three lines of context on each side, and the lines after QN_S_MIN
   had changed (the new finger-width helper).
 - **Fix:** the patch rewritten against the new script (the same one-line change, 1.55 um typed
-  0.95 um); applied by hand to a copy, the spacing measure gives qn_min_um below 1.5 (see the
-  review table).
+  0.95 um); applied by hand to a copy of commit 6d25c5d, `make layout` and the spacing measure
+  give qn_min_um = 0.95 (q_min_um 1.55), 2026-12-24, so the qn_spacing row fails on it.
 
 ## A tile drawn with the wrong finger count passed LVS
 - **Failed:** `signoff run signoff/tile.toml --only lvs` (and `--only drc`), 2026-12-24, on a copy
