@@ -91,6 +91,73 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
   (about 48 min a run with six runs side by side). Every macro bench now prints no figure when
   its transient ends early, so a stop can never pass as a result.
 
+## The first drawing of the tile broke ordinary logic rules (layout/tile2x4.py)
+- **Failed:** `signoff run signoff/tile.toml --only drc,lvs`, 2026-12-24, first script (commit
+  331b111): LVS matched, DRC found M1.c1 (136, contacts 25 nm inside the ends of 0.21 um Metal1
+  strips), V1.c1 (40, the same at Via1), M1.d (16, P8's and P7's single-contact Metal1 at
+  0.21 x 0.21 um), M1.b (56, the P row's Metal1 0.17 um above the Q track), Gat.b (8, a 0.175 um
+  notch between N2's gate jog and its pad), pSD.c1 (4, the ptap's pSD flush with its Activ at the
+  tile's ends) and M4.c1 (8, the VSS strap ending on its Via3).
+- **Cause:** Metal1 strips ended 105 nm (half a track) past a contact or via centre where the kit
+  wants a 50 nm end cap; a lone contact's pad under Metal1's least area; the P row placed by its
+  poly pads alone.
+- **Fix:** strips end 150 nm past each contact or via centre (ENDV), lone pads 0.30 um square, the
+  P row 0.18 um of Metal1 above the Q track, the jog's riser as wide as its pad, pSD 30 nm past the
+  ptap, the Metal4 strap over the whole tile: DRC clean, LVS match (same command, commit 50e5c58).
+
+## Tile strike at fs_1v08_m40c (drawn tile, cell of commit 94da310)
+- **Failed:** `signoff sim signoff/tile.toml tilestrike --corner fs_1v08_m40c`, 2026-12-24
+  (commit ca6f706), extracted tile: unwritten = 2, so no flips figure. 20 ns after row 1's write
+  wordline closed, its cells written to 1 still held S1 - S0 = -0.80 V (Q - QN only 0.33 V): the S
+  pair had not flipped; the cells written to 0 had S1 - S0 of only -0.26 and -0.36 V and were
+  inverted by their strikes. The same corner on the schematic tile (`--schematic`): unwritten = 0,
+  flips = 4 (70 fC on S0 in state 1, on S1 in state 0, 50 fC on S0+S1 in both states invert the S
+  pair at strike + 5 ns; it recovers by the end). tt, ss_1v08_125c, ff_1v32_m40c and sf_1v08_125c:
+  flips = 0 on the extracted tile.
+- **Cause:** the cell's weak 0 at |Vtp| on P1's/P3's gates at fs -40 C (the strike-after-read
+  entry above, design-review V1); the drawn wires add about 2.6-2.9 fF to S0 and S1 and 2.7-3.2 fF
+  to Q and QN (extracted, per cell), which slow the S pair's flip after a write further.
+- **Fix:** not in the layout: the cell's resizing (access devices 0.45/0.13; P1/P3 first 4.0/0.13
+  in four fingers, then 8.0/0.13 in eight). The tile redrawn with each: unwritten 0 and flips 0 at
+  all five corners, fs_1v08_m40c included, on the extracted tile (`signoff run
+  signoff/tile.toml`, 2026-12-24: four fingers at commit cca553a, eight fingers in two strips at
+  commit 301a981).
+
+## The planted spacing fault stopped applying when the tile script changed
+- **Failed:** `git apply --check tests/faults/qn_near_s0.patch`, 2026-12-24, after the tile script
+  learnt folded devices (commit da2d176): "patch does not apply" at its QN_S_MIN line. signoff's
+  fault run would have found no fault to plant.
+- **Cause:** the patch carries three lines of context on each side, and the lines after QN_S_MIN
+  had changed (the new finger-width helper).
+- **Fix:** the patch rewritten against the new script (the same one-line change, 1.55 um typed
+  0.95 um); applied by hand to a copy of commit 6d25c5d, `make layout` and the spacing measure
+  give qn_min_um = 0.95 (q_min_um 1.55), 2026-12-24, so the qn_spacing row fails on it.
+
+## A tile drawn with the wrong finger count passed LVS
+- **Failed:** `signoff run signoff/tile.toml --only lvs` (and `--only drc`), 2026-12-24, on a copy
+  of the script of commit 8534a0a without its size check, P1 and P3 drawn in two 2.0 um fingers
+  against the schematic's ng=4: LVS matched (96 devices) and DRC was clean (cell 7.49 um x
+  6.175 um), so a drawing that is not the schematic's device passed both.
+- **Cause:** LVS merges parallel devices before it compares sizes (total w within 1 %), so the
+  number of fingers is never compared.
+- **Fix:** layout/tile2x4.py reads w, l and ng of every device from spice/cell12t.sp and stops
+  unless its own equal them (tests/test_tile2x4.py: another ng, swapped w and l, a missing device,
+  a missing schematic all fail).
+
+## Probes into the tiles of the macro benches (extracted tile)
+- **Failed:** `signoff sim signoff/sram.toml read --corner tt_1v20_27c`, 2026-12-24, with the
+  tile's layout key in signoff/sram.toml: ngspice stopped on `.ic syntax error` at
+  `v(xdut.xarr.xtile_0_3.x0_0.q)`; the strike and strikemc benches (tile instantiated in the deck)
+  ran on the extracted tile with their probes rewritten (`xta.x0_0_qn`).
+- **Cause:** signoff rewrites a probe into an extracted cell (`x.y.n` to `x.y_n`) only where the
+  deck itself instantiates the cell; checkerboard, read and standby reach the tiles through the
+  included array (`xdut.xarr.xtile_0_3.x0_0.q`), which is left as written.
+- **Fix:** not yet (signoff/pending, 'tool:' rows). A way on the project's side: the bench
+  generator writes the extracted names of the tiles' nets (`xdut.xarr.xtile_0_3.x0_0_q`) in the
+  macro benches, which then run on the extracted tile only. Tried by hand on that run's deck
+  (names renamed, plain ngspice with the run's .spiceinit, 2026-12-24): the read ran to its end
+  with t_access_ns = 2.24 and split_mv = 573 at tt (a hand run, no sign-off figure).
+
 ## The S pair stayed inverted after a strike at 1.08 V cold (cell12t, design review V1, V3)
 - **Failed:** strike bench, fs_1v08_m40c (sign-off run of commit 14dbffc): flips_s0 = 2,
   flips_s1 = 2, flips_s0s1 = 4, after a write and after a read; the review saw the same and worse
