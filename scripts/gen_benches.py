@@ -383,15 +383,15 @@ def macro_circuit():
 def cell_ics(state_of):
     """.ic lines for all 256 cells: state_of(r, c) -> 0 or 1."""
     sys.path.insert(0, os.path.join(ROOT, "scripts"))
-    from gen_levels import cell_path
+    from gen_levels import cell_net
     out = []
     for r in range(16):
         for c in range(16):
-            p = "xdut.xarr." + cell_path(r, c)
+            n = {k: "xdut.xarr." + cell_net(r, c, k) for k in ("q", "qn", "s0", "s1")}
             st = state_of(r, c)
             hi, lo = "{vdd}", "0"
             q, qn = (hi, lo) if st else (lo, hi)
-            out.append(f".ic v({p}.q)={q} v({p}.qn)={qn} v({p}.s1)={q} v({p}.s0)={qn}\n")
+            out.append(f".ic v({n['q']})={q} v({n['qn']})={qn} v({n['s1']})={q} v({n['s0']})={qn}\n")
     return out
 
 
@@ -405,7 +405,7 @@ def checkerboard_deck():
     each read sweep every one of the 256 cells is checked (the signs of Q-QN and S1-S0 against
     the written data): a read that destroys a bit is an error even when its output was right."""
     sys.path.insert(0, os.path.join(ROOT, "scripts"))
-    from gen_levels import cell_path
+    from gen_levels import cell_net
     ops = ([("w", w, pattern(w)) for w in range(16)] + [("r", w, pattern(w)) for w in range(16)]
            + [("w", w, pattern(w, True)) for w in range(16)]
            + [("r", w, pattern(w, True)) for w in range(16)])
@@ -427,8 +427,7 @@ def checkerboard_deck():
     save = ["v(q%d)" % b for b in range(16)] + ["i(vdda)", "i(vddp)", "v(vdda)"]
     for r in range(16):
         for c in range(16):
-            p = "xdut.xarr." + cell_path(r, c)
-            save += [f"v({p}.{n})" for n in ("q", "qn", "s0", "s1")]
+            save += [f"v(xdut.xarr.{cell_net(r, c, n)})" for n in ("q", "qn", "s0", "s1")]
     L += [".save " + " ".join(save) + "\n", ".control\n", "run\n"]
     L += reached(t_end, "checkerboard")
     L += [f"meas tran ia avg i(vdda) from=0 to={t_end:g}n\n",
@@ -459,10 +458,10 @@ def checkerboard_deck():
         for r in range(16):
             bits = pattern(r, inv)
             for c in range(16):
-                p = "xdut.xarr." + cell_path(r, c)
+                n = {k: "xdut.xarr." + cell_net(r, c, k) for k in ("q", "qn", "s0", "s1")}
                 op_ = "lt" if bits[c] else "gt"
-                L.append(f"if (v({p}.q)[{i}] - v({p}.qn)[{i}] {op_} 0) or "
-                         f"(v({p}.s1)[{i}] - v({p}.s0)[{i}] {op_} 0)\n"
+                L.append(f"if (v({n['q']})[{i}] - v({n['qn']})[{i}] {op_} 0) or "
+                         f"(v({n['s1']})[{i}] - v({n['s0']})[{i}] {op_} 0)\n"
                          "  let err_cell = err_cell + 1\nend\n")
                 nchk += 1
     L += ["let errors = err_out + err_cell\n",
