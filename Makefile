@@ -36,16 +36,20 @@ check-generated: generated
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-sim: generated
+sim: generated layout
 	signoff sim signoff/sram.toml checkerboard --corner tt_1v20_27c
 
-signoff: generated
-	signoff run signoff/sram.toml
+# the drawn tile's own configuration (DRC, LVS, extraction, tile_strike), then the macro's
+signoff: generated layout
+	@t=0; signoff run signoff/tile.toml || t=1; \
+	signoff run signoff/sram.toml || t=1; \
+	exit $$t
 
 # CI: unit tests, then the whole sign-off; the pending list and the time are printed either way
 test:
 	@start=$$(date +%s); status=0; \
 	$(MAKE) --no-print-directory check-generated || status=1; \
+	$(MAKE) --no-print-directory layout || status=1; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
