@@ -159,6 +159,15 @@ def test_judge_s_pair_flip_alone_counts():
     assert qb.judge("cell12t", m, 70.0) == (True, False)
 
 
+def test_end_flipped_detail():
+    # a flips at +5 ns and is back at the end; b is still flipped at the end
+    m = _meas6t(a=(0.8, -0.3, 0.8), b=(-0.8, 0.5, 0.5))
+    assert qb.judge("cell6t", m, 50.0) == (True, True)
+    assert qb.end_flipped("cell6t", m) == (False, True)
+    m = _meas6t(a=(0.8, 0.3, -0.8), b=(-0.8, 0.5, -0.5))
+    assert qb.end_flipped("cell6t", m) == (True, False)
+
+
 def test_judge_unwritten_cell_fails():
     with pytest.raises(qb.BenchError, match="write"):
         qb.judge("cell6t", _meas6t(a=(-0.8, -0.8, -0.8)), 50.0)
@@ -203,6 +212,7 @@ def test_search_known_answer_state0_lower(tmp_path, monkeypatch):
     assert 42.3 <= figs["s0_fc"] <= 42.3 + qb.TOL_FC
     assert figs["s0_bracketed"] == 1
     assert (figs["s0_flips_state1"], figs["s0_flips_state0"]) == (0, 1)
+    assert (figs["s0_end_flipped_state1"], figs["s0_end_flipped_state0"]) == (0, 1)
     assert figs["s0_steps"] <= qb.MAX_STEPS
 
 

@@ -40,8 +40,10 @@ not hold the charge asked for within 1 %.
 
 Printed, for each node N: N_fc (the least charge seen to flip, or the upper bound), N_bracketed
 (1: the upper bound flipped; 0: nothing flipped up to the bound, which is then printed as N_fc,
-design review finding R6), N_flips_state1 and N_flips_state0 (which stored value flipped at N_fc)
-and N_steps (simulations in the search).
+design review finding R6), N_flips_state1 and N_flips_state0 (which stored value flipped at N_fc),
+N_end_flipped_state1 and N_end_flipped_state0 (which was still flipped at the end of the run, 40 ns
+after the strike: 0 beside a flip means a recovery slower than 5 ns) and N_steps (simulations in
+the search).
 """
 from __future__ import annotations
 
@@ -297,6 +299,13 @@ def judge(cell: str, meas: dict[str, float], q_fc: float) -> tuple[bool, bool]:
     return flips[0], flips[1]
 
 
+def end_flipped(cell: str, meas: dict[str, float]) -> tuple[bool, bool]:
+    """(cell a, cell b) still flipped at the end of the run (a detail beside the judge: a cell
+    that is flipped at strike + 5 ns and back at the end recovered slowly)."""
+    return tuple(any(_sign(meas[f"{d}{inst}_end"]) != _sign(meas[f"{d}{inst}_pre"])
+                     for d, _, _ in DIFFS[cell]) for inst in ("a", "b"))
+
+
 class Session:
     """One ngspice process in pipe mode on one deck; each command block ends with an echoed
     marker so that its output is read back to the marker and no further."""
@@ -353,16 +362,21 @@ class Session:
 def search(node: Node, session: Session) -> dict[str, float]:
     """Bisect one node in its session; return its printed figures."""
     seen: dict[float, tuple[bool, bool]] = {}
+    ends: dict[float, tuple[bool, bool]] = {}
 
     def flips(q: float) -> bool:
         meas = parse_step(session.send(step_commands(node, q)), measure_names(node))
         seen[q] = judge(node.cell, meas, q)
+        ends[q] = end_flipped(node.cell, meas)
         return seen[q][0] or seen[q][1]
 
     q, bracketed = qcrit.bisect(flips, LO_FC, HI_FC, tol_fc=TOL_FC, max_steps=MAX_STEPS)
     fa, fb = seen[q]
+    ea, eb = ends[q]
     return {f"{node.name}_fc": q, f"{node.name}_bracketed": bracketed,
             f"{node.name}_flips_state1": int(fa), f"{node.name}_flips_state0": int(fb),
+            f"{node.name}_end_flipped_state1": int(ea),
+            f"{node.name}_end_flipped_state0": int(eb),
             f"{node.name}_steps": len(seen)}
 
 
