@@ -65,6 +65,16 @@ def test_wordline_polarity_of_each_cell():
     assert wl6.startswith("Vwl_in wl_in 0 pwl(0n 0 1n 0 1.1n {vdrv} 11n {vdrv} 11.1n 0)")
 
 
+def test_write_assist_on_the_12t_wordline_only():
+    d12 = qb.deck(NODE["s0"], "h", "n")
+    d6 = qb.deck(NODE["cell6t"], "h", "n")
+    neg12 = next(ln for ln in d12.splitlines() if ln.startswith("Vwlneg"))
+    # below VSS (negative), 0.12 x VDD, after the wordline has fallen, back before it rises
+    assert neg12 == "Vwlneg wlneg 0 pwl(0n 0 1.6n 0 1.7n {-0.12*vdd} 11n {-0.12*vdd} 11.1n 0)"
+    assert "Vwlneg wlneg 0 0" in d6
+    assert "Xbwl wl wl_in vdrv wlneg sg13g2_buf_2" in d12
+
+
 def test_strike_grid_and_timing():
     g = qb.strike_grid()
     assert g[0] == 0.0 and g[1] == 2.0 and g[-1] == 990.0

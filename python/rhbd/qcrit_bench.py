@@ -13,7 +13,8 @@ same kind on one wordline, each on its own bitline pair, each driven by kit buff
     cell a starts (.ic) in state 0 and is written 1 through its access path;
     cell b starts (.ic) in state 1 and is written 0.
 
-So each 0 sits at the weak level that a real write leaves on it (design review, finding R4). The
+So each 0 sits at the weak level that a real write leaves on it (design review, finding R4); the
+12T cells' wordline goes below VSS in the write as the row decoder's write assist takes it. The
 wordline then closes and both cells hold with their bitlines at VDD; 20 ns after the wordline has
 closed each cell is struck with the strike bench's double-exponential pulse (tau_r = 5 ps,
 tau_f = 50 ps, I0 = Q / (tau_f - tau_r); rhbd.strike), with the polarity of the diffusion that its
@@ -75,6 +76,15 @@ T_STEP = 0.05                       # largest time step, ns, outside the strike'
 # probe below held 3 % too much charge at 200 fC (2.1 % at 20 ps, 0.7 % at 10 ps); with the grid,
 # 0.03 % (tt, 100 fC, 2026-12-24).
 GRID_PS = ((50.0, 2.0), (300.0, 5.0), (1000.0, 10.0))
+
+# Write assist of the 12T cell's wordline (rowdec): in a write, once the selected WLN has fallen,
+# the row driver's pull-down source VNEG is bootstrapped below VSS by a capacitive divider whose
+# depth is in proportion to VDD, about 0.13 V at 1.08 V (the 1.5 V device rule at 1.32 V allows
+# 0.18 V). The bench's wordline buffer has its VSS pin on a source that does the same: 0 V, then
+# -WL_ASSIST x VDD from WL_ASSIST_DELAY ns after the wordline starts to fall until the wordline
+# starts to rise. The 6T reference cell (nMOS access) has no assist.
+WL_ASSIST = 0.12
+WL_ASSIST_DELAY = 0.6
 
 C_PROBE_PF = 1.0                    # charge probe: V(chk) in volts x 1000 = charge in fC
 PROBE_TOL = 0.01                    # the probe must hold the charge within 1 % ...
@@ -147,10 +157,12 @@ def deck(node: Node, header: str, netlist: str) -> str:
     i0 = f"{{qfc*1e-15/{(TAU_F - TAU_R):.6e}}}"   # I0 = Q / (tau_f - tau_r)
     if node.cell == "cell12t":
         wl = _pulse(T_WL_ON, T_WL_OFF, "{vdrv}", "0")    # WLN: active low (pMOS access)
-        wl_note = "WLN, active low"
+        wl_note = "WLN, active low, with the write assist below VSS"
+        wlneg = _pulse(T_WL_ON + WL_ASSIST_DELAY, T_WL_OFF, "0", f"{{-{WL_ASSIST:g}*vdd}}")
     else:
         wl = _pulse(T_WL_ON, T_WL_OFF, "0", "{vdrv}")    # WL: active high (nMOS access)
-        wl_note = "WL, active high"
+        wl_note = "WL, active high, no assist"
+        wlneg = "0"
     bl_low = _pulse(T_BL_ON, T_BL_OFF, "{vdrv}", "0")
     lines = [
         f"qcrit {node.name}: critical charge of {node.name} in {node.cell}, both stored values "
@@ -164,7 +176,9 @@ def deck(node: Node, header: str, netlist: str) -> str:
         "Vdrv vdrv 0 {vdrv}",
         f"* wordline ({wl_note}) through a kit buffer on vdrv, 10 ns write",
         f"Vwl_in wl_in 0 {wl}",
-        "Xbwl wl wl_in vdrv 0 sg13g2_buf_2",
+        "* the buffer's VSS: the write assist's depth while the wordline is open (rowdec's VNEG)",
+        f"Vwlneg wlneg 0 {wlneg}",
+        "Xbwl wl wl_in vdrv wlneg sg13g2_buf_2",
         "* 15 more cells' access gates and the row's wire on the wordline are not needed: the",
         "* buffer drives this wordline alone and its edge only has to open and close the cells",
         "* cell a is written 1: BL stays high, BLN is driven low while the wordline is open",
