@@ -34,8 +34,11 @@ by_hand() {  # BENCH BASE_CORNER RES CAP: rerun the base corner's run with other
     local b=$1 corner=$2 res=$3 cap=$4 base dir rc=0
     base="$out/$b.$corner"
     dir="$out/$b.$x"
+    # signoff sim exits non-zero when a row misses: what counts here is that the run was set up
     signoff sim "$cfg" "$b" --corner "$corner" --samples 0 -j 1 --out "$base" > "$base.txt" 2>&1 \
-        || { echo "$b $corner: signoff sim failed (see $base.txt)"; return 1; }
+        || true
+    [ -d "$base/spec/$b/$corner" ] \
+        || { echo "$b $corner: signoff sim made no run folder (see $base.txt)"; return 1; }
     rm -rf "$dir"; mkdir -p "$dir"
     cp "$base/spec/$b/$corner/"* "$dir/"
     if [ -f "$dir/run.sp" ]; then
