@@ -62,6 +62,8 @@ the architecture's design budget where there is no locked limit.
 | wrmm | ff + wcs | 3d35819 | fails 0; write 0.71 ns (corner 0.67); split 732 mV | | works |
 | strike | ss -40 C | 3d35819, 82be7ed | **flips_s0 1, flips_s1 1, flips_s0s1 2**, flips_qn 0; all four from the after-read start (flips_after_read 4 of 8), none from .ic or after a write; 6T 2. 70 fC on S0 in state 1 right after a read: S1-S0 is -0.69 V at strike + 5 ns and back to +1.08 V at the end of the phase | locked strike rows hold at the five corners; 0 flips | **fails** (the S-pair race of design review V1, after a read). Project rows strike_s0_cold, strike_s1_cold, strike_s0s1_cold |
 | strike | ff 1.08 V 125 C | 3d35819, 82be7ed | flips 0 for every strike and start; 6T 2; excursion 1941 mV | 0 flips | works |
+| strike | ss + bcs | 82be7ed | flips 0 for every strike and start; 6T 2; excursion 1951 mV (corner 1951 mV) | 0 flips | works |
+| strike | ff + wcs | 82be7ed | flips 0 for every strike and start; 6T 2; excursion 2359 mV (corner 2358 mV) | 0 flips | works |
 | qcrit | ss -40 C | 82be7ed | QN/Q, S0, S1, S0+S1: nothing flips at the 200 fC bound (bracketed 0: > 200 fC); 6T 8.59 fC (bracketed 1). At 3d35819, before the bench's own write assist, the search stopped: the unassisted write of 1 left S1-S0 at -0.84 V before the strike, an error | reported, no limit | works with the assisted write |
 | qcrit | ff 1.08 V 125 C | 82be7ed | 12T > 200 fC at every node; 6T 7.81 fC | | works |
 | qcrit | ss + bcs | 5faf43c (the circuit of 82be7ed) | 12T > 200 fC; 6T 7.03 fC (corner 7.03) | | works |
