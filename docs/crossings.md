@@ -22,12 +22,13 @@ corner with its own passives was run in the same step and is quoted as "corner".
 
 Commits: the periphery benches (sa, sedelay and the first decctrl and read runs) ran at commit
 7600e71, before the cell and write-assist changes were merged; sa and sedelay do not contain the
-cell, the row decoder or the control, so they stand for the later commits too. decctrl, read,
-hsnm, wrmm, strike and qcrit ran at commit 3d35819 (cell P1/P3 4.0/0.13, access 0.45/0.13, the
-write assist in rowdec); qcrit with the bench's own write assist (5faf43c) and strike again at
-commit 82be7ed (the strike bench's wordlines from the real row decoder, the after-read strike
-0.5 ns after the wordline has closed); hsnm at ff 1.08 V 125 C at 82be7ed. Between 3d35819 and
-82be7ed the blocks' netlists did not change (one comment in cell12t).
+cell, the row decoder or the control, so they stand for the later commits too. decctrl and read
+ran again at commit 3d35819 (the write assist in rowdec, access devices 0.45/0.13); the row
+decoder, the control and their benches did not change after it, while the read bench's cells did
+(P1/P3 4.0 um at 3d35819, 8.0 um at b337204). hsnm, wrmm, strike and qcrit ran
+on the cell as it lands: at 3d35819 and 82be7ed (P1/P3 4.0/0.13; the strike bench's wordlines
+from the real row decoder from 82be7ed) and again at b337204 (P1/P3 8.0/0.13), whose figures the
+table gives first. The qcrit bench drives its wordline with the write assist from commit 5faf43c.
 
 ## Table
 
@@ -53,51 +54,50 @@ the architecture's design budget where there is no locked limit.
 | read | ff 1.08 V 125 C | 3d35819 | 2.72 ns; split 657 mV; SE 2.35 ns after WLN | | works |
 | read | ss + bcs | 3d35819 | 3.91 ns (corner 3.96 ns); split 556 mV (corner 552) | <= 8 ns, stretch 5 ns | works |
 | read | ff + wcs | 3d35819 | 1.44 ns (corner 1.43 ns); split 729 mV | | works |
-| hsnm | ss -40 C | 3d35819 | 376.0 mV (nominal) | >= 150 mV | works; also a CI row (hold_snm, 50 samples, ss and ff at 1.08 V, both temperature ends) |
-| hsnm | ff 1.08 V 125 C | 82be7ed | 257.2 mV (nominal) | >= 150 mV | works; also the CI row hold_snm |
+| hsnm | ss -40 C | b337204 | 371.7 mV (nominal; 376.0 mV at 3d35819) | >= 150 mV | works; also a CI row (hold_snm, 50 samples, ss and ff at 1.08 V, both temperature ends) |
+| hsnm | ff 1.08 V 125 C | b337204 | 225.0 mV (nominal; 257.2 mV at 82be7ed with P1/P3 4.0 um) | >= 150 mV | works, with less room than before the cell's last change; also the CI row hold_snm |
 | hsnm | ss + bcs, ff + wcs | | not run: the deck holds no kit resistor or capacitor (one cell on ideal bias sources), so the passives cannot move it | | not applicable |
-| wrmm | ss -40 C | 3d35819 | fails 0; write 4.88 ns; split 436 mV; WL edge 0.191 ns | locked: within a 10 ns wordline pulse (also a CI row, 50 samples); plan: flipped <= 3 ns | works; over the plan's 3 ns write budget |
-| wrmm | ff 1.08 V 125 C | 3d35819 | fails 0; write 1.05 ns; split 662 mV | | works |
-| wrmm | ss + bcs | 3d35819 | fails 0; write 2.19 ns (corner 2.24); split 559 mV | | works |
-| wrmm | ff + wcs | 3d35819 | fails 0; write 0.71 ns (corner 0.67); split 732 mV | | works |
-| strike | ss -40 C | 3d35819, 82be7ed | **flips_s0 1, flips_s1 1, flips_s0s1 2**, flips_qn 0; all four from the after-read start (flips_after_read 4 of 8), none from .ic or after a write; 6T 2. 70 fC on S0 in state 1 right after a read: S1-S0 is -0.69 V at strike + 5 ns and back to +1.08 V at the end of the phase | locked strike rows hold at the five corners; 0 flips | **fails** (the S-pair race of design review V1, after a read). Project rows strike_s0_cold, strike_s1_cold, strike_s0s1_cold |
-| strike | ff 1.08 V 125 C | 3d35819, 82be7ed | flips 0 for every strike and start; 6T 2; excursion 1941 mV | 0 flips | works |
-| strike | ss + bcs | 82be7ed | flips 0 for every strike and start; 6T 2; excursion 1951 mV (corner 1951 mV) | 0 flips | works |
-| strike | ff + wcs | 82be7ed | flips 0 for every strike and start; 6T 2; excursion 2359 mV (corner 2358 mV) | 0 flips | works |
-| qcrit | ss -40 C | 82be7ed | QN/Q, S0, S1, S0+S1: nothing flips at the 200 fC bound (bracketed 0: > 200 fC); 6T 8.59 fC (bracketed 1). At 3d35819, before the bench's own write assist, the search stopped: the unassisted write of 1 left S1-S0 at -0.84 V before the strike, an error | reported, no limit | works with the assisted write |
-| qcrit | ff 1.08 V 125 C | 82be7ed | 12T > 200 fC at every node; 6T 7.81 fC | | works |
-| qcrit | ss + bcs | 5faf43c (the circuit of 82be7ed) | 12T > 200 fC; 6T 7.03 fC (corner 7.03) | | works |
-| qcrit | ff + wcs | 5faf43c | 12T > 200 fC; 6T 14.06 fC (corner 14.06) | | works |
+| wrmm | ss -40 C | b337204 | fails 0; write 5.00 ns (4.88 ns at 3d35819); split 436 mV; WL edge 0.192 ns | locked: within a 10 ns wordline pulse (also a CI row, 50 samples); plan: flipped <= 3 ns | works; over the plan's 3 ns write budget |
+| wrmm | ff 1.08 V 125 C | b337204 | fails 0; write 1.27 ns; split 654 mV | | works |
+| wrmm | ss + bcs | b337204 | fails 0; write 2.55 ns (corner 2.62); split 555 mV | | works |
+| wrmm | ff + wcs | b337204 | fails 0; write 0.83 ns (corner 0.81); split 728 mV | | works |
+| strike | ss -40 C | b337204 | flips 0 for every strike and start (.ic, written, after a read); 6T 2; excursion 2109 mV | locked strike rows hold at the five corners; 0 flips | works (project rows strike_s0_cold, strike_s1_cold, strike_s0s1_cold met) |
+| strike | ss -40 C | 3d35819, 82be7ed | **flips_s0 1, flips_s1 1, flips_s0s1 2**, flips_qn 0; all four from the after-read start (4 of 8), none from .ic or after a write. 70 fC on S0 in state 1 right after a read: S1-S0 -0.69 V at strike + 5 ns, back to +1.08 V at the end of the phase | 0 flips | failed with P1/P3 4.0/0.13; met at b337204 |
+| strike | ff 1.08 V 125 C | b337204 | flips 0 for every strike and start; 6T 2; excursion 1933 mV (1941 mV at 82be7ed, also 0 flips) | 0 flips | works |
+| strike | ss + bcs | b337204 | flips 0; 6T 2; excursion 1946 mV (corner 1946 mV) | 0 flips | works |
+| strike | ff + wcs | b337204 | flips 0; 6T 2; excursion 2344 mV (corner 2342 mV) | 0 flips | works |
+| qcrit | ss -40 C | b337204 | QN/Q, S0, S1, S0+S1: nothing flips at the 200 fC bound (bracketed 0: > 200 fC); 6T 8.59 fC (bracketed 1). At 3d35819, before the bench's own write assist, the search stopped: the unassisted write of 1 left S1-S0 at -0.84 V before the strike, an error | reported, no limit | works with the assisted write |
+| qcrit | ff 1.08 V 125 C | b337204 | 12T > 200 fC at every node; 6T 7.81 fC | | works |
+| qcrit | ss + bcs | b337204 | 12T > 200 fC; 6T 7.03 fC (corner 7.03) | | works |
+| qcrit | ff + wcs | b337204 | 12T > 200 fC; 6T 14.06 fC (corner 14.06) | | works |
 
 ## Failing cases
 
-- **strike at ss -40 C** (project rows strike_s0_cold, strike_s1_cold, strike_s0s1_cold): 70 fC on
-  S0 or S1, and 50 fC on both, struck 0.5 ns after a read, leave the S pair inverted at strike +
-  5 ns (S1-S0 = -0.69 V for 70 fC on S0 in state 1; -0.88 V for S0+S1), with Q and QN right; by the
-  end of the phase the pair is back (+1.08 V). The judge (design review, R3) counts it as a flip.
-  The same strikes after a write or from .ic recover within 5 ns, and the qcrit bench (written
-  start) holds more than 200 fC on every node there. It is the after-read weak 0 of design review
-  V1 (QN lifted by the read, P1's gate high, P1 weak against N1), at the one end that none of the
-  five corners reaches. The fix is in the cell (not in this table's files).
 - **decctrl at ss -40 C** (project row decctrl_cold): the bench stops before its first figure: its
   operating point fails (gmin stepping, source stepping, then the transient's own, the first
-  trouble at the CLK buffer's inner node). The circuit is not at fault as far as one run shows: the
-  same deck with `uic` gave phase errors 0, a 0.190 / 0.168 ns wordline edge and 0.754 / 0.606 ns
-  non-overlaps. The fix is the bench's start (the macro benches already start with `uic` from
-  `.ic`), in scripts/gen_decctrl.py.
+  trouble at the CLK buffer's inner node), at 7600e71 and at 3d35819. The circuit is not at fault
+  as far as one run shows: the same deck with `uic` (3d35819) gave phase errors 0, a 0.190 / 0.168
+  ns wordline edge and 0.754 / 0.606 ns non-overlaps. The fix is the bench's start (the macro
+  benches already start with `uic` from `.ic`), in scripts/gen_decctrl.py.
+- **strike at ss -40 C** failed at 3d35819 and 82be7ed (P1/P3 4.0/0.13): 70 fC on S0 or S1, and
+  50 fC on both, struck 0.5 ns after a read, left the S pair inverted at strike + 5 ns with Q and
+  QN right, and back by the end of the phase; the judge (design review, R3) counts it as a flip.
+  It is the after-read weak 0 of design review V1, at the one end that none of the five corners
+  reaches. With P1/P3 8.0/0.13 (b337204) every strike recovers there; the project rows
+  strike_s0_cold, strike_s1_cold and strike_s0s1_cold hold the case.
 - **read at ss -40 C** failed at commit 7600e71 (the write of 1 did not flip the cell, the read
-  found the old 0); with the write assist (3d35819) it reads in 3.04 ns. Kept here as a record.
+  found the old 0); with the write assist (3d35819) it reads in 3.04 ns.
 
 Figures over a plan budget but not a locked limit, the same at the neighbouring corner: the sense
 amp resolves in 0.58 ns (falling) at ss -40 C and 0.62 ns at ss_1v08_125c against a 0.5 ns budget;
 the SE delay's setting 0 is 0.517 ns at ss -40 C (0.514 ns at ss_1v08_125c) against 0.5 ns; wrmm's
-write takes 4.88 ns at ss -40 C against the plan's 3 ns (the locked row asks for a write within the
+write takes 5.00 ns at ss -40 C against the plan's 3 ns (the locked row asks for a write within the
 10 ns wordline pulse, met).
 
 ## Notes
 
 - The qcrit bench's bound: 200 fC, about three times the specification's 70 fC. At fs_1v08_m40c
-  (82be7ed) 500 fC and 1000 fC on S0, on S0+S1 and on QN/Q were also run by hand in the bench's
+  (82be7ed, P1/P3 4.0/0.13) 500 fC and 1000 fC on S0, on S0+S1 and on QN/Q were also run by hand in the bench's
   own session: none flipped either stored value.
 - The strike bench's 20 ps step: in the qcrit deck, the same pulse into an isolated 1 pF held 2.1 %
   more charge than asked with a 20 ps largest step (3 % with 50 ps, 0.7 % with 10 ps; tt,
