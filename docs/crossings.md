@@ -1,8 +1,8 @@
 # Crossings
 
 The specification asks that benches "reach both ends of the temperature range". The five
-sign-off corners pair slow process with 125 C (ss_1v08_125c, sf_1v08_125c) and fast process with
--40 C (ff_1v32_m40c, fs_1v08_m40c), and each corner has its own resistor and capacitor section (ss:
+sign-off corners run ss and sf at 125 C (ss_1v08_125c, sf_1v08_125c) and ff and fs at -40 C
+(ff_1v32_m40c, fs_1v08_m40c), ff at 1.32 V only, and each corner has its own resistor and capacitor section (ss:
 wcs, ff: bcs). The crossings below take each block's shortest bench to the other ends, once,
 outside CI (design review, finding V4):
 
@@ -14,7 +14,8 @@ outside CI (design review, finding V4):
 | passives against transistors | ff + wcs | ff | 1.32 V | -40 C | wcs | by hand: signoff's run.sp of ff_1v32_m40c (for qcrit, its header) with `res_wcs` and `cap_wcs` |
 
 `scripts/crossings.sh CROSSING BENCH...` runs them (configuration `scripts/crossings.toml`: the
-sign-off configuration and the block benches sa, sedelay, decctrl, which CI does not run). Every
+sign-off configuration and the block benches sa and sedelay, which CI does not run; decctrl is in
+signoff/sram.toml for its row at ss -40 C). Every
 run is nominal (no mismatch sample), schematic, on 2026-12-24. signoff's `--at` cannot change the
 resistor and capacitor sections, hence the runs by hand (an `--at res=wcs` is accepted and only
 becomes a `.param res=wcs`; the models stay the corner's). Beside each passive crossing, the same
@@ -106,3 +107,23 @@ write takes 5.00 ns at ss -40 C against the plan's 3 ns (the locked row asks for
 - Not run: hsnm with other passives (none in its deck); any crossing with mismatch samples (hsnm
   and wrmm hold them in CI at ss -40 C and, for hsnm, ff 1.08 V 125 C); the checkerboard and
   standby benches (45 and 3 minutes a run; not the blocks' shortest benches).
+
+## The critical-charge bench at the five corners
+
+`signoff sim signoff/sram.toml qcrit --corner tt_1v20_27c,ss_1v08_125c,ff_1v32_m40c,sf_1v08_125c,fs_1v08_m40c -j 1`,
+commit b337204, 2026-12-24, schematic, nominal; 14-17 s a corner, 1 min 31 s for the five on one
+core. The lower of both stored values; "> 200" is the bound with bracketed = 0 (nothing flipped).
+
+| corner | qn_fc | s0_fc | s1_fc | s0s1_fc | cell6t_fc |
+|---|---|---|---|---|---|
+| tt_1v20_27c | > 200 | > 200 | > 200 | > 200 | 10.16 |
+| ss_1v08_125c | > 200 | > 200 | > 200 | > 200 | 7.03 |
+| ff_1v32_m40c | > 200 | > 200 | > 200 | > 200 | 14.06 |
+| sf_1v08_125c | > 200 | > 200 | > 200 | > 200 | 7.03 |
+| fs_1v08_m40c | > 200 | > 200 | > 200 | > 200 | 10.16 |
+
+The 6T figures are the least charge seen to flip, within the search's 1 fC (steps of 0.78 fC from
+0..200 fC; bracketed 1, both stored values flipped there). On the first cut's cell (P1/P3
+1.0/0.13, commit 355cd85, unassisted bench wordline) the same bench gave, at fs_1v08_m40c, s0_fc and
+s1_fc 9.38 fC and s0s1_fc 7.03 fC (bracketed 1): the S pair inverted at strike + 5 ns for any
+charge above that and came back about 11.6 ns after the strike (the +5 ns judge counts it).
