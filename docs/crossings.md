@@ -26,7 +26,7 @@ Commits: the periphery benches (sa, sedelay and the first decctrl and read runs)
 cell, the row decoder or the control, so they stand for the later commits too. decctrl and read
 ran again at commit 3d35819 (the write assist in rowdec, access devices 0.45/0.13); the row
 decoder, the control and their benches did not change after it, while the read bench's cells did
-(P1/P3 4.0 um at 3d35819, 8.0 um at b337204). hsnm, wrmm, strike and qcrit ran
+(P1/P3 4.0 um at 3d35819, 8.0 um at b337204; read at ss -40 C ran on both). hsnm, wrmm, strike and qcrit ran
 on the cell as it lands: at 3d35819 and 82be7ed (P1/P3 4.0/0.13; the strike bench's wordlines
 from the real row decoder from 82be7ed) and again at b337204 (P1/P3 8.0/0.13), whose figures the
 table gives first. The qcrit bench drives its wordline with the write assist from commit 5faf43c.
@@ -52,6 +52,7 @@ the architecture's design budget where there is no locked limit.
 | decctrl | ff + wcs | 3d35819 | phase errors 0; WLN 0.097 / 0.081 ns (corner 0.090 / 0.076); non-overlap 0.285 / 0.275 ns (corner 0.293 / 0.276); PREN-to-ACT 0.267 ns | as above | works |
 | read | ss -40 C | 7600e71 | **no figure**: the write of 1 failed (no write assist yet), both reads found BL low (split -282 mV), Q never rose | read access <= 8 ns (locked at ss 125 C) | failed before the write assist |
 | read | ss -40 C | 3d35819 | access 3.04 ns (1: 2.92, 0: 3.04); split at SE 433 mV; SE 2.42 ns after WLN | as above | works with the write assist |
+| read | ss -40 C | b337204 | access 3.04 ns (1: 2.92, 0: 3.04); split at SE 433 mV; SE 2.42 ns after WLN | as above | works on the cell with P1/P3 8.0/0.13 |
 | read | ff 1.08 V 125 C | 3d35819 | 2.72 ns; split 657 mV; SE 2.35 ns after WLN | | works |
 | read | ss + bcs | 3d35819 | 3.91 ns (corner 3.96 ns); split 556 mV (corner 552) | <= 8 ns, stretch 5 ns | works |
 | read | ff + wcs | 3d35819 | 1.44 ns (corner 1.43 ns); split 729 mV | | works |
