@@ -143,8 +143,14 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
   (S1-S0 +1.06 V for S0, +1.04 V for S0+S1 at + 5 ns)**. The cost shows in Q: P3's drain-gate
   overlap couples S0's fall into Q, so Q-QN at + 5 ns after a read drops to 0.075 V (0.45 V with
   4 um); it stays right.
-- **Fix:** P1/P3 8.0/0.13 in eight 1 um fingers (four inner drains on S1/S0). Figures of the
-  committed cell: docs/review.md's run, or the report of the run that follows this change.
+- **Fix:** P1/P3 8.0/0.13 in eight 1 um fingers (four inner drains on S1/S0). Runs of commit
+  699e857 (schematic, signoff sim, 2026-12-24): strike bench, flips 0 for every strike and start
+  (unwritten 0) at tt_1v20_27c, ss_1v08_125c, ff_1v32_m40c, sf_1v08_125c, fs_1v08_m40c and at ss
+  1.08 V -40 C (also at tt and sf at -40 C); excursion 1.94-2.34 V; the 6T reference flips 2 of 2.
+  hsnm, 50 samples: worst 343.8 mV (ss -40 C), 320.6 mV (ss 125 C), 335.6 mV (ff -40 C), 213.6 mV
+  (ff 125 C) at 1.08 V; 189.4 mV at 0.9 V. The wide P1/P3 cost hold margin at ff 125 C (306 mV
+  with 1 um, 244 mV with 4 um): P3's off-current there lifts the low S node that gates P7/P8.
+  read at ss_1v08_125c: 3.96 ns, split 548 mV.
 
 ## The write assist, first cut (rowdec: VNEG bootstrap)
 - **Built:** the 16 row drivers' pull-down nMOS share a source VNEG; a 4 um switch holds it at
