@@ -675,6 +675,30 @@ ASSIST_DEVICES = [
 ]
 
 
+def terminal_pairs(devices):
+    """(device, 'xy', net_x, net_y) for every pair of a device's terminals (d, g, s, b) that sit
+    on different nets."""
+    pairs = []
+    for dev, nodes in devices:
+        for i in range(4):
+            for j in range(i + 1, 4):
+                if nodes[i] != nodes[j]:
+                    pairs.append((dev, "dgsb"[i] + "dgsb"[j], nodes[i], nodes[j]))
+    return pairs
+
+
+def vmax_lines(pairs, t0_ns, t1_ns):
+    """Control lines: vmax = the greatest |V(x) - V(y)| over the pairs (nets; "0" is ground) from
+    t0 to t1, and vat = the index of the pair that set it (-1 if none exceeds 0)."""
+    vx = lambda n: "0" if n == "0" else f"v({n})"
+    out = ["let vmax = 0\n", "let vat = -1\n"]
+    for k, (a, b) in enumerate(pairs):
+        out += [f"let dv = abs({vx(a)} - {vx(b)})\n",
+                f"meas tran m{k} max dv from={t0_ns:g}n to={t1_ns:g}n\n",
+                f"if m{k} gt vmax\n  let vmax = m{k}\n  let vat = {k}\nend\n"]
+    return out
+
+
 def assistv_deck():
     """Greatest voltage between any two terminals of the wordline-driver, assist and access
     devices (ASSIST_DEVICES) during two writes of the critical cell of column16 (0, then 1), from
@@ -694,14 +718,7 @@ def assistv_deck():
     L = ["assistv: greatest voltage across any two terminals of wordline-driver, assist and access "
          "devices in writes\n", HEADER,
          "* Pairs checked (index: device, terminals):\n"]
-    pairs = []
-    names = "dgsb"
-    for dev, nodes in ASSIST_DEVICES:
-        for i in range(4):
-            for j in range(i + 1, 4):
-                if nodes[i] == nodes[j]:
-                    continue
-                pairs.append((dev, names[i] + names[j], nodes[i], nodes[j]))
+    pairs = terminal_pairs(ASSIST_DEVICES)
     for k, (dev, tp, a, b) in enumerate(pairs):
         L.append(f"*   {k}: {dev}, {tp[0]}-{tp[1]}\n")
     L += [MACRO_OPTIONS, "* supplies: the host logic (vdrv) at the macro's supply in this bench\n",
@@ -721,12 +738,7 @@ def assistv_deck():
     save = sorted({n for _, nodes in ASSIST_DEVICES for n in nodes if n != "0"})
     L += [".save " + " ".join(f"v({n})" for n in save) + "\n", ".control\n", "run\n"]
     L += reached(t_end, "assistv") + ok_lines()
-    vx = lambda n: "0" if n == "0" else f"v({n})"
-    L += ["let vmax = 0\n", "let vat = -1\n"]
-    for k, (dev, tp, a, b) in enumerate(pairs):
-        L += [f"let dv = abs({vx(a)} - {vx(b)})\n",
-              f"meas tran m{k} max dv from=5n to={t_end:g}n\n",
-              f"if m{k} gt vmax\n  let vmax = m{k}\n  let vat = {k}\nend\n"]
+    L += vmax_lines([(a, b) for _, _, a, b in pairs], 5.0, t_end)
     L += [f"meas tran wlmin min v(xdut.wln15) from=5n to={t_end:g}n\n",
           f"meas tran vnmin min v(xdut.xdec.vneg) from=5n to={t_end:g}n\n",
           "if ok\n", '  echo "vmax_v = $&vmax"\n', '  echo "vmax_at = $&vat"\n',
