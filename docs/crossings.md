@@ -30,6 +30,7 @@ decoder, the control and their benches did not change after it, while the read b
 on the cell as it lands: at 3d35819 and 82be7ed (P1/P3 4.0/0.13; the strike bench's wordlines
 from the real row decoder from 82be7ed) and again at b337204 (P1/P3 8.0/0.13), whose figures the
 table gives first. The qcrit bench drives its wordline with the write assist from commit 5faf43c.
+The later merge 66adfe2 changed no netlist and no bench deck, so b337204's figures stand for it.
 
 ## Table
 
