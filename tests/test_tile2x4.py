@@ -1,6 +1,5 @@
-"""Tests of the tile script (layout/tile2x4.py): its size check (LVS merges a folded device's
-fingers, so the drawn ng is compared with the schematic's here) and the wordlines' Metal3 straps
-in the drawn tile."""
+"""Tests of the tile script's size check (layout/tile2x4.py): LVS merges a folded device's
+fingers, so the drawn ng is compared with the schematic's here."""
 
 from __future__ import annotations
 

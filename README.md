@@ -87,23 +87,12 @@ four stacked along the bitlines, and share a VDD diffusion on the cell's axis (t
 unless its w, l and ng equal the schematic's, as LVS merges fingers). Cell pitch 9.53 um along
 the wordline by 6.385 um along the bitlines (60.85 um2), tile 38.12 um x 12.77 um (500.5 um2);
 in one strip of eight fingers the cell was 13.61 um x 5.175 um (70.4 um2). Bitlines on Metal2,
-the VDD rail on Metal3, the VSS strap and the VDD bars between the two rows' rails on Metal4.
-Each wordline runs in poly through the access gates and is strapped by a 0.2 um Metal3 line
-along the whole row (labelled WLN0/WLN1 on the Metal3), contacted down to the poly on every
-cell's axis (Via2, Via1, Cont); the strap takes no pitch. `make layout` writes
-build/gds/tile2x4.gds; `signoff run signoff/tile.toml -j 2` checks it: SIGNOFF PASS (DRC clean, LVS
-match of 96 devices, extraction with 135.5 fF of wiring, and the tile_strike row on the extracted
+the VDD rail on Metal3, the VSS strap on Metal4, the wordline in poly. `make layout` writes
+build/gds/tile2x4.gds; `signoff run signoff/tile.toml` checks it: SIGNOFF PASS (DRC clean, LVS
+match of 96 devices, extraction with 125.7 fF of wiring, and the tile_strike row on the extracted
 tile alone: flips 0 and unwritten 0 at all five corners); `python/rhbd/spacing.py` measures the
-drain spacing (the spacing bench: 1.55 um for QN and for Q; with the planted fault's patch, QN
-0.95 um). Figures: `signoff run signoff/tile.toml -j 2` and `signoff sim signoff/sram.toml
-spacing --corner tt_1v20_27c`, 2026-12-24, commit fdd7592. The strap's wire is in the
-extraction (capacitance only); its resistance is in no bench. Estimated from the kit's Magic
-extraction rules (typical: Metal3 88 mOhm a square, Via1/Via2 9 Ohm, a poly contact 15 Ohm)
-and its interconnect technology file (gate poly 7 Ohm a square): a row of 16 cells' strap
-(152.5 um, 762 squares) about 67 Ohm, each cell's stack about 33 Ohm and the 3.3 um of poly
-from the axis to P6's (P5's) gate about 180 Ohm; with a row's 43 fF of extracted wire (2.67 fF a
-cell) and its 32 access gates, the strap's Elmore delay is a few ps, the poly stub's under 1 ps.
-Unstrapped, the row's 152.5 um of poly was about 8.2 kOhm.
+drain spacing (the spacing bench: 1.55 um for QN and for Q). Figures: `signoff run
+signoff/tile.toml` and `signoff sim signoff/sram.toml spacing`, 2026-12-24, commit 301a981.
 
 Drawn junctions against the schematic's (spice/cell12t.sp), from the script's geometry (Magic's
 extraction gives the same areas): P1's and P3's drains, four inner 1.0 x 0.38 um diffusions, are

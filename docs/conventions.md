@@ -49,16 +49,13 @@
 
 ## Pitch and wire estimates
 - Drawn cell pitch (layout/tile2x4.py): 9.53 um along the wordline (x) by 6.385 um along the
-  bitlines (y), 60.85 um2; the tile 38.12 um x 12.77 um. Each wordline is poly through the access
-  gates with a 0.2 um Metal3 strap along the row, contacted to the poly on every cell's axis.
-  Extracted wire (Magic, capacitance only, `signoff run signoff/tile.toml -j 2`, 2026-12-24,
-  commit fdd7592), a net's coupling to every other net summed: the wordline (strap and poly)
-  2.67 fF a cell (10.68 fF a row of four; 1.10 fF a cell unstrapped, commit 301a981), BL 0.79 fF
-  and BLN 0.91 fF a cell; inside a cell Q 4.37 fF, QN 4.67 fF, S0 4.18 fF, S1 4.46 fF.
+  bitlines (y), 60.85 um2; the tile 38.12 um x 12.77 um. Extracted wire (Magic, capacitance only,
+  `signoff run signoff/tile.toml`, 2026-12-24, commit 301a981): the wordline (poly) 1.10 fF a cell,
+  BL 0.77 fF and BLN 0.88 fF a cell; inside a cell Q 4.4 fF, QN 4.7 fF, S0 4.2 fF, S1 4.4 fF.
 - Estimates for the cells that are not yet drawn (the array outside the tile), from a first pitch
   of 6.0 um x 2.0 um and metal with its coupling at 0.15 fF/um: wordline 0.9 fF of wire a cell (a
   row of 16 cells 14.4 fF plus 32 access gates); bitline 0.3 fF of wire a cell (a column of 16
   cells 4.8 fF plus 16 access drains, plus the periphery: precharge, write driver, sense amp,
-  under 20 fF in all). Both are below the drawn tile's extracted wire (2.67 and 0.79-0.91 fF a
-  cell, the wordline with its Metal3 strap).
+  under 20 fF in all). Both are below the drawn tile's extracted wire (1.10 and 0.77-0.88 fF a
+  cell).
 - Wire loads are `Xw NET VSS cparasitic c=...` lines, one per estimated wire.

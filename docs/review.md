@@ -8,7 +8,7 @@ run that covers it, and its state. Figures are schematic, from the runs named be
 | R1 | load cells were selectable | `spice/array.sp` (generated): all 256 positions are cells (11 tile2x4 on row 15 and column 15, 168 cell12t); benches/checkerboard.sp checks all 32 read words' outputs and every one of the 256 cells after each read sweep, and prints bits_checked (1024) beside errors; supply_current | covered: errors 0 over 1024 checks at all five corners; supply current 51.59 uA at tt (sign-off run of commit 14dbffc) |
 | R2 | the column bench's wordlines carried one cell | `spice/column16.sp`: a wlload on every WLN, the critical cell at the far end; the lines PREN, WACT, SE carry the other 15 columns' gates as lumps; benches/wrmm.sp prints wl_edge_ns | covered. wrmm wl_edge_ns = 0.17 ns (ss, -40 C) and 0.18 ns (ss, 125 C); the row decoder's own bench gives 0.184 ns at ss_1v08_125c on a full row (benches/decctrl.sp), so the column's wordline edge is the macro's within 0.01 ns |
 | R3 | strike recovery judged by levels | benches/strike.sp: flipped = the sign of Q-QN or S1-S0 after the strike (at strike + 5 ns and at the end of its phase) differs from its sign just before; excursion_mv against an unstruck twin; the 6T cells (flips_6t) are the flipped case in the same run | covered |
-| R4 | strikes from .ic hide the real weak 0 | benches/strike.sp: three starts, each printed (flips_ic, flips_written, flips_after_read): from .ic; written through the access path (inverse first, then the data) and struck 20 ns after the last wordline closes; struck 0.5 ns after the row's read; `unwritten` counts cells that did not hold their data before the strike | covered; at fs_1v08_m40c strikes on S0/S1 after a write or a read flip the cell: flips_s0 2, flips_s1 2, flips_s0s1 4 (sign-off run of commit 14dbffc; docs/failures.md, signoff/pending); every start recovers at tt, ss, ff, sf. The drawn tile alone (benches/tilestrike.sp, signoff/tile.toml, written through the access path and struck 20 ns after the wordline closes), redrawn with the resized cell (P1/P3 8.0/0.13 in eight fingers, access 0.45/0.13) and each wordline strapped in Metal3: unwritten 0 and flips 0 at all five corners, fs_1v08_m40c included, on the extracted tile (`signoff run signoff/tile.toml -j 2`, 2026-12-24, commit fdd7592); the strike bench with the extracted tile, before the strap: flips_qn, flips_s0, flips_s1, flips_s0s1 all 0 (every start) at fs_1v08_m40c and tt_1v20_27c (`signoff sim signoff/sram.toml strike`, 2026-12-24, commit 6d25c5d; not rerun with the strap) |
+| R4 | strikes from .ic hide the real weak 0 | benches/strike.sp: three starts, each printed (flips_ic, flips_written, flips_after_read): from .ic; written through the access path (inverse first, then the data) and struck 20 ns after the last wordline closes; struck 0.5 ns after the row's read; `unwritten` counts cells that did not hold their data before the strike | covered; at fs_1v08_m40c strikes on S0/S1 after a write or a read flip the cell: flips_s0 2, flips_s1 2, flips_s0s1 4 (sign-off run of commit 14dbffc; docs/failures.md, signoff/pending); every start recovers at tt, ss, ff, sf. The drawn tile alone (benches/tilestrike.sp, signoff/tile.toml, written through the access path and struck 20 ns after the wordline closes), redrawn with the resized cell (P1/P3 8.0/0.13 in eight fingers, access 0.45/0.13): unwritten 0 and flips 0 at all five corners, fs_1v08_m40c included, on the extracted tile (`signoff run signoff/tile.toml`, 2026-12-24, commit 301a981); the strike bench with the extracted tile: flips_qn, flips_s0, flips_s1, flips_s0s1 all 0 (every start) at fs_1v08_m40c and tt_1v20_27c (`signoff sim signoff/sram.toml strike`, 2026-12-24, commit 6d25c5d) |
 | R5 | butterfly from two sweeps | benches/hsnm.sp: four DC sweeps of one cell in one session, each from a .nodeset of its lobe's state; python/rhbd/snm.py checks each sweep's first point; tests/test_snm.py: hysteretic pair whose answer changes if a branch is swapped, wrong-state starts fail | covered; hold_snm met, worst 306.45 mV over 200 samples (ff, 125 C, 1.08 V); hold_0v9 worst 267.98 mV (sign-off run of commit 14dbffc) |
 | R6 | critical charge that never brackets | python/rhbd/qcrit.py returns (bound, bracketed = 0) when the upper bound does not flip and fails on a crashed or undecided step, in a bounded number of steps; tests/test_qcrit.py: bracketed, unbracketed, a crashed step, a non-boolean step, the step bound, a swapped branch | search and tests built; the qcrit bench is not built yet (signoff/pending) |
 | R7 | the write cannot flip S0/S1 at 1.08 V cold | unassisted margin measured: dev cell bench, 2026-12-23: lowest V(Q) in a write 0.37 V (tt), 0.33 V (ss 125 C), 0.50 V (fs -40 C), 0.53 V (ss -40 C, write fails); wrmm at ss both ends: t_write_ns 2.89 ns at 125 C, fails = 2 at -40 C | write assist not built (signoff/pending); mismatch_write_read missed at ss -40 C: fails = 2 in every sample, met at ss 125 C (fails 0, t_write about 3 ns); the checkerboard writes at fs_1v08_m40c without it (errors 0) |
@@ -33,6 +33,6 @@ Wall time of one run, schematic, on this machine (8 cores), dev runs of 2026-12-
 | strikemc | 100 | 15 s (tt) | 25 |
 | hsnm | 400 | 0.85 s | 6 |
 | wrmm | 100 | 80 s (ss, beside five others) | 133 |
-| tilestrike (signoff/tile.toml) | 5 | about 17 s (5 runs in 42 s on 2 cores, 2026-12-24, commit fdd7592) | 1 |
-| tile DRC, LVS, extraction (signoff/tile.toml) | 1 | 20 s (beside the strike runs; 8 s alone), 1 s, 1 s (2026-12-24, commit fdd7592) | 1 |
+| tilestrike (signoff/tile.toml) | 5 | about 14 s (5 runs in 36 s on 2 cores, 2026-12-24, commit 301a981) | 1 |
+| tile DRC, LVS, extraction (signoff/tile.toml) | 1 | 10 s, 1 s, 1 s (2026-12-24, commit 301a981) | 1 |
 | spacing | 1 | under 1 s | 0 |
