@@ -25,11 +25,7 @@ shared on the cell's axis. Their S drains are joined on Metal2 (a bar to the S l
 sources by Metal1 strips up to the VDD line, which runs over the P row's top, 0.18 um above the
 drain strips' ends (the drains carry fewer contacts than the sources); their gates meet on a poly
 bar on the QN (Q) track. Bitlines BL/BLN on Metal2 (vertical), S0/S1/M0/M1 links and the QN drop
-on Metal2, VDD rail on Metal3, VSS strap and the VDD bars between the two rows' rails on Metal4.
-The wordline WLN runs in poly across every cell through P6's and P5's gates, and is strapped by a
-Metal3 line along the whole row (its label on the Metal3), contacted down to the poly on each
-cell's axis (Via2, Via1, Cont): no access gate is more than half a cell (about 3.5 um) of poly
-from the strap.
+on Metal2, VDD rail on Metal3, VSS strap on Metal4.
 
 What sets the pitch: along the wordline (x), per half, the P row: the Activ margin (0.105 um), P8
 (0.81), Act.b to P4 (0.21), P4's Q pad (0.37), the 1.55 um from P4's Q drain to P1's first S1
@@ -94,9 +90,6 @@ NW_ENC = 310      # NW.c
 PSD_ENC = 300     # pSD.c (180) and pSD over a pMOS gate (300)
 TRACK = 390       # Metal1 track pitch: 210 + 180 (M1.b)
 ENDV = 150        # Metal1 beyond a contact or via centre: 80 + 50 (M1.c1), 95 + 50 (V1.c1)
-WLS = 200         # wordline strap (Metal3), Mn.a
-WLS_DY = 190      # the strap's centre under the WLN poly's: stubs of the two rows 250 apart (Mn.b)
-WLS_M2 = 200      # its Metal2 pad's height (Mn.a), 5 over Via1/Via2 (M2.c, V2.c)
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
           "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
@@ -296,7 +289,7 @@ def draw_half(g, y, c):
     half.box("Metal2", g["x_m1"] - M2W // 2, y["n_c"] - 145, g["x_m1"] + M2W // 2, yc0 + 145)
     half.box("Metal2", x_s - M2W // 2, y["n_c"] - 145, x_s + M2W // 2, y["ps"] + 145)
     # ntap and the VDD stack to the Metal3 rail, in the middle of the VDD diffusion
-    x_nt = half.x_nt = (x_vdd[0] + x_vdd[1]) // 2
+    x_nt = (x_vdd[0] + x_vdd[1]) // 2
     half.box("Activ", x_nt - 175, y["nt_b"], x_nt + 175, y["nt_t"])
     half.cont(x_nt, (y["nt_b"] + y["nt_t"]) // 2)
     half.box("Metal1", x_nt - 150, y["v"] - M1W // 2, x_nt + 150, (y["nt_b"] + y["nt_t"]) // 2 + 150)
@@ -388,37 +381,23 @@ def draw_cell():
     extra.via(1, x_s0, ya)
     extra.box("Metal1", x_s1 - 150, yb - M1W // 2, x_n3p + 150, yb + M1W // 2)   # S1 line
     extra.via(1, x_s1, yb)
-    # WLN: poly across the row through P6's and P5's gates, strapped by a Metal3 line along the
-    # whole row, which reaches the poly in every cell on the axis: a Metal3 stub, Via2, a Metal2
-    # pad, Via1, the Metal1 pad, Cont on a poly pad. The Metal2 pad is long in x and WLS_M2 tall so
-    # that it keeps Mn.b (210) from the mirrored row's pad 540 nm above (area Mn.d: 760 x 200).
-    # The strap lies WLS_DY under the poly, as far from the mirrored row's strap as from the VDD
-    # rail (about 0.73 um each), which keeps its side coupling low
+    # WLN: poly across the row, contact pad in the middle
     yw = y["w"]
-    ys = yw - WLS_DY
     extra.box("GatPoly", 0, yw - 65, width, yw + 65)
     extra.sq("GatPoly", c, yw, PAD)
     extra.cont(c, yw)
     extra.sq("Metal1", c, yw, PAD)
-    extra.via(1, c, yw)
-    extra.sq("Metal2", c, yw, 760, WLS_M2)
-    extra.via(2, c, yw)
-    extra.box("Metal3", c - M2PAD // 2, ys, c + M2PAD // 2, yw + 145)   # stub: V2 + 50 (M3.c1)
-    extra.box("Metal3", 0, ys - WLS // 2, width, ys + WLS // 2)
     # VSS: ptap under the Metal1 rail, contacts every 520 nm
     extra.box("Activ", 0, 0, width, 300)
     extra.box("pSD", -30, -30, width + 30, 330)     # pSD.c1
     extra.box("Metal1", 0, 0, width, 300)
     for k in range(width // 520):
         extra.cont(260 + 520 * k, y["rail"])
-    # VDD rail (Metal3) over the VDD lines, and two Metal4 bars (over the ntaps' stacks, off the
-    # axis) to the mirrored row's rail, as the wordline straps take Metal3 between the rails; VSS
-    # strap (Metal4) from this row's rail to the mirrored row's, in the middle
+    # VDD rail (Metal3) over the VDD lines and a Metal3 bar to the mirrored row's rail; VSS strap
+    # (Metal4) from this row's rail to the mirrored row's, both in the middle
     yv = y["v"]
     extra.box("Metal3", 0, yv - 200, width, yv + 200)
-    for x in (left.x_nt, xr(right.x_nt)):
-        extra.via(3, x, yv)
-        extra.box("Metal4", x - 200, yv - 200, x + 200, 2 * h - yv + 200)
+    extra.box("Metal3", c - 200, yv, c + 200, 2 * h - yv)
     extra.via(1, c, y["rail"])
     extra.sq("Metal2", c, y["rail"], M2PAD)
     extra.via(2, c, y["rail"])
@@ -440,7 +419,7 @@ def draw_cell():
                   "S0": ("Metal1", (x_n1p + x_s1) // 2, ya),
                   "S1": ("Metal1", (x_s0 + x_n3p) // 2, yb)}
     cell.ports = {"BL": ("Metal2", x_bl, h // 2), "BLN": ("Metal2", xr(x_bl), h // 2),
-                  "WLN": ("Metal3", c // 2, yw - WLS_DY), "VDD": ("Metal3", c // 2, yv),
+                  "WLN": ("Metal1", c, yw), "VDD": ("Metal3", c // 2, yv),
                   "VSS": ("Metal1", c // 2, y["rail"])}
     return cell, width, h
 
