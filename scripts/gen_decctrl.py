@@ -26,8 +26,8 @@ a("* decctrl: bench of ctrl + rowdec (one block of rows, full wordline loads), s
 a(f"""* Cycles (20 ns, CLK high = precharge first): {', '.join(f'{k}: {m} {w}' for k,(m,w) in enumerate(cyc))}.
 * A0..3 and WE change right at CLK rise, through kit buffers on vdrv from PWL sources (100 ps edges).
 * SE stand-in (the SE delay is another block): WLDUM through {NSE} kit delay gates and a kit inverter,
-* on vdrv. Loads: each WLN = one wlload (15 cells) + the 16th cell's two access gates + 0.9 fF of
-* wire = 32 gates + 14.4 fF; PREN, WACT and SEEN get their estimated wires and gates as cparasitic.
+* on vdrv. Loads: each WLN = one wlload (15 cells) + the 16th cell's two access gates + 1.10 fF of
+* wire = 32 gates + 17.6 fF; PREN, WACT and SEEN get their estimated wires and gates as cparasitic.
 * rowdec runs on vddr, ctrl on vddc (both {{vdd}}), so each block's charge a cycle is printed apart.
 * Measures (v10/v50/v90 = 10/50/90 % of the supply):
 *   wl_fall_ns, wl_rise_ns   worst 10-90 % edge of the selected WLN over the six cycles
@@ -61,20 +61,22 @@ a("* ---- circuit")
 a("Xctrl clk we se pren act wact seen vddc 0 ctrl")
 a("Xdec a0 a1 a2 a3 pren act wact seen " + " ".join(f"wln{i}" for i in range(16)) + " wldum vddr 0 rowdec")
 a("* estimated loads of the other blocks")
-a("Xw_pren pren 0 cparasitic c=60f  $ 16 columns x (precharge gates + data latch clock, about 2.7 fF) + 96 um wire")
-a("Xw_wact wact 0 cparasitic c=45f  $ 16 write drivers x about 1.9 fF + 96 um wire")
+a("Xw_pren pren 0 cparasitic c=66f  $ 16 columns x (precharge gates + data latch clock, about 2.7 fF) + 152 um wire (16 x 9.53 um pitch)")
+a("Xw_wact wact 0 cparasitic c=53f  $ 16 write drivers x about 1.9 fF + 152 um wire")
 a("Xw_seen seen 0 cparasitic c=3f  $ ctrl to rowdec's dummy row, about 20 um")
 for i in range(16):
     a(f"Xl{i} wln{i} vddr wlload  $ row {i}: 15 cells")
-    a(f"Xl{i}a vddr wln{i} vddr vddr sg13_lv_pmos w=0.3u l=0.13u  $ 16th cell, P5")
-    a(f"Xl{i}b vddr wln{i} vddr vddr sg13_lv_pmos w=0.3u l=0.13u  $ 16th cell, P6")
-    a(f"Xl{i}w wln{i} 0 cparasitic c=0.9f  $ 16th cell's wire")
+    a(f"Xl{i}a vddr wln{i} vddr vddr sg13_lv_pmos w=0.45u l=0.13u  $ 16th cell, P5")
+    a(f"Xl{i}b vddr wln{i} vddr vddr sg13_lv_pmos w=0.45u l=0.13u  $ 16th cell, P6")
+    a(f"Xl{i}w wln{i} 0 cparasitic c=1.10f  $ 16th cell's wordline (the drawn tile's extracted poly and pad)")
 a("* ---- SE stand-in on vdrv: WLDUM (active low) -> delay gates -> inverter -> SE (active high)")
 prev = "wldum"
 for j in range(NSE):
     a(f"Xsd{j} sd{j} {prev} vdrv 0 sg13g2_dlygate4sd3_1"); prev = f"sd{j}"
 a(f"Xsei se {prev} vdrv 0 sg13g2_inv_1")
-a(f".tran 20p {TEND}n")
+# uic: no operating point (at ss -40 C its gmin and source stepping failed, docs/crossings.md);
+# the bench starts in the precharge phase (CLK high), which sets every latch before CLK first falls
+a(f".tran 20p {TEND}n uic")
 a(".save " + " ".join(f"v(wln{i})" for i in range(16)) + " v(pren) v(act) v(wldum) v(se) v(vddr) v(xctrl.rwln) v(wact) i(vddr) i(vddc)")
 a(".control")
 a("run")

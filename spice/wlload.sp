@@ -1,8 +1,8 @@
 * wlload: the load that 15 cells put on a wordline (column bench: one cell12t + one wlload on
 * each WLN = a full row of 16 cells). Gate capacitance only: 30 access-pMOS gates the size of the
 * cell's P5/P6 (w=0.45u l=0.13u, spice/cell12t.sp), drain, source and bulk on VDD so that nothing
-* here can be selected or hold a value, plus 15 cells of wordline wire (2.67 fF a cell, the drawn
-* tile's extracted wordline, Metal3 strap and poly: docs/conventions.md). Each device is its own line so each gets its
+* here can be selected or hold a value, plus 15 cells of wordline wire (1.10 fF a cell, the drawn
+* tile's extracted wordline: docs/conventions.md). Each device is its own line so each gets its
 * own mismatch draw, as the cells' access devices would.
 .subckt wlload WLN VDD
 XG0_5 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ cell 1 P5, QN side: same size as the cell's access device
@@ -35,6 +35,6 @@ XG13_5 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ cell 14 P5, QN side: same
 XG13_6 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ cell 14 P6, Q side: same size as the cell's access device
 XG14_5 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ cell 15 P5, QN side: same size as the cell's access device
 XG14_6 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ cell 15 P6, Q side: same size as the cell's access device
-* wire: 15 cells x 2.67 fF = 40.05 fF; VSS is not a port, so the wire's far plate is VDD (an AC ground)
-Xw WLN VDD cparasitic c=40.05f
+* wire: 15 cells x 1.10 fF = 16.5 fF; VSS is not a port, so the wire's far plate is VDD (an AC ground)
+Xw WLN VDD cparasitic c=16.5f
 .ends wlload
