@@ -189,8 +189,8 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
   -0.125..-0.127 V, lowest V(Q) 0.425-0.483 V; 125 C fails 0, 2.54-2.77 ns, 539-558 mV. assistv
   at 1.32 V: 1.478 V (ss -40 C), 1.475 V (ss 125 C), 1.472 V (ff -40 C), 1.465 V (ff 125 C), each
   set by VDD to VNEG across an unselected driver's nMOS. The unassisted margin stays on record
-  (wrua, one cell, wordline at VSS): lowest V(Q) 0.537 V at ss -40 C (the S pair does not flip),
-  0.367 V at ss 125 C, 0.507 V at fs -40 C, 0.331 V at fs 125 C (these three flip).
+  (wrua, one cell, wordline at VSS): lowest V(Q) 0.555 V at ss -40 C (the S pair does not flip),
+  0.393 V at ss 125 C, 0.525 V at fs -40 C, 0.356 V at fs 125 C (these three flip).
 
 ## Supply current at fs_1v08_m40c: the written cells fought the write (design review V2)
 - **Failed:** checkerboard at fs_1v08_m40c, sign-off run of commit 14dbffc: 108.7 uA (VDDA 54.5,
