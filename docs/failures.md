@@ -207,9 +207,10 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
   barely beat N3 and the S pair flipped after the wordline had closed; both crowbars ran through
   the whole write pulse and past it, in every cell of the written word. Sixteen columns, half the
   cycles writes: the 45 uA more of VDDA and 12 uA more of VDD.
-- **After the fixes above** (P1/P3 4 um, access 0.45 um, the write assist): wrmm at fs -40 C,
-  2 samples, 2026-12-24: VDDA 1.28-1.41 uA (1.16-1.21 uA at 125 C), write time 2.6-2.8 ns; VDD
-  20.5-20.6 uA (20.8 uA at 125 C; the assist's switch, capacitor and deeper wordline add about
-  3 uA in this bench, whose decoder and control serve one column rather than sixteen). Dev bench,
+- **After the fixes above** (P1/P3 8 um, access 0.45 um, the write assist; commit 699e857):
+  wrmm at fs -40 C, 2 samples, 2026-12-24: VDDA 1.53-1.63 uA (1.55-1.61 uA at 125 C: no excess
+  left at -40 C), write time 2.8-3.0 ns; VDD 20.8 uA (20.9-21.0 uA at 125 C; the assist's switch,
+  capacitor and deeper wordline add about 3 uA in this bench, whose decoder and control serve
+  one column rather than sixteen). With P1/P3 at 4 um: VDDA 1.28-1.41 uA, 2.6-2.8 ns. Dev bench,
   same write with the new sizes and the wordline at -0.12 V: N4 0.8 uA. The checkerboard at fs
   was not rerun.
