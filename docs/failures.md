@@ -214,3 +214,11 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
   one column rather than sixteen). With P1/P3 at 4 um: VDDA 1.28-1.41 uA, 2.6-2.8 ns. Dev bench,
   same write with the new sizes and the wordline at -0.12 V: N4 0.8 uA. The checkerboard at fs
   was not rerun.
+
+## Supply current at tt after the strike and assist fixes: 59.1 of 60 uA (not a failure, a thin margin)
+- checkerboard at tt_1v20_27c, 2026-12-24, signoff sim: with P1/P3 4 um and the assist (commit
+  3cce3df) 55.12 uA (VDDA 9.35, VDD 45.77), errors 0 of 1024; with the final P1/P3 8 um (commit
+  699e857) 59.13 uA (VDDA 11.67, VDD 47.46), errors 0 of 1024; the first cut drew 51.59 uA.
+  The wider P1/P3 add gate load on Q and QN and drain load on S0 and S1 that every flip charges;
+  the assist's switch, capacitor and deeper wordline add to VDD. The margin to the 60 uA limit is
+  0.9 uA; the checkerboard was not run at the other corners with the final cell.
