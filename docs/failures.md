@@ -251,6 +251,13 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
   two samples, CB 1.6 x 1.6 um): P1's and P3's 4 um gates load Q and QN; the access devices
   went to 0.45/0.13 (dev bench, ss -40 C, WLN at -0.13 V: S pair crossed 3.9 ns after the
   wordline opened, against 5.6 ns).
+- **With the final cell** (commit 699e857, signoff sim, 2026-12-24): wrmm at ss_1v08_125c, 50
+  samples each: -40 C fails 0, write time 4.45-6.38 ns, split at SE 421-444 mV, WLN down to
+  -0.125..-0.127 V, lowest V(Q) 0.425-0.483 V; 125 C fails 0, 2.54-2.77 ns, 539-558 mV. assistv
+  at 1.32 V: 1.478 V (ss -40 C), 1.475 V (ss 125 C), 1.472 V (ff -40 C), 1.465 V (ff 125 C), each
+  set by VDD to VNEG across an unselected driver's nMOS. The unassisted margin stays on record
+  (wrua, one cell, wordline at VSS): lowest V(Q) 0.555 V at ss -40 C (the S pair does not flip),
+  0.393 V at ss 125 C, 0.525 V at fs -40 C, 0.356 V at fs 125 C (these three flip).
 
 ## Supply current at fs_1v08_m40c: the written cells fought the write (design review V2)
 - **Failed:** checkerboard at fs_1v08_m40c, sign-off run of commit 14dbffc: 108.7 uA (VDDA 54.5,
@@ -267,9 +274,18 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
   barely beat N3 and the S pair flipped after the wordline had closed; both crowbars ran through
   the whole write pulse and past it, in every cell of the written word. Sixteen columns, half the
   cycles writes: the 45 uA more of VDDA and 12 uA more of VDD.
-- **After the fixes above** (P1/P3 4 um, access 0.45 um, the write assist): wrmm at fs -40 C,
-  2 samples, 2026-12-24: VDDA 1.28-1.41 uA (1.16-1.21 uA at 125 C), write time 2.6-2.8 ns; VDD
-  20.5-20.6 uA (20.8 uA at 125 C; the assist's switch, capacitor and deeper wordline add about
-  3 uA in this bench, whose decoder and control serve one column rather than sixteen). Dev bench,
+- **After the fixes above** (P1/P3 8 um, access 0.45 um, the write assist; commit 699e857):
+  wrmm at fs -40 C, 2 samples, 2026-12-24: VDDA 1.53-1.63 uA (1.55-1.61 uA at 125 C: no excess
+  left at -40 C), write time 2.8-3.0 ns; VDD 20.8 uA (20.9-21.0 uA at 125 C; the assist's switch,
+  capacitor and deeper wordline add about 3 uA in this bench, whose decoder and control serve
+  one column rather than sixteen). With P1/P3 at 4 um: VDDA 1.28-1.41 uA, 2.6-2.8 ns. Dev bench,
   same write with the new sizes and the wordline at -0.12 V: N4 0.8 uA. The checkerboard at fs
   was not rerun.
+
+## Supply current at tt after the strike and assist fixes: 59.1 of 60 uA (not a failure, a thin margin)
+- checkerboard at tt_1v20_27c, 2026-12-24, signoff sim: with P1/P3 4 um and the assist (commit
+  3cce3df) 55.12 uA (VDDA 9.35, VDD 45.77), errors 0 of 1024; with the final P1/P3 8 um (commit
+  699e857) 59.13 uA (VDDA 11.67, VDD 47.46), errors 0 of 1024; the first cut drew 51.59 uA.
+  The wider P1/P3 add gate load on Q and QN and drain load on S0 and S1 that every flip charges;
+  the assist's switch, capacitor and deeper wordline add to VDD. The margin to the 60 uA limit is
+  0.9 uA; the checkerboard was not run at the other corners with the final cell.
