@@ -5,7 +5,7 @@ GENERATED = spice/array.sp spice/sram16x16.sp spice/column16.sp \
             benches/strike.sp benches/strikemc.sp benches/checkerboard.sp benches/read.sp \
             benches/standby.sp benches/wrmm.sp \
             spice/rowdec.sp benches/decctrl.sp benches/sa.sp benches/sedelay.sp \
-            benches/tilestrike.sp
+            benches/tilestrike.sp benches/assistv.sp benches/wrua.sp
 
 .PHONY: all levels benches generated check-generated pytest sim signoff test layout
 

@@ -202,7 +202,7 @@ def strike_deck():
           "Xdec a0 a1 0 0 pren act wact seen wln0 wln1 wln2 wln3 wln4 wln5 wln6 wln7 wln8 wln9\n"
           "+ wln10 wln11 wln12 wln13 wln14 wln15 wldum vdd 0 rowdec\n",
           "* the other twelve wordlines: one row's wire each (their drivers hold them at VDD)\n"]
-    L += [f"XWL{r} wln{r} 0 cparasitic c=14.4f\n" for r in range(4, 16)]
+    L += [f"XWL{r} wln{r} 0 cparasitic c=17.6f\n" for r in range(4, 16)]
     L += ["* rows 0-3: a wlload (15 cells' access gates and wire) beside the tile's 4 cells, a row's load\n"]
     L += [f"XLL{r} wln{r} vdd wlload\n" for r in range(4)]
     L += ["Xta bl0 bl1 bl2 bl3 bln0 bln1 bln2 bln3 wln0 wln1 vdd 0 tile2x4\n",

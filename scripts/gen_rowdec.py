@@ -56,7 +56,7 @@ a("""* rowdec: row decoder of rhbd_sram16x16 (16 wordlines, active low) with add
 *            row, so the sense-enable delay (its input, a few fF) starts from a wordline-like edge
 * Path: latch -> 2+2 static predecode (NAND2 + inverter, one-hot, active high) -> NAND3 of the two
 * predecode lines and ACT -> two inverters -> WLN. The last inverter's nMOS pulls WLN low (select).
-* Load on each WLN (outside this block): 16 cells = 32 access-pMOS gates (w=0.45u l=0.13u) + 14.4 fF
+* Load on each WLN (outside this block): 16 cells = 32 access-pMOS gates (w=0.45u l=0.13u) + 17.6 fF
 * of wire. Stack diffusions: a contacted end is w x 0.34 um (the kit's z1), perimeter 2(w+0.34 um);
 * each side of an uncontacted 0.2 um gap between two series gates gets half: w x 0.1 um, 0.2 um.
 * Sizes: minimum-ish everywhere except the driver, because the decoder's switching charge budget
@@ -95,10 +95,10 @@ for g in range(2):
         a(dev(f"MPD{g}{k}N0", f"PS{g}_{k}", x0, "VSS", "VSS", "n", S['pd_n'], True, False, "NAND2 stack"))
         a(f"XMPD{g}{k}P1 {n} {x1} VDD VDD sg13_lv_pmos w={S['pd_p']} l=0.13u  $ NAND2 pull-up: minimum-ish")
         a(f"XMPD{g}{k}P0 {n} {x0} VDD VDD sg13_lv_pmos w={S['pd_p']} l=0.13u  $ NAND2 pull-up")
-        a(f"XMPI{g}{k}N {p} {n} VSS VSS sg13_lv_nmos w={S['pi_n']} l=0.13u  $ line driver: 4 NAND3 inputs + 32 um wire, settles within precharge")
+        a(f"XMPI{g}{k}N {p} {n} VSS VSS sg13_lv_nmos w={S['pi_n']} l=0.13u  $ line driver: 4 NAND3 inputs + 102 um wire, settles within precharge")
         a(f"XMPI{g}{k}P {p} {n} VDD VDD sg13_lv_pmos w={S['pi_p']} l=0.13u  $ 2x the nMOS")
-        a(f"Xw_p{g}{k} {p} VSS cparasitic c=4.8f  $ predecode line along 16 rows x 2 um = 32 um at 0.15 fF/um")
-a("Xw_act ACT VSS cparasitic c=5.1f  $ ACT along 17 rows x 2 um = 34 um at 0.15 fF/um")
+        a(f"Xw_p{g}{k} {p} VSS cparasitic c=15.3f  $ predecode line along 16 rows x 6.385 um (the drawn pitch) = 102 um at 0.15 fF/um")
+a("Xw_act ACT VSS cparasitic c=16.3f  $ ACT along 17 rows x 6.385 um = 109 um at 0.15 fF/um")
 def row(tag, top, mid, out, comment, src="VNEG"):
     a(f"* ---- {comment}")
     nd = f"ND{tag}"; x1 = f"NX{tag}"; x2 = f"NY{tag}"; d1 = f"D1{tag}"
@@ -110,17 +110,17 @@ def row(tag, top, mid, out, comment, src="VNEG"):
     a(f"XMR{tag}P1 {nd} ACT VDD VDD sg13_lv_pmos w={S['n3_p']} l=0.13u  $ NAND3 pull-up on ACT: deselect edge")
     a(f"XMR{tag}D1N {d1} {nd} VSS VSS sg13_lv_nmos w={S['d1_n']} l=0.13u  $ driver stage 1: fan-out about 3 into stage 2")
     a(f"XMR{tag}D1P {d1} {nd} VDD VDD sg13_lv_pmos w={S['d1_p']} l=0.13u  $ 2x the nMOS")
-    a(f"XMR{tag}D2N {out} {d1} {src} VSS sg13_lv_nmos w={S['d2_n']} l=0.13u  $ WLN pull-down (select), source on {src}: 10-90 % <= 0.3 ns at ss into 32 gates + 14.4 fF")
+    a(f"XMR{tag}D2N {out} {d1} {src} VSS sg13_lv_nmos w={S['d2_n']} l=0.13u  $ WLN pull-down (select), source on {src}: 10-90 % <= 0.3 ns at ss into 32 gates + 17.6 fF")
     a(f"XMR{tag}D2P {out} {d1} VDD VDD sg13_lv_pmos w={S['d2_p']} l=0.13u  $ WLN pull-up (deselect): 2x the nMOS for the same edge")
 for i in range(16):
     row(str(i), f"P0_{i%4}", f"P1_{i//4}", f"WLN{i}", f"row {i}: P0_{i%4} (A1A0 = {i%4}) and P1_{i//4} (A3A2 = {i//4})")
 row("D", "SEEN", "VDD", "WLDUM", "dummy row: same NAND3 and driver; SEEN in the top input's place, middle input tied high", "VSD")
 a(f"XMSWD VSD VDD VSS VSS sg13_lv_nmos w={S['sw_n']} l=0.13u  $ the dummy's match of the assist switch MSW (always on), so WLDUM falls as a real row does")
 a("* ---- dummy line load, the same as a real row's: 32 access-pMOS gates (w=0.45u l=0.13u, gate only:")
-a("* drain, source and bulk on VDD) and 16 cells x 0.9 fF = 14.4 fF of wire")
+a("* drain, source and bulk on VDD) and 16 cells x 1.10 fF = 17.6 fF of wire (the drawn tile's extracted wordline)")
 for j in range(32):
     a(f"XGD{j} VDD WLDUM VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ dummy access gate {j+1} of 32, the cell's P5/P6 size")
-a("Xw_dum WLDUM VSS cparasitic c=14.4f  $ dummy wordline wire, 16 cells x 0.9 fF")
+a("Xw_dum WLDUM VSS cparasitic c=17.6f  $ dummy wordline wire, 16 cells x 1.10 fF")
 a("* ---- write assist. SWG = NAND3(ACT, WACT, WACT delayed): falls (switch MSW off) about 0.5 ns")
 a("* after WACT rises, once the selected WLN is at VSS, and rises at once when ACT or WACT falls, one")
 a("* stage after ACT, before the row's own driver (three stages) lets the wordline go. SWG goes to")

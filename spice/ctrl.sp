@@ -107,7 +107,7 @@ XGR4 VDD RWLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ access gate 5 of 8
 XGR5 VDD RWLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ access gate 6 of 8
 XGR6 VDD RWLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ access gate 7 of 8
 XGR7 VDD RWLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ access gate 8 of 8
-Xw_rwln RWLN VSS cparasitic c=3.6f  $ 1/4 of a row's 14.4 fF of wire
+Xw_rwln RWLN VSS cparasitic c=4.4f  $ 1/4 of a row's 17.6 fF of wire (16 x 1.10 fF, the drawn tile's)
 * ---- RDONE: the replica wordline closed, through four inverters (margin for the real rows' spread
 * and for the 0.2 ns non-overlap at ff); the middle two are long-channel to add delay at little area
 XMRM1N RM1 RWLN VSS VSS sg13_lv_nmos w=0.15u l=0.13u  $ margin stage: minimum
