@@ -22,8 +22,9 @@ def block(table, commit, date, verdict):
         raise SystemExit(f"readme_table: {len(lines)} lines, not a signoff spec table")
     head = (f"Run: `signoff run signoff/sram.toml` (configuration sram, kind models; corners "
             f"{CORNERS}; 50 fixed-seed mismatch samples where a row asks), commit {commit}, "
-            f"{date}; verdict {verdict}. Source of every figure: the schematic (transistors, "
-            f"the tile not yet drawn); no figure comes from a model or an extracted layout.")
+            f"{date}; verdict {verdict}. Source of every figure: transistors; the 2x4 tiles from "
+            f"their drawn layout, extracted with its capacitance, every other block from its "
+            f"schematic; no figure comes from a model.")
     return "\n".join([BEGIN, "", head, ""] + lines + ["", END])
 
 

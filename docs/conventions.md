@@ -42,7 +42,9 @@
   wordlines are closed (>= 0.2 ns at ff).
 - rowdec: WLNi low while ACT is high and the latched address is i. WLDUM, the 17th driver on a
   dummy line matched to a real wordline, falls while ACT and SEEN are both high (reads only), so
-  SE never fires in a write. WACT is the write-assist input (assist not built in the first cut).
+  SE never fires in a write. In WACT cycles the write assist takes the selected WLN about 0.12 V
+  below VSS (the drivers' pull-downs on VNEG, bootstrapped by a kit MIM capacitor; the depth is
+  set so that no lv device sees more than 1.5 V at 1.32 V: benches/assistv.sp).
 - sedelay: IN is WLDUM (active low); OUT (= SE, active high) rises a chosen delay after IN falls
   and falls after IN rises again. The setting SES0..3 comes from signoff/ses.sp (one file, every
   bench includes it).
@@ -52,10 +54,14 @@
   bitlines (y), 60.85 um2; the tile 38.12 um x 12.77 um. Extracted wire (Magic, capacitance only,
   `signoff run signoff/tile.toml`, 2026-12-24, commit 301a981): the wordline (poly) 1.10 fF a cell,
   BL 0.77 fF and BLN 0.88 fF a cell; inside a cell Q 4.4 fF, QN 4.7 fF, S0 4.2 fF, S1 4.4 fF.
-- Estimates for the cells that are not yet drawn (the array outside the tile), from a first pitch
-  of 6.0 um x 2.0 um and metal with its coupling at 0.15 fF/um: wordline 0.9 fF of wire a cell (a
-  row of 16 cells 14.4 fF plus 32 access gates); bitline 0.3 fF of wire a cell (a column of 16
-  cells 4.8 fF plus 16 access drains, plus the periphery: precharge, write driver, sense amp,
-  under 20 fF in all). Both are below the drawn tile's extracted wire (1.10 and 0.77-0.88 fF a
-  cell).
+- The cells outside the tile (168 schematic cell12t in the array, the column bench's cells and
+  wlload) carry the drawn tile's extracted wire: wordline 1.10 fF a cell, BL 0.77 and BLN 0.88 fF
+  a cell (scripts/gen_levels.py; a row's wordline 17.6 fF plus 32 access gates). Lines that run
+  along the array use the drawn pitch at 0.15 fF/um: across the 16 columns (PREN, WACT, SE)
+  16 x 9.53 um, 22.9 fF; along the 16 rows (predecode lines, ACT) 16-17 x 6.385 um, 15-16 fF.
+  The first estimate (6.0 um x 2.0 um pitch, 0.9 and 0.3 fF a cell) was left behind once the tile
+  was drawn.
+- The wordline runs in poly with a Metal1 pad on each cell's axis; its resistance (about 8 kOhm a
+  row) is in no bench, since the tile is extracted for capacitance only (signoff/pending,
+  wordline_resistance; a Metal3 strap was tried and withdrawn, docs/failures.md).
 - Wire loads are `Xw NET VSS cparasitic c=...` lines, one per estimated wire.

@@ -152,11 +152,11 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
 - **Cause:** signoff rewrites a probe into an extracted cell (`x.y.n` to `x.y_n`) only where the
   deck itself instantiates the cell; checkerboard, read and standby reach the tiles through the
   included array (`xdut.xarr.xtile_0_3.x0_0.q`), which is left as written.
-- **Fix:** not yet (signoff/pending, 'tool:' rows). A way on the project's side: the bench
-  generator writes the extracted names of the tiles' nets (`xdut.xarr.xtile_0_3.x0_0_q`) in the
-  macro benches, which then run on the extracted tile only. Tried by hand on that run's deck
-  (names renamed, plain ngspice with the run's .spiceinit, 2026-12-24): the read ran to its end
-  with t_access_ns = 2.24 and split_mv = 573 at tt (a hand run, no sign-off figure).
+- **Fix:** the bench generator writes the extracted names of the tiles' nets
+  (`xdut.xarr.xtile_0_3.x0_0_q`, scripts/gen_levels.py `cell_net`) in the macro benches, which
+  therefore run on the extracted tile only (a `--schematic` run does not resolve them). read at
+  tt_1v20_27c, signoff sim, 2026-12-24, commit 8e2f891: t_access_ns 2.27, split 581 mV, on the
+  extracted tile.
 
 ## The S pair stayed inverted after a strike at 1.08 V cold (cell12t, design review V1, V3)
 - **Failed:** strike bench, fs_1v08_m40c (sign-off run of commit 14dbffc): flips_s0 = 2,
@@ -289,3 +289,36 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
   The wider P1/P3 add gate load on Q and QN and drain load on S0 and S1 that every flip charges;
   the assist's switch, capacitor and deeper wordline add to VDD. The margin to the 60 uA limit is
   0.9 uA; the checkerboard was not run at the other corners with the final cell.
+
+## A Metal3 wordline strap tripled the wordline's capacitance (layout/tile2x4.py, withdrawn)
+- **Tried:** each row's WLN strapped by a 0.2 um Metal3 line across the tile, contacted down to
+  the poly on every cell's axis (`signoff run signoff/tile.toml`, 2026-12-24, commit fdd7592:
+  DRC clean, LVS match, tile_strike 0 at five corners).
+- **Failed:** the extracted wordline went from 1.10 to 2.67 fF a cell (a 16-cell row from 17.6
+  to about 43 fF). At ss 1.08 V -40 C the decoder's wordline edge was 0.385 ns against its
+  0.3 ns budget and the control's replica closed 0.16 ns before the real wordline (decctrl bench
+  with that load, signoff sim, 2026-12-24); the load also charges every cycle (about 1.5 uA at
+  50 MHz, with the supply current at 59.1 of 60 uA) and shares the assist capacitor's charge, so
+  the write assist would be shallower.
+- **Cause:** the strap's coupling to the other row's strap (about 1 fF a cell) and to the VDD
+  rail (about 1.2 fF a cell) weighs more here than the poly's resistance.
+- **Kept instead:** the poly wordline with a Metal1 pad on each cell's axis. Its resistance is in
+  no bench (capacitance-only extraction): about 8 kOhm for 152 um of 0.13 um poly (gate poly
+  about 7 Ohm/sq), with about 35 fF distributed along it, gives an Elmore delay of about
+  0.38 x R x C = 0.1 ns at the far cell, against a 10 ns write pulse and an 8 ns access limit
+  (an estimate, not a simulation: signoff/pending, wordline_resistance).
+
+## Strikes and writes at ss 1.08 V -40 C on the extracted tile (project rows strike_*_cold)
+- **Failed:** strike bench at ss_1v08_125c with temp = -40, the strike bench's two tiles
+  extracted (signoff sim, 2026-12-24, commit 8ab3f1c and the merged tree before it): unwritten 2
+  (two cells still held their old value after the assisted write), flips_s0 1, flips_s1 1,
+  flips_s0s1 4, flips_after_read 4 of 8; flips_qn 0. The same bench with the schematic tile gave
+  0 everywhere (commit 699e857), and the five sign-off corners give 0 on the extracted tile (same
+  run). tile_strike, the tile alone, is met at the five corners.
+- **Cause:** the drawn cell adds 4.2-4.4 fF of wire to S0 and S1 and 4.4-4.7 fF to Q and QN
+  (the eight-finger P1/P3 drains joined on Metal2 across two strips); at ss -40 C the S pair's
+  flip in a write and N3's discharge of S0 after a strike are both slower than the strike
+  judge's 5 ns and the write's 10 ns allow. The assist cannot go deeper (1.461 V of the 1.5 V
+  limit at 1.32 V, assistv).
+- **Not fixed:** stays on signoff/pending with these figures. Next: a layout with the S drains
+  on shorter Metal1 (less S0/S1 wire), or four 2.0 um fingers (about 58.9 um2, one strip).

@@ -1,7 +1,7 @@
 # Review table
 
-Each finding of the plan's design review (R1-R9) and of its second review (C1-C4), the test or
-run that covers it, and its state. Figures are schematic, from the runs named beside them.
+Each finding of the plan's design review (R1-R9), of its second review (C1-C4) and of the review of
+the first cut (V1-V4), the test or run that covers it, and its state. Figures are schematic, from the runs named beside them.
 
 | # | finding | test or run that covers it | state |
 |---|---|---|---|
@@ -10,14 +10,18 @@ run that covers it, and its state. Figures are schematic, from the runs named be
 | R3 | strike recovery judged by levels | benches/strike.sp: flipped = the sign of Q-QN or S1-S0 after the strike (at strike + 5 ns and at the end of its phase) differs from its sign just before; excursion_mv against an unstruck twin; the 6T cells (flips_6t) are the flipped case in the same run | covered |
 | R4 | strikes from .ic hide the real weak 0 | benches/strike.sp: three starts, each printed (flips_ic, flips_written, flips_after_read): from .ic; written through the access path (inverse first, then the data) and struck 20 ns after the last wordline closes; struck 0.5 ns after the row's read; `unwritten` counts cells that did not hold their data before the strike | covered; at fs_1v08_m40c strikes on S0/S1 after a write or a read flip the cell: flips_s0 2, flips_s1 2, flips_s0s1 4 (sign-off run of commit 14dbffc; docs/failures.md, signoff/pending); every start recovers at tt, ss, ff, sf. The drawn tile alone (benches/tilestrike.sp, signoff/tile.toml, written through the access path and struck 20 ns after the wordline closes), redrawn with the resized cell (P1/P3 8.0/0.13 in eight fingers, access 0.45/0.13): unwritten 0 and flips 0 at all five corners, fs_1v08_m40c included, on the extracted tile (`signoff run signoff/tile.toml`, 2026-12-24, commit 301a981); the strike bench with the extracted tile: flips_qn, flips_s0, flips_s1, flips_s0s1 all 0 (every start) at fs_1v08_m40c and tt_1v20_27c (`signoff sim signoff/sram.toml strike`, 2026-12-24, commit 6d25c5d) |
 | R5 | butterfly from two sweeps | benches/hsnm.sp: four DC sweeps of one cell in one session, each from a .nodeset of its lobe's state; python/rhbd/snm.py checks each sweep's first point; tests/test_snm.py: hysteretic pair whose answer changes if a branch is swapped, wrong-state starts fail | covered; hold_snm met, worst 306.45 mV over 200 samples (ff, 125 C, 1.08 V); hold_0v9 worst 267.98 mV (sign-off run of commit 14dbffc) |
-| R6 | critical charge that never brackets | python/rhbd/qcrit.py returns (bound, bracketed = 0) when the upper bound does not flip and fails on a crashed or undecided step, in a bounded number of steps; tests/test_qcrit.py: bracketed, unbracketed, a crashed step, a non-boolean step, the step bound, a swapped branch | search and tests built; the qcrit bench is not built yet (signoff/pending) |
-| R7 | the write cannot flip S0/S1 at 1.08 V cold | unassisted margin measured: dev cell bench, 2026-12-23: lowest V(Q) in a write 0.37 V (tt), 0.33 V (ss 125 C), 0.50 V (fs -40 C), 0.53 V (ss -40 C, write fails); wrmm at ss both ends: t_write_ns 2.89 ns at 125 C, fails = 2 at -40 C | write assist not built (signoff/pending); mismatch_write_read missed at ss -40 C: fails = 2 in every sample, met at ss 125 C (fails 0, t_write about 3 ns); the checkerboard writes at fs_1v08_m40c without it (errors 0) |
+| R6 | critical charge that never brackets | python/rhbd/qcrit.py returns (bound, bracketed = 0) when the upper bound does not flip and fails on a crashed or undecided step, in a bounded number of steps; tests/test_qcrit.py; the qcrit command bench (python/rhbd/qcrit_bench.py: one ngspice session per struck node, alterparam and reset, cells written through their access path, the strike bench's judge) prints qcrit.*_bracketed beside each figure; tests/test_qcrit_bench.py with a stand-in simulator | covered. 12T: no node flips at the 200 fC bound at any of the five corners nor at ss 1.08 V -40 C (bracketed 0: '> 200 fC'); 6T 10.16 fC (tt), 7.03 (ss 125 C, sf), 14.06 (ff), 10.16 (fs), 8.59 (ss -40 C), bracketed 1 (signoff sim, 2026-12-24, commit b337204; docs/crossings.md) |
+| R7 | the write cannot flip S0/S1 at 1.08 V cold | write assist in rowdec (VNEG bootstrap on a kit MIM capacitor, selected WLN about 0.12 V below VSS in writes); wrmm at ss both temperature ends (50 samples); the unassisted margin kept as the stretch row write_unassisted (benches/wrua.sp) | covered: mismatch_write_read fails 0 of 50 at ss 1.08 V -40 C (write 4.45-6.38 ns) and 125 C (2.54-2.77 ns); unassisted lowest V(Q) 0.555 V at ss -40 C (the S pair does not flip), 0.393 V at ss 125 C, 0.525 / 0.356 V at fs -40 / 125 C (signoff sim, 2026-12-24, commit 699e857; docs/failures.md) |
 | R8 | the current budget did not add up | benches/checkerboard.sp prints i_vdda_ua (array) and i_vdd_ua (periphery) apart; read wordline closed once SE fires (ctrl) | covered: at tt VDDA 9.30 uA, VDD 42.29 uA, total 51.59 uA against 60 (sign-off run of commit 14dbffc). Seen, not explained yet: at fs_1v08_m40c the array draws 54.5 uA (VDDA; 8-10 uA at the other corners), likely slow S0/S1 flips fighting in writes; no row is set there. The periphery's break-down by block is in the block benches (sa, sedelay, decctrl), not yet in a datasheet |
 | R9 | CI time | each bench timed once (below); `make test` prints its run time | table below; the whole sign-off run took 44.5 min on 8 cores (317 core-minutes; `make test`, commit 14dbffc), over the 30-minute aim: the checkerboard alone runs about 44 minutes |
 | C1 | a read that destroys the stored bit passes every row | checkerboard: every cell's Q-QN and S1-S0 signs against the written data just before the cycle after each read sweep (errors_cells); wrmm: all 16 cells after each read | fixed in the benches |
 | C2 | inputs may change at CLK rise while the write wordline is still open | A latched in rowdec, WE in ctrl, D in each wdrv, transparent only while PREN is low; ctrl lets PREN fall only after a replica of the wordline path has closed; benches change every input right at CLK rise | fixed in the circuit; checked by the checkerboard at every corner |
-| C3 | no bench judges the 1.5 V device limit under the write assist | the rule is written in rowdec's description; the project row (greatest voltage across any two terminals of wordline-driver, assist and access devices in writes, at most 1.5 V, at 1.32 V, ss and ff, -40 and 125 C) comes with the assist | not built yet (signoff/pending) |
+| C3 | no bench judges the 1.5 V device limit under the write assist | benches/assistv.sp (generated): two writes of column16 at 1.32 V, every terminal pair of the selected and an unselected wordline driver, the assist's devices and the access devices; project row assist_device_voltage (at most 1.5 V, ss and ff, -40 and 125 C); tests/test_assistv.py | covered: 1.478 / 1.475 V (ss -40 / 125 C), 1.472 / 1.465 V (ff) (signoff sim, 2026-12-24, commit 699e857) |
 | C4 | strikes on Q in state 0 were in no locked row | strike.flips_qn counts the QN strikes in state 1 and the Q strikes in state 0; flips_q prints the state-0 part as a detail | fixed in the bench |
+| V1 | S-pair race at 1.08 V cold (P1 at QN's weak 0 against N1 at S0 stranded above VDD) | DC analysis and attempts in docs/failures.md (the S pair stayed inverted ...); P1/P3 8.0/0.13 in eight fingers; strike bench at the five corners and the project rows strike_s0_cold, strike_s1_cold, strike_s0s1_cold (ss 1.08 V -40 C); qcrit_s0, qcrit_s1 at the corners and at ss -40 C; tile_strike on the extracted tile | covered: strike flips 0 for every strike and start at the five corners and at ss -40 C (schematic cell in the macro benches' tiles extracted; signoff sim, 2026-12-24, commit 699e857 and the tile's commit 6d25c5d); tile_strike 0 at five corners (signoff run signoff/tile.toml, 2026-12-24); qcrit of S0, S1, S0+S1 above 200 fC. Cost: a 60.85 um2 cell (docs/conventions.md), hold SNM at ff 1.08 V 125 C down to 213.6 mV (from 306 mV) |
+| V2 | supply current at fs cold (checkerboard 108.7 uA at fs_1v08_m40c) | wrmm prints the write cycle's VDDA and VDD currents; docs/failures.md (Supply current at fs_1v08_m40c) | cause found: in the first cut the written cells' S pair flipped only after the wordline closed (10.75 ns), so P1-N1 and the write driver through P6 into P8-N4 fought through the whole pulse; with the final cell and the assist the write cycle's VDDA at fs -40 C fell from 5.6-5.9 to 1.53-1.63 uA (wrmm, signoff sim, 2026-12-24, commit 699e857); the checkerboard's figure at fs is in the README's run |
+| V3 | split state after a read (S pair inverted, Q/QN right, for over 60 ns) | the strike bench's after-read start (0.5 ns after the read wordline has closed; ACT leads the decoder so the timing holds); the judge at strike + 5 ns stays | covered: no flip from the after-read start at the five corners and at ss -40 C (commit 699e857); the thinnest case, ss -40 C, keeps Q-QN at 0.075 V at strike + 5 ns (docs/failures.md) |
+| V4 | crossings not run (slow-cold, fast-hot at low supply, passives against transistors) | docs/crossings.md: sa, sedelay, decctrl, read, hsnm, wrmm, strike, qcrit at ss -40 C, ff 1.08 V 125 C, ss devices with bcs passives and ff devices with wcs, once, outside CI; the slow-cold cases kept as project rows (strike_*_cold, decctrl_cold) | run; every block works at every crossing on the final cell. decctrl at ss -40 C gave no figure from an operating point; the bench now starts from uic in the precharge phase (project row decctrl_cold met, phase errors 0). Over design budgets, not limits: sense-amp resolve 0.58 ns (budget 0.5), SE setting 0 0.517 ns (budget 0.5), write at ss -40 C up to 6.4 ns (budget 3) |
 
 ## CI time (R9)
 
