@@ -310,7 +310,7 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
 
 ## Strikes and writes at ss 1.08 V -40 C on the extracted tile (project rows strike_*_cold)
 - **Failed:** strike bench at ss_1v08_125c with temp = -40, the strike bench's two tiles
-  extracted (signoff sim, 2026-12-24, commit 8ab3f1c and the merged tree before it): unwritten 2
+  extracted (signoff sim, 2026-12-24, commit 5ceac9c): unwritten 2
   (two cells still held their old value after the assisted write), flips_s0 1, flips_s1 1,
   flips_s0s1 4, flips_after_read 4 of 8; flips_qn 0. The same bench with the schematic tile gave
   0 everywhere (commit 699e857), and the five sign-off corners give 0 on the extracted tile (same
