@@ -18,9 +18,9 @@ the first cut (V1-V4), the test or run that covers it, and its state. Figures ar
 | C2 | inputs may change at CLK rise while the write wordline is still open | A latched in rowdec, WE in ctrl, D in each wdrv, transparent only while PREN is low; ctrl lets PREN fall only after a replica of the wordline path has closed; benches change every input right at CLK rise | fixed in the circuit; checked by the checkerboard at every corner |
 | C3 | no bench judges the 1.5 V device limit under the write assist | benches/assistv.sp (generated): two writes of column16 at 1.32 V, every terminal pair of the selected and an unselected wordline driver, the assist's devices and the access devices; project row assist_device_voltage (at most 1.5 V, ss and ff, -40 and 125 C); tests/test_assistv.py | covered: 1.478 / 1.475 V (ss -40 / 125 C), 1.472 / 1.465 V (ff) (signoff sim, 2026-12-24, commit 699e857) |
 | C4 | strikes on Q in state 0 were in no locked row | strike.flips_qn counts the QN strikes in state 1 and the Q strikes in state 0; flips_q prints the state-0 part as a detail | fixed in the bench |
-| V1 | S-pair race at 1.08 V cold (P1 at QN's weak 0 against N1 at S0 stranded above VDD) | DC analysis and attempts in docs/failures.md (the S pair stayed inverted ...); P1/P3 8.0/0.13 in eight fingers; strike bench at the five corners and the project rows strike_s0_cold, strike_s1_cold, strike_s0s1_cold (ss 1.08 V -40 C); qcrit_s0, qcrit_s1 at the corners and at ss -40 C; tile_strike on the extracted tile | covered: strike flips 0 for every strike and start at the five corners and at ss -40 C (schematic cell in the macro benches' tiles extracted; signoff sim, 2026-12-24, commit 699e857 and the tile's commit 6d25c5d); tile_strike 0 at five corners (signoff run signoff/tile.toml, 2026-12-24); qcrit of S0, S1, S0+S1 above 200 fC. Cost: a 60.85 um2 cell (docs/conventions.md), hold SNM at ff 1.08 V 125 C down to 213.6 mV (from 306 mV) |
+| V1 | S-pair race at 1.08 V cold (P1 at QN's weak 0 against N1 at S0 stranded above VDD) | DC analysis and attempts in docs/failures.md (the S pair stayed inverted ...); P1/P3 8.0/0.13 in eight fingers; strike bench at the five corners and the project rows strike_s0_cold, strike_s1_cold, strike_s0s1_cold (ss 1.08 V -40 C); qcrit_s0, qcrit_s1 at the corners and at ss -40 C; tile_strike on the extracted tile | met at the five corners on the extracted tile: strike flips 0 for every strike and start (signoff sim, 2026-12-24, commit 5ceac9c); at ss 1.08 V -40 C met with the schematic tile (commit 699e857) but missed on the extracted tile: flips_s0 1, flips_s1 1, flips_s0s1 4, unwritten 2 (commit 5ceac9c; signoff/pending, docs/failures.md); tile_strike 0 at five corners (signoff run signoff/tile.toml, 2026-12-24); qcrit of S0, S1, S0+S1 above 200 fC. Cost: a 60.85 um2 cell (docs/conventions.md), hold SNM at ff 1.08 V 125 C down to 213.6 mV (from 306 mV) |
 | V2 | supply current at fs cold (checkerboard 108.7 uA at fs_1v08_m40c) | wrmm prints the write cycle's VDDA and VDD currents; docs/failures.md (Supply current at fs_1v08_m40c) | cause found: in the first cut the written cells' S pair flipped only after the wordline closed (10.75 ns), so P1-N1 and the write driver through P6 into P8-N4 fought through the whole pulse; with the final cell and the assist the write cycle's VDDA at fs -40 C fell from 5.6-5.9 to 1.53-1.63 uA (wrmm, signoff sim, 2026-12-24, commit 699e857); the checkerboard's figure at fs is in the README's run |
-| V3 | split state after a read (S pair inverted, Q/QN right, for over 60 ns) | the strike bench's after-read start (0.5 ns after the read wordline has closed; ACT leads the decoder so the timing holds); the judge at strike + 5 ns stays | covered: no flip from the after-read start at the five corners and at ss -40 C (commit 699e857); the thinnest case, ss -40 C, keeps Q-QN at 0.075 V at strike + 5 ns (docs/failures.md) |
+| V3 | split state after a read (S pair inverted, Q/QN right, for over 60 ns) | the strike bench's after-read start (0.5 ns after the read wordline has closed; ACT leads the decoder so the timing holds); the judge at strike + 5 ns stays | covered at the five corners (no flip from the after-read start, extracted tile, commit 5ceac9c); at ss -40 C the after-read start flips 4 of 8 on the extracted tile (0 on the schematic tile, where Q-QN kept only 0.075 V at strike + 5 ns; docs/failures.md); open on signoff/pending |
 | V4 | crossings not run (slow-cold, fast-hot at low supply, passives against transistors) | docs/crossings.md: sa, sedelay, decctrl, read, hsnm, wrmm, strike, qcrit at ss -40 C, ff 1.08 V 125 C, ss devices with bcs passives and ff devices with wcs, once, outside CI; the slow-cold cases kept as project rows (strike_*_cold, decctrl_cold) | run; every block works at every crossing on the final cell. decctrl at ss -40 C gave no figure from an operating point; the bench now starts from uic in the precharge phase (project row decctrl_cold met, phase errors 0). Over design budgets, not limits: sense-amp resolve 0.58 ns (budget 0.5), SE setting 0 0.517 ns (budget 0.5), write at ss -40 C up to 6.4 ns (budget 3) |
 
 ## CI time (R9)
