@@ -44,38 +44,45 @@ tile_strike) is below.
 
 <!-- results: written by scripts/readme_table.py from a signoff run; do not edit -->
 
-Run: `signoff run signoff/sram.toml` (configuration sram, kind models; corners tt_1v20_27c, ss_1v08_125c, ff_1v32_m40c, sf_1v08_125c, fs_1v08_m40c; 50 fixed-seed mismatch samples where a row asks), commit 14dbffc, run of 2026-12-23 (finished 2026-12-24 00:33 UTC), 44 min on 8 cores; verdict SIGNOFF OPEN (every miss on signoff/pending). Source of every figure: the schematic (transistors, the tile not yet drawn); no figure comes from a model or an extracted layout.
+Run: `signoff run signoff/sram.toml` (configuration sram, kind models; corners tt_1v20_27c, ss_1v08_125c, ff_1v32_m40c, sf_1v08_125c, fs_1v08_m40c; 50 fixed-seed mismatch samples where a row asks), commit a68e7e7, run of 2026-12-24 (.ci/run on a clean clone, 05:51-07:26 UTC, 93 min on 8 cores); verdict SIGNOFF FAIL: supply_current missed at tt (70.07 uA against 60) before it was on signoff/pending, and the planted fault P7 on S1 not caught (the strike bench simulated the drawn tile, drawn from the right cell); both are handled after this run (signoff/pending, tests/faults/p7_gate_s1.patch). Source of every figure: transistors; the 2x4 tiles from their drawn layout, extracted with its capacitance, every other block from its schematic; no figure comes from a model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | checkerboard and inverse, every word, 50 MHz, typical (transistors) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic |
 | checkerboard and inverse written and read, 50 MHz, every corner (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic |
-| read access, wordline edge to valid latch output (transistors, extracted tile) | at most 8 | 3.9305 | ns | ss_1v08_125c | 3.9305 | 3.9305 | met on the schematic |
-| read access, stretch (transistors, extracted tile) | at most 5 | 3.9305 | ns | ss_1v08_125c | 3.9305 | 3.9305 | met on the schematic (stretch) |
+| read access, wordline edge to valid latch output (transistors, extracted tile) | at most 8 | 4.0219 | ns | ss_1v08_125c | 4.0219 | 4.0219 | met on the schematic |
+| read access, stretch (transistors, extracted tile) | at most 5 | 4.0219 | ns | ss_1v08_125c | 4.0219 | 4.0219 | met on the schematic (stretch) |
 | 70 fC on QN, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic |
-| 70 fC on S0, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 2 |  | fs_1v08_m40c | 0 | 2 | missed on the schematic |
-| 70 fC on S1, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 2 |  | fs_1v08_m40c | 0 | 2 | missed on the schematic |
-| simultaneous 50 fC on S0 and S1, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 4 |  | fs_1v08_m40c | 0 | 4 | missed on the schematic |
+| 70 fC on S0, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic |
+| 70 fC on S1, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic |
+| simultaneous 50 fC on S0 and S1, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic |
 | a plain 6T cell on the same bench flips at the same 70 fC pulse, both stored values (transistors) | at least 2 | 2 |  | tt_1v20_27c | 2 | 2 | met on the schematic |
-| hold SNM, butterfly across Q and QN with S0 and S1 free, every sample (schematic) | at least 150 | 306.45 | mV | ff_1v32_m40c temp=125 vdd=1.08 sample 47 | 306.45 | 402.42 | met on the schematic |
-| writes within a 10 ns wordline pulse and reads at the chosen sense-enable setting, every sample (schematic) | at most 0 | 2 |  | ss_1v08_125c temp=-40 vdd=1.08 sample 1 | 0 | 2 | missed on the schematic |
-| hold retained at 0.9 V: signed hold SNM above zero in every sample, stretch (schematic) | at least 0 | 267.98 | mV | ff_1v32_m40c temp=125 vdd=0.9 sample 47 | 267.98 | 353.08 | met on the schematic (stretch) |
-| average supply current over the checkerboard pattern at 50 MHz (transistors) | at most 60 | 51.59 | uA | tt_1v20_27c | 51.59 | 51.59 | met on the schematic |
-| standby current of the whole macro, clock stopped, reported at fast, 1.32 V, 125 C (transistors) | no limit | 14.25 | uA | ff_1v32_m40c temp=125 vdd=1.32 | 14.25 | 14.25 | measured on the schematic (stretch) |
+| hold SNM, butterfly across Q and QN with S0 and S1 free, every sample (schematic) | at least 150 | 213.56 | mV | ff_1v32_m40c temp=125 vdd=1.08 sample 47 | 213.56 | 374.18 | met on the schematic |
+| writes within a 10 ns wordline pulse and reads at the chosen sense-enable setting, every sample (schematic) | at most 0 | 0 |  | ss_1v08_125c temp=-40 vdd=1.08 sample 1 | 0 | 0 | met on the schematic |
+| hold retained at 0.9 V: signed hold SNM above zero in every sample, stretch (schematic) | at least 0 | 189.43 | mV | ff_1v32_m40c temp=125 vdd=0.9 sample 9 | 189.43 | 319.65 | met on the schematic (stretch) |
+| average supply current over the checkerboard pattern at 50 MHz (transistors) | at most 60 | 70.074 | uA | tt_1v20_27c | 70.074 | 70.074 | missed on the schematic |
+| standby current of the whole macro, clock stopped, reported at fast, 1.32 V, 125 C (transistors) | no limit | 42.296 | uA | ff_1v32_m40c temp=125 vdd=1.32 | 42.296 | 42.296 | measured on the schematic (stretch) |
 | failure probability: samples in which any strike of the set flipped a cell, over samples (transistors) | no limit | 0 |  | ss_1v08_125c, mean of 50 samples | 0 | 0 | measured on the schematic (stretch) |
-| critical charge of QN (state 1) and Q (state 0), the lower, by bisection (transistors) | no limit |  | fC |  |  |  | not measured (stretch) |
-| critical charge of S0, the lower of both stored values (transistors) | no limit |  | fC |  |  |  | not measured (stretch) |
-| critical charge of S1, the lower of both stored values (transistors) | no limit |  | fC |  |  |  | not measured (stretch) |
-| critical charge on each of S0 and S1 struck together (transistors) | no limit |  | fC |  |  |  | not measured (stretch) |
-| critical charge of the plain 6T cell (transistors) | no limit |  | fC |  |  |  | not measured (stretch) |
+| critical charge of QN (state 1) and Q (state 0), the lower, by bisection (transistors) | no limit | 200 | fC | tt_1v20_27c | 200 | 200 | measured on the schematic (stretch) |
+| critical charge of S0, the lower of both stored values (transistors) | no limit | 200 | fC | tt_1v20_27c | 200 | 200 | measured on the schematic (stretch) |
+| critical charge of S1, the lower of both stored values (transistors) | no limit | 200 | fC | tt_1v20_27c | 200 | 200 | measured on the schematic (stretch) |
+| critical charge on each of S0 and S1 struck together (transistors) | no limit | 200 | fC | tt_1v20_27c | 200 | 200 | measured on the schematic (stretch) |
+| critical charge of the plain 6T cell (transistors) | no limit | 10.156 | fC | tt_1v20_27c | 7.0312 | 14.062 | measured on the schematic (stretch) |
 | model's read access time within 15 % of the transistors' at the same corner (model) | at most 15 |  | % |  |  |  | not measured |
 | full 256-bit March C- on the model with this corner's block parameters (model) | at most 0 |  |  |  |  |  | not measured |
-| QN's drains to S0's and S1's drains, least distance in any cell of the tile (layout) | at least 1.5 |  | um |  |  |  | not measured |
+| QN's drains to S0's and S1's drains, least distance in any cell of the tile (layout) | at least 1.5 | 1.55 | um | tt_1v20_27c | 1.55 | 1.55 | met |
 | self-checking bench of the March C- controller around the model (RTL) | at most 0 |  |  |  |  |  | not measured |
 | outputs unknown after reset, Icarus (RTL and routed netlist) | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack of the routed controller, slow and fast, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed controller, slow and fast, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | detailed-router and antenna violations of the routed controller | at most 0 |  |  |  |  |  | not measured |
+| Q's drains to S0's and S1's drains, least distance in any cell of the tile (layout) | at least 1.5 | 1.55 | um | tt_1v20_27c | 1.55 | 1.55 | met |
+| greatest voltage across any two terminals of the wordline-driver, assist and access devices during writes, 1.32 V (schematic) | at most 1.5 | 1.4613 | V | ss_1v08_125c temp=-40 vdd=1.32 | 1.4545 | 1.4613 | met on the schematic |
+| unassisted write: lowest V(Q) in a 10 ns wordline pulse at VSS, one cell (schematic; wrua also prints s_flipped) | no limit | 0.55523 | V | ss_1v08_125c temp=-40 | 0.35653 | 0.55523 | measured on the schematic (stretch) |
+| 70 fC on S0, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 1 |  | ss_1v08_125c temp=-40 | 1 | 1 | missed on the schematic |
+| 70 fC on S1, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 1 |  | ss_1v08_125c temp=-40 | 1 | 1 | missed on the schematic |
+| simultaneous 50 fC on S0 and S1, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 4 |  | ss_1v08_125c temp=-40 | 4 | 4 | missed on the schematic |
+| row decoder and control: write cycles with a read's SE or WLDUM and read cycles with WACT, ss 1.08 V -40 C (transistors) | at most 0 | 0 |  | ss_1v08_125c temp=-40 | 0 | 0 | met on the schematic |
 
 <!-- end of results -->
 

@@ -47,7 +47,7 @@ the architecture's design budget where there is no locked limit.
 | sedelay | ff 1.08 V 125 C | 7600e71 | monotonic; setting 0: 0.314 ns; steps 0.614-0.666 ns; setting 15: 10.22 ns | | works; at low supply and hot the fast corner's steps are longer than at ss -40 C |
 | sedelay | ss + bcs | 7600e71 | monotonic; 0.499 ns; steps 0.883-0.905 ns; 13.79 ns (corner 0.514, 13.81) | | works |
 | sedelay | ff + wcs | 7600e71 | monotonic; 0.212 ns; steps 0.317-0.320 ns; 4.997 ns (corner 0.206, 4.990) | | works |
-| decctrl | ss -40 C | 7600e71, 3d35819 | **no figure**: the operating point fails (gmin and source stepping, then the transient's own; first trouble at the CLK buffer's inner node). By hand with `uic` (3d35819): phase errors 0, selected WLN 10-90 % 0.190 / 0.168 ns, PREN-to-WLN 0.754 ns, WLN-to-PREN 0.606 ns, PREN-to-ACT 0.654 ns | WL edge <= 0.3 ns at ss; non-overlap >= 0.2 ns | **fails** as a bench (its start); the circuit works from a `uic` start. Project row decctrl_cold |
+| decctrl | ss -40 C | 7600e71, 3d35819 | **no figure**: the operating point fails (gmin and source stepping, then the transient's own; first trouble at the CLK buffer's inner node). By hand with `uic` (3d35819): phase errors 0, selected WLN 10-90 % 0.190 / 0.168 ns, PREN-to-WLN 0.754 ns, WLN-to-PREN 0.606 ns, PREN-to-ACT 0.654 ns | WL edge <= 0.3 ns at ss; non-overlap >= 0.2 ns | failed as a bench (its start); the bench now starts from `uic` in the precharge phase: phase errors 0, WLN fall 0.24 ns, WLN-to-PREN 0.57 ns (signoff sim, 2026-12-24, commit 5ceac9c, with the drawn pitch's wire). Project row decctrl_cold, met |
 | decctrl | ff 1.08 V 125 C | 3d35819 | phase errors 0; WLN 0.145 / 0.117 ns; non-overlap 0.464 / 0.462 ns; PREN-to-ACT 0.411 ns; no unselected dip | as above | works |
 | decctrl | ss + bcs | 3d35819 | phase errors 0; WLN 0.192 / 0.170 ns (corner 0.208 / 0.184); non-overlap 0.754 / 0.685 ns | as above | works |
 | decctrl | ff + wcs | 3d35819 | phase errors 0; WLN 0.097 / 0.081 ns (corner 0.090 / 0.076); non-overlap 0.285 / 0.275 ns (corner 0.293 / 0.276); PREN-to-ACT 0.267 ns | as above | works |
@@ -76,12 +76,13 @@ the architecture's design budget where there is no locked limit.
 
 ## Failing cases
 
-- **decctrl at ss -40 C** (project row decctrl_cold): the bench stops before its first figure: its
+- **decctrl at ss -40 C** (project row decctrl_cold): the bench stopped before its first figure: its
   operating point fails (gmin stepping, source stepping, then the transient's own, the first
   trouble at the CLK buffer's inner node), at 7600e71 and at 3d35819. The circuit is not at fault
   as far as one run shows: the same deck with `uic` (3d35819) gave phase errors 0, a 0.190 / 0.168
-  ns wordline edge and 0.754 / 0.606 ns non-overlaps. The fix is the bench's start (the macro
-  benches already start with `uic` from `.ic`), in scripts/gen_decctrl.py.
+  ns wordline edge and 0.754 / 0.606 ns non-overlaps. Fixed in the bench's start: it now runs from
+  `uic` in the precharge phase (scripts/gen_decctrl.py); decctrl_cold met with phase errors 0
+  (signoff sim, 2026-12-24, commit 5ceac9c).
 - **strike at ss -40 C** failed at 3d35819 and 82be7ed (P1/P3 4.0/0.13): 70 fC on S0 or S1, and
   50 fC on both, struck 0.5 ns after a read, left the S pair inverted at strike + 5 ns with Q and
   QN right, and back by the end of the phase; the judge (design review, R3) counts it as a flip.

@@ -322,3 +322,19 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
   limit at 1.32 V, assistv).
 - **Not fixed:** stays on signoff/pending with these figures. Next: a layout with the S drains
   on shorter Metal1 (less S0/S1 wire), or four 2.0 um fingers (about 58.9 um2, one strip).
+
+## Supply current at tt over the limit with the drawn tile's wire (supply_current, open)
+- **Failed:** checkerboard at tt_1v20_27c, clean-clone sign-off run of commit a68e7e7, 2026-12-24:
+  70.07 uA (VDDA 12.88, VDD 57.19) against 60 uA, errors 0 over 1024 checks. The same bench gave
+  51.59 uA with the first cut (commit 14dbffc), 55.12 uA with P1/P3 4 um and the assist, 59.13 uA
+  with P1/P3 8 um (commit 699e857, wire still the first 6.0 x 2.0 um estimate).
+- **Cause:** the last 11 uA came with the drawn tile's wire: every line now carries the extracted
+  or pitch-based wire (bitlines 0.77/0.88 fF a cell against 0.3, the tiles' Q/QN/S0/S1 wire of
+  4.2-4.7 fF that every flip charges, PREN/WACT/SE 22.9 fF against 14.4 fF, predecode and ACT
+  lines 15-16 fF against 5 fF); VDD rose 9.7 uA (full-swing bitlines in writes, precharge after
+  reads, the lines), VDDA 1.2 uA. The cell grew to 60.85 um2 for strike recovery at 1.08 V cold
+  (P1/P3 8.0 um), which lengthens every line.
+- **Not fixed yet:** stays on signoff/pending. Ways to weigh next, by the size of each share: a
+  shorter cell (the bitlines' wire), the write drivers' full swing (a write needs only enough
+  differential with the assist), the SE delay's charge (130-150 fC a read, budget 100), the sense
+  amps' charge, and the cell's P1/P3 against a stronger cold-strike fix in layout.
