@@ -131,7 +131,7 @@ at VDD). P5's and P6's Q/QN ends are contacted, 0.45 x 0.34 um: 0.153 um2 and 1.
                  # `signoff run signoff/tile.toml` and `signoff run signoff/sram.toml`
     make layout  # the drawn tile's GDS, build/gds/tile2x4.gds (needs the klayout Python module)
 
-`make sim` takes about 45 minutes on one core; `make test` runs every bench at every
+`make sim` takes about 75 minutes on one core (clean-clone run of a68e7e7, beside other runs); `make test` runs every bench at every
 corner and sample on all cores (see docs/review.md, CI time).
 
 ## Where things are
