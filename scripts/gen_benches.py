@@ -537,6 +537,17 @@ def standby_deck():
     return "".join(L)
 
 
+def column_clock_and_address(n_cycles):
+    """column16's CLK (high for the first 10 ns of each 20 ns cycle) and its address held at the
+    critical row 15, as (net, PWL) pairs for the kit drivers."""
+    lv = lambda b: "{vdrv}" if b else "0"
+    clk = [(0, "{vdrv}")]
+    for k in range(n_cycles):
+        ts = k * CYCLE
+        clk += [(ts + 10.0, "{vdrv}"), (ts + 10.1, "0"), (ts + 20.0, "0"), (ts + 20.1, "{vdrv}")]
+    return [("clk", pwl(clk))] + [(f"a{a}", pwl([(0, lv((15 >> a) & 1))])) for a in range(4)]
+
+
 def wrmm_deck():
     """Mismatch write and read on column16: the critical cell (row 15, far end, a wlload on
     every WLN) written 0, read, written 1, read, in four 20 ns cycles with a 10 ns write
@@ -545,11 +556,7 @@ def wrmm_deck():
     ops = [("w", 15, 0), ("r", 15, 0), ("w", 15, 1), ("r", 15, 1)]
     t_end = len(ops) * CYCLE
     lv = lambda b: "{vdrv}" if b else "0"
-    clk = [(0, "{vdrv}")]
-    for k in range(len(ops)):
-        ts = k * CYCLE
-        clk += [(ts + 10.0, "{vdrv}"), (ts + 10.1, "0"), (ts + 20.0, "0"), (ts + 20.1, "{vdrv}")]
-    nets = [("clk", pwl(clk))] + [(f"a{a}", pwl([(0, lv((15 >> a) & 1))])) for a in range(4)]
+    nets = column_clock_and_address(len(ops))
     we = [(0, "{vdrv}")]
     d = [(0, "0")]
     for k in range(1, len(ops)):
@@ -706,12 +713,7 @@ def assistv_deck():
     VNEG."""
     ops = [("w", 15, 0), ("w", 15, 1)]
     t_end = len(ops) * CYCLE
-    lv = lambda b: "{vdrv}" if b else "0"
-    clk = [(0, "{vdrv}")]
-    for k in range(len(ops)):
-        ts = k * CYCLE
-        clk += [(ts + 10.0, "{vdrv}"), (ts + 10.1, "0"), (ts + 20.0, "0"), (ts + 20.1, "{vdrv}")]
-    nets = [("clk", pwl(clk))] + [(f"a{a}", pwl([(0, lv((15 >> a) & 1))])) for a in range(4)]
+    nets = column_clock_and_address(len(ops))
     nets += [("we", pwl([(0, "{vdrv}")])),
              ("d", pwl([(0, "0"), (20.0, "0"), (20.1, "{vdrv}")]))]
     L = ["assistv: greatest voltage across any two terminals of wordline-driver, assist and access "

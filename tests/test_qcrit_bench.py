@@ -245,32 +245,19 @@ def test_search_unbracketed_prints_the_bound(tmp_path, monkeypatch):
     assert (figs["qn_fc"], figs["qn_bracketed"], figs["qn_steps"]) == (qb.HI_FC, 0, 1)
 
 
-def test_search_crashed_simulator_fails(tmp_path, monkeypatch):
-    s = _session(tmp_path, monkeypatch, FAKE_QA=50.0, FAKE_CRASH_BELOW=100.0)
-    with pytest.raises(qcrit.QcritError, match="stopped"):
-        qb.search(NODE["s0"], s)
-    s.close()
-
-
-def test_search_error_line_fails(tmp_path, monkeypatch):
-    s = _session(tmp_path, monkeypatch, FAKE_QA=50.0, FAKE_ERROR_AT=qb.HI_FC)
-    with pytest.raises(qcrit.QcritError, match="Error"):
-        qb.search(NODE["s0"], s)
-    s.close()
-
-
-def test_search_wrong_probe_charge_fails(tmp_path, monkeypatch):
-    s = _session(tmp_path, monkeypatch, FAKE_QA=50.0, FAKE_PROBE=2.0)
-    with pytest.raises(qcrit.QcritError, match="probe"):
-        qb.search(NODE["s0"], s)
-    s.close()
-
-
-def test_search_unwritten_cell_fails(tmp_path, monkeypatch):
-    s = _session(tmp_path, monkeypatch, FAKE_QA=50.0, FAKE_WRONG_STATE=1)
-    with pytest.raises(qcrit.QcritError, match="write"):
-        qb.search(NODE["s0"], s)
-    s.close()
+@pytest.mark.parametrize("fault, says", [
+    ({"FAKE_CRASH_BELOW": 100.0}, "stopped"),       # the simulator crashes mid-search
+    ({"FAKE_ERROR_AT": qb.HI_FC}, "Error"),          # ngspice prints an error line
+    ({"FAKE_PROBE": 2.0}, "probe"),                  # the pulse's charge is off
+    ({"FAKE_WRONG_STATE": 1}, "write"),              # a cell was not written
+])
+def test_search_failed_step_fails(tmp_path, monkeypatch, fault, says):
+    s = _session(tmp_path, monkeypatch, FAKE_QA=50.0, **fault)
+    try:
+        with pytest.raises(qcrit.QcritError, match=says):
+            qb.search(NODE["s0"], s)
+    finally:
+        s.close()
 
 
 def test_missing_simulator_fails(tmp_path):
