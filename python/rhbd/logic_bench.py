@@ -192,10 +192,10 @@ def run_case(vvp: Path, plusargs: list[str], case: Case) -> Result:
 
 
 def run(model: Path, model_plusargs: list[str], cases: list[Case], ses: int,
-        out: Path) -> int:
+        out: Path, rtl: Path = RTL) -> int:
     """Compile the bench with `model`, run every case; return the number of failed cases."""
     out.mkdir(parents=True, exist_ok=True)
-    vvp = compile_bench([RTL, WRAPPER, BENCH, model], out)
+    vvp = compile_bench([rtl, WRAPPER, BENCH, model], out)
     failures = 0
     for case in cases:
         r = run_case(vvp, [*model_plusargs, f"+ses={ses}"], case)
