@@ -55,3 +55,13 @@ test:
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "== make test took $$(( $$(date +%s) - start )) s"; \
 	exit $$status
+
+# The March C- controller (docs/controller.md): its ORFS flow into build/flow, and the routed
+# layout's picture docs/img/march_layout.png (outside CI; KLayout's batch mode)
+.PHONY: march-flow march-layout
+march-flow:
+	flow/run.sh build/flow 2
+
+march-layout: march-flow
+	klayout -zz -rd gds=$(CURDIR)/build/flow/results/ihp-sg13g2/march_cminus/base/6_final.gds \
+		-r flow/layout_png.py

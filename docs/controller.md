@@ -1,0 +1,116 @@
+# March C- self-test controller
+
+`rtl/march_cminus.sv` (module `march_cminus`): a synthesisable SystemVerilog controller that runs
+March C- on the 16 x 16 macro through the macro's own pins, implemented in the kit's standard
+cells (sg13g2_stdcell) by the stock ORFS flow (`flow/`).
+
+## What it runs
+
+March C- over the 16 words, ten operations a word:
+
+    M0 either(w0); M1 up(r0,w1); M2 up(r1,w0); M3 down(r0,w1); M4 down(r1,w0); M5 either(r0)
+
+(M0 and M5 run up), once for each of three data backgrounds, 480 operations in all:
+
+| background | word for data value 0 | word for data value 1 |
+|---|---|---|
+| 0, solid | 16'h0000 | 16'hFFFF |
+| 1, solid inverted | 16'hFFFF | 16'h0000 |
+| 2, checkerboard | 16'hAAAA (even words), 16'h5555 (odd words): bit b of word a is (a xor b) and 1 | the inverse |
+
+The elements are a table of bits in the RTL (descending, two operations, first operation a read,
+first operation's data value), one bit an element.
+
+## Interface
+
+| port | dir | meaning |
+|---|---|---|
+| clk | in | the macro's CLK (one clock; 20 ns cycle) |
+| rst | in | synchronous reset, active high; every register has a reset value |
+| start | in | sampled at a rising edge while idle or done: starts a run |
+| A[3:0], WE, D[15:0] | out | the macro's pins; WE = 0 (reads) while idle |
+| Q[15:0] | in | the macro's output |
+| busy | out | a run is going on |
+| done | out | the run is over (last read compared); stays high until the next start or reset |
+| fail | out | a read returned a wrong word (sticky; an unknown bit counts as wrong) |
+| fail_addr[3:0] | out | the first word that read wrong (0 while fail is low) |
+
+Timing at the macro's pins (the shared interface of the macro's model: A, WE and D are sampled at
+CLK's rise, Q is valid an access time after a read's edge and held until the next read's access):
+
+    edge n      the controller's registers drive A, WE and D of an operation
+    edge n+1    the macro samples them (the read's CLK edge)
+    edge n+2    the controller compares Q with the expected word
+
+On the transistor macro (CLK high = precharge, inputs latched while the precharge is on, access in
+the low phase) the same registers hold A, WE and D through the whole cycle after edge n+1.
+
+## Benches
+
+| bench | row (figure) | what runs | command |
+|---|---|---|---|
+| march | logic_bench (march.failures) | `tests/logic/march_tb.sv`: the controller on the macro's real-number model `model/sram16x16_rn.sv` (parameters from `rhbd.model_params.extract()` at the row's corner, tt) through the fault wrapper `tests/logic/fault_wrap.sv`; one Icarus run a case of `tests/cases/march_faults.txt` | `python -m rhbd.logic_bench` |
+| reset | logic_reset (reset.unknown_outputs) | `tests/logic/reset_tb.sv` on the RTL and on the routed netlist (6_final.v) with the kit's cell Verilog models, in Icarus; the bench runs the flow itself | `python -m rhbd.reset_bench` (no corners) |
+| flow | flow_setup, flow_hold, flow_route | `flow/run.sh` into its own folder, then `flow/report.tcl` | `python -m rhbd.flow_bench` (no corners) |
+
+**The logic bench.** The wrapper gives the memory behind the controller one fault a run:
+stuck-at 0 or 1, a transition fault (a bit that cannot rise, or cannot fall), or an inter-word
+idempotent coupling fault (a write that takes the aggressor word's bit up, or down, sets the
+victim word's same bit to 1, or 0, until the victim is written again). The fault-free model must
+pass; for each fault, the controller must end with fail at the case's word. A monitor on the pins
+also compares all 480 operations (A, WE, and D of the writes) with March C- written in its own
+notation (`"Dr0w1"`: down, read 0, write 1) and counts any write after the last. A case whose
+result differs counts in `march.failures`; a case it misses stays listed in the case file. The
+twelve cases: fault-free; stuck-at 0 (word 5 bit 3), stuck-at 1 (word 10 bit 15; word 0 bit 0);
+transition up (word 3 bit 7; word 15 bit 8) and down (word 12 bit 0); coupling up and down with
+the aggressor above the victim (9 on 2 bit 4; 14 on 6 bit 11; 8 on 7 bit 2) and below it (2 on 9
+bit 4; 1 on 13 bit 1).
+
+With the solid and the inverted solid backgrounds, a same-bit coupling fault that M4 (down)
+sensitises in one background is sensitised by M3 (down) in the other, so a controller whose M4
+counts up still ends every case of the case file with fail at the right word: the monitor is what
+catches it (hand run of the planted fault against the bench's test double of the model, 2026-12-24:
+all twelve cases with the right fail and word, each with 96 operations out of March C- order).
+
+**The reset test.** From power-up (every register unknown) the controller is held in reset for
+four edges with start low and Q unknown (as the macro's output latches are before their first
+read); every output bit (28) is checked for X or Z after the last two reset edges and after each
+of eight idle edges that follow. `unknown_outputs` is the number of output bits ever unknown,
+RTL and netlist added.
+
+**Planted fault** (`tests/faults/march_m4_up.patch`, [[fault]] fails spec:logic_bench): M4's bit
+in the table of descending elements typed 0, so M4 runs up(r1,w0).
+
+## Flow
+
+`flow/run.sh OUT [THREADS]` runs ORFS's Makefile at $FLOW_HOME with `flow/config.mk` and
+WORK_HOME = OUT (nothing is written into the project or into $FLOW_HOME), then
+`flow/report.tcl`. Settings (the ihp-sg13g2 items of signoff's "closing" notes):
+
+- CORNERS = slow fast, with the platform's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty;
+  repair at both, HOLD_SLACK_MARGIN and SETUP_SLACK_MARGIN 0.1 ns;
+- `flow/constraint.sdc`: a 20 ns clock on clk; `set_timing_derate -late 1.05 -early 0.95`;
+  A, WE, D due half a cycle after the edge (the macro latches them by CLK's fall); Q arriving
+  15 ns after the edge (CLK's fall at 10 ns, then the wordline edge and the read access),
+  1 ns least; start and rst 4 ns; outputs loaded with 10 fF, inputs driven by sg13g2_buf_4;
+- CTS_CLUSTER_SIZE 8 and CTS_BUF_DISTANCE 100 (Liberty's fanout limit of 8);
+  SKIP_CTS_REPAIR_TIMING = 1 and `flow/post_cts.tcl` (the SDC again with the tree built, then
+  repair_timing_helper and detailed_placement);
+- tracks of 0.48 um in x and 0.42 um in y on Metal1 to Metal5 (`flow/tracks.tcl`) and a global
+  routing layer adjustment of 0.3 (`flow/fastroute.tcl`);
+- FILL_CELLS without decap cells.
+
+`flow/report.tcl` reads 6_final.odb with the flow's extracted parasitics (6_final.spef), loads
+both Liberty corners and the SDC, and prints the worst setup and hold slack at each corner and
+the routed database's antenna violations; `rhbd.flow_bench` adds the detailed router's count
+(the greater of its final metric and the markers of its report).
+
+![the routed controller](img/march_layout.png)
+
+`make march-layout` (outside CI) runs the flow into build/flow and writes the picture with
+`flow/layout_png.py` in KLayout's batch mode.
+
+## Figures
+
+<!-- figures: runs of 2026-12-24 -->
+See the section's table below, each figure with its run.
