@@ -21,10 +21,11 @@ set_output_delay 0.0 -min -clock clk [get_ports {A[*] WE D[*]}]
 set_output_delay [expr {0.2 * $clk_period}] -max -clock clk [get_ports {busy done fail fail_addr[*]}]
 set_output_delay 0.0 -min -clock clk [get_ports {busy done fail fail_addr[*]}]
 
-# Q: valid at CLK's fall (10 ns) plus the wordline edge and the read access (at most 8 ns at slow,
-# 4.0 ns measured): 15 ns budget after the edge that samples the read; it changes no earlier than
-# the next read's access, 1 ns taken as its least delay
-set_input_delay 15.0 -max -clock clk [get_ports {Q[*]}]
+# Q: at most 18.5 ns after the edge that samples the read: in the transistor macro the access
+# phase starts at CLK's fall (10 ns), the wordline edge follows it (0.5 ns budget) and the read
+# access limit is 8 ns from that edge; Q changes no earlier than the next read's access, 1 ns
+# taken as its least delay
+set_input_delay 18.5 -max -clock clk [get_ports {Q[*]}]
 set_input_delay 1.0 -min -clock clk [get_ports {Q[*]}]
 # start and the synchronous reset come from a host register on the same clock
 set_input_delay [expr {0.2 * $clk_period}] -max -clock clk [get_ports {start rst}]

@@ -91,8 +91,8 @@ WORK_HOME = OUT (nothing is written into the project or into $FLOW_HOME), then
   repair at both, HOLD_SLACK_MARGIN and SETUP_SLACK_MARGIN 0.1 ns;
 - `flow/constraint.sdc`: a 20 ns clock on clk; `set_timing_derate -late 1.05 -early 0.95`;
   A, WE, D due half a cycle after the edge (the macro latches them by CLK's fall); Q arriving
-  15 ns after the edge (CLK's fall at 10 ns, then the wordline edge and the read access),
-  1 ns least; start and rst 4 ns; outputs loaded with 10 fF, inputs driven by sg13g2_buf_4;
+  18.5 ns after the edge that samples the read (CLK's fall at 10 ns, a 0.5 ns budget for the
+  wordline edge, then the 8 ns read-access limit), 1 ns least; start and rst 4 ns; outputs loaded with 10 fF, inputs driven by sg13g2_buf_4;
 - CTS_CLUSTER_SIZE 8 and CTS_BUF_DISTANCE 100 (Liberty's fanout limit of 8);
   SKIP_CTS_REPAIR_TIMING = 1 and `flow/post_cts.tcl` (the SDC again with the tree built, then
   repair_timing_helper and detailed_placement);
