@@ -112,5 +112,24 @@ the routed database's antenna violations; `rhbd.flow_bench` adds the detailed ro
 
 ## Figures
 
-<!-- figures: runs of 2026-12-24 -->
-See the section's table below, each figure with its run.
+Runs of 2026-12-24, commit 18988cc, each by `signoff sim signoff/sram.toml BENCH --corner
+tt_1v20_27c` (the benches without corners run once; the rows are judged at tt_1v20_27c):
+
+| bench | figure | value | limit | run time |
+|---|---|---|---|---|
+| flow | setup_slack_ns (worst of slow 0.3116, fast 1.0312) | 0.3116 ns | >= 0 | 87 s |
+| flow | hold_slack_ns (worst of slow 0.3921, fast 0.1622) | 0.1622 ns | >= 0 | (same run) |
+| flow | route_violations (detailed router 0, antenna 0) | 0 | <= 0 | (same run) |
+| reset | unknown_outputs (RTL 0, routed netlist 0) | 0 | <= 0 | 79 s (the flow included) |
+| march | failures | not measured: the bench stops, since `rhbd.model_params` and `model/sram16x16_rn.sv` are not in the project yet | <= 0 | |
+
+The worst setup path runs from Q (18.5 ns budget) through the compare to the fail_addr
+register, at slow; the worst hold path is between two registers, at fast. The routed controller
+(the same flow by `make march-layout`, same figures): 305 cells (37 flip-flops, 57 buffers from
+timing repair, 12 in the clock tree), 4217 um2 of cells, 43 % of the core, a die of 135.5 um x
+135.5 um with the platform's 17.5 um margin for the power rings.
+
+Hand runs of the logic bench against its test double of the model (the pytest tests,
+tests/test_logic_bench.py, 2026-12-24): all twelve cases as expected (failures 0); with the
+planted fault applied, failures 12 (every case: 96 operations out of March C- order); with a
+controller that compares nothing, failures 11 (every fault missed).
