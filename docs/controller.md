@@ -125,7 +125,7 @@ tt_1v20_27c` (the benches without corners run once; the rows are judged at tt_1v
 
 The worst setup path runs from Q (18.5 ns budget) through the compare to the fail_addr
 register, at slow; the worst hold path is between two registers, at fast. The routed controller
-(the same flow by `make march-layout`, same figures): 305 cells (37 flip-flops, 57 buffers from
+(the same flow by `make march-layout`, same figures): 306 cells (37 flip-flops, 57 buffers from
 timing repair, 12 in the clock tree), 4217 um2 of cells, 43 % of the core, a die of 135.5 um x
 135.5 um with the platform's 17.5 um margin for the power rings.
 
