@@ -129,6 +129,12 @@ register, at slow; the worst hold path is between two registers, at fast. The ro
 timing repair, 12 in the clock tree), 4217 um2 of cells, 43 % of the core, a die of 135.5 um x
 135.5 um with the platform's 17.5 um margin for the power rings.
 
+The logic bench on the macro's model as the model's branch has it (commit 1de78ab:
+model/sram16x16_rn.sv and python/rhbd/model_params.py, put beside this branch's commit dcf090e in
+a scratch copy outside the project; `signoff sim signoff/sram.toml march --corner tt_1v20_27c`,
+2026-12-24): failures 0 of 12 cases, 81 s with the block runs of model_params; with the planted
+fault applied, failures 12 (each case 96 operations out of March C- order).
+
 Hand runs of the logic bench against its test double of the model (the pytest tests,
 tests/test_logic_bench.py, 2026-12-24): all twelve cases as expected (failures 0); with the
 planted fault applied, failures 12 (every case: 96 operations out of March C- order); with a
