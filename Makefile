@@ -55,3 +55,52 @@ test:
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "== make test took $$(( $$(date +%s) - start )) s"; \
 	exit $$status
+
+# The datasheet's plots (docs/img/*.png), each run through signoff sim or a hand deck of a bench's
+# run.sp into build/plots/; outside CI. The read and strike benches take minutes a run: about
+# an hour in all on one core. REUSE=--reuse takes finished runs from build/plots.
+PLOTS = scripts/plot_hsnm.py scripts/plot_qcrit.py scripts/plot_read.py scripts/plot_strike.py \
+        scripts/plot_access.py
+REUSE ?=
+.PHONY: plots sweep-strikemc sweep-qcrit
+plots: layout
+	@for p in $(PLOTS); do echo "== $$p"; $(PYTHON) $$p $(REUSE) || exit 1; done
+
+# Long sweeps outside CI, fixed seeds (signoff's sample numbers 1..N): each corner's run is
+# recorded in runs/BENCH/CORNER-NN.md with its command, dates, exit status, commit, signoff's
+# output and table, and every run's printed figures (failures too: a run that printed no figure
+# shows so), beside signoff's values.csv. `make sweep-strikemc N=100`, SWEEP_J cores.
+N ?= 1000
+SWEEP_J ?= 2
+STRIKEMC_CORNERS ?= ss_1v08_125c ff_1v32_m40c
+QCRIT_CORNERS ?= ss_1v08_125c ff_1v32_m40c
+define sweep
+	@mkdir -p build/sweeps runs/$(1); status=0; \
+	for c in $(2); do \
+	  o=build/sweeps/$(1)_$$c; r=runs/$(1)/$$c-N$(N); \
+	  cmd="signoff sim $(3) $(1) --corner $$c --samples $(N) -j $(SWEEP_J) --out $$o"; \
+	  start=$$(date -u '+%Y-%m-%d %H:%M'); echo "+ $$cmd"; rc=0; \
+	  $$cmd > $$o.log 2>&1 || rc=$$?; \
+	  { echo "# $(1) at $$c, N = $(N) mismatch samples"; echo; \
+	    echo "Command: \`$$cmd\`  "; \
+	    echo "Started $$start UTC, finished $$(date -u '+%Y-%m-%d %H:%M') UTC; exit status $$rc (1: a row missed, 2: no run); commit $$(git rev-parse --short HEAD)$$(git status --porcelain -- spice benches layout signoff python | grep -q . && echo ', circuits changed since')."; \
+	    echo; echo "## signoff's output"; echo; echo '```'; cat $$o.log; echo '```'; \
+	    echo; echo "## signoff's table"; echo; cat $$o/spec/table.md 2>/dev/null || echo "(none)"; \
+	    echo; echo "## every run's figures"; echo; echo '```'; \
+	    for f in $$o/spec/$(1)/*/run.log; do \
+	      echo "$$(basename $$(dirname $$f)): $$(grep -E '^[A-Za-z_][A-Za-z0-9_.]* *= *[-+0-9.eE]+ *$$' $$f | tr -s ' ' | tr '\n' ' ')"; \
+	    done; echo '```'; } > $$r.md; \
+	  cp $$o/spec/values.csv $$r.csv 2>/dev/null || echo "no values.csv" > $$r.csv; \
+	  echo "wrote $$r.md"; [ $$rc -le 1 ] || status=1; \
+	done; exit $$status
+endef
+
+# strikemc: one drawn tile, each cell struck once after a real write (70 fC on QN/Q, S0, S1 and
+# 50 fC on S0 and S1 together, both stored values); flipped 0 or 1 a sample
+sweep-strikemc: layout
+	$(call sweep,strikemc,$(STRIKEMC_CORNERS),signoff/sram.toml)
+
+# qcrit: the critical-charge bisection of every node over mismatch samples (runs/sweeps.toml
+# samples the qcrit rows)
+sweep-qcrit:
+	$(call sweep,qcrit,$(QCRIT_CORNERS),runs/sweeps.toml)

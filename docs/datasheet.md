@@ -1,0 +1,254 @@
+# rhbd_sram16x16: datasheet
+
+A 256-bit (16 words x 16 bits) single-port static RAM macro for the scratchpad of an aerospace
+microcontroller, hardened against single-event upsets by design, on IHP SG13G2 with the 1.2 V
+sg13_lv devices only. It is built on the RHBD 12T bit cell ("Novel Radiation-Hardened-by-Design
+(RHBD) 12T Memory Cell for Aerospace Applications in Nanoscale CMOS Technology", Section II): pMOS
+access devices, storage nodes Q and QN that carry only pMOS diffusions, and the split nodes S0 and
+S1, so that a cell recovers from a strike on any one sensitive node and from a strike on S0 and S1
+together. One access per 20 ns cycle (50 MHz); supply 1.08 to 1.32 V; -40 to 125 C.
+
+Around the array: a static row decoder with address latches, an active-low wordline driver with a
+write assist and a dummy wordline; a pMOS bitline precharge and equalizer; write drivers with data
+latches; latch-type (StrongARM) sense amplifiers with output latches; a sense-enable delay of 16
+settings; the clock-phase control. Every block is transistor-level SPICE (spice/), the reason for
+each size beside its device.
+
+Every figure below names its run and whether it comes from the schematic, from the drawn tile's
+extracted layout, or from a model. Plots are written by scripts/plot_*.py (`make plots`), the figure
+table by scripts/datasheet.py from a whole sign-off run.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| CLK | in | clock, 20 ns cycle: high = precharge (first half), low = access (second half) |
+| A0..A3 | in | word address; latched in the row decoder while precharge is on (CLK high) |
+| WE | in | 1 = write cycle, 0 = read cycle; latched in the control like A |
+| D0..D15 | in | write data; latched in each write driver like A |
+| Q0..Q15 | out | read data, held by the output latch until the next read; each drives up to a kit inverter input and 5 fF as benched |
+| SES0..SES3 | in | sense-enable delay setting, 0..15; tie to the chosen setting 3 (spice/ses.sp: SES0 = SES1 = 1, SES2 = SES3 = 0), the one setting used at every corner |
+| VDDA | supply | the array's cells only |
+| VDD | supply | the periphery (one domain with VDDA, two pins so that each can be measured) |
+| VSS | ground | |
+
+## Timing
+
+```
+        |<------------------------ 20 ns cycle ------------------------>|
+CLK     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_______________________________|‾‾‾‾
+A,WE,D  XXXX======== valid, latched while CLK high ===========XXXXXXXXXXXXXXXXXXX
+                                      ^ CLK falls: inputs held in the latches
+PREN    ______________________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|____   precharge off in access
+WLN     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|____________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾   read: closed once SE fired
+WLN     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|\__________________________/‾‾‾‾‾   write: whole phase, below VSS (assist)
+SE      ______________________________________|‾‾‾‾|_____________________   reads only
+Q       ========== previous read =============X===== this read ==========
+                                         |<-->| t_SE: WLDUM edge + t0 + SES x 0.5 ns
+                                 |<--------->| read access: WLN 50 % to Q 50 %
+```
+
+- A, WE and D may change right at CLK rise (the latches are transparent only while precharge is
+  on, and precharge comes on only after the wordlines have closed), and must be valid before CLK
+  falls. The benches change them at CLK rise with 100 ps edges.
+- Non-overlap (control): precharge off before a wordline opens, the wordline closed before
+  precharge comes on, each by at least 0.2 ns at ff.
+- Read at tt, row 15 column 15 (the far cell): the wordline falls 1.02 ns after the CLK source's falling edge (through the bench's kit buffer),
+  SE rises 1.91 ns after the wordline, Q is valid 2.29 ns after it (the worse of reading 0 and 1);
+  split between the bitlines at SE 582 mV (read bench, tt_1v20_27c, 2026-12-24, commit 4078c66,
+  tiles extracted). At ss, 1.08 V, 125 C the access is 4.02 ns (same bench, ss_1v08_125c, same
+  date and commit), against the 8 ns limit and the 5 ns stretch.
+
+## Figures
+
+The table is signoff's own table of the run named in its first line, with the source of each row
+added (scripts/datasheet.py): "extracted tile" means the bench simulates the drawn 2x4 tile from
+its layout, extracted with its capacitance (the array's critical row and column, and the strike
+benches' tiles), with every other block from its schematic. signoff's status words say "on the
+schematic" for every simulated row, since its configuration is of kind models and only the tile is
+drawn.
+
+<!-- figures: written by scripts/datasheet.py from a signoff run; do not edit -->
+
+Run: `signoff run signoff/sram.toml` (configuration sram, kind models; the five corners; fixed-seed mismatch samples where a row asks), commit a68e7e7, 2026-12-24; verdict SIGNOFF FAIL (supply_current missed at tt before it was on signoff/pending; the planted fault P7 on S1 not caught, handled after the run). The table as recorded in the README from the clean-clone .ci/run of that commit (05:51-07:26 UTC); its report.json is not kept, so the verdict is given in the words recorded there.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| checkerboard and inverse, every word, 50 MHz, typical (transistors) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| checkerboard and inverse written and read, 50 MHz, every corner (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| read access, wordline edge to valid latch output (transistors, extracted tile) | at most 8 | 4.0219 | ns | ss_1v08_125c | 4.0219 | 4.0219 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| read access, stretch (transistors, extracted tile) | at most 5 | 4.0219 | ns | ss_1v08_125c | 4.0219 | 4.0219 | met on the schematic (stretch) | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| 70 fC on QN, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| 70 fC on S0, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| 70 fC on S1, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| simultaneous 50 fC on S0 and S1, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| a plain 6T cell on the same bench flips at the same 70 fC pulse, both stored values (transistors) | at least 2 | 2 |  | tt_1v20_27c | 2 | 2 | met on the schematic | schematic (the 6T reference cells of the strike bench) |
+| hold SNM, butterfly across Q and QN with S0 and S1 free, every sample (schematic) | at least 150 | 213.56 | mV | ff_1v32_m40c temp=125 vdd=1.08 sample 47 | 213.56 | 374.18 | met on the schematic | schematic |
+| writes within a 10 ns wordline pulse and reads at the chosen sense-enable setting, every sample (schematic) | at most 0 | 0 |  | ss_1v08_125c temp=-40 vdd=1.08 sample 1 | 0 | 0 | met on the schematic | schematic |
+| hold retained at 0.9 V: signed hold SNM above zero in every sample, stretch (schematic) | at least 0 | 189.43 | mV | ff_1v32_m40c temp=125 vdd=0.9 sample 9 | 189.43 | 319.65 | met on the schematic (stretch) | schematic |
+| average supply current over the checkerboard pattern at 50 MHz (transistors) | at most 60 | 70.074 | uA | tt_1v20_27c | 70.074 | 70.074 | missed on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| standby current of the whole macro, clock stopped, reported at fast, 1.32 V, 125 C (transistors) | no limit | 42.296 | uA | ff_1v32_m40c temp=125 vdd=1.32 | 42.296 | 42.296 | measured on the schematic (stretch) | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| failure probability: samples in which any strike of the set flipped a cell, over samples (transistors) | no limit | 0 |  | ss_1v08_125c, mean of 50 samples | 0 | 0 | measured on the schematic (stretch) | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| critical charge of QN (state 1) and Q (state 0), the lower, by bisection (transistors) | no limit | 200 | fC | tt_1v20_27c | 200 | 200 | measured on the schematic (stretch) | schematic |
+| critical charge of S0, the lower of both stored values (transistors) | no limit | 200 | fC | tt_1v20_27c | 200 | 200 | measured on the schematic (stretch) | schematic |
+| critical charge of S1, the lower of both stored values (transistors) | no limit | 200 | fC | tt_1v20_27c | 200 | 200 | measured on the schematic (stretch) | schematic |
+| critical charge on each of S0 and S1 struck together (transistors) | no limit | 200 | fC | tt_1v20_27c | 200 | 200 | measured on the schematic (stretch) | schematic |
+| critical charge of the plain 6T cell (transistors) | no limit | 10.156 | fC | tt_1v20_27c | 7.0312 | 14.062 | measured on the schematic (stretch) | schematic |
+| model's read access time within 15 % of the transistors' at the same corner (model) | at most 15 |  | % |  |  |  | not measured | model |
+| full 256-bit March C- on the model with this corner's block parameters (model) | at most 0 |  |  |  |  |  | not measured | model |
+| QN's drains to S0's and S1's drains, least distance in any cell of the tile (layout) | at least 1.5 | 1.55 | um | tt_1v20_27c | 1.55 | 1.55 | met | layout (drawn tile's GDS) |
+| self-checking bench of the March C- controller around the model (RTL) | at most 0 |  |  |  |  |  | not measured | RTL (bench around the model) |
+| outputs unknown after reset, Icarus (RTL and routed netlist) | at most 0 |  |  |  |  |  | not measured | RTL and routed netlist |
+| worst setup slack of the routed controller, slow and fast, 5 % derate | at least 0 |  | ns |  |  |  | not measured | routed netlist (OpenROAD) |
+| worst hold slack of the routed controller, slow and fast, 5 % derate | at least 0 |  | ns |  |  |  | not measured | routed netlist (OpenROAD) |
+| detailed-router and antenna violations of the routed controller | at most 0 |  |  |  |  |  | not measured | routed netlist (OpenROAD) |
+| Q's drains to S0's and S1's drains, least distance in any cell of the tile (layout) | at least 1.5 | 1.55 | um | tt_1v20_27c | 1.55 | 1.55 | met | layout (drawn tile's GDS) |
+| greatest voltage across any two terminals of the wordline-driver, assist and access devices during writes, 1.32 V (schematic) | at most 1.5 | 1.4613 | V | ss_1v08_125c temp=-40 vdd=1.32 | 1.4545 | 1.4613 | met on the schematic | schematic |
+| unassisted write: lowest V(Q) in a 10 ns wordline pulse at VSS, one cell (schematic; wrua also prints s_flipped) | no limit | 0.55523 | V | ss_1v08_125c temp=-40 | 0.35653 | 0.55523 | measured on the schematic (stretch) | schematic |
+| 70 fC on S0, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 1 |  | ss_1v08_125c temp=-40 | 1 | 1 | missed on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| 70 fC on S1, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 1 |  | ss_1v08_125c temp=-40 | 1 | 1 | missed on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| simultaneous 50 fC on S0 and S1, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 4 |  | ss_1v08_125c temp=-40 | 4 | 4 | missed on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| row decoder and control: write cycles with a read's SE or WLDUM and read cycles with WACT, ss 1.08 V -40 C (transistors) | at most 0 | 0 |  | ss_1v08_125c temp=-40 | 0 | 0 | met on the schematic | schematic |
+
+<!-- end of figures -->
+
+## Plots
+
+### A read at tt
+
+![read at tt](img/read_tt.png)
+
+Row 15, column 15, the cell farthest from both the wordline driver and the sense amplifier: a read
+of 1, a write of 0 (the write assist takes WLN below VSS), a read of 0. The read wordline closes
+once SE has fired, so the bitline swing stops near 0.6 V. The cell's Q in the write shows the weak
+0 that a pMOS access device leaves (about |Vtp|).
+
+### Hold static noise margin
+
+![hold SNM butterfly](img/hsnm_butterfly.png)
+
+Butterfly across Q and QN with S0 and S1 free: each lobe from the two sweeps that start in its
+state (the curves are hysteretic), with its largest square, nominal. Over 50 fixed-seed mismatch
+samples the worst hold SNM is 213.56 mV (ff, 1.08 V, 125 C) against the 150 mV limit, and 189.43 mV
+at 0.9 V (clean-clone sign-off run of commit a68e7e7, 2026-12-24).
+
+### A strike on S0 and its recovery
+
+![strike on S0](img/strike_s0.png)
+
+70 fC into S0 of a cell holding 1, in the strike bench (two extracted tiles, written through the
+real row decoder and write drivers), at tt and ss: 20 ns after the write wordline closed, and
+0.5 ns after a read wordline closed (QN still lifted by the read, the hardest start). Dashed: the
+unstruck twin in the next column. A cell counts as flipped when the sign of Q - QN or of S1 - S0
+differs from before the strike at strike + 5 ns or at the end of the phase.
+
+### Critical charge
+
+![critical charge](img/qcrit.png)
+
+Critical charge by bisection, the lower of both stored values, each cell written through its
+access path first. No node of the 12T cell flips up to the search's 200 fC bound at any corner
+(printed as bracketed = 0: "> 200 fC"); the plain 6T cell on the same bench flips at about 7 to
+14 fC.
+
+### Read access against the sense-enable setting
+
+![access against SES](img/access_ses.png)
+
+The read bench simulates the whole macro at the chosen setting only (SES is tied in the deck); the
+other settings are that access moved by the delay line's own steps (sedelay block bench), an
+estimate that keeps the sense amplifier's time of the chosen setting and so is optimistic at
+earlier settings, where the split at SE is smaller. Setting 3 is used at every corner.
+
+### The drawn tile
+
+![the 2x4 tile](tile2x4.png)
+
+2 rows x 4 columns of cells under the kit's ordinary logic rules; cell pitch 9.53 um x 6.385 um
+(60.85 um2), tile 38.12 um x 12.77 um. DRC clean and LVS match (`signoff run signoff/tile.toml`,
+2026-12-24, commit 301a981); QN's and Q's drains are 1.55 um from S0's and S1's (spacing bench).
+
+## Supply current by block
+
+<!-- supply current by block: to be written from its run; do not fill by hand -->
+Not yet measured here: the break-down of the supply current by block class (array, row decoder and
+assist, precharge, write drivers, sense amplifiers, SE delay, control) comes from a hand copy of
+the macro with each block class on its own supply, run separately. Until then: average supply
+current over the checkerboard at 50 MHz, tt, 1.2 V, 27 C: 70.07 uA (VDDA, the array, 12.88 uA;
+VDD, the periphery, 57.19 uA) against the 60 uA limit, missed (clean-clone sign-off run of commit
+a68e7e7, 2026-12-24; signoff/pending).
+<!-- end of supply current by block -->
+
+## Radiation hardness
+
+- Recovery: 70 fC on QN (Q in state 0), S0 and S1, and 50 fC on S0 and S1 together, both stored
+  values, from three starts (.ic; written and struck 20 ns later; struck 0.5 ns after a read): no
+  flip at the five corners on the extracted tile (figure table). At ss, 1.08 V, -40 C, a crossing
+  that none of the five corners holds, the extracted tile flips (project rows strike_*_cold, on
+  signoff/pending); the schematic tile does not.
+- Failure probability: the strikemc bench strikes every cell of one drawn tile once after a real
+  write, 70 fC on QN/Q, S0 and S1 and 50 fC on S0 and S1 together, both stored values, and counts
+  a sample as failed if any cell flipped. The reference cell's published case (its Table I) is
+  40 fC on S0 and S1 together over 1000 Monte Carlo samples with no flip; this bench's strike set
+  covers it with a larger charge (50 fC on each) rather than at 40 fC itself. `make
+  sweep-strikemc` runs it over N fixed-seed samples at ss and ff (N = 1000 by default); results in
+  runs/strikemc/.
+- Critical charge over mismatch: `make sweep-qcrit` (runs/qcrit/).
+
+<!-- sweeps: results of make sweep-strikemc and make sweep-qcrit -->
+<!-- end of sweeps -->
+
+## What changed from the cell's original 65 nm design, and why
+
+The reference cell was designed and simulated in a 65 nm twin-well process at 1.2 V, room
+temperature (its Section III). Here it runs on 130 nm sg13_lv devices from 1.08 to 1.32 V and
+-40 to 125 C, and the following changed:
+
+1. **pMOS thresholds against a 1.08 V supply.** The cell keeps its 0 through pMOS devices (the
+   access devices P5/P6 in a write, P7/P8 in hold), which pass a 0 only down to about |Vtp|. On
+   SG13G2 |Vtp| is 0.45 V at tt 27 C and up to 0.57 V at ss -40 C (one-device DC runs of the
+   design review), about half of a 1.08 V supply. Two things follow that the 65 nm figures do not
+   show: a write cannot flip the S0/S1 pair at 1.08 V cold (P3, gated by Q's weak 0, has no
+   overdrive against N3), and after a strike on S0 or S1 at cold the pull-up P1 (gated by QN's
+   weak 0) barely holds S1 against N1 (the S-pair race). The unassisted write margin is kept on
+   record: lowest V(Q) in a 10 ns wordline at VSS 0.555 V at ss -40 C, where the S pair does not
+   flip (wrua bench, write_unassisted row).
+2. **The S pair sized for the race: P1/P3 8.0/0.13 um** (eight 1 um fingers), N1/N3 weak
+   (0.15/2.0 um). Attempts at ss 1.08 V -40 C with P1/P3 at 1.0, 3.0, 4.0 and 6.0 um, with N1/N3
+   longer or shorter and with wider P7/P8 left S1 - S0 inverted 5 ns after a strike right after a
+   read; 8.0 um recovers every strike and start on the schematic (docs/failures.md, "The S pair
+   stayed inverted after a strike at 1.08 V cold"). The access devices are 0.45/0.13 and P7/P8 and
+   N2/N4 0.6/0.13 (a read lifts QN less and it settles sooner). Costs: the cell is 60.85 um2 drawn
+   (the reference cell is 3.45 um2 in 65 nm), hold SNM at ff 1.08 V 125 C fell from 306 mV (P1/P3
+   1 um) to 213.6 mV, and the wide gates on Q and QN add to every write's charge.
+3. **A write assist.** In a write the selected wordline goes about 0.12-0.13 V below VSS: the row
+   drivers' pull-down source is bootstrapped by a kit MIM capacitor. Its depth is set by the
+   1.5 V rule for lv devices at 1.32 V (assistv bench: at most 1.461 V). With it every mismatch
+   sample writes within the 10 ns wordline at ss 1.08 V, both temperature ends (wrmm bench).
+4. **The drawn spacing rule.** The pairs S0-QN and S1-QN (state 1), and S0-Q and S1-Q (state 0),
+   cannot recover from a charge shared between them; the reference cell keeps QN's drains 1.5 um
+   (its charge-sharing range) from S0 and S1. The drawn tile keeps QN's and Q's drains at least
+   1.5 um from S0's and S1's in every cell: 1.55 um, measured on the GDS by the spacing bench
+   (qn_spacing and q_spacing rows).
+5. **The known weakness stays.** The reference cell's own Section III-B names the weak 0 through
+   P7/P8 (a leaking P4-P8-N4 path) and a slow read through two series devices; both are here too.
+   The read meets its limit with margin (4.02 ns at ss against 8 ns); the weak 0 is why 1 and 2
+   were needed.
+
+## What does not apply
+
+The macro has no feedback amplifier (the sense amplifier is a clocked latch) and no self-biased
+block (no reference, bias or regulator), so no stability or start-up row applies. No noise figure
+is given: ngspice's devices are silent in transient and the macro is clocked.
+
+## The real-number model
+
+<!-- model: figures of the real-number model (model/sram16x16_rn.sv) against the transistors -->
+Not built yet (signoff/pending: model, model_access, model_march).
+<!-- end of model -->
+
+## The March C- self-test controller
+
+<!-- controller: bench, reset test and the routed controller's timing and layout picture -->
+Not built yet (signoff/pending: march_controller, flow, logic_bench, logic_reset, flow_*).
+<!-- end of controller -->
