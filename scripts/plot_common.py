@@ -85,6 +85,14 @@ def run_folders(out: Path, bench: str) -> list[Path]:
     return dirs
 
 
+def run_folder(out: Path, bench: str, name: str) -> Path:
+    """The run folder NAME (a corner, or corner_temp_.. for a row's `at`) of BENCH in OUT."""
+    for d in run_folders(out, bench):
+        if d.name == name:
+            return d
+    raise PlotError(f"{out}: no run folder {name} for {bench}")
+
+
 def figures(text: str) -> dict[str, float]:
     """'name = number' lines of a run's log, the way the benches print their figures."""
     out = {}
@@ -97,8 +105,9 @@ def figures(text: str) -> dict[str, float]:
 
 
 def hand_deck(run_sp: Path, saves: list[str], control: list[str], tran: str | None = None) -> str:
-    """The bench's deck with its .save and .control block replaced (and its .tran line, if
-    given). Everything else, models, corner, circuit and stimulus, stays as signoff wrote it."""
+    """The bench's deck with SAVES added to its own .save list (which its measures need), its
+    .control block replaced by CONTROL and its .tran line by TRAN, if given. Everything else,
+    models, corner, circuit and stimulus, stays as signoff wrote it."""
     text = Path(run_sp).read_text()
     lines = text.splitlines()
     out, in_control, saw_control, saw_save = [], False, False, False
@@ -116,7 +125,8 @@ def hand_deck(run_sp: Path, saves: list[str], control: list[str], tran: str | No
             continue
         if low.startswith(".save"):
             if not saw_save:
-                out.append(".save " + " ".join(saves))
+                own = ln.split()[1:]
+                out.append(".save " + " ".join(own + [v for v in saves if v not in own]))
             saw_save = True
             continue
         if tran is not None and low.startswith(".tran"):

@@ -68,7 +68,8 @@ def bench_control(run_sp: Path) -> list[str]:
 def run_corner(corner: str, reuse: bool):
     out = pc.BUILD / f"strike_{corner}"
     pc.signoff_sim("strike", corner, out, reuse=reuse)
-    (folder,) = pc.run_folders(out, "strike")
+    # the project's rows strike_*_cold add a run at -40 C to each corner: the nominal one is plotted
+    folder = pc.run_folder(out, "strike", corner)
     run_sp = folder / "run.sp"
     figs = pc.figures((folder / "run.log").read_text())
     names = {(c, n): probe(run_sp, c, n) for c in (STRUCK, TWIN) for n in NODES}

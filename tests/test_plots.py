@@ -113,8 +113,8 @@ def test_worst_case_in_both_orders():
 def test_hand_deck_replaces_save_and_control(tmp_path):
     run = tmp_path / "run.sp"
     run.write_text("title\nV1 a 0 1\n.tran 1n 10n\n.save v(a)\n.control\nrun\necho x = 1\n.endc\n.end\n")
-    out = pc.hand_deck(run, ["v(a)", "v(b)"], ["run", "wrdata w.dat v(a)"])
-    assert ".save v(a) v(b)" in out and "wrdata w.dat v(a)" in out and "echo x" not in out
+    out = pc.hand_deck(run, ["v(b)", "v(a)"], ["run", "wrdata w.dat v(a)"])
+    assert ".save v(a) v(b)\n" in out and "wrdata w.dat v(a)" in out and "echo x" not in out
     assert out.count(".control") == 1 and ".tran 1n 10n" in out
     assert ".tran 1n 5n" in pc.hand_deck(run, ["v(a)"], ["run"], tran=".tran 1n 5n")
     run.write_text("title\nV1 a 0 1\n.end\n")

@@ -214,7 +214,7 @@ temperature (its Section III). Here it runs on 130 nm sg13_lv devices from 1.08 
    record: lowest V(Q) in a 10 ns wordline at VSS 0.555 V at ss -40 C, where the S pair does not
    flip (wrua bench, write_unassisted row).
 2. **The S pair sized for the race: P1/P3 8.0/0.13 um** (eight 1 um fingers), N1/N3 weak
-   (0.15/2.0 um). Attempts at ss 1.08 V -40 C with P1/P3 at 1.0, 3.0, 4.0 and 6.0 um, with N1/N3
+   (0.15/2.0 um). Attempts at ss 1.08 V -40 C with P1/P3 at 1.0, 2.0, 3.0, 4.0 and 6.0 um, with N1/N3
    longer or shorter and with wider P7/P8 left S1 - S0 inverted 5 ns after a strike right after a
    read; 8.0 um recovers every strike and start on the schematic (docs/failures.md, "The S pair
    stayed inverted after a strike at 1.08 V cold"). The access devices are 0.45/0.13 and P7/P8 and
