@@ -87,8 +87,9 @@ define sweep
 	    echo; echo "## signoff's output"; echo; echo '```'; cat $$o.log; echo '```'; \
 	    echo; echo "## signoff's table"; echo; cat $$o/spec/table.md 2>/dev/null || echo "(none)"; \
 	    echo; echo "## every run's figures"; echo; echo '```'; \
-	    for f in $$o/spec/$(1)/*/run.log; do \
-	      echo "$$(basename $$(dirname $$f)): $$(grep -E '^[A-Za-z_][A-Za-z0-9_.]* *= *[-+0-9.eE]+ *$$' $$f | tr -s ' ' | tr '\n' ' ')"; \
+	    for f in $$o/spec/$(1)/*/; do \
+	      l=$$f/run.log; [ -f $$l ] || l=$$f/command.log; \
+	      echo "$$(basename $$f): $$(grep -sE '^[A-Za-z_][A-Za-z0-9_.]* *= *[-+0-9.eE]+ *$$' $$l | tr -s ' ' | tr '\n' ' ')"; \
 	    done; echo '```'; } > $$r.md; \
 	  cp $$o/spec/values.csv $$r.csv 2>/dev/null || echo "no values.csv" > $$r.csv; \
 	  echo "wrote $$r.md"; [ $$rc -le 1 ] || status=1; \

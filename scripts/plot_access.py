@@ -74,33 +74,34 @@ def main(argv: list[str]) -> int:
     chosen = ses_setting((pc.ROOT / "spice" / "ses.sp").read_text())
     fig, ax = pc.new_figure()
     k = np.arange(SETTINGS)
-    notes = []
+    notes, top = [], 0.0
     for i, corner in enumerate(pc.CORNERS):
         out_r = pc.BUILD / f"read_{corner}"
         pc.signoff_sim("read", corner, out_r, reuse=reuse)
         (fr,) = pc.run_folders(out_r, "read")
-        fread = pc.figures((fr / "run.log").read_text())
+        fread = pc.figures(pc.run_log(fr))
         out_s = pc.BUILD / f"sedelay_{corner}"
         pc.signoff_sim("sedelay", corner, out_s, reuse=reuse, config=SEDELAY_CONFIG)
         (fs,) = pc.run_folders(out_s, "sedelay")
-        d = delays(pc.figures((fs / "run.log").read_text()))
+        d = delays(pc.figures(pc.run_log(fs)))
         if "t_access_ns" not in fread:
             raise pc.PlotError(f"read at {corner}: no t_access_ns")
         acc = access_by_setting(fread["t_access_ns"], d, chosen)
+        top = max(top, float(np.max(acc)))
         ax.plot(k, acc, "o-", ms=3, lw=1, color=f"C{i}", mfc="none", label=corner)
         ax.plot([chosen], [fread["t_access_ns"]], "o", ms=6, color=f"C{i}")
         notes.append(f"{corner[:2]} {fread['t_access_ns']:.2f} ns")
     ax.axhline(8, color="k", lw=0.8)
-    ax.text(15, 8.1, "8 ns limit (ss, 1.08 V, 125 C)", ha="right", fontsize=7)
+    ax.text(0.1, 8.1, "8 ns limit (ss, 1.08 V, 125 C)", ha="left", fontsize=7)
     ax.axhline(5, color="k", lw=0.8, ls="--")
-    ax.text(15, 5.1, "5 ns stretch", ha="right", fontsize=7)
+    ax.text(0.1, 5.1, "5 ns stretch", ha="left", fontsize=7)
     ax.axvline(chosen, color="0.6", lw=0.6, ls=":")
     ax.set_xticks(k)
     ax.set_xlabel(f"SES setting (chosen: {chosen}, spice/ses.sp)")
     ax.set_ylabel("read access, WLN 50 % to Q 50 % / ns")
-    ax.set_ylim(0, 10)
+    ax.set_ylim(0, 1.05 * top)
     ax.grid(alpha=0.3)
-    ax.legend(fontsize=7, loc="upper left")
+    ax.legend(fontsize=7, loc="upper left", bbox_to_anchor=(0.0, 0.9))
     ax.set_title("Read access against the sense-enable setting (filled: the macro simulated; "
                  "open: shifted by the delay line's steps)", fontsize=9)
     fig.subplots_adjust(left=0.08, right=0.98, top=0.93, bottom=0.22)
@@ -109,7 +110,7 @@ def main(argv: list[str]) -> int:
                f"nominal (read at SES {chosen}: {', '.join(notes)}). Open points = read access at "
                f"SES {chosen} + (sedelay d_k - d_{chosen}): an estimate that keeps the sense amp's "
                f"time of SES {chosen}; optimistic at earlier settings, where the split is smaller. "
-               f"{pc.run_date()}, commit {pc.commit()}. Generator: scripts/plot_access.py.")
+               f"{pc.run_date()}, circuits and benches of commit {pc.commit()}. Generator: scripts/plot_access.py.")
     pc.save(fig, "access_ses", caption, "scripts/plot_access.py")
     return 0
 

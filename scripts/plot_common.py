@@ -19,6 +19,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from PIL import Image, PngImagePlugin  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "plots"
@@ -39,9 +40,11 @@ def run_date() -> str:
 
 
 def commit() -> str:
-    """Short commit of the tree simulated; '+' when its circuits or benches differ from it."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, text=True,
-                          capture_output=True, check=True).stdout.strip()
+    """The commit whose circuits, benches and configuration were simulated: the last commit that
+    changed any of CIRCUIT_PATHS (later commits change only scripts and docs), with '+' when the
+    working tree's differ from it."""
+    head = subprocess.run(["git", "log", "-1", "--format=%h", "--", *CIRCUIT_PATHS], cwd=ROOT,
+                          text=True, capture_output=True, check=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--", *CIRCUIT_PATHS], cwd=ROOT,
                            text=True, capture_output=True, check=True).stdout.strip()
     return head + ("+" if dirty else "")
@@ -91,6 +94,14 @@ def run_folder(out: Path, bench: str, name: str) -> Path:
         if d.name == name:
             return d
     raise PlotError(f"{out}: no run folder {name} for {bench}")
+
+
+def run_log(folder: Path) -> str:
+    """What one run printed: a deck's run.log, or a command bench's command.log."""
+    for name in ("run.log", "command.log"):
+        if (Path(folder) / name).is_file():
+            return (Path(folder) / name).read_text()
+    raise PlotError(f"{folder}: no run.log or command.log")
 
 
 def figures(text: str) -> dict[str, float]:
@@ -185,14 +196,26 @@ def new_figure(nrows: int = 1, ncols: int = 1, **kw):
     return fig, ax
 
 
+def _pnginfo(text: dict) -> PngImagePlugin.PngInfo:
+    info = PngImagePlugin.PngInfo()
+    for k, v in text.items():
+        info.add_text(k, v)
+    return info
+
+
 def save(fig, name: str, caption: str, generator: str) -> Path:
     """Writes docs/img/NAME.png, 800 x 500 px, the caption at its foot, the generator named in
     the PNG's metadata; fails if the file is over MAX_PNG_BYTES."""
     fig.text(0.01, 0.01, caption, fontsize=7, va="bottom", ha="left", wrap=True)
     buf = io.BytesIO()
-    fig.savefig(buf, format="png", dpi=100,
-                metadata={"Software": generator, "Description": caption})
+    fig.savefig(buf, format="png", dpi=100)
     plt.close(fig)
+    # a 128-colour palette keeps line plots sharp at a third of the size
+    img = Image.open(io.BytesIO(buf.getvalue())).convert("RGB")
+    img = img.quantize(colors=128, method=Image.Quantize.MEDIANCUT)
+    buf = io.BytesIO()
+    img.save(buf, format="PNG", optimize=True,
+             pnginfo=_pnginfo({"Software": generator, "Description": caption}))
     data = buf.getvalue()
     if len(data) > MAX_PNG_BYTES:
         raise PlotError(f"{name}.png: {len(data)} bytes, over {MAX_PNG_BYTES}")

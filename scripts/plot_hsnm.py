@@ -99,7 +99,7 @@ def main() -> int:
     caption = (f"Hold SNM butterfly of cell12t (schematic), S0 and S1 free, nominal (no mismatch). "
                f"Runs: signoff sim signoff/sram.toml hsnm --samples 0 at tt_1v20_27c and at the "
                f"hold_snm row's conditions, 1.08 V ({others}); the worst plotted. "
-               f"{pc.run_date()}, commit {pc.commit()}. Generator: scripts/plot_hsnm.py.")
+               f"{pc.run_date()}, circuits and benches of commit {pc.commit()}. Generator: scripts/plot_hsnm.py.")
     pc.save(fig, "hsnm_butterfly", caption, "scripts/plot_hsnm.py")
     return 0
 

@@ -46,7 +46,7 @@ def main(argv: list[str]) -> int:
         corner = next((c for c in pc.CORNERS if folder.name.startswith(c)), None)
         if corner is None:
             raise pc.PlotError(f"{folder}: not a corner's run")
-        data[corner] = node_figures(pc.figures((folder / "run.log").read_text()), corner)
+        data[corner] = node_figures(pc.figures(pc.run_log(folder)), corner)
     missing = [c for c in pc.CORNERS if c not in data]
     if missing:
         raise pc.PlotError(f"qcrit: no run at {missing}")
@@ -60,10 +60,10 @@ def main(argv: list[str]) -> int:
             ax.bar(xx, q, width, color=f"C{i}", hatch=None if bracketed else "//",
                    alpha=1.0 if bracketed else 0.45, edgecolor=f"C{i}",
                    label=corner if j == 0 else None)
-            ax.text(xx, q + 3, f"{q:.0f}" if bracketed else f">{q:.0f}", ha="center",
+            ax.text(xx, q + 3, f"{q:.1f}" if bracketed else f">{q:.0f}", ha="center",
                     fontsize=6, rotation=90)
     ax.axhline(70, color="k", lw=0.8, ls="--")
-    ax.text(len(NODES) - 0.5, 72, "70 fC (specification)", ha="right", fontsize=7)
+    ax.text(len(NODES) - 0.5, 72, "70 fC (specification; 50 fC each for S0 + S1)", ha="right", fontsize=7)
     ax.set_xticks(x, [lab for _, lab in NODES])
     ax.set_ylabel("critical charge / fC")
     ax.set_ylim(0, 245)
@@ -74,7 +74,7 @@ def main(argv: list[str]) -> int:
     caption = (f"Run: signoff sim signoff/sram.toml qcrit --corner {','.join(pc.CORNERS)} "
                f"(nominal, schematic cell12t and cell6t, each cell written through its access path "
                f"and struck 20 ns later; double-exponential pulse, 5 ps rise, 50 ps fall). "
-               f"{pc.run_date()}, commit {pc.commit()}. Generator: scripts/plot_qcrit.py.")
+               f"{pc.run_date()}, circuits and benches of commit {pc.commit()}. Generator: scripts/plot_qcrit.py.")
     pc.save(fig, "qcrit", caption, "scripts/plot_qcrit.py")
     return 0
 

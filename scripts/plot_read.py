@@ -50,7 +50,7 @@ def main(argv: list[str]) -> int:
     out = pc.BUILD / f"read_{CORNER}"
     pc.signoff_sim("read", CORNER, out, reuse=reuse)
     (folder,) = pc.run_folders(out, "read")
-    figs = pc.figures((folder / "run.log").read_text())
+    figs = pc.figures(pc.run_log(folder))
     run_sp = folder / "run.sp"
     saves = sorted({t for t, _ in TRACES} | {"v(vdda)"})
     deck = pc.hand_deck(run_sp, saves, control(run_sp))
@@ -80,7 +80,7 @@ def main(argv: list[str]) -> int:
     fig.subplots_adjust(left=0.08, right=0.98, top=0.93, bottom=0.16, hspace=0.12)
     caption = (f"Run: signoff sim signoff/sram.toml read --corner {CORNER} (the whole macro, the "
                f"2x4 tiles extracted, the rest schematic), then a hand deck of that run.sp with "
-               f"these nodes saved (its measures agree with the run's). {pc.run_date()}, commit "
+               f"these nodes saved (its measures agree with the run's). {pc.run_date()}, circuits and benches of commit "
                f"{pc.commit()}. Generator: scripts/plot_read.py.")
     pc.save(fig, "read_tt", caption, "scripts/plot_read.py")
     return 0

@@ -71,7 +71,7 @@ def run_corner(corner: str, reuse: bool):
     # the project's rows strike_*_cold add a run at -40 C to each corner: the nominal one is plotted
     folder = pc.run_folder(out, "strike", corner)
     run_sp = folder / "run.sp"
-    figs = pc.figures((folder / "run.log").read_text())
+    figs = pc.figures(pc.run_log(folder))
     names = {(c, n): probe(run_sp, c, n) for c in (STRUCK, TWIN) for n in NODES}
     s0 = names[(STRUCK, "s0")][2:-1]
     times = strike_times(run_sp, s0)
@@ -121,7 +121,7 @@ def main(argv: list[str]) -> int:
     caption = (f"Runs: signoff sim signoff/sram.toml strike --corner {' and '.join(CORNERS)} "
                f"(tiles extracted; {'; '.join(summary)}), then a hand deck of each run.sp with "
                f"these nodes saved (its flip counts agree with the run's). Solid: struck cell; "
-               f"dashed: its unstruck twin. {pc.run_date()}, commit {pc.commit()}. "
+               f"dashed: its unstruck twin. {pc.run_date()}, circuits and benches of commit {pc.commit()}. "
                f"Generator: scripts/plot_strike.py.")
     pc.save(fig, "strike_s0", caption, "scripts/plot_strike.py")
     return 0

@@ -55,7 +55,7 @@ Q       ========== previous read =============X===== this read ==========
   precharge comes on, each by at least 0.2 ns at ff.
 - Read at tt, row 15 column 15 (the far cell): the wordline falls 1.02 ns after the CLK source's falling edge (through the bench's kit buffer),
   SE rises 1.91 ns after the wordline, Q is valid 2.29 ns after it (the worse of reading 0 and 1);
-  split between the bitlines at SE 582 mV (read bench, tt_1v20_27c, 2026-12-24, commit 4078c66,
+  split between the bitlines at SE 582 mV (read bench, tt_1v20_27c, 2026-12-24, circuits and benches of commit 4e99937,
   tiles extracted). At ss, 1.08 V, 125 C the access is 4.02 ns (same bench, ss_1v08_125c, same
   date and commit), against the 8 ns limit and the 5 ns stretch.
 
