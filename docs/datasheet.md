@@ -53,11 +53,20 @@ Q       ========== previous read =============X===== this read ==========
   falls. The benches change them at CLK rise with 100 ps edges.
 - Non-overlap (control): precharge off before a wordline opens, the wordline closed before
   precharge comes on, each by at least 0.2 ns at ff.
-- Read at tt, row 15 column 15 (the far cell): the wordline falls 1.02 ns after the CLK source's falling edge (through the bench's kit buffer),
-  SE rises 1.91 ns after the wordline, Q is valid 2.29 ns after it (the worse of reading 0 and 1);
-  split between the bitlines at SE 582 mV (read bench, tt_1v20_27c, 2026-12-24, circuits and benches of commit 4e99937,
-  tiles extracted). At ss, 1.08 V, 125 C the access is 4.02 ns (same bench, ss_1v08_125c, same
-  date and commit), against the 8 ns limit and the 5 ns stretch.
+- Read at each corner, row 15 column 15 (read bench: the whole macro, the 2x4 tiles extracted;
+  `signoff sim signoff/sram.toml read --corner NAME`, nominal, 2026-12-24, circuits and benches of
+  commit 4e99937; SES = 3):
+
+  | corner | access, worse of 0 and 1 (ns) | reading 1 / 0 (ns) | SE after WLN (ns) | split at SE (mV) |
+  |---|---|---|---|---|
+  | tt_1v20_27c | 2.287 | 2.217 / 2.287 | 1.911 | 582 |
+  | ss_1v08_125c | 4.022 | 3.908 / 4.022 | 3.378 | 511 |
+  | ff_1v32_m40c | 1.447 | 1.405 / 1.447 | 1.214 | 679 |
+  | sf_1v08_125c | 3.242 | 3.141 / 3.242 | 2.748 | 593 |
+  | fs_1v08_m40c | 2.506 | 2.425 / 2.506 | 2.036 | 424 |
+
+- At tt the wordline falls 1.02 ns after the CLK source's falling edge (through the bench's kit
+  buffer). The access limit is 8 ns at ss, 1.08 V, 125 C (stretch 5 ns): 4.02 ns.
 
 ## Figures
 
