@@ -68,8 +68,8 @@ plots: layout
 
 # Long sweeps outside CI, fixed seeds (signoff's sample numbers 1..N): each corner's run is
 # recorded in runs/BENCH/CORNER-NN.md with its command, dates, exit status, commit, signoff's
-# output and table, and every run's printed figures (failures too: a run that printed no figure
-# shows so), beside signoff's values.csv. `make sweep-strikemc N=100`, SWEEP_J cores.
+# output and table, and every run's main figures (failures too: a run that printed none shows an
+# empty line), beside signoff's values.csv. `make sweep-strikemc N=100`, SWEEP_J cores.
 N ?= 1000
 SWEEP_J ?= 2
 STRIKEMC_CORNERS ?= ss_1v08_125c ff_1v32_m40c
@@ -87,9 +87,9 @@ define sweep
 	    echo; echo "## signoff's output"; echo; echo '```'; cat $$o.log; echo '```'; \
 	    echo; echo "## signoff's table"; echo; cat $$o/spec/table.md 2>/dev/null || echo "(none)"; \
 	    echo; echo "## every run's figures"; echo; echo '```'; \
-	    for f in $$o/spec/$(1)/*/; do \
+	    for f in $$(ls -dv $$o/spec/$(1)/*/); do \
 	      l=$$f/run.log; [ -f $$l ] || l=$$f/command.log; \
-	      echo "$$(basename $$f): $$(grep -sE '^[A-Za-z_][A-Za-z0-9_.]* *= *[-+0-9.eE]+ *$$' $$l | tr -s ' ' | tr '\n' ' ')"; \
+	      echo "$$(basename $$f): $$(grep -sE '^($(4)) *= *[-+0-9.eE]+ *$$' $$l | tr -s ' ' | tr '\n' ' ')"; \
 	    done; echo '```'; } > $$r.md; \
 	  cp $$o/spec/values.csv $$r.csv 2>/dev/null || echo "no values.csv" > $$r.csv; \
 	  echo "wrote $$r.md"; [ $$rc -le 1 ] || status=1; \
@@ -99,9 +99,9 @@ endef
 # strikemc: one drawn tile, each cell struck once after a real write (70 fC on QN/Q, S0, S1 and
 # 50 fC on S0 and S1 together, both stored values); flipped 0 or 1 a sample
 sweep-strikemc: layout
-	$(call sweep,strikemc,$(STRIKEMC_CORNERS),signoff/sram.toml)
+	$(call sweep,strikemc,$(STRIKEMC_CORNERS),signoff/sram.toml,unwritten|flipped|cells_struck|excursion_mv)
 
 # qcrit: the critical-charge bisection of every node over mismatch samples (runs/sweeps.toml
 # samples the qcrit rows)
 sweep-qcrit:
-	$(call sweep,qcrit,$(QCRIT_CORNERS),runs/sweeps.toml)
+	$(call sweep,qcrit,$(QCRIT_CORNERS),runs/sweeps.toml,[a-z0-9]+_(fc|bracketed|steps|flips_state[01]|end_flipped_state[01]))

@@ -112,12 +112,14 @@ def main(argv: list[str]) -> int:
             if c == 0:
                 ax.set_ylabel("V")
             if r == 1:
-                ax.set_xlabel("time after the strike / ns (dotted: the judge at +5 ns)")
+                ax.set_xlabel("ns after the strike (dotted: the judge at +5 ns)")
         summary.append(f"{corner}: flips_s0 {figs['flips_s0']:.0f}, all strikes "
                        f"{figs.get('flips_written', float('nan')):.0f} written / "
                        f"{figs.get('flips_after_read', float('nan')):.0f} after read")
-    axes[0][1].legend(fontsize=6, ncol=2, loc="center right")
-    fig.subplots_adjust(left=0.07, right=0.98, top=0.94, bottom=0.2, hspace=0.3, wspace=0.06)
+    handles, labels = axes[0][0].get_legend_handles_labels()
+    fig.legend(handles, labels, fontsize=6.5, ncol=8, loc="lower center", bbox_to_anchor=(0.5, 0.085),
+               frameon=False, handlelength=1.5, columnspacing=1.0)
+    fig.subplots_adjust(left=0.07, right=0.98, top=0.94, bottom=0.24, hspace=0.3, wspace=0.06)
     caption = (f"Runs: signoff sim signoff/sram.toml strike --corner {' and '.join(CORNERS)} "
                f"(tiles extracted; {'; '.join(summary)}), then a hand deck of each run.sp with "
                f"these nodes saved (its flip counts agree with the run's). Solid: struck cell; "
