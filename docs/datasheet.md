@@ -35,22 +35,23 @@ table by scripts/datasheet.py from a whole sign-off run.
 ## Timing
 
 ```
-        |<------------------------ 20 ns cycle ------------------------>|
-CLK     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_______________________________|‾‾‾‾
-A,WE,D  XXXX======== valid, latched while CLK high ===========XXXXXXXXXXXXXXXXXXX
-                                      ^ CLK falls: inputs held in the latches
-PREN    ______________________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|____   precharge off in access
-WLN     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|____________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾   read: closed once SE fired
-WLN     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|\__________________________/‾‾‾‾‾   write: whole phase, below VSS (assist)
-SE      ______________________________________|‾‾‾‾|_____________________   reads only
-Q       ========== previous read =============X===== this read ==========
-                                         |<-->| t_SE: WLDUM edge + t0 + SES x 0.5 ns
-                                 |<--------->| read access: WLN 50 % to Q 50 %
+          0 ns                      10 ns                   20 ns   (not to scale)
+          |<------ precharge ------->|<------- access ------>|
+CLK       ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_______________________|‾‾‾‾‾
+A,WE,D    X========= valid: set up before CLK falls ========X=====   may change at CLK rise
+PREN      __________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__   high = precharge off
+WLN read  ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾   closed once SE has fired
+WLN write ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________/‾‾‾   below VSS after ~0.5 ns (assist)
+SE        _________________________________/‾\___________________   reads only
+Q         ========== previous read =========X====== this read ======
+                                      |<-->| SE: WLDUM edge + t0 + SES x 0.5 ns
+                                      |<--->| read access: WLN 50 % to Q 50 %
 ```
 
-- A, WE and D may change right at CLK rise (the latches are transparent only while precharge is
-  on, and precharge comes on only after the wordlines have closed), and must be valid before CLK
-  falls. The benches change them at CLK rise with 100 ps edges.
+- A, WE and D are set up before CLK falls and held until CLK rises; they may change right at CLK
+  rise, since each is latched in the macro (A in the row decoder, WE in the control, D in its write
+  driver), transparent only while precharge is on, which comes on only after the wordlines have
+  closed. The benches change them at CLK rise with 100 ps edges.
 - Non-overlap (control): precharge off before a wordline opens, the wordline closed before
   precharge comes on, each by at least 0.2 ns at ff.
 - Read at each corner, row 15 column 15 (read bench: the whole macro, the 2x4 tiles extracted;
@@ -149,7 +150,13 @@ at 0.9 V (clean-clone sign-off run of commit a68e7e7, 2026-12-24).
 real row decoder and write drivers), at tt and ss: 20 ns after the write wordline closed, and
 0.5 ns after a read wordline closed (QN still lifted by the read, the hardest start). Dashed: the
 unstruck twin in the next column. A cell counts as flipped when the sign of Q - QN or of S1 - S0
-differs from before the strike at strike + 5 ns or at the end of the phase.
+differs from before the strike at strike + 5 ns or at the end of the phase. The same runs
+(`signoff sim signoff/sram.toml strike --corner tt_1v20_27c` and `--corner ss_1v08_125c`,
+2026-12-24, circuits and benches of commit 4e99937, tiles extracted): no flip of any strike from
+any start (unwritten 0), the 6T cells flip 2 of 2, largest excursion against the twin 2139 mV (tt)
+and 1924 mV (ss). Each run also holds the project's cold rows at -40 C: at tt -40 C no flip; at ss
+1.08 V -40 C two cells are not written by the assisted write (unwritten 2) and flips_s0 1,
+flips_s1 1, flips_s0s1 4 (the rows strike_*_cold, open on signoff/pending).
 
 ### Critical charge
 
@@ -157,8 +164,9 @@ differs from before the strike at strike + 5 ns or at the end of the phase.
 
 Critical charge by bisection, the lower of both stored values, each cell written through its
 access path first. No node of the 12T cell flips up to the search's 200 fC bound at any corner
-(printed as bracketed = 0: "> 200 fC"); the plain 6T cell on the same bench flips at about 7 to
-14 fC.
+(printed as bracketed = 0: "> 200 fC"); the plain 6T cell on the same bench flips at 7.0 fC (ss,
+sf), 10.2 fC (tt, fs) and 14.1 fC (ff) (`signoff sim signoff/sram.toml qcrit` at the five corners,
+nominal, 2026-12-24, circuits and benches of commit 4e99937).
 
 ### Read access against the sense-enable setting
 
@@ -253,11 +261,17 @@ is given: ngspice's devices are silent in transient and the macro is clocked.
 ## The real-number model
 
 <!-- model: figures of the real-number model (model/sram16x16_rn.sv) against the transistors -->
-Not built yet (signoff/pending: model, model_access, model_march).
+Not built yet (signoff/pending: model, model_access, model_march). Its place: the model's read
+access against the transistors' at each corner (limit 15 %), its full 256-bit March C- run, and
+its parameters by corner from the block runs, each naming its run.
 <!-- end of model -->
 
 ## The March C- self-test controller
 
 <!-- controller: bench, reset test and the routed controller's timing and layout picture -->
-Not built yet (signoff/pending: march_controller, flow, logic_bench, logic_reset, flow_*).
+Not built yet (signoff/pending: march_controller, flow, logic_bench, logic_reset, flow_*). Its
+figures (self-checking bench failures, unknown outputs after reset, setup and hold slack at slow
+and fast with a 5 % derate, router and antenna violations) come from the figure table above once
+its rows are measured; the routed controller's layout picture goes here as a PNG in docs/img/,
+written by a committed script.
 <!-- end of controller -->
