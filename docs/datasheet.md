@@ -213,6 +213,15 @@ a68e7e7, 2026-12-24; signoff/pending).
 - Critical charge over mismatch: `make sweep-qcrit` (runs/qcrit/).
 
 <!-- sweeps: results of make sweep-strikemc and make sweep-qcrit -->
+Sweeps run so far, small, to show the targets work (2026-12-24, circuits and benches of commit
+4e99937; full records in runs/):
+
+| sweep | command | samples | result |
+|---|---|---|---|
+| strikemc, ss_1v08_125c | `make sweep-strikemc N=20 STRIKEMC_CORNERS=ss_1v08_125c SWEEP_J=1` | 20 | 0 of 20 samples flipped any cell (unwritten 0 in every sample); excursion 1896-1900 mV |
+| qcrit, ss_1v08_125c | `make sweep-qcrit N=4 QCRIT_CORNERS=ss_1v08_125c SWEEP_J=1` | 4 | QN/Q, S0, S1, S0+S1: nothing flips up to the 200 fC bound in any sample (bracketed 0); 6T 6.25-7.03 fC |
+
+The default sweep (N = 1000 at ss and ff) has not been run.
 <!-- end of sweeps -->
 
 ## What changed from the cell's original 65 nm design, and why
