@@ -56,8 +56,8 @@ def signoff_sim(bench: str, corner: str, out: Path, *, samples: int = 0,
     """One bench at one corner (or several, with commas), nominal unless samples > 0; returns
     what signoff printed. signoff exits 1 when a row misses, which is a result: the caller reads
     the figures it needs from the run folders and fails when one is missing; any other exit
-    raises PlotError. With REUSE, a finished run of the same command already in OUT is read
-    instead of run again."""
+    raises PlotError. With REUSE, a finished run of the same command on the same circuits
+    (commit()) already in OUT is read instead of run again."""
     out = Path(out)
     cmd = ["signoff", "sim", config, bench, "--corner", corner, "--samples", str(samples),
            "-j", str(jobs), "--out", str(out)]
@@ -66,7 +66,8 @@ def signoff_sim(bench: str, corner: str, out: Path, *, samples: int = 0,
     if schematic:
         cmd.append("--schematic")
     done = out / "signoff_sim.done"
-    if reuse and done.is_file() and done.read_text().splitlines()[0] == " ".join(cmd):
+    stamp = [" ".join(cmd), commit()]
+    if reuse and done.is_file() and done.read_text().splitlines() == stamp:
         print("reusing", out, flush=True)
         return (out / "signoff_sim.log").read_text()
     print("+", " ".join(cmd), flush=True)
@@ -75,7 +76,7 @@ def signoff_sim(bench: str, corner: str, out: Path, *, samples: int = 0,
     (out / "signoff_sim.log").write_text(p.stdout + p.stderr)
     if p.returncode not in (0, 1):
         raise PlotError(f"{' '.join(cmd)}: exit {p.returncode}\n{p.stdout[-2000:]}{p.stderr[-2000:]}")
-    done.write_text(" ".join(cmd) + "\n")
+    done.write_text("\n".join(stamp) + "\n")
     return p.stdout
 
 
