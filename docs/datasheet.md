@@ -76,7 +76,8 @@ added (scripts/datasheet.py): "extracted tile" means the bench simulates the dra
 its layout, extracted with its capacitance (the array's critical row and column, and the strike
 benches' tiles), with every other block from its schematic. signoff's status words say "on the
 schematic" for every simulated row, since its configuration is of kind models and only the tile is
-drawn.
+drawn. Between that run's commit and the circuits plotted below (commit 4e99937) only the pending
+list and a planted fault's entry changed; no netlist, bench or layout.
 
 <!-- figures: written by scripts/datasheet.py from a signoff run; do not edit -->
 
@@ -158,6 +159,17 @@ and 1924 mV (ss). Each run also holds the project's cold rows at -40 C: at tt -4
 1.08 V -40 C two cells are not written by the assisted write (unwritten 2) and flips_s0 1,
 flips_s1 1, flips_s0s1 4 (the rows strike_*_cold, open on signoff/pending).
 
+At ss, 1.08 V, -40 C, a crossing outside the five corners, the extracted tile does not recover in
+time (the rows strike_s0_cold, strike_s1_cold and strike_s0s1_cold, open on signoff/pending):
+
+![strike on S0 at ss -40 C](img/strike_s0_cold.png)
+
+Here (same run as the ss panels above, its cold rows' run) the written 1 is still weak 20 ns after
+the write: Q about 0.70 V and QN about 0.53 V before the strike, in the struck cell and its twin
+alike. After the write S1 - S0 is back to its sign before strike + 5 ns; after a read S0 is still
+above S1 at strike + 5 ns, so the strike counts as a flip, although the pair comes back about 2 ns
+later.
+
 ### Critical charge
 
 ![critical charge](img/qcrit.png)
@@ -227,7 +239,7 @@ The default sweep (N = 1000 at ss and ff) has not been run.
 ## What changed from the cell's original 65 nm design, and why
 
 The reference cell was designed and simulated in a 65 nm twin-well process at 1.2 V, room
-temperature (its Section III). Here it runs on 130 nm sg13_lv devices from 1.08 to 1.32 V and
+temperature. Here it runs on 130 nm sg13_lv devices from 1.08 to 1.32 V and
 -40 to 125 C, and the following changed:
 
 1. **pMOS thresholds against a 1.08 V supply.** The cell keeps its 0 through pMOS devices (the
@@ -258,7 +270,7 @@ temperature (its Section III). Here it runs on 130 nm sg13_lv devices from 1.08 
    (qn_spacing and q_spacing rows).
 5. **The known weakness stays.** The reference cell's own Section III-B names the weak 0 through
    P7/P8 (a leaking P4-P8-N4 path) and a slow read through two series devices; both are here too.
-   The read meets its limit with margin (4.02 ns at ss against 8 ns); the weak 0 is why 1 and 2
+   The read meets its limit with margin (4.02 ns at ss against 8 ns); the weak 0 is why 1 to 3
    were needed.
 
 ## What does not apply
