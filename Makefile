@@ -57,8 +57,9 @@ test:
 	exit $$status
 
 # The datasheet's plots (docs/img/*.png), each run through signoff sim or a hand deck of a bench's
-# run.sp into build/plots/; outside CI. The read and strike benches take minutes a run: about
-# an hour in all on one core. REUSE=--reuse takes finished runs from build/plots.
+# run.sp into build/plots/; outside CI. The read and strike benches take 4-10 minutes a run:
+# about 1.5 hours in all on one core (2026-12-24, beside other runs). REUSE=--reuse takes
+# finished runs of the same circuits from build/plots.
 PLOTS = scripts/plot_hsnm.py scripts/plot_qcrit.py scripts/plot_read.py scripts/plot_strike.py \
         scripts/plot_access.py
 REUSE ?=
