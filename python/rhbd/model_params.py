@@ -575,3 +575,38 @@ def plusargs(params: dict[str, float]) -> list[str]:
     """`+name=value` for every model parameter, in PARAMS order."""
     check(params)
     return [f"+{name}={params[name]:.6g}" for name in PARAMS]
+
+
+# ---------------------------------------------------------------- the offset's mismatch run
+
+OFFSET_LO_MV, OFFSET_HI_MV, OFFSET_STEPS = -150.0, 150.0, 11
+
+
+def offset_deck() -> str:
+    """The sense amp deck as a plain signoff deck (models and cells from signoff) with a wider
+    search, +-150 mV in 11 steps (0.15 mV), for the mismatch run that gives SIGMA_OS_MV:
+    `signoff sim model/offset.toml saos --corner C --samples 40` (docs/model.md)."""
+    global SA_LO_MV, SA_HI_MV, SA_STEPS
+    keep = (SA_LO_MV, SA_HI_MV, SA_STEPS)
+    SA_LO_MV, SA_HI_MV, SA_STEPS = OFFSET_LO_MV, OFFSET_HI_MV, OFFSET_STEPS
+    try:
+        text = sa_deck("H", "N", 300.0)
+    finally:
+        SA_LO_MV, SA_HI_MV, SA_STEPS = keep
+    lines = [ln for ln in text.splitlines() if not ln.startswith('.include "')]
+    lines[0] = "saos: the sense amp's trip points for its mismatch run (rhbd.model_params)"
+    return "\n".join(lines) + "\n"
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) == 2 and argv[0] == "offset-deck":
+        Path(argv[1]).parent.mkdir(parents=True, exist_ok=True)
+        Path(argv[1]).write_text(offset_deck())
+        return 0
+    print("usage: python3 -m rhbd.model_params offset-deck PATH", file=__import__("sys").stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main(sys.argv[1:]))
