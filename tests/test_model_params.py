@@ -242,12 +242,50 @@ def test_extract_without_signoff_fails(tmp_path, monkeypatch):
 
 
 def test_decks_name_the_blocks_and_the_header():
-    col = mp.column_deck("H.spice", "N.spice", "w.dat")
+    level = (ROOT / "spice" / "column16.sp").read_text()
+    col = mp.column_deck("H.spice", "N.spice", "w.dat", level)
     assert '.include "H.spice"' in col and '.include "N.spice"' in col
-    assert "Xc_15 blc blnc wln15 vdda 0 cell12t" in col and "wrdata w.dat" in col
+    assert "Vibl BL BLC 0" in col and "Xc_15 BLC BLNC WLN15 VDDA VSS cell12t" in col
+    assert "Xsa BL BLN SE Q VDDCOL VSS senseamp" in col and "wrdata w.dat" in col
+    assert "Xctrl CLK WE SE PREN ACT WACT SEEN VDD VSS ctrl" in col
     sa = mp.sa_deck("H.spice", "N.spice", 300.0)
     assert "senseamp" in sa and "alterparam spl" in sa
     with pytest.raises(mp.ModelParamError):
         mp.sa_deck("H.spice", "N.spice", -5.0)
     sed = mp.sed_deck("H.spice", "N.spice")
     assert "sedelay" in sed and "sed_d15_ns" in sed
+
+
+def test_column_body_from_a_garbled_level_fails():
+    level = (ROOT / "spice" / "column16.sp").read_text()
+    with pytest.raises(mp.ModelParamError, match="once each"):
+        mp.column_body(level.replace("Xc_15 ", "Xc_99 "))
+    with pytest.raises(mp.ModelParamError, match="ports"):
+        mp.column_body(level.replace("SES3 VDDA VDD VSS", "SES3 VDDA VSS"))
+    with pytest.raises(mp.ModelParamError, match="subckt"):
+        mp.column_body("* nothing here\n")
+    # a slip in the level reaches the deck: the bitline wire as column16 has it
+    body = mp.column_body(level.replace("XWB BL VSS cparasitic c=12.32f",
+                                        "XWB BL VSS cparasitic c=123.2f"))
+    assert "XWB BL VSS cparasitic c=123.2f" in body
+
+
+def _sa_wave(q_up: bool, t_q_ns, vdd=VDD):
+    """SE rising at 6 and T_SA + 6 ns; Q crossing VDD/2 (up or down) at t_q_ns, or never."""
+    t = np.arange(0, 2 * mp.T_SA * NS, 0.01 * NS)
+    se = np.maximum(_step(t, 6.05 * NS, True) * (t < 7.5 * NS),
+                    _step(t, (mp.T_SA + 6.05) * NS, True))
+    q0 = 0.0 if q_up else vdd
+    q = np.full_like(t, q0) if t_q_ns is None else _step(t, t_q_ns * NS, q_up)
+    return {"time": t, "v(se)": se, "v(q)": q}
+
+
+def test_sa_resolve_known_answer_and_direction():
+    t1 = mp.T_SA + 6.05
+    assert mp.sa_resolve(_sa_wave(True, t1 + 0.4), VDD, True) == pytest.approx(0.4, abs=0.005)
+    assert mp.sa_resolve(_sa_wave(False, t1 + 0.55), VDD, False) == pytest.approx(0.55, abs=0.005)
+    # Q that never turns, or turns the other way, is no resolve
+    assert mp.sa_resolve(_sa_wave(True, None), VDD, True) == mp.NO_RESOLVE_NS
+    assert mp.sa_resolve(_sa_wave(False, t1 + 0.4), VDD, True) == mp.NO_RESOLVE_NS
+    with pytest.raises(mp.ModelParamError, match="lack"):
+        mp.sa_resolve({"time": np.arange(3.0), "v(q)": np.zeros(3)}, VDD, True)

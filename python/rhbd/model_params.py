@@ -7,10 +7,11 @@ simulator's command-line arguments, one `+name=value` a parameter.
 
 The decks (each from the project's blocks, never a stored figure):
 
-column   the read and write paths of one column at full load, as spice/column16.sp (16 cell12t with
-         a wlload on every wordline, precharge, wdrv, senseamp, the real rowdec, sedelay and ctrl,
-         the chosen SE setting of spice/ses.sp), with a 0 V ammeter between each bitline and the
-         critical cell (row 15, farthest from the periphery). Four cycles of 20 ns at row 15:
+column   the read and write paths of one column at full load: spice/column16.sp's circuit, taken
+         from that file (16 cell12t with a wlload on every wordline, precharge, wdrv, senseamp,
+         the real rowdec, sedelay and ctrl, the control lines' loads), the chosen SE setting of
+         spice/ses.sp, a 0 V ammeter between each bitline and the critical cell (row 15,
+         farthest from the periphery). Four cycles of 20 ns at row 15:
          write 0 (the cell starts at 1), read, write 1, read. Its waveforms give:
            t_wl_ns      CLK fall (50 %) to WLN15 fall (50 %), the later of the four cycles
            t_wloff_ns   CLK rise (50 %) to WLN15 rise (50 %) at the end of a write, the earlier
@@ -29,11 +30,12 @@ sed      sedelay alone, IN driven as WLDUM by a kit buffer, OUT loaded as the ma
            t_se0_ns     IN fall to OUT rise (50 %) at setting 0
            t_step_ns    (delay at setting 15 - delay at setting 0) / 15
 sa       senseamp alone, its bitlines held through 50 kOhm on 15 fF each (benches/sa.sp's load),
-         one ngspice session, two bisections of 10 steps on the signed split (BL - BLN):
+         one ngspice session, two bisections of 13 steps over -600..+600 mV (0.15 mV) on the
+         signed split (BL - BLN):
            trip_up_mv   split above which a read turns Q from 0 to 1
            trip_dn_mv   split below which a read turns Q from 1 to 0
            t_sa_ns      SE rise to Q (50 %), at +-split_se_mv (the column's split at SE), the
-                        slower of the rise and the fall
+                        slower of the rise and the fall (NO_RESOLVE_NS when Q does not turn)
          and the offset bound (the least split that every one of the macro's sense amps reads):
            os_bound_mv  = max(trip_up_mv, -trip_dn_mv, 0) + K_SIGMA x SIGMA_OS_MV
 
@@ -56,8 +58,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 NGSPICE = "ngspice"
 
-# offset bound (docs/model.md, "Offset bound")
-SIGMA_OS_MV = 27.5
+# offset bound (docs/model.md, "Offset bound"): the sense amp's offset sigma, the larger of the
+# mismatch runs of model/offset.toml, 40 fixed-seed samples each (signoff sim, 2026-12-24, commit
+# 9d915c2): trip points' sigma 40.5 / 40.6 mV at tt_1v20_27c, 41.3 / 41.4 mV at ss_1v08_125c
+SIGMA_OS_MV = 41.4
 K_SIGMA = 4.0
 NO_FLIP_NS = 1000.0        # write time printed when the cell never flips within the run
 
@@ -225,6 +229,25 @@ def os_bound(trip_up_mv: float, trip_dn_mv: float, sigma_mv: float = SIGMA_OS_MV
     return max(trip_up_mv, -trip_dn_mv, 0.0) + k * sigma_mv
 
 
+NO_RESOLVE_NS = 1000.0     # resolve time printed when Q never turns the way the read asks
+
+
+def sa_resolve(w: dict[str, np.ndarray], vdd: float, up: bool) -> float:
+    """SE's second rise (the timed read, after T_SA ns) to Q's first crossing of VDD/2 the way
+    the read asks (up: 0 to 1), ns; NO_RESOLVE_NS when Q never gets there in that read."""
+    for n in ("time", "v(se)", "v(q)"):
+        if n not in w:
+            raise ModelParamError(f"sense amp waveforms lack {n}")
+    t, half = w["time"], vdd / 2
+    t1 = T_SA * 1e-9
+    tse = crossing(t, w["v(se)"], half, "rise", t1)
+    try:
+        tq = crossing(t, w["v(q)"], half, "rise" if up else "fall", tse)
+    except ModelParamError:
+        return NO_RESOLVE_NS
+    return (tq - tse) * 1e9
+
+
 def sed_figures(d0_ns: float, d15_ns: float) -> dict[str, float]:
     if not (0 < d0_ns < d15_ns):
         raise ModelParamError(f"SE delay not increasing: setting 0 {d0_ns} ns, 15 {d15_ns} ns")
@@ -334,8 +357,47 @@ def _head(title: str, header: str, netlist: str) -> list[str]:
             ".option method=gear reltol=1e-4"]
 
 
-def column_deck(header: str, netlist: str, wave: str) -> str:
-    """The column deck (see the module's note); its waveforms go to `wave`."""
+COLUMN16_PORTS = ("CLK A0 A1 A2 A3 WE D Q SES0 SES1 SES2 SES3 VDDA VDD VSS").split()
+
+
+def column_body(level: str) -> list[str]:
+    """The body of spice/column16.sp's subcircuit, for the column deck's top level: the column's
+    own periphery (precharge, write driver, sense amp: instances Xpc, Xwd, Xsa) moved from VDD to
+    VDDCOL, and the critical cell Xc_15 on BLC/BLNC, behind 0 V ammeters Vibl and Vibln from BL
+    and BLN. Raises unless the level holds one column16 with the expected ports and exactly one
+    of each of those instances."""
+    lines = level.splitlines()
+    heads = [i for i, ln in enumerate(lines) if ln.lower().startswith(".subckt column16 ")]
+    ends = [i for i, ln in enumerate(lines) if ln.lower().startswith(".ends")]
+    if len(heads) != 1 or not ends or ends[-1] < heads[0]:
+        raise ModelParamError("spice/column16.sp: no single .subckt column16 ... .ends")
+    ports = lines[heads[0]].split()[2:]
+    if [p.upper() for p in ports] != COLUMN16_PORTS:
+        raise ModelParamError(f"column16's ports changed: {' '.join(ports)}")
+    body = lines[heads[0] + 1:min(i for i in ends if i > heads[0])]
+    out, seen = [], {"xpc": 0, "xwd": 0, "xsa": 0, "xc_15": 0}
+    for ln in body:
+        words = ln.split()
+        name = words[0].lower() if words else ""
+        if name in ("xpc", "xwd", "xsa"):
+            seen[name] += 1
+            words = ["VDDCOL" if w.upper() == "VDD" else w for w in words]
+            ln = " ".join(words)
+        elif name == "xc_15":
+            seen[name] += 1
+            if [w.upper() for w in words[1:3]] != ["BL", "BLN"]:
+                raise ModelParamError(f"column16: the critical cell is not on BL BLN: {ln}")
+            out += ["Vibl BL BLC 0", "Vibln BLN BLNC 0"]
+            ln = " ".join([words[0], "BLC", "BLNC"] + words[3:])
+        out.append(ln)
+    if any(n != 1 for n in seen.values()):
+        raise ModelParamError(f"column16: instances not found once each: {seen}")
+    return out
+
+
+def column_deck(header: str, netlist: str, wave: str, level: str) -> str:
+    """The column deck (see the module's note): spice/column16.sp's circuit (`level`, its text)
+    at the top level; its waveforms go to `wave`."""
     n = len(COLUMN_CYCLES)
     we = [1 if w else 0 for w, _ in COLUMN_CYCLES]
     d = [x for _, x in COLUMN_CYCLES]
@@ -343,9 +405,11 @@ def column_deck(header: str, netlist: str, wave: str) -> str:
     L = _head("model column: read and write paths of one full-load column (rhbd.model_params)",
               header, netlist)
     L += [
-        "* supplies: the shared periphery (ctrl, rowdec, sedelay), the column's own periphery",
-        "* (precharge, wdrv, senseamp) and the cells (VDDA) apart, for the charge a cycle",
-        "Vdda vdda 0 {vdd}", "Vddsh vddsh 0 {vdd}", "Vddcol vddcol 0 {vdd}", "Vdrv vdrv 0 {vdrv}",
+        "* supplies: the shared periphery (ctrl, rowdec, sedelay on VDD), the column's own",
+        "* periphery (precharge, wdrv, senseamp on VDDCOL) and the cells (VDDA) apart, for the",
+        "* charge a cycle; VSS is the ground of the column's circuit",
+        "Vdda vdda 0 {vdd}", "Vddsh vdd 0 {vdd}", "Vddcol vddcol 0 {vdd}", "Vdrv vdrv 0 {vdrv}",
+        "Vss vss 0 0",
         "* host inputs through kit buffers on vdrv, 100 ps edges, changing at CLK rise",
         f"Vclk_in clk_in 0 {_clock(n)}", "Xbclk clk clk_in vdrv 0 sg13g2_buf_2",
     ]
@@ -353,27 +417,12 @@ def column_deck(header: str, netlist: str, wave: str) -> str:
         L += [f"Va{b}_in a{b}_in 0 {_levels([1] * n)}", f"Xba{b} a{b} a{b}_in vdrv 0 sg13g2_buf_2"]
     L += [f"Vwe_in we_in 0 {_levels(we)}", "Xbwe we we_in vdrv 0 sg13g2_buf_2",
           f"Vd_in d_in 0 {_levels(d)}", "Xbd d d_in vdrv 0 sg13g2_buf_2",
-          "* the column (spice/column16.sp's circuit; the critical cell through 0 V ammeters)",
-          "Xctrl clk we se pren act wact seen vddsh 0 ctrl",
-          "Xdec a0 a1 a2 a3 pren act wact seen " + " ".join(f"wln{i}" for i in range(16))
-          + " wldum vddsh 0 rowdec",
-          "Xsed wldum ses0 ses1 ses2 ses3 se vddsh 0 sedelay",
+          "* the SE setting of spice/ses.sp; Q on a kit inverter and 5 fF",
           "Xses ses0 ses1 ses2 ses3 vdrv 0 ses_setting",
-          "Xpc bl bln pren vddcol precharge",
-          "Xwd bl bln d pren wact vddcol 0 wdrv",
-          "Xsa bl bln se q vddcol 0 senseamp",
-          "Xld qb q vdrv 0 sg13g2_inv_1", "Xcl q 0 cparasitic c=5f"]
-    for r in range(15):
-        L += [f"Xc_{r} bl bln wln{r} vdda 0 cell12t", f"Xl_{r} wln{r} vdda wlload"]
-    L += ["Vibl bl blc 0", "Vibln bln blnc 0",
-          "Xc_15 blc blnc wln15 vdda 0 cell12t", "Xl_15 wln15 vdda wlload",
-          "* bitline wire (16 cells of the drawn tile) and the macro's control-line loads, as",
-          "* spice/column16.sp has them",
-          "XWB bl 0 cparasitic c=12.32f", "XWBN bln 0 cparasitic c=14.08f",
-          "XWPREN pren 0 cparasitic c=22.87f", "XWWACT wact 0 cparasitic c=22.87f",
-          "XWSE se 0 cparasitic c=22.87f", "XLSE se 0 cparasitic c=36f",
-          "XLPREN pren 0 cparasitic c=42f", "XLWACT wact 0 cparasitic c=63f",
-          "* start: the critical cell holds 1 (the first write flips it); the others alternate"]
+          "Xld qb q vdrv 0 sg13g2_inv_1", "Xcl q 0 cparasitic c=5f",
+          "* the column: spice/column16.sp's circuit (the critical cell behind 0 V ammeters)"]
+    L += column_body(level)
+    L += ["* start: the critical cell holds 1 (the first write flips it); the others alternate"]
     for r in range(16):
         one = (r % 2 == 1)
         hi, lo = "{vdd}", "0"
@@ -438,12 +487,14 @@ def sed_deck(header: str, netlist: str) -> str:
 
 # the sense amp's search: two reads a step, T_SA ns each; SE high from SA_SE_ON for SA_SE_W ns
 T_SA, SA_SE_ON, SA_SE_W = 8.0, 6.0, 1.5
-SA_LO_MV, SA_HI_MV, SA_STEPS = -100.0, 100.0, 10
+SA_LO_MV, SA_HI_MV, SA_STEPS = -600.0, 600.0, 13
 
 
-def sa_deck(header: str, netlist: str, split_mv: float) -> str:
-    """One session: the bisections of trip_up and trip_dn, then the resolve time at
-    +-split_mv. Each step is two reads: the first sets Q (split `pre`), the second reads `spl`."""
+def sa_deck(header: str, netlist: str, split_mv: float, wave: str = "model_sa",
+            lo_mv: float = SA_LO_MV, hi_mv: float = SA_HI_MV, steps: int = SA_STEPS) -> str:
+    """One session: the bisections of trip_up and trip_dn, then the reads at +-split_mv, whose
+    SE and Q go to `wave`_p.dat and `wave`_n.dat (sa_resolve). Each step is two reads: the first
+    sets Q (split `pre`), the second reads `spl`."""
     if not (math.isfinite(split_mv) and split_mv > 0):
         raise ModelParamError(f"sense amp deck: split {split_mv} mV is not a positive number")
     t1, t2 = T_SA, 2 * T_SA
@@ -482,8 +533,8 @@ def sa_deck(header: str, netlist: str, split_mv: float) -> str:
     # (vectors live in the plot of their run: the search keeps its bounds in variables)
     for name, pre in (("up", -0.1), ("dn", 0.1)):
         L += [f"alterparam pre={pre:g}",
-              f"set lo = {SA_LO_MV:g}", f"set hi = {SA_HI_MV:g}",
-              f"repeat {SA_STEPS}",
+              f"set lo = {lo_mv:g}", f"set hi = {hi_mv:g}",
+              f"repeat {steps}",
               "  let mid = ($lo + $hi) / 2",
               "  let midv = mid / 1000",
               "  alterparam spl = $&midv",
@@ -495,13 +546,11 @@ def sa_deck(header: str, netlist: str, split_mv: float) -> str:
               f"let trip_{name} = ($lo + $hi) / 2",
               f"echo \"trip_{name}_mv = $&trip_{name}\""]
     s = split_mv / 1000
-    for name, pre, spl, edge in (("p", -s, s, "rise"), ("n", s, -s, "fall")):
+    L += ["set wr_singlescale", "set wr_vecnames"]
+    for name, pre, spl in (("p", -s, s), ("n", s, -s)):
         L += [f"alterparam pre={pre:.6g}", f"alterparam spl={spl:.6g}", "reset", "run",
-              f"meas tran tse_{name} when v(se)=$half rise=2",
-              f"meas tran tq_{name} when v(q)=$half {edge}=1 td={t1:g}n",
-              f"let tres_{name} = (tq_{name} - tse_{name}) * 1e9",
-              f"echo \"t_res_{name}_ns = $&tres_{name}\""]
-    L += [".endc", ".end", ""]
+              f"wrdata {wave}_{name}.dat v(se) v(q)"]
+    L += ["echo \"sa_done = 1\"", ".endc", ".end", ""]
     return "\n".join(L)
 
 
@@ -536,7 +585,8 @@ def extract(workdir: str | os.PathLike) -> dict[str, float]:
     if wave.exists():
         wave.unlink()
     col = work / "model_column.sp"
-    text = column_deck(env.header, env.netlist, str(wave))
+    text = column_deck(env.header, env.netlist, str(wave),
+                       (ROOT / "spice" / "column16.sp").read_text())
     text = text.replace(".option method=gear", f".include \"{ses_inc}\"\n.option method=gear", 1)
     col.write_text(text)
     parse_figures(run_deck(col, work), ("column_done",))
@@ -548,12 +598,16 @@ def extract(workdir: str | os.PathLike) -> dict[str, float]:
     figs.update(sed_figures(s["sed_d0_ns"], s["sed_d15_ns"]))
     # sense amp, at the split the column gave at SE
     sa = work / "model_sa.sp"
-    sa.write_text(sa_deck(env.header, env.netlist, figs["col_split_se_mv"]))
-    a = parse_figures(run_deck(sa, work), ("trip_up_mv", "trip_dn_mv", "t_res_p_ns",
-                                           "t_res_n_ns"))
+    for f in ("model_sa_p.dat", "model_sa_n.dat"):
+        if (work / f).exists():
+            (work / f).unlink()
+    sa.write_text(sa_deck(env.header, env.netlist, figs["col_split_se_mv"],
+                          str(work / "model_sa")))
+    a = parse_figures(run_deck(sa, work), ("trip_up_mv", "trip_dn_mv", "sa_done"))
     figs["trip_up_mv"], figs["trip_dn_mv"] = a["trip_up_mv"], a["trip_dn_mv"]
     figs["os_bound_mv"] = os_bound(a["trip_up_mv"], a["trip_dn_mv"])
-    figs["t_sa_ns"] = max(a["t_res_p_ns"], a["t_res_n_ns"])
+    figs["t_sa_ns"] = max(sa_resolve(read_wrdata(work / "model_sa_p.dat"), env.vdd, True),
+                          sa_resolve(read_wrdata(work / "model_sa_n.dat"), env.vdd, False))
     figs["vdd_v"] = env.vdd
     check(figs)
     return figs
@@ -586,13 +640,7 @@ def offset_deck() -> str:
     """The sense amp deck as a plain signoff deck (models and cells from signoff) with a wider
     search, +-150 mV in 11 steps (0.15 mV), for the mismatch run that gives SIGMA_OS_MV:
     `signoff sim model/offset.toml saos --corner C --samples 40` (docs/model.md)."""
-    global SA_LO_MV, SA_HI_MV, SA_STEPS
-    keep = (SA_LO_MV, SA_HI_MV, SA_STEPS)
-    SA_LO_MV, SA_HI_MV, SA_STEPS = OFFSET_LO_MV, OFFSET_HI_MV, OFFSET_STEPS
-    try:
-        text = sa_deck("H", "N", 300.0)
-    finally:
-        SA_LO_MV, SA_HI_MV, SA_STEPS = keep
+    text = sa_deck("H", "N", 300.0, "offset", OFFSET_LO_MV, OFFSET_HI_MV, OFFSET_STEPS)
     lines = [ln for ln in text.splitlines() if not ln.startswith('.include "')]
     lines[0] = "saos: the sense amp's trip points for its mismatch run (rhbd.model_params)"
     return "\n".join(lines) + "\n"
