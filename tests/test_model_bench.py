@@ -58,6 +58,11 @@ def test_reads_below_the_offset_bound_are_all_errors(tmp_path):
     assert mb.run_model(p, 4, tmp_path)["march_errors"] == 0
 
 
+def test_model_access_from_the_pins_or_else_the_equation():
+    assert mb.model_access({"tb_t_access_ns": 2.1, "model_t_access_ns": 2.2}) == 2.1
+    assert mb.model_access({"tb_t_access_ns": 0.0, "model_t_access_ns": 1003.0}) == 1003.0
+
+
 def test_writes_shorter_than_the_write_time_fail(tmp_path):
     p = dict(GOOD, t_write_ns=9.7)         # pulse = 10 + 0.51 - 0.95 = 9.56 ns
     f = mb.run_model(p, 3, tmp_path)

@@ -120,6 +120,12 @@ MODEL_FIGURES = ("march_errors", "march_bits_read", "tb_t_access_ns", "model_t_a
                  "model_i_avg_ua", "model_split_se_mv", "model_bad_reads", "model_bad_writes")
 
 
+def model_access(figs: dict[str, float]) -> float:
+    """The model's read access: as timed at its pins by the March bench; when no read changed Q
+    (every read below the offset bound or unresolved), the model's own equation's value."""
+    return figs["tb_t_access_ns"] if figs["tb_t_access_ns"] > 0 else figs["model_t_access_ns"]
+
+
 def parse_model(out: str) -> dict[str, float]:
     try:
         figs = mp.parse_figures(out, MODEL_FIGURES)
@@ -150,7 +156,8 @@ def main(argv: list[str] | None = None) -> int:
                               ("t_access_ns", "t_access_1_ns", "t_access_0_ns", "se_after_wl_ns"))
         ses = mp.ses_setting(SES_SP.read_text())
         model = run_model(params, ses, work)
-        pct = err_pct(model["tb_t_access_ns"], tr["t_access_ns"])
+        t_model = model_access(model)
+        pct = err_pct(t_model, tr["t_access_ns"])
     except (mp.ModelParamError, BenchError, OSError) as exc:
         print(f"rhbd.model_bench: error: {exc}", file=sys.stderr)
         return 1
@@ -160,7 +167,8 @@ def main(argv: list[str] | None = None) -> int:
            "transistor_t_access_1_ns": tr["t_access_1_ns"],
            "transistor_t_access_0_ns": tr["t_access_0_ns"],
            "transistor_se_after_wl_ns": tr["se_after_wl_ns"],
-           "model_t_access_ns": model["tb_t_access_ns"],
+           "model_t_access_ns": t_model,
+           "model_t_access_from_pins": 1 if model["tb_t_access_ns"] > 0 else 0,
            "model_split_se_mv": model["model_split_se_mv"],
            "model_i_avg_ua": model["model_i_avg_ua"],
            "model_bad_reads": model["model_bad_reads"],
