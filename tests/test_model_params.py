@@ -51,7 +51,14 @@ def _step(t, t50, up, lo=0.0, hi=VDD, w=0.1 * NS):
     return lo + (hi - lo) * (x if up else 1 - x)
 
 
-def column_waves():
+def column_waves(swap=False):
+    """The column's waveforms; swap: the read of 1 is the slower and the write of 1 the slower
+    (the worst in the other order)."""
+    reads = {0: (I0, C0), 1: (I1, C1)}
+    flips = dict(WRITE_FLIPS)
+    if swap:
+        reads = {0: (I1, C1), 1: (I0, C0)}
+        flips = {0: WRITE_FLIPS[2], 2: WRITE_FLIPS[0]}
     t = np.arange(0, 80 * NS + 1e-15, 0.01 * NS)
     clk = np.full_like(t, VDD)
     wln = np.full_like(t, VDD)
@@ -79,7 +86,7 @@ def column_waves():
         icol[cyc] = -(I_COL_W if write else I_COL_R)
         ia[cyc] = -I_A
         if write:
-            for n, dt in WRITE_FLIPS[k].items():
+            for n, dt in flips[k].items():
                 up = (n in ("q", "s1")) == bool(data)
                 cell[n] = np.where(t >= c0 + 10 * NS, _step(t, twl + dt * NS, up), cell[n])
         else:
@@ -88,7 +95,7 @@ def column_waves():
                                                _step(t, tse + 1 * NS, True)))
             se = np.maximum(se, np.where(t < tse + 0.5 * NS, _step(t, tse, True),
                                          _step(t, tse + 1.2 * NS, False)))
-            i, c = (I0, C0) if data == 0 else (I1, C1)
+            i, c = reads[data]
             on = (t >= twl) & (t < twl + 3 * NS)
             drop = np.where(on, i * (t - twl) / c, 0.0)
             if data == 0:
@@ -119,6 +126,15 @@ def test_column_figures_known_answers():
     # charge a cycle of the macro: shared once + 16 x (column + cells)
     assert f["q_write_fc"] == pytest.approx(20 + 16 * (40 + 5), rel=0.01)
     assert f["q_read_fc"] == pytest.approx(20 + 16 * (10 + 5), rel=0.01)
+
+
+def test_column_figures_pick_the_worst_in_either_order():
+    a = mp.column_figures(column_waves(), VDD)
+    b = mp.column_figures(column_waves(swap=True), VDD)
+    for k in ("t_write_ns", "i_read_ua", "c_bl_ff", "col_split_se_mv"):
+        assert b[k] == pytest.approx(a[k], rel=0.01), k
+    assert a["i_read_0_ua"] == pytest.approx(5.0, rel=0.01)
+    assert b["i_read_1_ua"] == pytest.approx(5.0, rel=0.01)
 
 
 def test_column_write_that_never_flips_gives_the_no_flip_time():
