@@ -46,9 +46,10 @@ results):
   (one senseamp, the other 15 amps' SE gates and the wire as column16 has them, a kit inverter);
   settings 0 and 15 in one session (alterparam).
 - **sa**: senseamp alone, bitlines through 50 kOhm on 15 fF each (the load of `benches/sa.sp`),
-  Q on a kit inverter and 5 fF; one session: two bisections of 10 steps over -100..+100 mV
-  (0.2 mV), each step a read that sets Q to the other value and then the read at the searched
-  split; then the resolve time at plus and minus the column's split at SE.
+  Q on a kit inverter and 5 fF; one session: two bisections of 13 steps over -600..+600 mV
+  (0.15 mV), each step a read that sets Q to the other value and then the read at the searched
+  split; then a read at plus and at minus the column's split at SE, whose SE and Q go to files
+  for the resolve time (no turn of Q: 1000 ns, an unresolved read, not a crash).
 
 | parameter | meaning | deck and measure |
 |---|---|---|
@@ -61,7 +62,7 @@ results):
 | i_read_ua | charge into the cell from the falling bitline between WLN15's fall and SE's rise, over that time | column, the read whose line falls slowest |
 | c_bl_ff | the same charge over the line's fall in that window (C = Q / dV) | column, the same read |
 | os_bound_mv | max(trip_up, -trip_dn, 0) + 4 sigma_os | sa, and the offset's mismatch run (below) |
-| t_sa_ns | SE rise to Q (50 %) at plus and minus the column's split at SE, the slower | sa |
+| t_sa_ns | SE rise to Q (50 %) at plus and minus the column's split at SE, the slower (1000 ns when Q does not turn) | sa |
 | t_write_ns | WLN15 fall to the last of Q, QN, S0, S1 past VDD/2 the written way | column, the slower write (1000 ns when a write never flips the cell) |
 | q_read_fc, q_write_fc | charge a cycle of the macro: the shared periphery (ctrl, rowdec, sedelay) once plus 16 times the column's own (cells and wlloads, precharge, wdrv, senseamp), cycles 1-3 | column |
 
@@ -71,16 +72,27 @@ os_bound = max(trip_up, -trip_dn, 0) + k x sigma_os, with k = 4.
 
 - trip_up and trip_dn are the least splits the sense amp reads right at the corner (bisection in
   the sa deck): above trip_up a read turns Q from 0 to 1, below trip_dn from 1 to 0. Without
-  mismatch they sit within the search's 0.2 mV of zero.
+  mismatch they sit at +-0.51 mV (ss, model bench below).
 - sigma_os is the sense amp's untrimmed offset sigma, which a run without mismatch cannot give.
   It comes from a mismatch run of the same search (`model/offset.toml`, a plain deck written by
   `python3 -m rhbd.model_params offset-deck`, -150..+150 mV in 0.15 mV steps, 40 fixed-seed
-  samples; run outside CI): SIGMA_OS_RUNS below. The larger of the corners run is typed into
-  `model_params.SIGMA_OS_MV`, with the run named beside it.
+  samples; run outside CI). The larger of the two corners run is typed into
+  `model_params.SIGMA_OS_MV` (41.4 mV), with the run named beside it.
 - k = 4: the macro has 16 sense amps and each reads both ways, so the chance that any one of them
   has |offset| > 4 sigma is 16 x 6.3e-5 = 1e-3.
 
-SIGMA_OS_RUNS
+Offset runs (`signoff sim model/offset.toml saos --samples 40`, schematic sense amp, the deck of
+commit 9d915c2, 2026-12-24):
+
+| corner | trip_up sigma | trip_dn sigma | trip_up range over the samples |
+|---|---|---|---|
+| tt_1v20_27c | 40.5 mV | 40.6 mV | -86.4 .. +50.3 mV |
+| ss_1v08_125c | 41.3 mV | 41.4 mV | -86.8 .. +52.4 mV |
+
+So 4 sigma = 165.6 mV and os_bound = 166.1 mV at every corner run (trip points +-0.51 mV). This sigma is four times the
+plan's budget of 10 mV and above the sense amp's own note (">= 24.5 mV", a sweep clipped at +-31
+mV): the amp traded offset for charge (spice/senseamp.sp). The split at SE, 490-570 mV at the
+chosen setting, still clears it at every corner (figures below).
 
 ## The bench
 
@@ -93,7 +105,10 @@ same corner, simulated in the bench, then the model's March C- in Icarus.
   definition: WLN15 (50 %) to Q15 (50 %) at row 15, column 15, reading 1 after a 0 and 0 after a 1,
   the worse. Four cycles instead of the read bench's six: write word 15 = all 1, read it (timed),
   write word 15 = all 0, read it (timed); the output latches start at 0, so each timed read turns
-  Q over as in the read bench. READ_CHECK
+  Q over as in the read bench. Same figure: 2.2868 ns at tt_1v20_27c (read bench 2.2870 ns, its
+  reads of 1 2.2188 / 2.2169 ns) and 4.0220 ns at ss_1v08_125c (read bench 4.0219 ns) (signoff
+  sim of read and of model, 2026-12-24, commits 9d915c2 and 81d6a54). It costs two thirds of
+  the read bench: 256-296 s of the bench's 370 s (below).
 - **March C-**: `model/tb_march_model.sv`, {either(w0); up(r0,w1); up(r1,w0); down(r0,w1);
   down(r1,w0); either(r0)} over the 16 words with the backgrounds solid 0, solid 1 and the
   checkerboard (0x5555 in even words, 0xAAAA in odd ones), at the SE setting of `spice/ses.sp`; a
@@ -106,8 +121,58 @@ same corner, simulated in the bench, then the model's March C- in Icarus.
 
 ## Figures
 
-FIGURES
+Model bench at the five corners (`signoff sim signoff/sram.toml model --corner C`, schematic
+blocks and the drawn tile extracted, 2026-12-24; tt at commit TTCOMMIT, the others at commit
+81d6a54; the later commits change tests, the plot and docs only). Transistors = the macro's read
+access simulated in the bench.
+
+| corner | transistors, ns | model, ns | t_access_err_pct | march_errors | split at SE, mV | os_bound, mV | model supply, uA | bench time |
+|---|---|---|---|---|---|---|---|---|
+TTROW
+| ss_1v08_125c | 4.0220 | 3.8143 | 5.16 | 0 | 493.9 | 166.1 | 63.8 | 369 s |
+| ff_1v32_m40c | 1.4469 | 1.3857 | 4.23 | 0 | 666.8 | 166.1 | 73.6 | 393 s |
+| sf_1v08_125c | 3.2424 | 3.0882 | 4.76 | 0 | 567.3 | 166.0 | 74.7 | 315 s |
+| fs_1v08_m40c | 2.4953 | 2.3352 | 6.42 | 0 | 419.4 | 166.1 | 66.8 | 345 s |
+
+Parameters (same runs):
+
+| corner | t_wl | t_wloff | t_wldum | t_se0 | t_step | i_read, uA | c_bl, fF | t_sa | t_write | q_read, fC | q_write, fC |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+TTPAR
+| ss_1v08_125c | 1.581 | 0.856 | 0.012 | 0.599 | 0.884 | 3.343 | 22.09 | 0.551 | 2.702 | 656 | 1897 |
+| ff_1v32_m40c | 0.605 | 0.330 | 0.005 | 0.231 | 0.315 | 10.70 | 18.93 | 0.206 | 0.851 | 741 | 2204 |
+| sf_1v08_125c | 1.200 | 0.661 | 0.011 | 0.436 | 0.738 | 4.390 | 20.59 | 0.427 | 1.703 | 910 | 2076 |
+| fs_1v08_m40c | 1.205 | 0.640 | 0.008 | 0.477 | 0.486 | 4.442 | 20.60 | 0.390 | 3.009 | 577 | 2094 |
+
+Times in ns. The chosen SE setting is 3 (spice/ses.sp) at every corner.
+
+What the figures say:
+- The model's access is 4-6.5 % short of the transistors' at every corner, always on the same
+  side. Two parts: SE comes earlier in the model (ss: t_wldum + t_se0 + 3 t_step = 3.26 ns
+  against 3.38 ns in the macro and 3.43 ns in the column deck) because the sed deck drives IN
+  with a kit buffer's sharp edge where the macro's WLDUM is a driver on a loaded dummy line; and
+  the sense amp resolves faster in the sa deck (ss 0.55 ns) than in the macro (Q - SE 0.65 ns),
+  whose SE edge is the slower one of a line with 16 amps on it.
+- The split at SE clears the offset bound by 250-500 mV at every corner; fs (fast nMOS, slow
+  pMOS, -40 C: the pMOS read path is weakest) has the least split.
+- Writes take 0.85-3.0 ns of a wordline pulse of about 9.3 ns (10 ns + t_wloff - t_wl).
+- The model's supply current over the March (half reads, half writes) is 64-75 uA; the
+  checkerboard bench, also half reads and half writes, gave 70.07 uA at tt on transistors (the
+  clean-clone sign-off run of commit a68e7e7; README). No row judges the model's figure.
+- Bench time: the transistors' read of the whole macro is 250-300 s of each run (the column deck
+  48-70 s, the sed and sa decks about 10 s each, Icarus under 1 s), measured on the shared
+  machine with other runs beside it; over the plan's 3 minutes a corner.
+
+![model against transistors](model.png)
 
 ## Planted fault
 
-FAULT
+`tests/faults/sa_pair_length.patch` ([[fault]] with fails = "spec:model_march"): the sense
+amp's BLN-side input device XM2 typed 2.0 um long where XM1 is 0.2 um. The sa deck's bisection
+finds the trip points at -524.3 / -527.6 mV, the offset bound becomes 693.2 mV against a split at
+SE of 490 mV, every read of the model is unknown, and the sense amp does not turn Q over at the
+column's split (t_sa 1000 ns): at ss_1v08_125c march_errors = 3840, model_march fails (signoff
+sim on a patched copy of commit 7dc8171, 2026-12-24; model_access failed too, as no read of the
+model turned Q). Without
+the patch the same corner gives march_errors = 0 (the table above). The other corners were not
+run with the patch by hand; signoff reruns the row at every corner.
