@@ -23,7 +23,8 @@ column   the read and write paths of one column at full load: spice/column16.sp'
            c_bl_ff      that charge over the line's fall in the same window (C = Q / dV)
            q_read_fc, q_write_fc   charge a cycle of the macro: the shared periphery (ctrl,
                         rowdec, sedelay) once plus 16 times the column's own (cells and wlloads
-                        on VDDA, precharge, wdrv and senseamp on VDD), read and write cycles
+                        on VDDA, precharge, wdrv and senseamp on VDDCOL), the worst read and
+                        write cycle after the first (which holds the start from uic)
 sed      sedelay alone, IN driven as WLDUM by a kit buffer, OUT loaded as the macro's SE line
          (one senseamp, the other 15 amps' SE gates and the line's wire as column16 has them, a
          kit inverter for ctrl's SE input); settings 0 and 15:
@@ -49,6 +50,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -321,7 +323,7 @@ def run_deck(path: Path, workdir: Path) -> str:
     out = proc.stdout + proc.stderr
     log.write_text(out)
     dt = time.monotonic() - t0
-    print(f"rhbd.model_params: {path.name}: {dt:.1f} s", file=__import__('sys').stderr)
+    print(f"rhbd.model_params: {path.name}: {dt:.1f} s", file=sys.stderr)
     if proc.returncode != 0:
         raise ModelParamError(f"ngspice on {path.name} exited {proc.returncode}: "
                               + " | ".join(out.strip().splitlines()[-3:]))
@@ -651,10 +653,9 @@ def main(argv: list[str]) -> int:
         Path(argv[1]).parent.mkdir(parents=True, exist_ok=True)
         Path(argv[1]).write_text(offset_deck())
         return 0
-    print("usage: python3 -m rhbd.model_params offset-deck PATH", file=__import__("sys").stderr)
+    print("usage: python3 -m rhbd.model_params offset-deck PATH", file=sys.stderr)
     return 2
 
 
 if __name__ == "__main__":
-    import sys
     sys.exit(main(sys.argv[1:]))
