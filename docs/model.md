@@ -122,15 +122,15 @@ same corner, simulated in the bench, then the model's March C- in Icarus.
 ## Figures
 
 Model bench at the five corners (`signoff sim signoff/sram.toml model --corner C`, schematic
-blocks and the drawn tile extracted, 2026-12-24; tt at commit TTCOMMIT, the others at commit
-81d6a54; the later commits change tests, the plot and docs only). Transistors = the macro's read
+blocks and the drawn tile extracted, 2026-12-24; tt at commit 767d47c, the others at commit
+81d6a54; the commits between change tests, the plot and docs only). Transistors = the macro's read
 access simulated in the bench.
 
 | corner | transistors, ns | model, ns | t_access_err_pct | march_errors | split at SE, mV | os_bound, mV | model supply, uA | bench time |
 |---|---|---|---|---|---|---|---|---|
-TTROW
+| tt_1v20_27c | 2.2868 | 2.1727 | 4.99 | 0 | 568.5 | 166.1 | 68.2 | 316 s |
 | ss_1v08_125c | 4.0220 | 3.8143 | 5.16 | 0 | 493.9 | 166.1 | 63.8 | 369 s |
-| ff_1v32_m40c | 1.4469 | 1.3857 | 4.23 | 0 | 666.8 | 166.1 | 73.6 | 393 s |
+| ff_1v32_m40c | 1.4469 | 1.3857 | 4.23 | 0 | 666.8 | 166.1 | 73.6 | 392 s |
 | sf_1v08_125c | 3.2424 | 3.0882 | 4.76 | 0 | 567.3 | 166.0 | 74.7 | 315 s |
 | fs_1v08_m40c | 2.4953 | 2.3352 | 6.42 | 0 | 419.4 | 166.1 | 66.8 | 345 s |
 
@@ -138,7 +138,7 @@ Parameters (same runs):
 
 | corner | t_wl | t_wloff | t_wldum | t_se0 | t_step | i_read, uA | c_bl, fF | t_sa | t_write | q_read, fC | q_write, fC |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-TTPAR
+| tt_1v20_27c | 0.954 | 0.513 | 0.007 | 0.363 | 0.494 | 6.289 | 20.48 | 0.321 | 1.500 | 682 | 2047 |
 | ss_1v08_125c | 1.581 | 0.856 | 0.012 | 0.599 | 0.884 | 3.343 | 22.09 | 0.551 | 2.702 | 656 | 1897 |
 | ff_1v32_m40c | 0.605 | 0.330 | 0.005 | 0.231 | 0.315 | 10.70 | 18.93 | 0.206 | 0.851 | 741 | 2204 |
 | sf_1v08_125c | 1.200 | 0.661 | 0.011 | 0.436 | 0.738 | 4.390 | 20.59 | 0.427 | 1.703 | 910 | 2076 |
@@ -165,6 +165,9 @@ What the figures say:
 
 ![model against transistors](model.png)
 
+`docs/model.png` is written by `python3 model/plot_model.py docs/model.png
+build/signoff/model_*/spec/model/*/command.log` from the five runs above.
+
 ## Planted fault
 
 `tests/faults/sa_pair_length.patch` ([[fault]] with fails = "spec:model_march"): the sense
@@ -172,7 +175,8 @@ amp's BLN-side input device XM2 typed 2.0 um long where XM1 is 0.2 um. The sa de
 finds the trip points at -524.3 / -527.6 mV, the offset bound becomes 693.2 mV against a split at
 SE of 490 mV, every read of the model is unknown, and the sense amp does not turn Q over at the
 column's split (t_sa 1000 ns): at ss_1v08_125c march_errors = 3840, model_march fails (signoff
-sim on a patched copy of commit 7dc8171, 2026-12-24; model_access failed too, as no read of the
-model turned Q). Without
+sim on a patched copy of commit e72883f, 2026-12-24; model_access fails too, 22003 %, as no read
+of the model turns Q and its access is then its equation's 1003 ns; the same with commit
+7dc8171). Without
 the patch the same corner gives march_errors = 0 (the table above). The other corners were not
 run with the patch by hand; signoff reruns the row at every corner.
