@@ -64,7 +64,7 @@ results):
 | os_bound_mv | max(trip_up, -trip_dn, 0) + 4 sigma_os | sa, and the offset's mismatch run (below) |
 | t_sa_ns | SE rise to Q (50 %) at plus and minus the column's split at SE, the slower (1000 ns when Q does not turn) | sa |
 | t_write_ns | WLN15 fall to the last of Q, QN, S0, S1 past VDD/2 the written way | column, the slower write (1000 ns when a write never flips the cell) |
-| q_read_fc, q_write_fc | charge a cycle of the macro: the shared periphery (ctrl, rowdec, sedelay) once plus 16 times the column's own (cells and wlloads, precharge, wdrv, senseamp), cycles 1-3 | column |
+| q_read_fc, q_write_fc | charge a cycle of the macro: the shared periphery (ctrl, rowdec, sedelay) once plus 16 times the column's own (cells and wlloads, precharge, wdrv, senseamp), the worst read and the worst write cycle after the first (which holds the start from uic) | column |
 
 ## Offset bound
 
@@ -108,7 +108,7 @@ same corner, simulated in the bench, then the model's March C- in Icarus.
   Q over as in the read bench. Same figure: 2.2868 ns at tt_1v20_27c (read bench 2.2870 ns, its
   reads of 1 2.2188 / 2.2169 ns) and 4.0220 ns at ss_1v08_125c (read bench 4.0219 ns) (signoff
   sim of read and of model, 2026-12-24, commits 9d915c2 and 81d6a54). It costs two thirds of
-  the read bench: 256-296 s of the bench's 370 s (below).
+  the read bench, and runs on KLU (the same figures, about 20 % faster; bench time below).
 - **March C-**: `model/tb_march_model.sv`, {either(w0); up(r0,w1); up(r1,w0); down(r0,w1);
   down(r1,w0); either(r0)} over the 16 words with the backgrounds solid 0, solid 1 and the
   checkerboard (0x5555 in even words, 0xAAAA in odd ones), at the SE setting of `spice/ses.sp`; a
@@ -155,13 +155,16 @@ What the figures say:
   whose SE edge is the slower one of a line with 16 amps on it.
 - The split at SE clears the offset bound by 250-500 mV at every corner; fs (fast nMOS, slow
   pMOS, -40 C: the pMOS read path is weakest) has the least split.
-- Writes take 0.85-3.0 ns of a wordline pulse of about 9.3 ns (10 ns + t_wloff - t_wl).
+- Writes take 0.85-3.0 ns of a wordline pulse of 9.3-9.7 ns (10 ns + t_wloff - t_wl).
 - The model's supply current over the March (half reads, half writes) is 64-75 uA; the
   checkerboard bench, also half reads and half writes, gave 70.07 uA at tt on transistors (the
   clean-clone sign-off run of commit a68e7e7; README). No row judges the model's figure.
-- Bench time: the transistors' read of the whole macro is 250-300 s of each run (the column deck
-  48-70 s, the sed and sa decks about 10 s each, Icarus under 1 s), measured on the shared
-  machine with other runs beside it; over the plan's 3 minutes a corner.
+- Bench time: in the runs of the table the transistors' read of the whole macro was 250-300 s
+  of each run (the column deck 48-70 s, the sed and sa decks about 10 s each, Icarus under 1 s),
+  on the shared machine with other runs beside it. With the read deck on KLU (commit f29676e)
+  tt_1v20_27c and ss_1v08_125c gave the same figures to the last printed digit in 256 s and
+  252 s (read deck 195 s and 192 s, column 44 s; signoff sim, 2026-12-24): still over the
+  plan's 3 minutes a corner, by the macro's own read.
 
 ![model against transistors](model.png)
 
