@@ -118,3 +118,18 @@ def test_read_deck_keeps_the_read_benchs_definition():
 def test_bench_without_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert mb.main([]) == 2
+
+
+def test_bench_exits_nonzero_when_a_simulation_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "n.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setattr(mp, "NGSPICE", "false")
+    assert mb.main([]) == 1
+
+
+def test_bench_exits_nonzero_when_icarus_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(mb, "IVERILOG", "false")
+    with pytest.raises(mb.BenchError, match="iverilog"):
+        mb.run_model(GOOD, 3, tmp_path)

@@ -305,3 +305,14 @@ def test_sa_resolve_known_answer_and_direction():
     assert mp.sa_resolve(_sa_wave(False, t1 + 0.4), VDD, True) == mp.NO_RESOLVE_NS
     with pytest.raises(mp.ModelParamError, match="lack"):
         mp.sa_resolve({"time": np.arange(3.0), "v(q)": np.zeros(3)}, VDD, True)
+
+
+def test_run_deck_fails_when_the_simulator_fails_or_is_missing(tmp_path, monkeypatch):
+    deck = tmp_path / "d.sp"
+    deck.write_text("* nothing\n.end\n")
+    monkeypatch.setattr(mp, "NGSPICE", "false")               # exits 1
+    with pytest.raises(mp.ModelParamError, match="exited 1"):
+        mp.run_deck(deck, tmp_path)
+    monkeypatch.setattr(mp, "NGSPICE", str(tmp_path / "no_such_ngspice"))
+    with pytest.raises(mp.ModelParamError):
+        mp.run_deck(deck, tmp_path)
