@@ -181,5 +181,8 @@ column's split (t_sa 1000 ns): at ss_1v08_125c march_errors = 3840, model_march 
 sim on a patched copy of commit e72883f, 2026-12-24; model_access fails too, 22003 %, as no read
 of the model turns Q and its access is then its equation's 1003 ns; the same with commit
 7dc8171). Without
-the patch the same corner gives march_errors = 0 (the table above). The other corners were not
-run with the patch by hand; signoff reruns the row at every corner.
+the patch the same corner gives march_errors = 0 (the table above). At ff_1v32_m40c, the corner
+with the largest split, the patched copy of commit fe548d5 gives trip points near -600 mV, a
+bound of 765.5 mV against a split of 661.7 mV and march_errors = 3840 too (signoff sim,
+2026-12-24). tt, sf and fs were not run with the patch by hand; signoff reruns the row at every
+corner.
