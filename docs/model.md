@@ -182,7 +182,8 @@ sim on a patched copy of commit e72883f, 2026-12-24; model_access fails too, 220
 of the model turns Q and its access is then its equation's 1003 ns; the same with commit
 7dc8171). Without
 the patch the same corner gives march_errors = 0 (the table above). At ff_1v32_m40c, the corner
-with the largest split, the patched copy of commit fe548d5 gives trip points near -600 mV, a
+with the largest split, the patched copy of commit fe548d5 gives trip points at the search's edge,
+-599.9 mV (the trip lies beyond it, so the bound is a least value), a
 bound of 765.5 mV against a split of 661.7 mV and march_errors = 3840 too (signoff sim,
 2026-12-24). tt, sf and fs were not run with the patch by hand; signoff reruns the row at every
 corner.
