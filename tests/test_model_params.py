@@ -316,3 +316,11 @@ def test_run_deck_fails_when_the_simulator_fails_or_is_missing(tmp_path, monkeyp
     monkeypatch.setattr(mp, "NGSPICE", str(tmp_path / "no_such_ngspice"))
     with pytest.raises(mp.ModelParamError):
         mp.run_deck(deck, tmp_path)
+
+
+def test_trip_point_at_the_search_edge_counts_as_beyond_any_split():
+    assert mp.unclip(0.5, 1.2) == 0.5
+    assert mp.unclip(-524.3, 1.08) == -524.3
+    assert mp.unclip(-599.927, 1.32) == -1320.0          # the ff fault's search ended at its edge
+    assert mp.unclip(599.927, 1.08) == 1080.0
+    assert mp.os_bound(mp.unclip(-599.927, 1.32), mp.unclip(-599.927, 1.32), 41.4, 4) > 1320

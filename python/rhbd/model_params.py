@@ -38,7 +38,8 @@ sa       senseamp alone, its bitlines held through 50 kOhm on 15 fF each (benche
            t_sa_ns      SE rise to Q (50 %), at +-split_se_mv (the column's split at SE), the
                         slower of the rise and the fall (NO_RESOLVE_NS when Q does not turn)
          and the offset bound (the least split that every one of the macro's sense amps reads):
-           os_bound_mv  = max(trip_up_mv, -trip_dn_mv, 0) + K_SIGMA x SIGMA_OS_MV
+           os_bound_mv  = max(trip_up_mv, -trip_dn_mv, 0) + K_SIGMA x SIGMA_OS_MV, a trip
+                        point at an end of the search taken as the full supply (unclip)
 
 SIGMA_OS_MV is the sense amp's untrimmed offset sigma, which a corner run without mismatch can't
 give: it is the figure of a stated mismatch run (docs/model.md, "Offset bound"). K_SIGMA = 4: 16
@@ -66,6 +67,8 @@ NGSPICE = "ngspice"
 SIGMA_OS_MV = 41.4
 K_SIGMA = 4.0
 NO_FLIP_NS = 1000.0        # write time printed when the cell never flips within the run
+# the sense amp's search: its range and steps (0.15 mV)
+SA_LO_MV, SA_HI_MV, SA_STEPS = -600.0, 600.0, 13
 
 T_CYC = 20.0               # ns, one access per cycle; CLK high for the first half
 N_COLS = 16
@@ -248,6 +251,19 @@ def sa_resolve(w: dict[str, np.ndarray], vdd: float, up: bool) -> float:
     except ModelParamError:
         return NO_RESOLVE_NS
     return (tq - tse) * 1e9
+
+
+def unclip(trip_mv: float, vdd: float, lo_mv: float = SA_LO_MV, hi_mv: float = SA_HI_MV,
+           steps: int = SA_STEPS) -> float:
+    """A trip point as the search left it, or, when the search ended within two steps of an
+    end of its range (the trip lies beyond), that end pushed out to the full supply, so that no
+    split the model can give clears it."""
+    res = (hi_mv - lo_mv) / 2 ** steps
+    if trip_mv >= hi_mv - 2 * res:
+        return 1000.0 * vdd
+    if trip_mv <= lo_mv + 2 * res:
+        return -1000.0 * vdd
+    return trip_mv
 
 
 def sed_figures(d0_ns: float, d15_ns: float) -> dict[str, float]:
@@ -489,7 +505,6 @@ def sed_deck(header: str, netlist: str) -> str:
 
 # the sense amp's search: two reads a step, T_SA ns each; SE high from SA_SE_ON for SA_SE_W ns
 T_SA, SA_SE_ON, SA_SE_W = 8.0, 6.0, 1.5
-SA_LO_MV, SA_HI_MV, SA_STEPS = -600.0, 600.0, 13
 
 
 def sa_deck(header: str, netlist: str, split_mv: float, wave: str = "model_sa",
@@ -607,7 +622,9 @@ def extract(workdir: str | os.PathLike) -> dict[str, float]:
                           str(work / "model_sa")))
     a = parse_figures(run_deck(sa, work), ("trip_up_mv", "trip_dn_mv", "sa_done"))
     figs["trip_up_mv"], figs["trip_dn_mv"] = a["trip_up_mv"], a["trip_dn_mv"]
-    figs["os_bound_mv"] = os_bound(a["trip_up_mv"], a["trip_dn_mv"])
+    up, dn = unclip(a["trip_up_mv"], env.vdd), unclip(a["trip_dn_mv"], env.vdd)
+    figs["trip_clipped"] = float(up != a["trip_up_mv"] or dn != a["trip_dn_mv"])
+    figs["os_bound_mv"] = os_bound(up, dn)
     figs["t_sa_ns"] = max(sa_resolve(read_wrdata(work / "model_sa_p.dat"), env.vdd, True),
                           sa_resolve(read_wrdata(work / "model_sa_n.dat"), env.vdd, False))
     figs["vdd_v"] = env.vdd
