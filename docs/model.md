@@ -72,7 +72,9 @@ os_bound = max(trip_up, -trip_dn, 0) + k x sigma_os, with k = 4.
 
 - trip_up and trip_dn are the least splits the sense amp reads right at the corner (bisection in
   the sa deck): above trip_up a read turns Q from 0 to 1, below trip_dn from 1 to 0. Without
-  mismatch they sit at +-0.51 mV (ss, model bench below).
+  mismatch they sit at +-0.51 mV (ss, model bench below). A search that ends within two steps
+  of its range's end (+-600 mV) has found no trip point inside it; that trip is taken as the
+  full supply, so that no split the model can give clears the bound (`x_trip_clipped` = 1).
 - sigma_os is the sense amp's untrimmed offset sigma, which a run without mismatch cannot give.
   It comes from a mismatch run of the same search (`model/offset.toml`, a plain deck written by
   `python3 -m rhbd.model_params offset-deck`, -150..+150 mV in 0.15 mV steps, 40 fixed-seed
@@ -182,8 +184,10 @@ sim on a patched copy of commit e72883f, 2026-12-24; model_access fails too, 220
 of the model turns Q and its access is then its equation's 1003 ns; the same with commit
 7dc8171). Without
 the patch the same corner gives march_errors = 0 (the table above). At ff_1v32_m40c, the corner
-with the largest split, the patched copy of commit fe548d5 gives trip points at the search's edge,
--599.9 mV (the trip lies beyond it, so the bound is a least value), a
-bound of 765.5 mV against a split of 661.7 mV and march_errors = 3840 too (signoff sim,
-2026-12-24). tt, sf and fs were not run with the patch by hand; signoff reruns the row at every
+with the largest split, the patched copy of commit 82b9280 gives trip points at the search's
+edge, -599.9 mV (x_trip_clipped = 1: the trip lies beyond), so the bound is taken at the full
+supply plus 4 sigma, 1485.6 mV, against a split of 661.7 mV: march_errors = 3840 (signoff sim,
+2026-12-24; with commit fe548d5, before the edge was handled so, the bound was 765.5 mV and
+march_errors 3840 as well). The same commit without the patch at ff: march_errors = 0,
+t_access_err_pct 4.23 %, bound 166.1 mV, 276 s. tt, sf and fs were not run with the patch by hand; signoff reruns the row at every
 corner.
