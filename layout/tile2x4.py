@@ -31,11 +31,10 @@ What sets the pitch: along the wordline (x), per half, the P row: the Activ marg
 (0.81), Act.b to P4 (0.21), P4's Q pad (0.37), the 1.55 um from P4's Q drain to P1's first S1
 drain (the specification's 1.5 um and a 50 nm margin), P1's remaining three finger pitches in a
 strip (3 x 0.51) and half the shared source (0.19): 4.765 um. Along the bitlines (y): the VSS rail
-and ptap, the N row, four Metal1 tracks (S0, S1, QN, Q), the P row (two 1.0 um strips 0.21 apart),
-the S poly line over the P gates' end caps, the ntap, WLN and half the bitline contact: 6.385 um.
-P1/P3's eight 1.0 um fingers in one strip would make the cell 13.61 x 5.175 um (70.4 um2), in two
-strips it is 9.53 x 6.385 um (60.9 um2), in four 7.49 x 8.805 um (65.9 um2, the script's
-figure, not checked).
+and ptap, the N row, four Metal1 tracks (S0, S1, QN, Q), the P row (one 1.0 um strip),
+the S poly line over the P gates' end caps, the ntap, WLN and half the bitline contact: 5.175 um
+(49.3 um2). P1/P3's four 1.0 um fingers sit in one strip; with the eight fingers of an earlier
+sizing, two strips made the cell 9.53 x 6.385 um (60.9 um2).
 
 The sizes below are the schematic's (spice/cell12t.sp). LVS fails when w or l differ, but it
 matches a folded device's fingers as one device of total width W and never compares ng, so the
@@ -51,12 +50,12 @@ import klayout.db as db
 
 # ---------------------------------------------------------------- device sizes (nm), = cell12t.sp
 # W is a device's total width; NG its fingers (the schematic's ng), each W / NG wide
-W = {"P1": 8000, "P2": 150, "P3": 8000, "P4": 150, "P5": 450, "P6": 450, "P7": 600,
+W = {"P1": 4000, "P2": 150, "P3": 4000, "P4": 150, "P5": 450, "P6": 450, "P7": 600,
      "N2": 600, "P8": 600, "N4": 600, "N1": 150, "N3": 150}
-NG = {"P1": 8, "P3": 8}
+NG = {"P1": 4, "P3": 4}
 # stripes of a folded device: its fingers in ROWS Activ strips stacked along y (Act.b apart),
 # NG / ROWS fingers a strip, the strips' gates one poly line each across all of them
-ROWS = {"P1": 2, "P3": 2}
+ROWS = {"P1": 1, "P3": 1}
 L = {"P1": 130, "P2": 130, "P3": 130, "P4": 130, "P5": 130, "P6": 130, "P7": 130,
      "N2": 130, "P8": 130, "N4": 130, "N1": 2000, "N3": 2000}
 # least distance from Q's drains (left half) and from QN's drains (right half) to S0's and S1's

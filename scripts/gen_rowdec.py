@@ -95,10 +95,10 @@ for g in range(2):
         a(dev(f"MPD{g}{k}N0", f"PS{g}_{k}", x0, "VSS", "VSS", "n", S['pd_n'], True, False, "NAND2 stack"))
         a(f"XMPD{g}{k}P1 {n} {x1} VDD VDD sg13_lv_pmos w={S['pd_p']} l=0.13u  $ NAND2 pull-up: minimum-ish")
         a(f"XMPD{g}{k}P0 {n} {x0} VDD VDD sg13_lv_pmos w={S['pd_p']} l=0.13u  $ NAND2 pull-up")
-        a(f"XMPI{g}{k}N {p} {n} VSS VSS sg13_lv_nmos w={S['pi_n']} l=0.13u  $ line driver: 4 NAND3 inputs + 102 um wire, settles within precharge")
+        a(f"XMPI{g}{k}N {p} {n} VSS VSS sg13_lv_nmos w={S['pi_n']} l=0.13u  $ line driver: 4 NAND3 inputs + 83 um wire, settles within precharge")
         a(f"XMPI{g}{k}P {p} {n} VDD VDD sg13_lv_pmos w={S['pi_p']} l=0.13u  $ 2x the nMOS")
-        a(f"Xw_p{g}{k} {p} VSS cparasitic c=15.3f  $ predecode line along 16 rows x 6.385 um (the drawn pitch) = 102 um at 0.15 fF/um")
-a("Xw_act ACT VSS cparasitic c=16.3f  $ ACT along 17 rows x 6.385 um = 109 um at 0.15 fF/um")
+        a(f"Xw_p{g}{k} {p} VSS cparasitic c=12.4f  $ predecode line along 16 rows x 5.175 um (the drawn pitch) = 83 um at 0.15 fF/um")
+a("Xw_act ACT VSS cparasitic c=13.2f  $ ACT along 17 rows x 5.175 um = 88 um at 0.15 fF/um")
 def row(tag, top, mid, out, comment, src="VNEG"):
     a(f"* ---- {comment}")
     nd = f"ND{tag}"; x1 = f"NX{tag}"; x2 = f"NY{tag}"; d1 = f"D1{tag}"

@@ -7,31 +7,33 @@
 * Junctions: a contacted diffusion end is 0.34 um long (area W x 0.34, perimeter 2 x 0.34 + W);
 * a diffusion shared between two gates with no contact is 0.24 um for each side (W x 0.24,
 * 2 x 0.24). Q's and QN's strips: access, pull-up and follower drains meet in one pMOS strip each.
-* Sizes: P1/P3 8.0/0.13 (eight fingers) and P5/P6 0.45/0.13 from the S-pair race at 1.08 V
-* cold and the write with the assist (docs/failures.md, 2026-12-24). The unassisted write fails
-* at ss -40 C (Q stops at about |Vtp|): the write assist in rowdec is for that case.
-* Area estimate (not drawn): P1 and P3 are eight fingers each, about 4 um x 1 um apiece.
+* Sizes: P1/P3 4.0/0.13 (four fingers) from the S-pair race at 1.08 V at the five corners and
+* the supply current (docs/failures.md, 2026-12-24); P5/P6 0.45/0.13 for the write with the
+* assist. The unassisted write fails at ss -40 C (Q stops at about |Vtp|): the write assist in
+* rowdec is for that case. Drawn: layout/tile2x4.py, 9.53 x 5.175 um (49.3 um2).
 .subckt cell12t BL BLN WLN VDD VSS
-* S1 pull-up, gate QN: 8.0/0.13 folded in eight 1.0 um fingers (S-D-S-D-S-D-S-D-S: four inner
-* drains on S1). After a strike that drives S0 above VDD, N1 (gate S0, about 1.3 V) pulls S1
-* down while P1, its gate at QN's weak 0 (0.50-0.55 V right after a read at ss -40 C), holds it
-* up; S0 comes back only through N3, gated by S1. DC race at ss -40 C: P1 gives 2.4 uA/um at a
-* gate of 0.50 V and 0.76 uA/um at 0.55 V, N1 (0.15/2.0) 11 uA at 1.3 V. Strike bench at ss
-* 1.08 V -40 C, 0.5 ns after a read: 4 um left S1-S0 inverted at strike + 5 ns for S0, S1 and
-* S0+S1; 6 um for S0+S1 only (-0.03 V); 8 um recovers all (docs/failures.md). A longer N1/N3
-* puts its gate on S0 and slows N3's discharge of S0 (worse). Cost: P3's drain-gate overlap
-* couples S0's fall into Q (Q-QN 0.08 V at strike + 5 ns after a read at ss -40 C, still right).
-XP1 S1 QN VDD VDD sg13_lv_pmos w=8.0u l=0.13u ng=8 ad=1.52p as=1.82p pd=3.04u ps=5.64u
+* S1 pull-up, gate QN: 4.0/0.13 folded in four 1.0 um fingers (S-D-S-D-S: two inner drains on
+* S1). After a strike that drives S0 above VDD, N1 (gate S0, about 1.3 V) pulls S1 down while
+* P1, its gate at QN's weak 0 (0.50-0.55 V right after a read at 1.08 V cold), holds it up; S0
+* comes back only through N3, gated by S1. DC race at ss -40 C: P1 gives 2.4 uA/um at a gate of
+* 0.50 V and 0.76 uA/um at 0.55 V, N1 (0.15/2.0) 11 uA at 1.3 V. Strike bench, 0.5 ns after a
+* read: 1 um flipped at fs -40 C; 4 um recovers every strike at the five corners; at ss 1.08 V
+* -40 C 4 um leaves S1-S0 inverted at strike + 5 ns, 6 um for S0+S1 only, 8 um recovers all on
+* the schematic tile but not on the drawn one (docs/failures.md). 8 um cost 3.7 uA of the
+* checkerboard's supply current at tt (gate load on Q and QN that every write charges) and 23 %
+* more cell area, for that crossing alone: 4 um. A longer N1/N3 puts its gate on S0 and slows
+* N3's discharge of S0 (worse).
+XP1 S1 QN VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=4 ad=0.76p as=1.06p pd=1.52u ps=4.12u
 * QN pull-up, gate Q: minimum, so that the access device wins the write of QN's low side
 XP2 QN Q VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.036p as=0.036p pd=0.48u ps=0.48u
-* S0 pull-up, gate Q: as P1 (8.0/0.13, eight fingers). In a write it must beat N3 (gate S1 at
+* S0 pull-up, gate Q: as P1 (4.0/0.13, four fingers). In a write it must beat N3 (gate S1 at
 * VDD) with its gate at the written Q: about |Vtp| unassisted (fails at ss -40 C), about 0.13 V
 * lower with the write assist (rowdec)
-XP3 S0 Q VDD VDD sg13_lv_pmos w=8.0u l=0.13u ng=8 ad=1.52p as=1.82p pd=3.04u ps=5.64u
+XP3 S0 Q VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=4 ad=0.76p as=1.06p pd=1.52u ps=4.12u
 * Q pull-up, gate QN: minimum, the access device must overpower it in a write
 XP4 Q QN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.036p as=0.036p pd=0.48u ps=0.48u
-* QN access to BLN, gate WLN: 0.45/0.13. P3's and P1's wide gates put 5-10 fF more on Q and
-* QN, and the write assist may go only about 0.13 V below VSS at 1.08 V (the 1.5 V rule at 1.32 V):
+* QN access to BLN, gate WLN: 0.45/0.13 (chosen with P1/P3 at 8 um). P3's and P1's wide gates put
+* 5-10 fF more on Q and QN, and the write assist may go only about 0.13 V below VSS at 1.08 V (the 1.5 V rule at 1.32 V):
 * with 0.3 um the write at ss -40 C took 5.6 ns (dev bench, S pair crossed), with 0.45 um 3.9 ns;
 * 0.6 um (3.2 ns) cut the margin of a 50 fC S0+S1 strike right after a read (its lift of QN) to
 * 0.62 V. Its bitline end is contacted and shared with the mirrored row.
