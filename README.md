@@ -93,26 +93,23 @@ Run: `signoff run signoff/sram.toml` (configuration sram, kind models; corners t
 `layout/tile2x4.py` (klayout.db) draws the 2 x 4 tile of cells on the kit's layers under its
 ordinary logic rules: rows mirrored about the shared bitline contacts, Q's drains at the left
 end of each cell and QN's at the right, S0's and S1's in the middle, 1.55 um from both. P1 and P3
-(8.0/0.13) are drawn as the schematic gives them, eight 1.0 um fingers each, in two strips of
-four stacked along the bitlines, and share a VDD diffusion on the cell's axis (the script stops
-unless its w, l and ng equal the schematic's, as LVS merges fingers). Cell pitch 9.53 um along
-the wordline by 6.385 um along the bitlines (60.85 um2), tile 38.12 um x 12.77 um (500.5 um2);
-in one strip of eight fingers the cell was 13.61 um x 5.175 um (70.4 um2). Bitlines on Metal2,
+(4.0/0.13) are drawn as the schematic gives them, four 1.0 um fingers each in one strip, and
+share a VDD diffusion on the cell's axis (the script stops unless its w, l and ng equal the
+schematic's, as LVS merges fingers). Cell pitch 9.53 um along the wordline by 5.175 um along
+the bitlines (49.32 um2), tile 38.12 um x 10.35 um (394.5 um2); with the earlier eight fingers
+in two strips the cell was 9.53 um x 6.385 um (60.85 um2). Bitlines on Metal2,
 the VDD rail on Metal3, the VSS strap on Metal4, the wordline in poly. `make layout` writes
 build/gds/tile2x4.gds; `signoff run signoff/tile.toml` checks it: SIGNOFF PASS (DRC clean, LVS
-match of 96 devices, extraction with 125.7 fF of wiring, and the tile_strike row on the extracted
+match of 96 devices, extraction with 106.8 fF of wiring, and the tile_strike row on the extracted
 tile alone: flips 0 and unwritten 0 at all five corners); `python/rhbd/spacing.py` measures the
 drain spacing (the spacing bench: 1.55 um for QN and for Q). Figures: `signoff run
-signoff/tile.toml` and `signoff sim signoff/sram.toml spacing`, 2026-12-24, commit 301a981.
+signoff/tile.toml` and `signoff sim signoff/sram.toml spacing`, 2026-12-24, commit 7f624e3 (the tile) and the cell of that commit on main (spacing).
 
-Drawn junctions against the schematic's (spice/cell12t.sp), from the script's geometry (Magic's
-extraction gives the same areas): P1's and P3's drains, four inner 1.0 x 0.38 um diffusions, are
-1.52 um2 with 3.04 um of edge off the gates, as in the schematic. Their sources are not: in the
-lower strip the first is the 1.29 um VDD diffusion shared with P4 (P2), 1.23 um2 and 3.43 um of
-edge, in the upper strip a contacted end, 0.34 um2 and 1.68 um; two inner ones, 0.76 um2 and 1.52
-um; the two axis diffusions shared with P3 (P1), 0.76 um2 and 1.52 um. Counted half for each
-sharer, 2.10 um2 and 5.68 um against the schematic's 1.82 um2 and 5.64 um (at VDD, over the well
-at VDD). P5's and P6's Q/QN ends are contacted, 0.45 x 0.34 um: 0.153 um2 and 1.13 um against
+Drawn junctions against the schematic's (spice/cell12t.sp), from the script's geometry: P1's and
+P3's drains, two inner 1.0 x 0.38 um diffusions, are 0.76 um2 with 1.52 um of edge off the gates,
+as in the schematic. Their sources (at VDD, over the well at VDD) were compared with the drawing
+only for the earlier eight-finger sizing (commit 301a981: 2.10 um2 and 5.68 um drawn against
+1.82 um2 and 5.64 um), not for the four fingers. P5's and P6's Q/QN ends are contacted, 0.45 x 0.34 um: 0.153 um2 and 1.13 um against
 0.108 um2 and 0.48 um; their bitline ends, half of the shared 0.45 x 0.41 um, 0.092 um2 and
 0.41 um against 0.0765 um2 and 0.64 um. P4's and P2's Q/QN pads are 0.10 um2 against 0.036 um2.
 

@@ -50,15 +50,17 @@
   bench includes it).
 
 ## Pitch and wire estimates
-- Drawn cell pitch (layout/tile2x4.py): 9.53 um along the wordline (x) by 6.385 um along the
-  bitlines (y), 60.85 um2; the tile 38.12 um x 12.77 um. Extracted wire (Magic, capacitance only,
-  `signoff run signoff/tile.toml`, 2026-12-24, commit 301a981): the wordline (poly) 1.10 fF a cell,
-  BL 0.77 fF and BLN 0.88 fF a cell; inside a cell Q 4.4 fF, QN 4.7 fF, S0 4.2 fF, S1 4.4 fF.
+- Drawn cell pitch (layout/tile2x4.py): 9.53 um along the wordline (x) by 5.175 um along the
+  bitlines (y), 49.32 um2; the tile 38.12 um x 10.35 um. Extracted wire (Magic, capacitance only,
+  `signoff run signoff/tile.toml`, 2026-12-24, commit 7f624e3, P1/P3 4.0 um in one strip): the
+  wordline (poly) 1.10 fF a cell, BL 0.66 fF and BLN 0.77 fF a cell; inside a cell Q 4.0 fF,
+  QN 4.3 fF, S0 3.2 fF, S1 3.5 fF (with P1/P3 8.0 um in two strips, 9.53 x 6.385 um: BL 0.77,
+  BLN 0.88, Q 4.4, QN 4.7, S0 4.2, S1 4.4 fF).
 - The cells outside the tile (168 schematic cell12t in the array, the column bench's cells and
-  wlload) carry the drawn tile's extracted wire: wordline 1.10 fF a cell, BL 0.77 and BLN 0.88 fF
+  wlload) carry the drawn tile's extracted wire: wordline 1.10 fF a cell, BL 0.66 and BLN 0.77 fF
   a cell (scripts/gen_levels.py; a row's wordline 17.6 fF plus 32 access gates). Lines that run
   along the array use the drawn pitch at 0.15 fF/um: across the 16 columns (PREN, WACT, SE)
-  16 x 9.53 um, 22.9 fF; along the 16 rows (predecode lines, ACT) 16-17 x 6.385 um, 15-16 fF.
+  16 x 9.53 um, 22.9 fF; along the 16 rows (predecode lines, ACT) 16-17 x 5.175 um, 12.4-13.2 fF.
   The first estimate (6.0 um x 2.0 um pitch, 0.9 and 0.3 fF a cell) was left behind once the tile
   was drawn.
 - The wordline runs in poly with a Metal1 pad on each cell's axis; its resistance (about 8 kOhm a
