@@ -18,8 +18,10 @@
 *   Every corner reads +-100 and +-60 mV right (no mismatch). The ff, sf, fs rows, the 60 mV column
 *   and the offset are from the same sizes with contacted stack junctions in the NOR pMOS (tt, ss
 *   moved < 0.1 fC and < 2 ps when the shared ones went in).
-*   Offset at tt over 30 samples (--samples 30): sigma >= 24.5 mV (the sweep clips at +-31 mV).
-*   Budgets missed: offset sigma <= 10 mV (the plan's; >= 24.5 mV here) and resolve <= 0.5 ns at
+*   Offset at tt over 30 samples (--samples 30): sigma >= 24.5 mV (the sweep clips at +-31 mV);
+*   unclipped, 40 fixed-seed samples of the model's offset deck: sigma 40.5 mV at tt, 41.3 mV at
+*   ss (-87 to +52 mV; model/offset.toml, docs/model.md, 2026-12-24).
+*   Budgets missed: offset sigma <= 10 mV (the plan's; about 41 mV here) and resolve <= 0.5 ns at
 *   ss for 100 mV (0.62 ns). The offset was traded for charge: with 10 fF drain capacitors the
 *   sigma was 10.1 mV at 70-85 fC a read, 16 amps every read (docs/failures.md); the split at SE
 *   with the chosen setting is several hundred mV at every corner (read and wrmm benches).

@@ -320,8 +320,10 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
   flip in a write and N3's discharge of S0 after a strike are both slower than the strike
   judge's 5 ns and the write's 10 ns allow. The assist cannot go deeper (1.461 V of the 1.5 V
   limit at 1.32 V, assistv).
-- **Not fixed:** stays on signoff/pending with these figures. Next: a layout with the S drains
-  on shorter Metal1 (less S0/S1 wire), or four 2.0 um fingers (about 58.9 um2, one strip).
+- **Not fixed:** stays on signoff/pending. With P1/P3 back at 4.0 um for the supply current (the
+  next section, attempt 1; one strip, S0/S1 wire 3.2-3.5 fF) the same bench gives flips_s0 1,
+  flips_s1 2, flips_s0s1 4, unwritten 1 (signoff sim, 2026-12-24, commit 7f624e3); the five
+  corners stay at 0.
 
 ## Supply current at tt over the limit with the drawn tile's wire (supply_current, open)
 - **Failed:** checkerboard at tt_1v20_27c, clean-clone sign-off run of commit a68e7e7, 2026-12-24:
@@ -334,7 +336,61 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
   lines 15-16 fF against 5 fF); VDD rose 9.7 uA (full-swing bitlines in writes, precharge after
   reads, the lines), VDDA 1.2 uA. The cell grew to 60.85 um2 for strike recovery at 1.08 V cold
   (P1/P3 8.0 um), which lengthens every line.
-- **Not fixed yet:** stays on signoff/pending. Ways to weigh next, by the size of each share: a
-  shorter cell (the bitlines' wire), the write drivers' full swing (a write needs only enough
-  differential with the assist), the SE delay's charge (130-150 fC a read, budget 100), the sense
-  amps' charge, and the cell's P1/P3 against a stronger cold-strike fix in layout.
+- **Where it goes** (dev runs, 2026-12-24, tt_1v20_27c: a 160 ns copy of the checkerboard's deck,
+  writes from 20 to 80 ns and reads from 100 to 160 ns averaged apart, each block class of the
+  periphery on its own VDD source; uA, write cycles / read cycles):
+
+  | share | cell of a68e7e7 (P1/P3 8.0, SES 3) | attempt 1 (P1/P3 4.0, SES 1, tile redrawn) |
+  |---|---|---|
+  | VDDA, the array | 22.93 / 1.01 | 18.14 / 0.83 |
+  | ctrl (PREN, ACT, WACT, replica) | 17.08 / 11.07 | 16.90 / 10.87 |
+  | rowdec (latches, predecode, wordline, dummy row, assist) | 7.25 / 8.20 | 7.08 / 8.05 |
+  | sedelay | 0.00 / 5.73 | 0.00 / 5.00 |
+  | precharge x16 | 18.51 / 8.95 | 16.91 / 7.58 |
+  | wdrv x16 | 20.54 / 2.76 | 17.11 / 2.76 |
+  | senseamp x16 (with the 16 output loads) | 0.10 / 13.67 | 0.10 / 13.64 |
+  | all, the mean of writes and reads | 68.9 | 62.5 |
+
+  Writes cost most: every one flips 16 cells (the S node and Q or QN of each charge from 0 to
+  VDD, about 23 fC a cell from VDDA and 18 fC through the write driver's pull-up and the access
+  device) and restores one full-swing bitline a column (about 17 fF, precharge).
+- **Attempt 1 (adopted):** P1/P3 4.0/0.13 in four fingers, drawn in one strip (9.53 x 5.175 um,
+  49.3 um2; BL 0.66 and BLN 0.77 fF a cell, Q/QN/S0/S1 wire 3.2-4.3 fF, row lines 12.4-13.2 fF),
+  and the sense-enable setting 1 instead of 3 (a smaller read split for the precharge to
+  return). In the copy above 62.5 uA against 68.9 (the same copy of the a68e7e7 circuit gave
+  68.9 where the whole checkerboard gave 70.07). 4 um was the size that met the strike rows at
+  the five corners (fcfb2d5); on the drawn tile (commit 7f624e3, signoff sim): strike at
+  fs_1v08_m40c flips 0 everywhere, unwritten 0; at ss_1v08_125c flips 0; at ss 1.08 V -40 C
+  (project rows) flips_s0 1, flips_s1 2, flips_s0s1 4, unwritten 1 (with 8 um: 1, 1, 4,
+  unwritten 2); tile_strike 0 at the five corners; wrmm at ss, 6 samples at each of -40 and 125 C:
+  fails 0, write 6.08 ns at -40 C, split at SE 358 mV at -40 C and 440 mV at 125 C.
+- **Attempt 2 (copy only, not adopted):** on attempt 1, precharge pull-ups 0.15/0.13 (from 0.3)
+  and the write drivers' pull-down stacks 0.6/0.13 (from 0.8): 61.3 uA in the copy (-1.2 uA).
+- **Attempt 3 (copy only, not adopted):** on attempt 2, access devices P5/P6 0.3/0.13 (from 0.45,
+  also the dummy row's and the replica's access gates): 60.0 uA in the copy (-1.3 uA), about
+  61 uA in the whole checkerboard by the copy's 1.1 uA offset. The 0.3 um access devices took
+  6-7.6 ns of the 10 ns write at ss -40 C with P1/P3 at 4 um (the write assist, first cut), and
+  the weaker precharge and write driver eat the slow corners' margins, for 4 % of the current.
+- **Not met:** the limit needs about 10 uA below the a68e7e7 figure; the three attempts reach
+  about 7 (attempt 1 measured by the whole checkerboard: signoff/pending). What is left is
+  mostly CV of lines that a write or a read must swing at full VDD (bitlines in writes, PREN and
+  WACT across the 16 columns, the wordline and dummy row, the 16 sense amps and their loads):
+  a lower figure needs another write scheme (no full-swing bitline) or fewer cells flipped a
+  write, not a resizing.
+
+## The checkerboard's run time (design review R9, CI time)
+- **Failed:** the clean-clone CI of a68e7e7 took 93 min, over the 75-minute bound; each of the
+  five checkerboards ran 75-80 min (19,766 equations, about 7,300 PSP devices, 16,331 time
+  points; matrix load 79 % of the time).
+- **Tried (dev runs, 2026-12-24, the a68e7e7 deck at tt):**
+  1. KLU instead of ngspice's sparse solver: the first 60 ns in 142 s against 169 s with the
+     same 3,646 iterations; but the 160 ns copy of the supply-current breakdown ran over 25 min of
+     CPU with KLU against 8.4 min without, and was stopped. Not used in the benches.
+  2. trtol = 50 (a looser truncation-error bound, Newton still at reltol 1e-4), with KLU: the
+     first 60 ns took 72 s (418 time points against 953), but the whole checkerboard stopped at
+     993 ns at tt (no figure) and earlier at fs. Not used.
+  3. reltol = 1e-3: 68 s for the first 60 ns, but the whole bench stopped with 'timestep too
+     small' at 613 ns before (this file, "Macro transients stopped"). Not used.
+- **What came down:** P1/P3 at 4 um (the supply current's attempt 1) takes eight finger devices
+  out of each of the 88 extracted cells. The checkerboard's share is otherwise unchanged: its
+  devices and cycles are what the rows ask.
