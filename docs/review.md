@@ -13,7 +13,7 @@ the first cut (V1-V4), the test or run that covers it, and its state. Figures ar
 | R6 | critical charge that never brackets | python/rhbd/qcrit.py returns (bound, bracketed = 0) when the upper bound does not flip and fails on a crashed or undecided step, in a bounded number of steps; tests/test_qcrit.py; the qcrit command bench (python/rhbd/qcrit_bench.py: one ngspice session per struck node, alterparam and reset, cells written through their access path, the strike bench's judge) prints qcrit.*_bracketed beside each figure; tests/test_qcrit_bench.py with a stand-in simulator | covered. 12T: no node flips at the 200 fC bound at any of the five corners nor at ss 1.08 V -40 C (bracketed 0: '> 200 fC'); 6T 10.16 fC (tt), 7.03 (ss 125 C, sf), 14.06 (ff), 10.16 (fs), 8.59 (ss -40 C), bracketed 1 (signoff sim, 2026-12-24, commit b337204; docs/crossings.md) |
 | R7 | the write cannot flip S0/S1 at 1.08 V cold | write assist in rowdec (VNEG bootstrap on a kit MIM capacitor, selected WLN about 0.12 V below VSS in writes); wrmm at ss both temperature ends (50 samples); the unassisted margin kept as the stretch row write_unassisted (benches/wrua.sp) | covered: mismatch_write_read fails 0 of 50 at ss 1.08 V -40 C (write 5.09-7.82 ns of the 10 ns pulse) and 125 C (2.61-2.86 ns) (clean-clone sign-off run of commit a68e7e7, 2026-12-24); unassisted lowest V(Q) 0.555 V at ss -40 C (the S pair does not flip), 0.393 V at ss 125 C, 0.525 / 0.356 V at fs -40 / 125 C (signoff sim, 2026-12-24, commit 699e857; docs/failures.md) |
 | R8 | the current budget did not add up | benches/checkerboard.sp prints i_vdda_ua (array) and i_vdd_ua (periphery) apart; read wordline closed once SE fires (ctrl) | **missed**: at tt 70.07 uA (VDDA 12.88, VDD 57.19) against 60 (clean-clone sign-off run of commit a68e7e7, 2026-12-24; 51.59 uA with the first cut); where it grew in docs/failures.md; signoff/pending. Other corners (no limit): ss 125 C 64.23, ff 77.52, sf 75.95, fs 70.64 uA (same run; fs no longer stands out, V2). The periphery's break-down by block is in the block benches (sa, sedelay, decctrl), not yet in a datasheet |
-| R9 | CI time | each bench timed once (below); `make test` prints its run time | **over**: the clean-clone `.ci/run` of commit a68e7e7 (2026-12-24) took 5585 s (93 min) on 8 cores, over the 30-minute aim and the 75-minute bound: the five checkerboards ran side by side for about 75-80 min each (44 min with the first cut), now with the extracted tiles' capacitors, the drawn pitch's wire and the wider cell; the spec rows took 4925 s, the two faults 630 s. Not yet brought down |
+| R9 | CI time (the clean-clone run of the current main was not made: see below) | each bench timed once (below); `make test` prints its run time | **over**: the clean-clone `.ci/run` of commit a68e7e7 (2026-12-24) took 5585 s (93 min) on 8 cores, over the 30-minute aim and the 75-minute bound: the five checkerboards ran side by side for about 75-80 min each (44 min with the first cut), now with the extracted tiles' capacitors, the drawn pitch's wire and the wider cell; the spec rows took 4925 s, the two faults 630 s. Not yet brought down |
 | C1 | a read that destroys the stored bit passes every row | checkerboard: every cell's Q-QN and S1-S0 signs against the written data just before the cycle after each read sweep (errors_cells); wrmm: all 16 cells after each read | fixed in the benches |
 | C2 | inputs may change at CLK rise while the write wordline is still open | A latched in rowdec, WE in ctrl, D in each wdrv, transparent only while PREN is low; ctrl lets PREN fall only after a replica of the wordline path has closed; benches change every input right at CLK rise | fixed in the circuit; checked by the checkerboard at every corner |
 | C3 | no bench judges the 1.5 V device limit under the write assist | benches/assistv.sp (generated): two writes of column16 at 1.32 V, every terminal pair of the selected and an unselected wordline driver, the assist's devices and the access devices; project row assist_device_voltage (at most 1.5 V, ss and ff, -40 and 125 C); tests/test_assistv.py | covered: at most 1.461 V (ss and ff, -40 and 125 C, 1.32 V; clean-clone sign-off run of commit a68e7e7, 2026-12-24) |
@@ -22,6 +22,9 @@ the first cut (V1-V4), the test or run that covers it, and its state. Figures ar
 | V2 | supply current at fs cold (checkerboard 108.7 uA at fs_1v08_m40c) | wrmm prints the write cycle's VDDA and VDD currents; docs/failures.md (Supply current at fs_1v08_m40c) | cause found: in the first cut the written cells' S pair flipped only after the wordline closed (10.75 ns), so P1-N1 and the write driver through P6 into P8-N4 fought through the whole pulse; with the final cell and the assist the write cycle's VDDA at fs -40 C fell from 5.6-5.9 to 1.53-1.63 uA (wrmm, signoff sim, 2026-12-24, commit 699e857); checkerboard at fs_1v08_m40c 70.64 uA, VDDA 16.74 uA (was 54.5), VDD 53.90 uA (clean-clone sign-off run of commit a68e7e7, 2026-12-24) |
 | V3 | split state after a read (S pair inverted, Q/QN right, for over 60 ns) | the strike bench's after-read start (0.5 ns after the read wordline has closed; ACT leads the decoder so the timing holds); the judge at strike + 5 ns stays | covered at the five corners (no flip from the after-read start, extracted tile, commit 5ceac9c); at ss -40 C the after-read start flips 4 of 8 on the extracted tile (0 on the schematic tile, where Q-QN kept only 0.075 V at strike + 5 ns; docs/failures.md); open on signoff/pending |
 | V4 | crossings not run (slow-cold, fast-hot at low supply, passives against transistors) | docs/crossings.md: sa, sedelay, decctrl, read, hsnm, wrmm, strike, qcrit at ss -40 C, ff 1.08 V 125 C, ss devices with bcs passives and ff devices with wcs, once, outside CI; the slow-cold cases kept as project rows (strike_*_cold, decctrl_cold) | run; every block works at every crossing on the final cell. decctrl at ss -40 C gave no figure from an operating point; the bench now starts from uic in the precharge phase (project row decctrl_cold met, phase errors 0). Over design budgets, not limits: sense-amp resolve 0.58 ns (budget 0.5), SE setting 0 0.517 ns (budget 0.5), write at ss -40 C up to 6.4 ns (budget 3) |
+| M1 | the real-number model against the transistors (model_access, model_march) | model bench (python/rhbd/model_bench.py: block decks at the corner, the macro's read in the same bench, March C- in Icarus); planted fault sa_pair_length | met with the cell of P1/P3 8 um and SES 3 (signoff sim, 2026-12-24, branch commits 767d47c-82b9280): error 4.2-6.4 %, March errors 0 at five corners; the fault gave 3840 errors at ss and ff. Not rerun with the 4 um cell and SES 1 (commit 7f624e3) |
+| M2 | controller's compare edge against the transistor macro's pin timing | d_cosim co-simulation of the transistor macro with the controller (M0 and 4 words of M1, tt, 0 wrong bits) and an Icarus run of the whole March C- with the macro's and the model's pin timing (branch cosim, not merged) | **open**: with the macro's timing the controller reports a false fail in M5 of the checkerboard background; the model performs an access one cycle later than the macro (signoff/pending, controller_macro_pin_timing) |
+| M3 | supply current over the limit at tt | block breakdown and three attempts (docs/failures.md) | **open**: 63.48 uA against 60 with the adopted attempt (checkerboard, signoff sim, commit 7f624e3) |
 
 ## CI time (R9)
 
