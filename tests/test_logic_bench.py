@@ -2,6 +2,7 @@
 the result line and the judge, and whole runs in Icarus against a test double of the model
 (tests/logic/standin_sram16x16_rn.sv): the fault-free and faulty cases as expected, a controller
 that compares nothing, and the planted fault (M4 counting up)."""
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -58,7 +59,9 @@ def _ses(ties):
 
 
 def test_ses_setting_known_answers():
-    assert lb.ses_setting(lb.SES.read_text()) == 3          # the product's setting
+    text = lb.SES.read_text()
+    stated = int(re.search(r"^\* SES = (\d+)", text, re.M).group(1))
+    assert lb.ses_setting(text) == stated                # the product's setting, as its header states it
     assert lb.ses_setting(_ses([(0, "tiehi"), (1, "tielo"), (2, "tielo"), (3, "tielo")])) == 1
     assert lb.ses_setting(_ses([(0, "tielo"), (1, "tiehi"), (2, "tielo"), (3, "tielo")])) == 2
     assert lb.ses_setting(_ses([(0, "tielo"), (1, "tielo"), (2, "tielo"), (3, "tiehi")])) == 8

@@ -2,6 +2,7 @@
 deck's figures from waveforms with known answers, the offset bound, the SE delay's step, the SE
 setting from its tie cells, and garbled or missing simulator output."""
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -281,9 +282,9 @@ def test_column_body_from_a_garbled_level_fails():
     with pytest.raises(mp.ModelParamError, match="subckt"):
         mp.column_body("* nothing here\n")
     # a slip in the level reaches the deck: the bitline wire as column16 has it
-    body = mp.column_body(level.replace("XWB BL VSS cparasitic c=12.32f",
-                                        "XWB BL VSS cparasitic c=123.2f"))
-    assert "XWB BL VSS cparasitic c=123.2f" in body
+    wire = re.search(r"^XWB BL VSS cparasitic c=\S+$", level, re.M).group(0)
+    body = mp.column_body(level.replace(wire, "XWB BL VSS cparasitic c=123.2f"))
+    assert "XWB BL VSS cparasitic c=123.2f" in body and wire not in body
 
 
 def _sa_wave(q_up: bool, t_q_ns, vdd=VDD):
