@@ -116,3 +116,34 @@ sweep-strikemc: layout
 # samples the qcrit rows)
 sweep-qcrit:
 	$(call sweep,qcrit,$(QCRIT_CORNERS),runs/sweeps.toml,[a-z0-9]+_(fc|bracketed|steps|flips_state[01]|end_flipped_state[01]))
+
+# The transistor macro driven by the March C- controller through ngspice's d_cosim (Icarus), at
+# tt: M0 w0 over the 16 words, then M1 r0,w1 on COSIM_WORDS words (outside CI; about 1 min of one
+# core a cycle, 19 + 2 x COSIM_WORDS cycles). The check and its record go to
+# runs/cosim/tt_1v20_27c-W$(COSIM_WORDS).md; a failed check or run fails the target.
+COSIM_WORDS ?= 4
+COSIM_DIR = build/cosim/W$(COSIM_WORDS)
+.PHONY: cosim
+$(COSIM_DIR)/cosim.dat: cosim/gen_deck.py cosim/cosim_top.sv rtl/march_cminus.sv \
+                        spice/*.sp scripts/gen_levels.py
+	@mkdir -p $(COSIM_DIR); rm -f $@
+	iverilog -g2012 -s cosim_top -o $(COSIM_DIR)/march.vvp cosim/cosim_top.sv rtl/march_cminus.sv
+	$(PYTHON) cosim/gen_deck.py $(COSIM_DIR) $(COSIM_WORDS)
+	@echo "+ ngspice -b cosim.sp (in $(COSIM_DIR))"; start=$$(date -u '+%Y-%m-%d %H:%M:%S'); \
+	  rc=0; cd $(COSIM_DIR) && SPICE_USERINIT_DIR=$(CURDIR)/$(COSIM_DIR) ngspice -b cosim.sp \
+	  > ngspice.log 2>&1 || rc=$$?; \
+	  echo "$$start $$(date -u '+%Y-%m-%d %H:%M:%S') $$rc" > times.txt; \
+	  [ $$rc -eq 0 ] || { tail -20 ngspice.log; echo "ngspice failed ($$rc)"; exit 1; }
+
+cosim: $(COSIM_DIR)/cosim.dat
+	@mkdir -p runs/cosim; \
+	r=runs/cosim/tt_1v20_27c-W$(COSIM_WORDS).md; rc=0; \
+	$(PYTHON) cosim/check_cosim.py $(COSIM_DIR) > $(COSIM_DIR)/check.txt 2>&1 || rc=$$?; \
+	set -- $$(cat $(COSIM_DIR)/times.txt); \
+	{ echo "# co-simulation: sram16x16 and the March C- controller at tt_1v20_27c, $(COSIM_WORDS) words of r0,w1"; echo; \
+	  echo "Command: \`make cosim COSIM_WORDS=$(COSIM_WORDS)\` (ngspice -b $(COSIM_DIR)/cosim.sp, written by cosim/gen_deck.py; the controller compiled by iverilog -g2012)  "; \
+	  echo "ngspice started $$1 $$2 UTC, finished $$3 $$4 UTC, exit status $$5; checked $$(date -u '+%Y-%m-%d %H:%M') UTC, checker exit status $$rc (0: every check met); commit $$(git rev-parse --short HEAD)$$(git status --porcelain -- spice rtl cosim scripts/gen_levels.py | grep -q . && echo ', sources changed since')."; \
+	  echo; echo "Checked (cosim/check_cosim.py): the operations at the macro's pins (A, WE, D sampled 9 ns after each clock edge) are M0 w0 over the 16 words and then M1 r0,w1 in order; every read's Q at the end of its cycle (19 ns after its edge) equals the word last written there (a bit between 40 % and 60 % of VDD counts as unknown, and wrong); the controller's fail stays 0 through the run, and busy stays 1 from the first operation on."; \
+	  echo; echo '```'; cat $(COSIM_DIR)/check.txt; echo '```'; \
+	  echo; echo "ngspice's figures:"; echo; echo '```'; grep -E '^(t_last_ns|i_vdda_ua|i_vdd_ua) = ' $(COSIM_DIR)/ngspice.log; echo '```'; } > $$r; \
+	echo "wrote $$r"; cat $(COSIM_DIR)/check.txt; exit $$rc
