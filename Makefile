@@ -122,7 +122,7 @@ sweep-qcrit:
 # core a cycle, 19 + 2 x COSIM_WORDS cycles). The check and its record go to
 # runs/cosim/tt_1v20_27c-W$(COSIM_WORDS).md; a failed check or run fails the target.
 COSIM_WORDS ?= 4
-COSIM_DIR = build/cosim/W$(COSIM_WORDS)
+COSIM_DIR = build/cosim/words$(COSIM_WORDS)
 .PHONY: cosim
 $(COSIM_DIR)/cosim.dat: cosim/gen_deck.py cosim/cosim_top.sv rtl/march_cminus.sv \
                         spice/*.sp scripts/gen_levels.py

@@ -167,7 +167,9 @@ def main(argv):
     if not pdk or not os.path.isdir(f"{pdk}/ihp-sg13g2"):
         sys.exit("gen_deck.py: PDK_ROOT does not name a kit with ihp-sg13g2")
     os.makedirs(out, exist_ok=True)
-    vvp = os.path.join(os.path.abspath(out), "march.vvp")
+    # ngspice lowers the case of the model's strings: the compiled controller is named relative to
+    # the run folder (ngspice runs there), in lower case
+    vvp = "march.vvp"
     for name, text in (("cosim.sp", deck(pdk, vvp, words)), (".spiceinit", spiceinit(pdk)),
                        ("plan.txt", plan(words))):
         with open(os.path.join(out, name), "w") as f:
