@@ -123,6 +123,7 @@ sweep-qcrit:
 # runs/cosim/tt_1v20_27c-W$(COSIM_WORDS).md; a failed check or run fails the target.
 COSIM_WORDS ?= 4
 COSIM_DIR = build/cosim/words$(COSIM_WORDS)
+COSIM_SRC = cosim/gen_deck.py cosim/cosim_top.sv rtl spice scripts/gen_levels.py
 .PHONY: cosim
 $(COSIM_DIR)/cosim.dat: cosim/gen_deck.py cosim/cosim_top.sv rtl/march_cminus.sv \
                         spice/*.sp scripts/gen_levels.py
@@ -142,8 +143,17 @@ cosim: $(COSIM_DIR)/cosim.dat
 	set -- $$(cat $(COSIM_DIR)/times.txt); \
 	{ echo "# co-simulation: sram16x16 and the March C- controller at tt_1v20_27c, $(COSIM_WORDS) words of r0,w1"; echo; \
 	  echo "Command: \`make cosim COSIM_WORDS=$(COSIM_WORDS)\` (ngspice -b $(COSIM_DIR)/cosim.sp, written by cosim/gen_deck.py; the controller compiled by iverilog -g2012)  "; \
-	  echo "ngspice started $$1 $$2 UTC, finished $$3 $$4 UTC, exit status $$5; checked $$(date -u '+%Y-%m-%d %H:%M') UTC, checker exit status $$rc (0: every check met); commit $$(git rev-parse --short HEAD)$$(git status --porcelain -- spice rtl cosim scripts/gen_levels.py | grep -q . && echo ', sources changed since')."; \
+	  echo "ngspice started $$1 $$2 UTC, finished $$3 $$4 UTC, exit status $$5; checked $$(date -u '+%Y-%m-%d %H:%M') UTC, checker exit status $$rc (0: every check met); commit $$(git rev-parse --short HEAD); the simulated sources (cosim/gen_deck.py, cosim/cosim_top.sv, rtl, spice, scripts/gen_levels.py) as of commit $$(git log -1 --format=%h -- $(COSIM_SRC))$$(git status --porcelain -- $(COSIM_SRC) | grep -q . && echo ', changed since')."; \
 	  echo; echo "Checked (cosim/check_cosim.py): the operations at the macro's pins (A, WE, D sampled 9 ns after each clock edge) are M0 w0 over the 16 words and then M1 r0,w1 in order; every read's Q at the end of its cycle (19 ns after its edge) equals the word last written there (a bit between 40 % and 60 % of VDD counts as unknown, and wrong); the controller's fail stays 0 through the run, and busy stays 1 from the first operation on."; \
 	  echo; echo '```'; cat $(COSIM_DIR)/check.txt; echo '```'; \
 	  echo; echo "ngspice's figures:"; echo; echo '```'; grep -E '^(t_last_ns|i_vdda_ua|i_vdd_ua) = ' $(COSIM_DIR)/ngspice.log; echo '```'; } > $$r; \
 	echo "wrote $$r"; cat $(COSIM_DIR)/check.txt; exit $$rc
+
+# The whole March C- run against a fault-free memory with the transistor macro's pin timing and
+# with the model's (cosim/pin_timing_tb.sv; Icarus, seconds)
+.PHONY: cosim-timing
+cosim-timing:
+	@mkdir -p build/cosim; for m in 1 0; do \
+	  iverilog -g2012 -s pin_timing_tb -P pin_timing_tb.MACRO_TIMING=$$m -o build/cosim/pin_timing$$m.vvp \
+	    cosim/pin_timing_tb.sv rtl/march_cminus.sv || exit 1; \
+	  vvp -n build/cosim/pin_timing$$m.vvp | grep -v '\$$finish' || exit 1; done
