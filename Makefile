@@ -118,8 +118,8 @@ sweep-qcrit:
 	$(call sweep,qcrit,$(QCRIT_CORNERS),runs/sweeps.toml,[a-z0-9]+_(fc|bracketed|steps|flips_state[01]|end_flipped_state[01]))
 
 # The transistor macro driven by the March C- controller through ngspice's d_cosim (Icarus), at
-# tt: M0 w0 over the 16 words, then M1 r0,w1 on COSIM_WORDS words (outside CI; about 1 min of one
-# core a cycle, 19 + 2 x COSIM_WORDS cycles). The check and its record go to
+# tt: M0 w0 over the 16 words, then M1 r0,w1 on COSIM_WORDS words (outside CI; one core, about
+# 53 s a cycle, 19 + 2 x COSIM_WORDS cycles: 24 min for the default 4 words, 2026-12-24). The check and its record go to
 # runs/cosim/tt_1v20_27c-W$(COSIM_WORDS).md; a failed check or run fails the target.
 COSIM_WORDS ?= 4
 COSIM_DIR = build/cosim/words$(COSIM_WORDS)
@@ -144,7 +144,7 @@ cosim: $(COSIM_DIR)/cosim.dat
 	{ echo "# co-simulation: sram16x16 and the March C- controller at tt_1v20_27c, $(COSIM_WORDS) words of r0,w1"; echo; \
 	  echo "Command: \`make cosim COSIM_WORDS=$(COSIM_WORDS)\` (ngspice -b $(COSIM_DIR)/cosim.sp, written by cosim/gen_deck.py; the controller compiled by iverilog -g2012)  "; \
 	  echo "ngspice started $$1 $$2 UTC, finished $$3 $$4 UTC, exit status $$5; checked $$(date -u '+%Y-%m-%d %H:%M') UTC, checker exit status $$rc (0: every check met); commit $$(git rev-parse --short HEAD); the simulated sources (cosim/gen_deck.py, cosim/cosim_top.sv, rtl, spice, scripts/gen_levels.py) as of commit $$(git log -1 --format=%h -- $(COSIM_SRC))$$(git status --porcelain -- $(COSIM_SRC) | grep -q . && echo ', changed since')."; \
-	  echo; echo "Checked (cosim/check_cosim.py): the operations at the macro's pins (A, WE, D sampled 9 ns after each clock edge) are M0 w0 over the 16 words and then M1 r0,w1 in order; every read's Q at the end of its cycle (19 ns after its edge) equals the word last written there (a bit between 40 % and 60 % of VDD counts as unknown, and wrong); the controller's fail stays 0 through the run, and busy stays 1 from the first operation on."; \
+	  echo; echo "Checked (cosim/check_cosim.py): the operations at the macro's pins (A, WE, D sampled 9 ns after each clock edge) are M0 w0 over the 16 words and then M1 r0,w1 in order; CLK rises within 0.5 ns of each planned edge; every read's Q at the end of its own cycle (19 ns after its edge) and just before the controller's compare edge (39 ns) equals the word last written there, the cells' start word 16'hFFFF before any write (a bit between 40 % and 60 % of VDD counts as unknown, and wrong); the controller's fail stays 0 and busy 1 at every 0.1 ns point from the first operation's edge to the end. Not checked: that each read fired (Q is held from the read before, and M1's r0 reads all return 16'h0000 after the first; the first read's 16'h0000 follows the 16'hFFFF of the idle reads of word 0 before the start), and the cells' states at the end."; \
 	  echo; echo '```'; cat $(COSIM_DIR)/check.txt; echo '```'; \
 	  echo; echo "ngspice's figures:"; echo; echo '```'; grep -E '^(t_last_ns|i_vdda_ua|i_vdd_ua) = ' $(COSIM_DIR)/ngspice.log; echo '```'; } > $$r; \
 	echo "wrote $$r"; cat $(COSIM_DIR)/check.txt; exit $$rc

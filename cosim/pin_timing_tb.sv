@@ -9,7 +9,10 @@
 `timescale 1ns / 1ps
 module pin_timing_tb #(
     parameter bit  MACRO_TIMING = 1,
-    parameter real T_Q = MACRO_TIMING ? 15.0 : 18.5  // ns after the rise: tt co-simulation / flow budget
+    // ns after the rise: Q0 of the first read crossed VDD/2 13.4 ns after its edge in the tt
+    // co-simulation (make cosim, 2026-12-24, sources of b74a439); the flow's budget is 18.5 ns.
+    // Any value between 10 and 20 ns gives the same result.
+    parameter real T_Q = MACRO_TIMING ? 13.4 : 18.5
 );
     logic        clk = 1'b1, rst = 1'b1, start = 1'b0;
     logic [3:0]  a, fail_addr;

@@ -139,3 +139,40 @@ Hand runs of the logic bench against its test double of the model (the pytest te
 tests/test_logic_bench.py, 2026-12-24): all twelve cases as expected (failures 0); with the
 planted fault applied, failures 12 (every case: 96 operations out of March C- order); with a
 controller that compares nothing, failures 11 (every fault missed).
+
+## Co-simulation with the transistor macro
+
+`make cosim [COSIM_WORDS=4]` (outside CI): ngspice's d_cosim runs the controller in Icarus
+(simulation = "ivlng"; `cosim/cosim_top.sv` gathers its ports into one input and one output
+vector) beside the transistor macro sram16x16 (the leaf blocks of spice/, the schematic tile2x4,
+spice/ses.sp) at tt, 1.2 V, 27 C (`cosim/gen_deck.py` writes the deck into build/cosim/). One
+50 MHz clock source feeds the macro's CLK through a kit buffer and the controller through an a/d
+bridge on that pin; A, WE and D leave the controller 100 ps after its edge and reach the pins
+through d/a bridges (100 ps edges) and kit buffers, as the benches' stimulus; Q comes back through
+a/d bridges with 40-60 % of VDD unknown. Every cell starts at 1. The run covers M0 (w0 over the
+16 words) and M1's r0,w1 on COSIM_WORDS words; `cosim/check_cosim.py` checks the operations at
+the pins, every read's Q in its own cycle and at the controller's compare edge, and the
+controller's fail and busy, and `make cosim` writes runs/cosim/tt_1v20_27c-W<N>.md. ngspice lowers
+trtol to 1 once a deck holds XSPICE devices (3.5 times the run time here); the deck sets it back
+to 7, the benches' value.
+
+Run of 2026-12-24 (simulated sources as of commit b74a439, default 4 words, 24 operations, 27
+cycles of 20 ns, 24 min on one core): all 24 operations in March C- order at the pins, the 4 reads
+right at both samples (0 wrong bits of 128), fail low throughout. Q0 of the first read crossed
+VDD/2 13.4 ns after the read's clock edge (3.4 ns after CLK fell). Average currents over the
+545 ns: VDDA 18.15 uA, VDD 53.89 uA (reset and idle cycles included; not the checkerboard's
+figure).
+
+**Pin timing.** The run shows the macro doing each operation in the cycle in which the controller
+drives it: A, WE and D change just after CLK rises and the input latches take them until CLK
+falls, so a read's Q is valid about 13 ns after the edge that issued it, one cycle earlier than
+the model's timing (sampled at the next rise) that the controller was written for. The controller
+compares two edges after issuing a read, by which time a following read has replaced Q: in M5
+(back-to-back reads) of the checkerboard background the controller compares each word with its
+neighbour's. `make cosim-timing` (cosim/pin_timing_tb.sv, Icarus, 2026-12-24) runs the whole
+March C- against a fault-free memory with either timing: with the macro's (Q 13.4 ns after the
+issuing edge; the same for 10.5 and 19.5 ns) fail rises at 9400 ns in M5 of background 2 with
+fail_addr 0; with the model's (Q 18.5 ns after the sampling edge) fail stays low. M0 to M4 never
+issue two reads in a row, so the co-simulation above cannot show it. Either the controller
+compares one edge after a read when it drives the transistor macro, or the macro registers its
+inputs at CLK's rise as the model does; not yet decided or changed.
