@@ -149,11 +149,13 @@ cosim: $(COSIM_DIR)/cosim.dat
 	  echo; echo "ngspice's figures:"; echo; echo '```'; grep -E '^(t_last_ns|i_vdda_ua|i_vdd_ua) = ' $(COSIM_DIR)/ngspice.log; echo '```'; } > $$r; \
 	echo "wrote $$r"; cat $(COSIM_DIR)/check.txt; exit $$rc
 
-# The whole March C- run against a fault-free memory with the transistor macro's pin timing and
-# with the model's (cosim/pin_timing_tb.sv; Icarus, seconds)
+# The whole March C- run against a fault-free memory with the transistor macro's pin timing, Q
+# 10.5, 13.4 (the tt co-simulation), 18.5 (the flow's budget) and 19.5 ns after the read's edge
+# (cosim/pin_timing_tb.sv; Icarus, seconds); fails unless every run ends done with fail low
 .PHONY: cosim-timing
 cosim-timing:
-	@mkdir -p build/cosim; for m in 1 0; do \
-	  iverilog -g2012 -s pin_timing_tb -P pin_timing_tb.MACRO_TIMING=$$m -o build/cosim/pin_timing$$m.vvp \
+	@mkdir -p build/cosim; for t in 10.5 13.4 18.5 19.5; do \
+	  iverilog -g2012 -s pin_timing_tb -P pin_timing_tb.T_Q=$$t -o build/cosim/pin_timing.vvp \
 	    cosim/pin_timing_tb.sv rtl/march_cminus.sv || exit 1; \
-	  vvp -n build/cosim/pin_timing$$m.vvp | grep -v '\$$finish' || exit 1; done
+	  out=$$(vvp -n build/cosim/pin_timing.vvp | grep -v '\$$finish') || exit 1; echo "$$out"; \
+	  echo "$$out" | grep -q 'done = 1, fail = 0,' || { echo "cosim-timing: T_Q = $$t ns failed"; exit 1; }; done

@@ -10,8 +10,8 @@ one time column, a header of vector names), and checks:
   - the clock: CLK crosses VDD/2 upwards within 0.5 ns after each edge the plan names;
   - the operations at the macro's pins: A, WE, D sampled 9 ns after operation k's edge (before CLK
     falls and the macro's input latches close) equal the plan's k-th operation;
-  - every read: Q at the end of its own cycle (edge + 19 ns) and just before the controller's
-    compare edge (edge + 39 ns) equals the word last written to that address (the cells' start
+  - every read: Q at the end of its own cycle (edge + 19 ns), just before the controller's
+    compare edge (the next one), equals the word last written to that address (the cells' start
     word before any write); a bit between 40 % and 60 % of VDD is unknown and counts as wrong;
   - the controller: fail low and busy high at every grid point from the first operation's edge to
     the end of the run (an unknown level counts as wrong).
@@ -22,8 +22,8 @@ import math
 import sys
 
 T_PINS = 9.0         # ns after an edge: A, WE, D settled, CLK still high
-T_Q_OWN = 19.0       # ns after a read's edge: the end of its cycle
-T_Q_CMP = 39.0       # ns after a read's edge: just before the controller compares (two edges on)
+T_Q_CMP = 19.0       # ns after a read's edge: the end of its cycle, just before the controller
+                     # compares at the next edge
 CLK_WINDOW = 0.5     # ns after a planned edge within which CLK must cross VDD/2 upwards
 LOW, HIGH = 0.4, 0.6  # fractions of VDD: a level between them is unknown
 
@@ -205,7 +205,7 @@ def check(waves, plan):
             continue
         want = mem.get(addr, plan["init_word"])
         fig["reads_checked"] += 1
-        for dt, what in ((T_Q_OWN, "end of its cycle"), (T_Q_CMP, "controller's compare")):
+        for dt, what in ((T_Q_CMP, "end of its cycle, before the compare edge"),):
             q, uq = word(waves, "q", 16, te + dt, vdd)
             wrong = ((q ^ want) & ~uq & 0xFFFF) | uq
             n = bin(wrong).count("1")

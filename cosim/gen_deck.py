@@ -55,10 +55,10 @@ def schedule(words):
 
 def t_stop(words):
     """End of the transient (ns): 5 ns past the edge at which the controller compares the last
-    read (two edges after the read is issued)."""
+    read (the edge after the one that issues it), and past the last operation's edge."""
     ops = schedule(words)
     last_read = max((k for k, o in enumerate(ops) if o[0] == "r"), default=len(ops) - 1)
-    return T_FIRST_OP + PERIOD * (max(last_read + 2, len(ops))) + 5.0
+    return T_FIRST_OP + PERIOD * (max(last_read + 1, len(ops))) + 5.0
 
 
 def kit_lines(pdk):

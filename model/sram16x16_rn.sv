@@ -1,7 +1,9 @@
 // sram16x16_rn: real-number model of the rhbd_sram16x16 macro (16 words x 16 bits, RHBD 12T).
 //
-// Pins as the transistor macro's, no supplies. A, WE, D are sampled at CLK rise; CLK high is the
-// precharge phase, CLK low the access phase (one access per 20 ns cycle). Every parameter is a
+// Pins as the transistor macro's, no supplies. CLK high is the precharge phase, CLK low the
+// access phase (one access per 20 ns cycle). A, WE and D are taken at CLK fall, as the macro's
+// input latches do (open while CLK is high, closed at its fall): set up before the fall, held
+// until the rise, so an operation driven just after a rise is done in that same cycle. Every parameter is a
 // real read at time 0 from its own plusarg (+t_wl_ns=...); a missing one is $fatal. The values come
 // from block simulations at one corner (python/rhbd/model_params.py; docs/model.md).
 //
@@ -13,7 +15,7 @@
 //   output            Q = the word at t_se + t_sa; held until the next read's output time
 //   access            t_access = t_se + t_sa - t_wl  (wordline edge to Q, as the read bench)
 // A write of D at word A:
-//   wordline pulse    from CLK fall + t_wl to the next CLK rise + t_wloff
+//   wordline pulse    from CLK fall + t_wl to the following CLK rise + t_wloff
 //   the cell flips    when the pulse is at least t_write; else it keeps its old value
 // Supply: each cycle draws q_read_fc or q_write_fc; the average current is printed at the end
 // (fC / ns = uA).
@@ -86,8 +88,7 @@ module sram16x16_rn (
   reg  [3:0]  a_c;          // this cycle's latched inputs
   reg         we_c;
   reg  [15:0] d_c;
-  reg         live = 1'b0;  // a cycle has been sampled
-  real        t_fall;       // this cycle's CLK fall
+  real        t_fall;       // this cycle's CLK fall; -1 once its write has been judged
   real        q_fc = 0.0;   // charge drawn so far
   real        t_first = -1.0;
   integer     n_reads = 0, n_writes = 0, n_bad_reads = 0, n_bad_writes = 0;
@@ -102,31 +103,27 @@ module sram16x16_rn (
     t_fall = -1.0;
   end
 
-  // CLK rise: the last cycle's write ends (its wordline pulse is now known), then the new
-  // cycle's inputs are sampled
+  // CLK fall: the input latches close on this cycle's A, WE and D, and the access phase starts
+  always @(negedge CLK) begin
+    a_c  = A;
+    we_c = WE;
+    d_c  = D;
+    t_fall = $realtime;
+    if (t_first < 0.0) t_first = $realtime;
+    q_fc = q_fc + (WE ? q_write_fc : q_read_fc);
+    if (WE) n_writes = n_writes + 1; else n_reads = n_reads + 1;
+    if (!we_c) read_word(a_c, SES);
+  end
+
+  // CLK rise: a write's wordline closes t_wloff later, so its pulse is now known
   always @(posedge CLK) begin
-    if (live && we_c && t_fall >= 0.0) begin
+    if (we_c === 1'b1 && t_fall >= 0.0) begin
       if (($realtime + t_wloff_ns) - (t_fall + t_wl_ns) >= t_write_ns)
         mem[a_c] = d_c;
       else
         n_bad_writes = n_bad_writes + 1;     // the cell keeps its old value
     end
-    a_c  = A;
-    we_c = WE;
-    d_c  = D;
-    live = 1'b1;
     t_fall = -1.0;
-    if (t_first < 0.0) t_first = $realtime;
-    q_fc = q_fc + (WE ? q_write_fc : q_read_fc);
-    if (WE) n_writes = n_writes + 1; else n_reads = n_reads + 1;
-  end
-
-  // CLK fall: the access phase
-  always @(negedge CLK) begin
-    if (live) begin
-      t_fall = $realtime;
-      if (!we_c) read_word(a_c, SES);
-    end
   end
 
   task automatic read_word(input [3:0] a, input [3:0] ses);

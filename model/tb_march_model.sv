@@ -5,9 +5,9 @@
 //   solid 0 (0x0000), solid 1 (0xFFFF) and the checkerboard (0x5555 in even words, 0xAAAA in odd
 //   ones, so that neighbours differ along both the row and the column).
 //
-// One operation a 20 ns cycle (CLK high for the first 10 ns); the inputs change 1 ns before
-// CLK rise and are sampled at it. A read is checked 1 ns before the next CLK rise, bit by bit
-// with !==, so an unknown bit counts as an error. Printed at the end:
+// One operation a 20 ns cycle (CLK high for the first 10 ns); the inputs change 1 ns after CLK
+// rise, as a controller's registers drive them, and the model takes them at the fall. A read is
+// checked 1 ns before the next CLK rise, bit by bit with !==, so an unknown bit counts as an error. Printed at the end:
 //   march_errors      wrong or unknown bits over every read of the three runs
 //   march_bits_read   bits checked
 //   tb_t_access_ns    the latest Q change after the wordline edge (CLK fall + t_wl_ns) in a read
@@ -44,21 +44,23 @@ module tb_march_model;
   end
 
   // access at the pins: Q's changes in a read cycle, from the wordline edge
-  always @(negedge CLK) t_neg = (dut.live && !dut.we_c) ? $realtime : -1.0;
+  always @(negedge CLK) t_neg = (WE === 1'b0) ? $realtime : -1.0;
   always @(Q) if (t_neg >= 0.0 && ($realtime - t_neg - t_wl) > t_acc) t_acc = $realtime - t_neg - t_wl;
 
-  // one operation: called 1 ns before a CLK rise; inputs set, sampled at the rise; returns 1 ns
-  // before the next rise, with a read checked there
+  // one operation: called 1 ns after a CLK rise; inputs set, taken at the fall; a read checked
+  // 1 ns before the next rise; returns 1 ns after that rise
   task automatic op(input bit wr, input [3:0] a, input [15:0] data);
     integer b;
     A = a; WE = wr; D = wr ? data : D;
-    @(posedge CLK);
-    #(T_CYC - 1.0);
+    @(negedge CLK);
+    #(T_CYC / 2 - 1.0);
     if (!wr)
       for (b = 0; b < 16; b = b + 1) begin
         bits = bits + 1;
         if (Q[b] !== data[b]) errors = errors + 1;
       end
+    @(posedge CLK);
+    #1.0;
   endtask
 
   function automatic [15:0] bg(input integer kind, input integer a);
@@ -80,7 +82,7 @@ module tb_march_model;
   endtask
 
   initial begin
-    #(T_CYC - 1.0);
+    #1.0;
     march(0);
     march(1);
     march(2);

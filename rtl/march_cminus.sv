@@ -10,11 +10,13 @@
 // so every cell is read as 0 and as 1 next to neighbours that hold both values.
 //
 // Timing at the macro's pins (one clock, CLK of the macro; one operation a cycle):
-//   edge n      the controller's registers drive A, WE, D for operation k
-//   edge n+1    the macro samples A, WE, D (a read's CLK edge); Q is valid an access time later
-//   edge n+2    the controller compares Q with the expected word of operation k
-// Q is held by the macro's output latches until the next read's access time, which lies after
-// edge n+2, so back-to-back reads are compared correctly.
+//   edge n      the controller's registers drive A, WE, D for operation k; the macro's input
+//               latches take them while CLK is high and hold them from its fall, when the access
+//               starts; a read's Q is valid an access time after that fall (about 13 ns after
+//               edge n at tt; 18.5 ns is the budget)
+//   edge n+1    the controller compares Q with the expected word of operation k
+// Q is held by the macro's output latches until the next read's access, half a cycle after edge
+// n+1, so back-to-back reads are compared correctly.
 //
 // start (sampled at a clock edge while idle or done) begins a run; done rises once the last
 // read has been compared and stays high until the next start or reset. fail is sticky and
@@ -43,10 +45,10 @@ module march_cminus (
     logic       op;          // operation within the element: 0 = first, 1 = second
     logic [3:0] addr;        // word address
     logic       run;         // operations are being issued
-    // compare pipeline: stage 0 issued with the pins, stage 1 one edge later
-    logic       rd0, rd1;
-    logic [15:0] exp0, exp1;
-    logic [3:0] ad0, ad1;
+    // compare stage: the operation on the pins, compared at the next edge if it is a read
+    logic       rd0;
+    logic [15:0] exp0;
+    logic [3:0] ad0;
 
     // The six elements, one bit each (bit e for element Me):
     //                                  M5 M4 M3 M2 M1 M0
@@ -92,15 +94,14 @@ module march_cminus (
         if (rst) begin
             bg <= '0; elem <= '0; op <= 1'b0; addr <= '0; run <= 1'b0;
             A <= '0; WE <= 1'b0; D <= '0;
-            rd0 <= 1'b0; rd1 <= 1'b0; exp0 <= '0; exp1 <= '0; ad0 <= '0; ad1 <= '0;
+            rd0 <= 1'b0; exp0 <= '0; ad0 <= '0;
             busy <= 1'b0; done <= 1'b0; fail <= 1'b0; fail_addr <= '0;
         end else begin
-            // compare stage: the read issued two edges ago
-            if (rd1 && (Q !== exp1) && !fail) begin
+            // compare stage: the read issued at the last edge
+            if (rd0 && (Q !== exp0) && !fail) begin
                 fail <= 1'b1;
-                fail_addr <= ad1;
+                fail_addr <= ad0;
             end
-            rd1 <= rd0; exp1 <= exp0; ad1 <= ad0;
 
             if (!busy) begin
                 if (start) begin
@@ -134,9 +135,9 @@ module march_cminus (
                     end
                 end
             end else begin
-                // draining: the last reads reach the compare stage
+                // draining: the last read reaches the compare stage
                 WE <= 1'b0; rd0 <= 1'b0;
-                if (!rd0 && !rd1) begin
+                if (!rd0) begin
                     busy <= 1'b0;
                     done <= 1'b1;
                 end

@@ -93,30 +93,30 @@ def run(tmp_path, ops, **kw):
 def test_right_run_passes(tmp_path):
     ops = plan_ops(3)
     fig, msgs = run(tmp_path, ops)
-    assert fig["ops_checked"] == 22 and fig["reads_checked"] == 3 and fig["q_samples_checked"] == 6
+    assert fig["ops_checked"] == 22 and fig["reads_checked"] == 3 and fig["q_samples_checked"] == 3
     assert not cc.failed(fig), msgs
     assert cc.main(["x", str(tmp_path)]) == 0
 
 
 def test_wrong_bit_is_counted_once_per_sample(tmp_path):
     ops = plan_ops(3)
-    # read 18 (word 1): bit 7 wrong in both samples
+    # read 18 (word 1): bit 7 wrong in its sample
     fig, msgs = run(tmp_path, ops, q_flip=(18, 7))
-    assert fig["read_bit_errors"] == 2
+    assert fig["read_bit_errors"] == 1
     assert cc.failed(fig)
     assert cc.main(["x", str(tmp_path)]) == 1
 
 
 def test_mid_rail_bit_is_wrong(tmp_path):
     fig, _ = run(tmp_path, plan_ops(2), q_mid=(16, 0))
-    assert fig["read_bit_errors"] == 2 and cc.failed(fig)
+    assert fig["read_bit_errors"] == 1 and cc.failed(fig)
 
 
 def test_late_q_is_caught_at_the_end_of_its_cycle(tmp_path):
-    # Q valid only 25 ns after the edge: the own-cycle sample holds the previous word (all ones
-    # from the start, against 0 expected), the compare sample is right
+    # Q valid only 25 ns after the edge, past the controller's compare edge: the sample holds the
+    # previous word (all ones from the start, against 0 expected)
     fig, _ = run(tmp_path, plan_ops(1), access=25.0)
-    assert fig["read_bit_errors"] == 16 and fig["q_samples_checked"] == 2
+    assert fig["read_bit_errors"] == 16 and fig["q_samples_checked"] == 1
 
 
 def test_read_expects_the_last_write_not_the_start_word(tmp_path):
@@ -124,9 +124,9 @@ def test_read_expects_the_last_write_not_the_start_word(tmp_path):
     ops = [("w", 0, 0x1234), ("r", 0, 0x1234), ("w", 1, 0x0000), ("r", 5, 0xFFFF)]
     fig, msgs = run(tmp_path, ops)
     assert fig["read_bit_errors"] == 0, msgs
-    # a macro that started from 16'h0000 returns it for word 5: 16 wrong bits in each sample
+    # a macro that started from 16'h0000 returns it for word 5: 16 wrong bits
     fig, _ = run(tmp_path, ops, init=0x0000)
-    assert fig["read_bit_errors"] == 32
+    assert fig["read_bit_errors"] == 16
 
 
 def test_operation_order_is_checked(tmp_path):

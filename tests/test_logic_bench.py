@@ -130,8 +130,8 @@ def test_controller_passes_every_case(tmp_path):
 def test_controller_that_never_fails_misses_every_fault(tmp_path):
     rtl = tmp_path / "blind.sv"
     text = lb.RTL.read_text()
-    assert "if (rd1 && (Q !== exp1) && !fail) begin" in text
-    rtl.write_text(text.replace("if (rd1 && (Q !== exp1) && !fail) begin",
+    assert "if (rd0 && (Q !== exp0) && !fail) begin" in text
+    rtl.write_text(text.replace("if (rd0 && (Q !== exp0) && !fail) begin",
                                 "if (1'b0) begin"))
     cases = _cases()
     n_faults = sum(c.fault != "none" for c in cases)

@@ -5,17 +5,14 @@
 module sram16x16_rn (input CLK, input [3:0] A, input WE, input [15:0] D, output reg [15:0] Q,
                      input [3:0] SES);
   reg [15:0] mem [0:15];
-  reg [3:0] a_c;
-  reg we_c, live = 1'b0;
-  reg [15:0] d_c;
   integer bad = 0, n = 0;
   initial if (!$value$plusargs("bad_read=%d", bad)) $fatal(1, "+bad_read missing");
-  always @(posedge CLK) begin
-    if (live && we_c) mem[a_c] = d_c;
-    a_c = A; we_c = WE; d_c = D; live = 1'b1;
-  end
-  always @(negedge CLK) if (live && !we_c) begin
-    n = n + 1;
-    Q <= #2 (n == bad) ? mem[a_c] ^ 16'h0020 : mem[a_c];
+  // A, WE and D taken at CLK's fall, as the model takes them; Q 2 ns later
+  always @(negedge CLK) begin
+    if (WE) mem[A] = D;
+    else begin
+      n = n + 1;
+      Q <= #2 (n == bad) ? mem[A] ^ 16'h0020 : mem[A];
+    end
   end
 endmodule

@@ -12,7 +12,7 @@
 // fault acts on the read data, since the aggressor's write cannot reach the victim's word in the
 // model: the wrapper keeps the victim's forced state and applies it to Q after each read of the
 // victim (from the falling CLK edge of the read's cycle, before the controller samples Q).
-// The wrapper samples A, WE and D at CLK's rising edge, as the macro does.
+// The wrapper takes A, WE and D at CLK's falling edge, as the macro's input latches do.
 module fault_wrap (
     input  logic        CLK,
     // the controller's side
@@ -62,8 +62,6 @@ module fault_wrap (
     logic cell_s = 1'b0;      // the faulty bit's stored value, as the wrapper wrote it
     logic agg_s  = 1'b0;      // the aggressor's bit, as last written
     logic forced = 1'b0;      // the victim's bit has been set by the aggressor since its last write
-    logic rd_forced = 1'b0;   // a read of the victim in this cycle found it forced
-    logic rd_cycle = 1'b0;    // this cycle is a read
     logic q_force = 1'b0;     // Q's bit is forced (the last read was of a forced victim)
     logic forced_value;
     assign forced_value = (kind == CFUP);
@@ -84,9 +82,10 @@ module fault_wrap (
         end
     end
 
-    always_ff @(posedge CLK) begin
-        rd_cycle <= !WE;
-        rd_forced <= !WE && A == wa && forced;
+    // the operation the macro takes at CLK's fall; a read's forcing reaches Q from that fall
+    // until the next read
+    always_ff @(negedge CLK) begin
+        if (!WE) q_force <= (A == wa) && forced;
         if (WE && A == wa) begin
             cell_s <= D_m[bitn];
             forced <= 1'b0;                            // the victim is written again
@@ -97,9 +96,6 @@ module fault_wrap (
             if (kind == CFDOWN && agg_s && !D[bitn]) forced <= 1'b1;
         end
     end
-
-    // read side: from the read cycle's falling edge, Q carries the read's forcing
-    always_ff @(negedge CLK) if (rd_cycle) q_force <= rd_forced;
 
     always_comb begin
         Q = Q_m;

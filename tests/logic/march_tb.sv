@@ -54,8 +54,8 @@ module march_tb;
                 end
     end
 
-    // the monitor: what the macro samples at each rising edge
-    always @(posedge clk) begin
+    // the monitor: what the macro takes at each falling edge
+    always @(negedge clk) begin
         if (started && !watching && ops == 0 && WE === 1'b1) watching = 1'b1;
         if (watching) begin
             if (ops < ref_we.size()) begin
