@@ -89,6 +89,27 @@ def flip_checks(strikes, t_end_of):
     return meas, count
 
 
+
+def tile_strikes(strikes, t_s, t_end, start_note):
+    """A tile bench's strikes, start states (each cell the inverse of its data), transient,
+    saves, flip checks and the largest excursion of a struck node within 5 ns (exmax)."""
+    L = ["* strikes\n"] + strike_sources(strikes)
+    L += [f"* start states: {start_note}\n"]
+    L += ic_lines([(s.cell, 1 - s.state) for s in strikes], ["12t"] * 8)
+    L += [f".tran 20p {t_end:g}n\n"]
+    save = sorted({f"v({s.cell}.{n})" for s in strikes for n in ("q", "qn", "s0", "s1")})
+    L += [".save " + " ".join(save) + "\n", ".control\n", "run\n"]
+    meas, count = flip_checks(strikes, lambda s: t_end)
+    L += meas + count
+    L += ["let exmax = 0\n"]
+    for k, s in enumerate(strikes):
+        node = s.nodes()[0][0]
+        L += [f"meas tran pre{k} find v({node}) at={t_s - 0.1:g}n\n",
+              f"let dd = abs(v({node}) - pre{k})\n",
+              f"meas tran ex{k} max dd from={t_s:g}n to={t_s + 5:g}n\n",
+              f"if ex{k} gt exmax\n  let exmax = ex{k}\nend\n"]
+    return L
+
 def periphery_4col(vdd="vdd"):
     out = []
     for c in range(4):
@@ -278,22 +299,8 @@ def strikemc_deck():
     L += drivers(nets)
     L += ["* circuit\n", "Xt bl0 bl1 bl2 bl3 bln0 bln1 bln2 bln3 wln0 wln1 vdd 0 tile2x4\n"]
     L += periphery_4col()
-    L += ["* strikes\n"] + strike_sources(strikes)
     # start from the inverse, so that the writes really flip every cell
-    L += ["* start states: the inverse of the written data\n"]
-    L += ic_lines([(s.cell, 1 - s.state) for s in strikes], ["12t"] * 8)
-    L += [f".tran 20p {t_end:g}n\n"]
-    save = sorted({f"v({s.cell}.{n})" for s in strikes for n in ("q", "qn", "s0", "s1")})
-    L += [".save " + " ".join(save) + "\n", ".control\n", "run\n"]
-    meas, count = flip_checks(strikes, lambda s: t_end)
-    L += meas + count
-    L += ["let exmax = 0\n"]
-    for k, s in enumerate(strikes):
-        node = s.nodes()[0][0]
-        L += [f"meas tran pre{k} find v({node}) at={t_s - 0.1:g}n\n",
-              f"let dd = abs(v({node}) - pre{k})\n",
-              f"meas tran ex{k} max dd from={t_s:g}n to={t_s + 5:g}n\n",
-              f"if ex{k} gt exmax\n  let exmax = ex{k}\nend\n"]
+    L += tile_strikes(strikes, t_s, t_end, "the inverse of the written data")
     L.append("let flipped = 0\n")
     for k in range(len(strikes)):
         L.append(f"if f{k} gt 0\n  let flipped = 1\nend\n")

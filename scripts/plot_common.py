@@ -116,6 +116,23 @@ def figures(text: str) -> dict[str, float]:
     return out
 
 
+def bench_control(run_sp: Path) -> list[str]:
+    """The bench's own .control lines (its run and measures), from a run's run.sp."""
+    lines, inside = [], False
+    for ln in run_sp.read_text().splitlines():
+        low = ln.strip().lower()
+        if low.startswith(".control"):
+            inside = True
+            continue
+        if low.startswith(".endc"):
+            break
+        if inside:
+            lines.append(ln)
+    if not lines or lines[0].strip().lower() != "run":
+        raise PlotError(f"{run_sp}: .control does not start with run")
+    return lines
+
+
 def hand_deck(run_sp: Path, saves: list[str], control: list[str], tran: str | None = None) -> str:
     """The bench's deck with SAVES added to its own .save list (which its measures need), its
     .control block replaced by CONTROL and its .tran line by TRAN, if given. Everything else,

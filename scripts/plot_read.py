@@ -29,20 +29,8 @@ TRACES = [("v(clk)", "CLK"), ("v(xdut.wln15)", "WLN15"), ("v(xdut.bl15)", "BL15"
 
 def control(run_sp: Path) -> list[str]:
     """The bench's own .control lines with the traces written out after its measures."""
-    lines, inside = [], False
-    for ln in run_sp.read_text().splitlines():
-        low = ln.strip().lower()
-        if low.startswith(".control"):
-            inside = True
-            continue
-        if low.startswith(".endc"):
-            break
-        if inside:
-            lines.append(ln)
-    if not lines or lines[0].strip().lower() != "run":
-        raise pc.PlotError(f"{run_sp}: .control does not start with run")
-    return lines + ["set wr_singlescale", "set wr_vecnames", "linearize",
-                    "wrdata read_waves.dat " + " ".join(t for t, _ in TRACES)]
+    return pc.bench_control(run_sp) + ["set wr_singlescale", "set wr_vecnames", "linearize",
+                                       "wrdata read_waves.dat " + " ".join(t for t, _ in TRACES)]
 
 
 def main(argv: list[str]) -> int:

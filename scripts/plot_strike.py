@@ -48,22 +48,6 @@ def probe(run_sp: Path, cell: str, node: str) -> str:
     raise pc.PlotError(f"{run_sp}: {cell} {node} not saved by the bench")
 
 
-def bench_control(run_sp: Path) -> list[str]:
-    lines, inside = [], False
-    for ln in run_sp.read_text().splitlines():
-        low = ln.strip().lower()
-        if low.startswith(".control"):
-            inside = True
-            continue
-        if low.startswith(".endc"):
-            break
-        if inside:
-            lines.append(ln)
-    if not lines or lines[0].strip().lower() != "run":
-        raise pc.PlotError(f"{run_sp}: .control does not start with run")
-    return lines
-
-
 def run_corner(corner: str, folder_name: str, reuse: bool):
     """The strike bench at CORNER through signoff, then the hand deck in its run folder
     FOLDER_NAME: the nominal run (named as the corner), or the cold rows' run beside it
@@ -79,7 +63,7 @@ def run_corner(corner: str, folder_name: str, reuse: bool):
     if len(times) != 3:
         raise pc.PlotError(f"{folder_name}: {len(times)} strikes on S0, the bench has three")
     saves = list(names.values())
-    ctrl = bench_control(run_sp) + ["set wr_singlescale", "set wr_vecnames", "linearize",
+    ctrl = pc.bench_control(run_sp) + ["set wr_singlescale", "set wr_vecnames", "linearize",
                                     "wrdata strike_waves.dat " + " ".join(saves)]
     deck = pc.hand_deck(run_sp, saves, ctrl)
     log = pc.run_ngspice(deck, folder, out / "spice", "plot_strike.sp", reuse=reuse)

@@ -35,15 +35,17 @@ first operation's data value), one bit an element.
 | fail | out | a read returned a wrong word (sticky; an unknown bit counts as wrong) |
 | fail_addr[3:0] | out | the first word that read wrong (0 while fail is low) |
 
-Timing at the macro's pins (the shared interface of the macro's model: A, WE and D are sampled at
-CLK's rise, Q is valid an access time after a read's edge and held until the next read's access):
+Timing at the macro's pins (the transistor macro's, and its model's: the input latches are open
+while CLK is high and close at its fall, so A, WE and D driven just after a rise are taken in that
+cycle; Q is valid an access time after the fall and held until the next read's access):
 
-    edge n      the controller's registers drive A, WE and D of an operation
-    edge n+1    the macro samples them (the read's CLK edge)
-    edge n+2    the controller compares Q with the expected word
+    edge n      the controller's registers drive A, WE and D of an operation; the macro takes
+                them at CLK's fall half a cycle later and, for a read, drives Q about 13 ns
+                after edge n at tt (18.5 ns is the flow's budget)
+    edge n+1    the controller compares Q with the expected word
 
-On the transistor macro (CLK high = precharge, inputs latched while the precharge is on, access in
-the low phase) the same registers hold A, WE and D through the whole cycle after edge n+1.
+A following read changes Q only after CLK's fall after edge n+1, so back-to-back reads (M5) are
+compared right.
 
 ## Benches
 
@@ -151,28 +153,32 @@ bridge on that pin; A, WE and D leave the controller 100 ps after its edge and r
 through d/a bridges (100 ps edges) and kit buffers, as the benches' stimulus; Q comes back through
 a/d bridges with 40-60 % of VDD unknown. Every cell starts at 1. The run covers M0 (w0 over the
 16 words) and M1's r0,w1 on COSIM_WORDS words; `cosim/check_cosim.py` checks the operations at
-the pins, every read's Q in its own cycle and at the controller's compare edge, and the
+the pins, every read's Q at the end of its cycle (just before the controller's compare edge), and the
 controller's fail and busy, and `make cosim` writes runs/cosim/tt_1v20_27c-W<N>.md. ngspice lowers
 trtol to 1 once a deck holds XSPICE devices (3.5 times the run time here); the deck sets it back
 to 7, the benches' value.
 
-Run of 2026-12-24 (simulated sources as of commit b74a439, default 4 words, 24 operations, 27
-cycles of 20 ns, 24 min on one core): all 24 operations in March C- order at the pins, the 4 reads
-right at both samples (0 wrong bits of 128), fail low throughout. Q0 of the first read crossed
-VDD/2 13.4 ns after the read's clock edge (3.4 ns after CLK fell). Average currents over the
-545 ns: VDDA 18.15 uA, VDD 53.89 uA (reset and idle cycles included; not the checkerboard's
-figure).
+Run of 2026-12-24 with the controller that compared two edges after a read (simulated sources
+as of commit b74a439, the P1/P3 8.0 um cell; default 4 words, 24 operations, 27 cycles of 20 ns,
+24 min on one core): all 24 operations in March C- order at the pins, the 4 reads right at both
+samples then taken (end of the read's cycle and 39 ns after its edge; 0 wrong bits of 128), fail
+low throughout. Q0 of the first read crossed VDD/2 13.4 ns after the read's clock edge (3.4 ns
+after CLK fell). Average currents over the 545 ns: VDDA 18.15 uA, VDD 53.89 uA (reset and idle
+cycles included; not the checkerboard's figure).
 
-**Pin timing.** The run shows the macro doing each operation in the cycle in which the controller
-drives it: A, WE and D change just after CLK rises and the input latches take them until CLK
-falls, so a read's Q is valid about 13 ns after the edge that issued it, one cycle earlier than
-the model's timing (sampled at the next rise) that the controller was written for. The controller
-compares two edges after issuing a read, by which time a following read has replaced Q: in M5
-(back-to-back reads) of the checkerboard background the controller compares each word with its
-neighbour's. `make cosim-timing` (cosim/pin_timing_tb.sv, Icarus, 2026-12-24) runs the whole
-March C- against a fault-free memory with either timing: with the macro's (Q 13.4 ns after the
-issuing edge; the same for 10.5 and 19.5 ns) fail rises at 9400 ns in M5 of background 2 with
-fail_addr 0; with the model's (Q 18.5 ns after the sampling edge) fail stays low. M0 to M4 never
-issue two reads in a row, so the co-simulation above cannot show it. Either the controller
-compares one edge after a read when it drives the transistor macro, or the macro registers its
-inputs at CLK's rise as the model does; not yet decided or changed.
+**Pin timing.** That run showed the macro doing each operation in the cycle in which the
+controller drives it (A, WE and D change just after CLK rises and the input latches take them
+until CLK falls), so a read's Q is valid about 13 ns after the edge that issued it. The
+controller then compared two edges after issuing a read, as the model's earlier timing (inputs
+sampled at CLK's rise, so the access one cycle later) required; by then a following read had
+replaced Q, and in M5 (back-to-back reads) of the checkerboard background the controller compared
+each word with its neighbour's: `cosim/pin_timing_tb.sv` in Icarus gave fail at 9400 ns in M5 of
+background 2 with the macro's timing. M0 to M4 never issue two reads in a row, so the
+co-simulation cannot show it. Fixed on the side of the controller and the model: the controller
+compares one edge after a read, and the model takes its inputs at CLK's fall, as the macro's
+latches do. `make cosim-timing` now runs the whole March C- against a fault-free memory with the
+macro's timing at Q 10.5, 13.4, 18.5 and 19.5 ns after the read's edge and fails unless every run
+ends done with fail low (Icarus, 2026-12-24: all four met; with the earlier controller the
+13.4 ns run fails in M5 as above, and a run with Q 21 ns after the edge, past the compare edge,
+fails in M1). The co-simulation check samples each read's Q once, at the end of its cycle, just
+before the compare edge.

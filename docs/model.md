@@ -1,9 +1,10 @@
 # The real-number model
 
 `model/sram16x16_rn.sv` (module `sram16x16_rn`) is a real-number SystemVerilog model of the
-macro at its pins: `CLK, A[3:0], WE, D[15:0], Q[15:0], SES[3:0]`, no supplies. A, WE and D are
-sampled at CLK rise; CLK high is the precharge phase and CLK low the access phase, one access a
-20 ns cycle. A write stores D at A; a read drives Q with the word at A after the access time and
+macro at its pins: `CLK, A[3:0], WE, D[15:0], Q[15:0], SES[3:0]`, no supplies. CLK high is the
+precharge phase and CLK low the access phase, one access a 20 ns cycle. A, WE and D are taken at
+CLK fall, as the macro's input latches (open while CLK is high), so an operation driven just
+after a rise is done in that cycle. A write stores D at A; a read drives Q with the word at A after the access time and
 holds it until the next read's (the macro's output latches). All 256 bits are stored.
 
 Its parameters are reals read at time 0, one plusarg each (`+t_wl_ns=...`); a missing one is
@@ -24,7 +25,7 @@ A read, with t = 0 at CLK fall:
 | output | Q = the word at t_se + t_sa |
 | access (as the read bench: wordline edge to Q) | t_access = t_wldum + t_se0 + SES x t_step + t_sa |
 
-A write: the wordline is open from CLK fall + t_wl to the next CLK rise + t_wloff; the cell takes
+A write: the wordline is open from CLK fall + t_wl to the following CLK rise + t_wloff; the cell takes
 D when that pulse is at least t_write, and keeps its old value otherwise.
 
 Supply: each cycle draws q_read or q_write; the model prints the average current over the run
