@@ -394,3 +394,26 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
 - **What came down:** P1/P3 at 4 um (the supply current's attempt 1) takes eight finger devices
   out of each of the 88 extracted cells. The checkerboard's share is otherwise unchanged: its
   devices and cycles are what the rows ask.
+
+## The controller compared a read one edge too late (rtl/march_cminus.sv, model/sram16x16_rn.sv)
+- **Failed:** with the transistor macro's pin timing the controller reported a false fail in M5 of
+  the checkerboard background: `cosim/pin_timing_tb.sv` (Icarus, the whole March C- against a
+  fault-free memory, Q 13.4 ns after the read's edge as the tt co-simulation measured) raised
+  fail at 9400 ns, fail_addr 0 (2026-12-24).
+- **Cause:** the model took A, WE and D at CLK's rise and did the access in the low phase after
+  it, one cycle later than the macro, whose input latches are open while CLK is high and close at
+  its fall; the controller was written to the model and compared two edges after issuing a read.
+  On the macro a following read replaces Q before that edge, which only M5 (two reads in a row)
+  shows; the logic bench, run on the model, could not see it.
+- **Fix:** the controller compares one edge after issuing a read; the model, its test doubles and
+  the fault wrapper take their inputs at CLK's fall. `make cosim-timing` runs the controller
+  against the macro's pin timing with Q at 10.5, 13.4, 18.5 and 19.5 ns and fails unless every run
+  ends with fail low.
+
+## Tool facts met in the co-simulation (cosim/gen_deck.py)
+- **Failed:** d_cosim could not open the compiled controller named by its absolute path.
+  **Cause:** ngspice lowers the case of a model's string parameters. **Fix:** the deck names the
+  compiled controller relative to the run folder, in lower case, and ngspice runs there.
+- **Failed:** the co-simulation ran 3.5 times slower than the same analog deck. **Cause:** ngspice
+  lowers the truncation-error tolerance trtol from 7 to 1 once a deck holds XSPICE devices.
+  **Fix:** the run folder's .spiceinit sets xtrtol=7, the benches' trtol.
