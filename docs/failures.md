@@ -411,8 +411,8 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
   ends with fail low.
 
 ## Tool facts met in the co-simulation (cosim/gen_deck.py)
-- **Failed:** d_cosim could not open the compiled controller named by its absolute path.
-  **Cause:** ngspice lowers the case of a model's string parameters. **Fix:** the deck names the
+- **Met:** ngspice lowers the case of a model's string parameters, so a path to the compiled
+  controller that holds capitals does not reach d_cosim as written. **So:** the deck names the
   compiled controller relative to the run folder, in lower case, and ngspice runs there.
 - **Failed:** the co-simulation ran 3.5 times slower than the same analog deck. **Cause:** ngspice
   lowers the truncation-error tolerance trtol from 7 to 1 once a deck holds XSPICE devices.
