@@ -114,28 +114,26 @@ the routed database's antenna violations; `rhbd.flow_bench` adds the detailed ro
 
 ## Figures
 
-Runs of 2026-12-24, commit 18988cc, each by `signoff sim signoff/sram.toml BENCH --corner
-tt_1v20_27c` (the benches without corners run once; the rows are judged at tt_1v20_27c):
+Runs of 2026-12-24 on the controller that compares one edge after a read and the model that
+takes its inputs at CLK's fall (sources of commit 47e54b6), each by `signoff sim
+signoff/sram.toml BENCH --corner tt_1v20_27c` (the benches without corners run once; the rows
+are judged at tt_1v20_27c):
 
-| bench | figure | value | limit | run time |
-|---|---|---|---|---|
-| flow | setup_slack_ns (worst of slow 0.3116, fast 1.0312) | 0.3116 ns | >= 0 | 87 s |
-| flow | hold_slack_ns (worst of slow 0.3921, fast 0.1622) | 0.1622 ns | >= 0 | (same run) |
-| flow | route_violations (detailed router 0, antenna 0) | 0 | <= 0 | (same run) |
-| reset | unknown_outputs (RTL 0, routed netlist 0) | 0 | <= 0 | 79 s (the flow included) |
-| march | failures | not measured: the bench stops, since `rhbd.model_params` and `model/sram16x16_rn.sv` are not in the project yet | <= 0 | |
+| bench | figure | value | limit |
+|---|---|---|---|
+| flow | setup_slack_ns (worst of slow 0.1487, fast 0.966) | 0.1487 ns | >= 0 |
+| flow | hold_slack_ns (worst of slow 0.434, fast 0.1797) | 0.1797 ns | >= 0 |
+| flow | route_violations (detailed router 0, antenna 0) | 0 | <= 0 |
+| reset | unknown_outputs (RTL 0, routed netlist 0) | 0 | <= 0 |
+| march | failures (12 cases) | 0 | <= 0 |
 
-The worst setup path runs from Q (18.5 ns budget) through the compare to the fail_addr
-register, at slow; the worst hold path is between two registers, at fast. The routed controller
-(the same flow by `make march-layout`, same figures): 306 cells (37 flip-flops, 57 buffers from
-timing repair, 12 in the clock tree), 4217 um2 of cells, 43 % of the core, a die of 135.5 um x
-135.5 um with the platform's 17.5 um margin for the power rings.
-
-The logic bench on the macro's model as the model's branch has it (commit 1de78ab:
-model/sram16x16_rn.sv and python/rhbd/model_params.py, put beside this branch's commit dcf090e in
-a scratch copy outside the project; `signoff sim signoff/sram.toml march --corner tt_1v20_27c`,
-2026-12-24): failures 0 of 12 cases, 81 s with the block runs of model_params; with the planted
-fault applied, failures 12 (each case 96 operations out of March C- order).
+With the planted fault march_m4_up applied to a copy, the logic bench gave failures 12 of 12. The
+worst setup path runs from Q (18.5 ns budget) through the compare to the fail_addr register, at
+slow; the worst hold path is between two registers, at fast. The routed controller (the same flow
+by `make march-layout`, same figures): 30 flip-flops, a design area of 3819 um2 at 45 %
+utilization, a die of 128.8 um x 128.8 um with the platform's margin for the power rings. The
+controller that compared two edges after a read (commit 18988cc) had 37 flip-flops, setup slack
+0.3116 ns and hold slack 0.1622 ns.
 
 Hand runs of the logic bench against its test double of the model (the pytest tests,
 tests/test_logic_bench.py, 2026-12-24): all twelve cases as expected (failures 0); with the
