@@ -5,20 +5,23 @@
 * the sample): Q forced up from 0 and QN forced down from VDD with the cell in state 0, Q forced
 * down from VDD and QN forced up from 0 in state 1 (design review, finding R5: with S0 and S1 free
 * each forced curve has two branches, and each lobe must come from the sweeps that start in its
-* own state). Each sweep's first point is solved from a .nodeset of all six inner nets in that
-* state; a DC sweep then follows its branch point by point. The extractor (python/rhbd/snm.py, run
-* as the bench's post) checks that each first point is in its state, and prints snm_mv.
+* own state). Before each sweep a 50 ns transient of the free cell from the rails of that state
+* (.ic, uic) finds the held state (Q's or QN's 0 is a pMOS weak 0, 0.2 V or more above VSS); its
+* four node voltages at the end are then the .nodeset of the sweep's first point, and the DC sweep
+* follows its branch point by point. A .nodeset of the rails alone put the first point of a forced
+* sweep on the other branch in one sample (ff, 0.9 V, 125 C, sample 38: QN held at VDD, yet Q
+* high), and an op from it landed between the states (Q = QN = 0.69 V) in another (sample 13);
+* a transient cannot settle on that balance point. The extractor (python/rhbd/snm.py, run as the bench's post)
+* checks that each first point is in its state, and prints snm_mv.
 *
 * Forcing: a top-level element may name the flattened inner net xc.q, so the cell is used
 * unchanged. The forcing source reaches its node through a resistor that alterparam sets to 1 mohm
 * (forced) or 1e15 ohm (free: under 1.4 fA). In the tt, ss and ff runs of the first cut (ngspice
 * 45, nominal and 5 samples) the forced node followed its source within 50 nV. One swept source
 * vsw (0..1) drives both forcing sources through gain {vdd}, so the step is VDD/200 at any supply.
-* The .nodeset was checked to pick the state: with nothing forced, op lands in the state it names
-* (tt, ss, ff), and so does the first point of a dc sweep (tt).
-
-* state of the .nodeset (1: Q high, QN low, S0 low, S1 high), forcing resistors
-.param st=0 rq=1e15 rqn=1e15
+* the .ic: the rails of state st (1: Q high, QN low, S0 low, S1 high); the .nodeset: the node
+* voltages nq, nqn, ns0, ns1 of the held state found from them; forcing resistors
+.param st=0 nq=0 nqn=0 ns0=0 ns1=0 rq=1e15 rqn=1e15
 
 * supplies and hold biases
 Vdd vdd 0 {vdd}
@@ -36,10 +39,9 @@ Rfq fq xc.q {rq}
 Efqn fqn 0 sw 0 {vdd}
 Rfqn fqn xc.qn {rqn}
 
-* first point of each sweep in the chosen state; M0 (N2's drain) and M1 (N4's drain) sit near 0
-* under their conducting nMOS and near VDD above the off one
-.nodeset v(xc.q)={vdd*st} v(xc.qn)={vdd*(1-st)} v(xc.s0)={vdd*(1-st)} v(xc.s1)={vdd*st}
-+ v(xc.m0)={0.9*vdd*(1-st)} v(xc.m1)={0.9*vdd*st}
+* the transient's start (M0 and M1 from 0, under their conducting nMOS) and each sweep's first point
+.ic v(xc.q)={vdd*st} v(xc.qn)={vdd*(1-st)} v(xc.s0)={vdd*(1-st)} v(xc.s1)={vdd*st}
+.nodeset v(xc.q)={nq} v(xc.qn)={nqn} v(xc.s0)={ns0} v(xc.s1)={ns1}
 
 .option method=gear reltol=1e-4
 .save v(xc.q) v(xc.qn) v(xc.s0) v(xc.s1)
@@ -47,26 +49,68 @@ Rfqn fqn xc.qn {rqn}
 .control
 set wr_singlescale
 set wr_vecnames
+* each sweep: (1) the free cell's transient from the rails of its state; (2) its last Q, QN, S0, S1
+* as the .nodeset, the forcing on, and the sweep from the held end
 * state 0: Q forced up from 0
-alterparam st=0
-alterparam rq=1e-3
+alterparam rq=1e15
 alterparam rqn=1e15
+alterparam st=0
+reset
+tran 10p 50n uic
+let last = length(v(xc.q)) - 1
+let hq = v(xc.q)[last]
+let hqn = v(xc.qn)[last]
+let hs0 = v(xc.s0)[last]
+let hs1 = v(xc.s1)[last]
+alterparam nq=$&hq
+alterparam nqn=$&hqn
+alterparam ns0=$&hs0
+alterparam ns1=$&hs1
+alterparam rq=1e-3
 reset
 dc vsw 0 1 0.005
 wrdata q_up.dat v(xc.q) v(xc.qn) v(xc.s0) v(xc.s1)
 * state 1: Q forced down from VDD
+alterparam rq=1e15
+alterparam rqn=1e15
 alterparam st=1
+reset
+tran 10p 50n uic
+let last = length(v(xc.q)) - 1
+let hq = v(xc.q)[last]
+let hqn = v(xc.qn)[last]
+let hs0 = v(xc.s0)[last]
+let hs1 = v(xc.s1)[last]
+alterparam nq=$&hq
+alterparam nqn=$&hqn
+alterparam ns0=$&hs0
+alterparam ns1=$&hs1
+alterparam rq=1e-3
 reset
 dc vsw 1 0 -0.005
 wrdata q_down.dat v(xc.q) v(xc.qn) v(xc.s0) v(xc.s1)
-* state 1: QN forced up from 0
+* state 1: QN forced up from 0 (the held state as found above)
 alterparam rq=1e15
 alterparam rqn=1e-3
 reset
 dc vsw 0 1 0.005
 wrdata qn_up.dat v(xc.q) v(xc.qn) v(xc.s0) v(xc.s1)
 * state 0: QN forced down from VDD
+alterparam rq=1e15
+alterparam rqn=1e15
 alterparam st=0
+reset
+tran 10p 50n uic
+let last = length(v(xc.q)) - 1
+let hq = v(xc.q)[last]
+let hqn = v(xc.qn)[last]
+let hs0 = v(xc.s0)[last]
+let hs1 = v(xc.s1)[last]
+alterparam nq=$&hq
+alterparam nqn=$&hqn
+alterparam ns0=$&hs0
+alterparam ns1=$&hs1
+alterparam rqn=1e-3
 reset
 dc vsw 1 0 -0.005
 wrdata qn_down.dat v(xc.q) v(xc.qn) v(xc.s0) v(xc.s1)

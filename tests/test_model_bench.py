@@ -115,6 +115,36 @@ def test_read_deck_keeps_the_read_benchs_definition():
     assert "sram16x16" in d and f"{ROOT}/spice/array.sp" in d and ".option klu" in d
 
 
+def _toy_read(tmp_path, q_falls: bool) -> str:
+    """The read deck's own .control on a toy circuit: WLN15 falls 1 ns into each timed read's
+    access phase (31 and 71 ns), SE 2 ns, Q15 rises at 33.5 ns and, if q_falls, falls at 74 ns."""
+    d = mb.read_deck("H.spice", "N.spice")
+    control = d[d.index(".control"):]
+    q = "0 0 33.4n 0 33.6n 1.2" + (" 73.9n 1.2 74.1n 0" if q_falls else "")
+    deck = ("toy read\n"
+            "Vdda vdda 0 1.2\n"
+            "Vwl xdut.wln15 0 pwl(0 1.2 30.9n 1.2 31.1n 0 40n 0 40.2n 1.2 70.9n 1.2 71.1n 0 80n 0)\n"
+            "Vse xdut.se 0 pwl(0 0 31.9n 0 32.1n 1.2 40n 1.2 40.2n 0 71.9n 0 72.1n 1.2 80n 1.2)\n"
+            f"Vq q15 0 pwl({q} 80n {'0' if q_falls else '1.2'})\n"
+            ".tran 0.01n 80n\n" + control)
+    (tmp_path / "toy.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "toy.sp"], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=120)
+    return run.stdout + run.stderr
+
+
+def test_read_deck_times_the_access_and_marks_a_read_that_never_turns(tmp_path):
+    figs = mp.parse_figures(_toy_read(tmp_path, True), ("t_access_ns", "t_access_1_ns",
+                                                        "t_access_0_ns", "se_after_wl_ns"))
+    assert figs["t_access_1_ns"] == pytest.approx(2.5, abs=0.02)     # 33.5 - 31.0
+    assert figs["t_access_0_ns"] == pytest.approx(3.0, abs=0.02)     # 74.0 - 71.0, the worse
+    assert figs["t_access_ns"] == pytest.approx(3.0, abs=0.02)
+    assert figs["se_after_wl_ns"] == pytest.approx(1.0, abs=0.02)
+    out = _toy_read(tmp_path, False)                 # Q stays high through the read of 0
+    assert "t_access_0_ns = 1000" in out and "t_access_ns = 1000" in out
+    assert "t_access_1_ns = 2.5" in out
+
+
 def test_bench_without_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert mb.main([]) == 2

@@ -44,6 +44,10 @@ READ_OPS = (("w", 15, 1), ("r", 15, 1), ("w", 15, 0), ("r", 15, 0))
 READ_TIMED = (("t1", 1, "rise"), ("t0", 3, "fall"))
 
 
+NO_TURN_NS = 1000.0   # transistor access printed when a timed read has not turned Q by the end of
+                      # its access phase (as model_params' NO_RESOLVE_NS)
+
+
 class BenchError(RuntimeError):
     """A run that failed or a figure that is missing."""
 
@@ -85,11 +89,17 @@ def read_deck(header: str, netlist: str) -> str:
     L += ["if $?stopped\n  quit 1\nend\n", "let half = v(vdda)[0] / 2\n"]
     for name, k, edge in READ_TIMED:
         ts = k * gb.CYCLE + 10.0
+        # Q at the end of the access phase: a read that has not turned Q the asked way by then
+        # is no read, and its access is NO_TURN_NS (the row fails), not a crash of the bench
+        turned = f"{name}_qend gt half" if edge == "rise" else f"{name}_qend lt half"
         L += [f"meas tran {name}_wl when v(xdut.wln15)=half fall=1 from={ts:g}n to={ts + 10:g}n\n",
-              f"meas tran {name}_q when v(q15)=half {edge}=1 from={ts:g}n to={ts + 10:g}n\n",
-              f"meas tran {name}_se when v(xdut.se)=half rise=1 from={ts:g}n to={ts + 10:g}n\n"]
-    L += ["let ta1 = (t1_q - t1_wl) * 1e9\n", "let ta0 = (t0_q - t0_wl) * 1e9\n",
-          "let t_access_ns = ta1\n", "if ta0 gt ta1\n  let t_access_ns = ta0\nend\n",
+              f"meas tran {name}_se when v(xdut.se)=half rise=1 from={ts:g}n to={ts + 10:g}n\n",
+              f"meas tran {name}_qend find v(q15) at={ts + 9.9:g}n\n",
+              f"if {turned}\n",
+              f"  meas tran {name}_q when v(q15)=half {edge}=1 from={ts:g}n to={ts + 10:g}n\n",
+              f"  let ta{name[1]} = ({name}_q - {name}_wl) * 1e9\n",
+              "else\n", f"  let ta{name[1]} = {NO_TURN_NS:g}\n", "end\n"]
+    L += ["let t_access_ns = ta1\n", "if ta0 gt ta1\n  let t_access_ns = ta0\nend\n",
           "let se_ns = (t1_se - t1_wl) * 1e9\n",
           'echo "t_access_ns = $&t_access_ns"\n', 'echo "t_access_1_ns = $&ta1"\n',
           'echo "t_access_0_ns = $&ta0"\n', 'echo "se_after_wl_ns = $&se_ns"\n',
