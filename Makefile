@@ -5,7 +5,8 @@ GENERATED = spice/array.sp spice/sram16x16.sp spice/column16.sp \
             benches/strike.sp benches/strikemc.sp benches/checkerboard.sp benches/read.sp \
             benches/standby.sp benches/wrmm.sp \
             spice/rowdec.sp benches/decctrl.sp benches/sa.sp benches/sedelay.sp \
-            benches/tilestrike.sp benches/assistv.sp benches/wrua.sp
+            benches/tilestrike.sp benches/assistv.sp benches/wrua.sp \
+            spice/sram16x16_split.sp benches/supplysplit.sp
 
 .PHONY: all levels benches generated check-generated pytest sim signoff test layout
 
@@ -14,6 +15,7 @@ all: generated
 levels:
 	$(PYTHON) scripts/gen_levels.py
 	$(PYTHON) scripts/gen_rowdec.py
+	$(PYTHON) scripts/gen_supplysplit.py
 
 benches:
 	$(PYTHON) scripts/gen_benches.py
