@@ -199,13 +199,41 @@ earlier settings, where the split at SE is smaller. Setting 3 is used at every c
 
 ## Supply current by block
 
-<!-- supply current by block: to be written from its run; do not fill by hand -->
-Not yet measured here: the break-down of the supply current by block class (array, row decoder and
-assist, precharge, write drivers, sense amplifiers, SE delay, control) comes from a hand copy of
-the macro with each block class on its own supply, run separately. Until then: average supply
-current over the checkerboard at 50 MHz, tt, 1.2 V, 27 C: 70.07 uA (VDDA, the array, 12.88 uA;
-VDD, the periphery, 57.19 uA) against the 60 uA limit, missed (clean-clone sign-off run of commit
-a68e7e7, 2026-12-24; signoff/pending).
+<!-- supply current by block: from the supplysplit bench's run (benches/supplysplit.sp, row supply_current_split); rewrite from its next run -->
+Average current of each block class at 50 MHz, tt, 1.2 V, 27 C, in uA, from the supplysplit bench:
+the macro of spice/sram16x16.sp with each block class of the periphery on its own supply pin
+(spice/sram16x16_split.sp, generated from the macro level, same devices and nets), words 0-3
+written with the checkerboard (every write flips 16 cells) and read back, each supply averaged
+over the write cycles 1-3 (20-80 ns) and over the read cycles 5-7 (100-160 ns); D holds the last
+written word through the reads, as in the checkerboard. Run: `signoff sim signoff/sram.toml
+supplysplit --corner tt_1v20_27c`, 2026-12-24, commit ae69554, tiles extracted, other blocks
+schematic; output errors 0 over 64 read bits.
+
+| block class (supply pin) | write cycles | read cycles | mean of the two |
+|---|---|---|---|
+| array (VDDA) | 18.14 | 0.85 | 9.49 |
+| ctrl: PREN, ACT, WACT, SEEN (VDD_CTRL) | 16.90 | 10.90 | 13.90 |
+| rowdec: latches, predecode, wordline drivers, dummy row, assist (VDD_DEC) | 7.08 | 8.03 | 7.56 |
+| sedelay (VDD_SED) | 0.00 | 5.00 | 2.50 |
+| precharge x16 (VDD_PC) | 16.91 | 7.56 | 12.24 |
+| wdrv x16 (VDD_WD) | 17.11 | 1.01 | 9.06 |
+| senseamp x16, with their output loads (VDD_SA) | 0.10 | 13.64 | 6.87 |
+| all supplies | 76.23 | 47.00 | 61.61 |
+
+Writes cost most: each one flips 16 cells from VDDA and pulls one bitline of each column to
+ground, which the precharge restores at full swing, while the control swings PREN and WACT across
+the 16 columns; in reads the sense amps and the control take the largest shares, then the row
+decoder, the precharge (the return of the read split) and the SE delay. The mean of the write
+and read totals, 61.61 uA (row supply_current_split, stretch, no limit), is the current of a
+pattern of as many writes as reads at steady state. The checkerboard bench (row supply_current,
+limit 60 uA), the same circuit over its whole 64-cycle pattern (all 16 words, checkerboard and
+inverse), gives 63.48 uA (VDDA 10.29, VDD 53.19; signoff sim, 2026-12-24, commit 7f624e3, whose
+circuits are this run's), 1.87 uA more: its average also holds its first cycle, which starts
+from uic and charges every node, and the first read after each write sweep. In this bench's
+run.sp with measures added for those cycles (ngspice by hand, same date and commit), cycle 0
+drew 173.6 uA, 97 uA above a later write's, about 1.5 uA when spread over the checkerboard's
+64 cycles, and cycle 4, the first read after writes, 62.0 uA against 47.0 uA for the later
+reads, about 0.5 uA for the checkerboard's two such cycles. The limit is missed (signoff/pending).
 <!-- end of supply current by block -->
 
 ## Radiation hardness
