@@ -27,7 +27,7 @@ table by scripts/datasheet.py from a whole sign-off run.
 | WE | in | 1 = write cycle, 0 = read cycle; latched in the control like A |
 | D0..D15 | in | write data; latched in each write driver like A |
 | Q0..Q15 | out | read data, held by the output latch until the next read; each drives up to a kit inverter input and 5 fF as benched |
-| SES0..SES3 | in | sense-enable delay setting, 0..15; tie to the chosen setting 3 (spice/ses.sp: SES0 = SES1 = 1, SES2 = SES3 = 0), the one setting used at every corner |
+| SES0..SES3 | in | sense-enable delay setting, 0..15; tie to the chosen setting 1 (spice/ses.sp: SES0 = 1, SES1 = SES2 = SES3 = 0), the one setting used at every corner |
 | VDDA | supply | the array's cells only |
 | VDD | supply | the periphery (one domain with VDDA, two pins so that each can be measured) |
 | VSS | ground | |

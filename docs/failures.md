@@ -351,6 +351,16 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
   | senseamp x16 (with the 16 output loads) | 0.10 / 13.67 | 0.10 / 13.64 |
   | all, the mean of writes and reads | 68.9 | 62.5 |
 
+  The break-down now comes from the supplysplit bench (benches/supplysplit.sp, row
+  supply_current_split; datasheet, Supply current by block): tt_1v20_27c, signoff sim,
+  2026-12-24, commit ae69554, write / read cycles in uA: VDDA 18.14 / 0.85, ctrl 16.90 / 10.90,
+  rowdec 7.08 / 8.03, sedelay 0.00 / 5.00, precharge 16.91 / 7.56, wdrv 17.11 / 1.01, senseamp
+  0.10 / 13.64; all 76.23 / 47.00, mean 61.61. The attempt-1 column above agrees within 0.05 uA
+  except for wdrv in reads (2.76): the hand copy drove D with each read word's data through the
+  reads; the same bench run driven that way gives 2.77 and a mean of 62.50. The checkerboard and
+  the bench hold D through reads. The rest of the checkerboard's 63.48 uA is its start from uic
+  (cycle 0, about 1.5 uA over its 64 cycles) and the first read after writes (about 0.5 uA).
+
   Writes cost most: every one flips 16 cells (the S node and Q or QN of each charge from 0 to
   VDD, about 23 fC a cell from VDDA and 18 fC through the write driver's pull-up and the access
   device) and restores one full-swing bitline a column (about 17 fF, precharge).
