@@ -54,20 +54,22 @@ Q         ========== previous read =========X====== this read ======
   closed. The benches change them at CLK rise with 100 ps edges.
 - Non-overlap (control): precharge off before a wordline opens, the wordline closed before
   precharge comes on, each by at least 0.2 ns at ff.
-- Read at each corner, row 15 column 15 (read bench: the whole macro, the 2x4 tiles extracted;
-  `signoff sim signoff/sram.toml read --corner NAME`, nominal, 2026-12-24, circuits and benches of
-  commit 4e99937; SES = 3):
+- Read at each corner, row 15 column 15: the transistors' read in the model bench (the whole
+  macro as the read bench builds it, the 2x4 tiles extracted; WLN15 50 % to Q15 50 %, reading 1
+  after 0 and 0 after 1), and the split at SE in the same corner's column deck (column16, the
+  model's parameter run); clean-clone sign-off run of commit 62b8512, 2026-12-24, nominal, SES = 1:
 
   | corner | access, worse of 0 and 1 (ns) | reading 1 / 0 (ns) | SE after WLN (ns) | split at SE (mV) |
   |---|---|---|---|---|
-  | tt_1v20_27c | 2.287 | 2.217 / 2.287 | 1.911 | 582 |
-  | ss_1v08_125c | 4.022 | 3.908 / 4.022 | 3.378 | 511 |
-  | ff_1v32_m40c | 1.447 | 1.405 / 1.447 | 1.214 | 679 |
-  | sf_1v08_125c | 3.242 | 3.141 / 3.242 | 2.748 | 593 |
-  | fs_1v08_m40c | 2.506 | 2.425 / 2.506 | 2.036 | 424 |
+  | tt_1v20_27c | 1.276 | 1.207 / 1.276 | 0.901 | 510 |
+  | ss_1v08_125c | 2.214 | 2.091 / 2.214 | 1.559 | 442 |
+  | ff_1v32_m40c | 0.804 | 0.762 / 0.804 | 0.571 | 602 |
+  | sf_1v08_125c | 1.711 | 1.610 / 1.711 | 1.218 | 515 |
+  | fs_1v08_m40c | 1.514 | 1.432 / 1.514 | 1.042 | 376 |
 
-- At tt the wordline falls 1.02 ns after the CLK source's falling edge (through the bench's kit
-  buffer). The access limit is 8 ns at ss, 1.08 V, 125 C (stretch 5 ns): 4.02 ns.
+- In the column deck at tt the selected wordline falls 0.94 ns after CLK falls (0.60 ns at ff,
+  1.56 ns at ss). The access limit is 8 ns at ss, 1.08 V, 125 C (stretch 5 ns): 2.21 ns, the
+  same figure in the read bench of that run (2.2058 ns).
 
 ## Figures
 
@@ -76,8 +78,7 @@ added (scripts/datasheet.py): "extracted tile" means the bench simulates the dra
 its layout, extracted with its capacitance (the array's critical row and column, and the strike
 benches' tiles), with every other block from its schematic. signoff's status words say "on the
 schematic" for every simulated row, since its configuration is of kind models and only the tile is
-drawn. Between that run's commit and the circuits plotted below (commit 4e99937) only the pending
-list and a planted fault's entry changed; no netlist, bench or layout.
+drawn. Each plot below names the commit of the circuits it shows.
 
 <!-- figures: written by scripts/datasheet.py from a signoff run; do not edit -->
 
@@ -187,15 +188,18 @@ nominal, 2026-12-24, circuits and benches of commit 4e99937).
 The read bench simulates the whole macro at the chosen setting only (SES is tied in the deck); the
 other settings are that access moved by the delay line's own steps (sedelay block bench), an
 estimate that keeps the sense amplifier's time of the chosen setting and so is optimistic at
-earlier settings, where the split at SE is smaller. Setting 3 is used at every corner.
+earlier settings, where the split at SE is smaller. Setting 1 is used at every corner.
 
 ### The drawn tile
 
 ![the 2x4 tile](tile2x4.png)
 
-2 rows x 4 columns of cells under the kit's ordinary logic rules; cell pitch 9.53 um x 6.385 um
-(60.85 um2), tile 38.12 um x 12.77 um. DRC clean and LVS match (`signoff run signoff/tile.toml`,
-2026-12-24, commit 301a981); QN's and Q's drains are 1.55 um from S0's and S1's (spacing bench).
+2 rows x 4 columns of cells under the kit's ordinary logic rules; cell pitch 9.53 um x 5.175 um
+(49.32 um2), tile 38.12 um x 10.35 um, P1 and P3 drawn as four 1 um fingers in one strip. DRC
+clean and LVS match, 96 devices (`signoff run signoff/tile.toml` in the clean-clone run of commit
+62b8512, 2026-12-24); QN's and Q's drains are 1.55 um from S0's and S1's (spacing bench, same
+run). Extracted wire a cell: Q 4.0 fF, QN 4.3 fF, S0 3.2 fF, S1 3.5 fF; bitlines 0.66 fF (BL)
+and 0.77 fF (BLN), wordline 1.10 fF.
 
 ## Supply current by block
 
@@ -279,14 +283,17 @@ temperature. Here it runs on 130 nm sg13_lv devices from 1.08 to 1.32 V and
    weak 0) barely holds S1 against N1 (the S-pair race). The unassisted write margin is kept on
    record: lowest V(Q) in a 10 ns wordline at VSS 0.555 V at ss -40 C, where the S pair does not
    flip (wrua bench, write_unassisted row).
-2. **The S pair sized for the race: P1/P3 8.0/0.13 um** (eight 1 um fingers), N1/N3 weak
-   (0.15/2.0 um). Attempts at ss 1.08 V -40 C with P1/P3 at 1.0, 2.0, 3.0, 4.0 and 6.0 um, with N1/N3
-   longer or shorter and with wider P7/P8 left S1 - S0 inverted 5 ns after a strike right after a
-   read; 8.0 um recovers every strike and start on the schematic (docs/failures.md, "The S pair
-   stayed inverted after a strike at 1.08 V cold"). The access devices are 0.45/0.13 and P7/P8 and
-   N2/N4 0.6/0.13 (a read lifts QN less and it settles sooner). Costs: the cell is 60.85 um2 drawn
-   (the reference cell is 3.45 um2 in 65 nm), hold SNM at ff 1.08 V 125 C fell from 306 mV (P1/P3
-   1 um) to 213.6 mV, and the wide gates on Q and QN add to every write's charge.
+2. **The S pair sized for the race and the current: P1/P3 4.0/0.13 um** (four 1 um fingers),
+   N1/N3 weak (0.15/2.0 um). Strikes right after a read at ss 1.08 V -40 C left S1 - S0 inverted
+   5 ns after the strike with P1/P3 at 1.0 to 3.0 um; 4.0 um met the strike rows at the five
+   corners, and 8.0 um also recovered the cold crossing on the schematic tile, not on the
+   extracted one (docs/failures.md, "The S pair stayed inverted after a strike at 1.08 V cold" and
+   "Strikes and writes at ss 1.08 V -40 C on the extracted tile"). The cell went back from 8.0 to
+   4.0 um for the supply current (docs/failures.md, "Supply current at tt over the limit"); the
+   cold rows stay open with either size. The access devices are 0.45/0.13 and P7/P8 and N2/N4
+   0.6/0.13 (a read lifts QN less and it settles sooner). Costs: the cell is 49.32 um2 drawn (the
+   reference cell is 3.45 um2 in 65 nm), and the wide gates on Q and QN add to every write's
+   charge.
 3. **A write assist.** In a write the selected wordline goes about 0.12-0.13 V below VSS: the row
    drivers' pull-down source is bootstrapped by a kit MIM capacitor. Its depth is set by the
    1.5 V rule for lv devices at 1.32 V (assistv bench: at most 1.461 V). With it every mismatch
@@ -298,7 +305,7 @@ temperature. Here it runs on 130 nm sg13_lv devices from 1.08 to 1.32 V and
    (qn_spacing and q_spacing rows).
 5. **The known weakness stays.** The reference cell's own Section III-B names the weak 0 through
    P7/P8 (a leaking P4-P8-N4 path) and a slow read through two series devices; both are here too.
-   The read meets its limit with margin (4.02 ns at ss against 8 ns); the weak 0 is why 1 to 3
+   The read meets its limit with margin (2.21 ns at ss against 8 ns); the weak 0 is why 1 to 3
    were needed.
 
 ## What does not apply
