@@ -317,17 +317,55 @@ is given: ngspice's devices are silent in transient and the macro is clocked.
 ## The real-number model
 
 <!-- model: figures of the real-number model (model/sram16x16_rn.sv) against the transistors -->
-Not built yet (signoff/pending: model, model_access, model_march). Its place: the model's read
-access against the transistors' at each corner (limit 15 %), its full 256-bit March C- run, and
-its parameters by corner from the block runs, each naming its run.
+`model/sram16x16_rn.sv` is a real-number SystemVerilog model of the macro at its pins (docs/model.md):
+a read's bitline split grows as I_read t / C_bl from the wordline edge, SE follows the wordline by
+the dummy wordline, the delay line's setting-0 delay and SES steps, a read is right when the split
+at SE clears the sense amps' offset bound (trip point plus 4 sigma of the untrimmed offset,
+166 mV), and Q follows SE by the sense amp's resolve time; a write flips the cell when its
+wordline pulse is at least the write time. Like the macro it takes A, WE and D at CLK's fall. Its
+parameters come from block decks at the same corner in each run (the column, the SE delay line,
+the sense amp). The model bench compares its read access with the transistors' at each corner and
+runs the full 256-bit March C- (three backgrounds) on it.
+
+| corner | transistors' access (ns) | model's access (ns) | error (%) | model's split at SE (mV) | March errors |
+|---|---|---|---|---|---|
+| tt_1v20_27c | 1.276 | 1.187 | 7.0 | 489 | 0 of 3840 bits |
+| ss_1v08_125c | 2.214 | 2.046 | 7.6 | 423 | 0 |
+| ff_1v32_m40c | 0.804 | 0.756 | 6.0 | 578 | 0 |
+| sf_1v08_125c | 1.711 | 1.612 | 5.8 | 491 | 0 |
+| fs_1v08_m40c | 1.514 | 1.363 | 10.0 | 357 | 0 |
+
+Clean-clone sign-off run of commit 62b8512, 2026-12-24 (rows model_access, at most 15 %, and
+model_march, 0). That run's model took its inputs at CLK's rise and accessed one cycle later than
+the macro; the access figures above do not depend on it, and the model bench at ss_1v08_125c with
+the model as it is now gave the same 7.56 % and 0 errors (signoff sim, 2026-12-24). The model is
+optimistic by 6-10 %: its sense amp resolves from the split at SE alone. The planted fault
+sa_pair_length (one sense amp input 2.0 um long) must make the model's March fail: its offset
+bound then exceeds the split.
 <!-- end of model -->
 
 ## The March C- self-test controller
 
 <!-- controller: bench, reset test and the routed controller's timing and layout picture -->
-Not built yet (signoff/pending: march_controller, flow, logic_bench, logic_reset, flow_*). Its
-figures (self-checking bench failures, unknown outputs after reset, setup and hold slack at slow
-and fast with a 5 % derate, router and antenna violations) come from the figure table above once
-its rows are measured; the routed controller's layout picture goes here as a PNG in docs/img/,
-written by a committed script.
+`rtl/march_cminus.sv` runs March C- (either(w0); up(r0,w1); up(r1,w0); down(r0,w1); down(r1,w0);
+either(r0)) over the 16 words for three data backgrounds (solid, solid inverted, checkerboard),
+480 operations, one a cycle on the macro's CLK; it drives A, WE and D from registers just after a
+rising edge, so the macro takes them at the fall of that cycle, and compares a read's Q at the
+next rising edge (Q valid about 13 ns after the issuing edge at tt; 18.5 ns is the flow's budget).
+Ports: clk, rst (synchronous), start; A, WE, D, Q to the macro; busy, done, fail (sticky) and
+fail_addr (the first word that read wrong). docs/controller.md has the whole description.
+
+![the routed controller](img/march_layout.png)
+
+Routed with OpenROAD-flow-scripts on the kit's standard cells (ihp-sg13g2 platform, slow and fast
+Liberty, 5 % derate, 20 ns clock): 30 flip-flops, a design area of 3819 um2 at 45 % utilization,
+a die of 128.8 um x 128.8 um. Runs of 2026-12-24 with the controller as it is now (`signoff sim`,
+sources of commit 47e54b6): self-checking logic bench around the model, 12 cases (fault-free and
+stuck-at, transition and coupling faults), failures 0; outputs unknown after reset 0 (RTL and
+routed netlist); setup slack 0.149 ns (slow), hold slack 0.180 ns (fast); detailed-router and
+antenna violations 0. The figure table above holds the same rows from the clean-clone run of
+commit 62b8512, whose controller compared two edges after a read (setup 0.312 ns, hold 0.162 ns).
+A co-simulation of the transistor macro with the controller (`make cosim`, ngspice d_cosim with
+Icarus, tt) and the controller against the macro's pin timing over the whole March C- (`make
+cosim-timing`) are in docs/controller.md.
 <!-- end of controller -->
