@@ -115,6 +115,15 @@ def test_read_deck_keeps_the_read_benchs_definition():
     assert "sram16x16" in d and f"{ROOT}/spice/array.sp" in d and ".option klu" in d
 
 
+def test_no_transistor_read_is_no_agreement():
+    # a model that also never reads (its equation's 1000 ns) must not agree with a read that never
+    # turned Q
+    assert mb.access_error(1001.0, mb.NO_TURN_NS) == mb.NO_READ_ERR_PCT
+    assert mb.access_error(2.2, mb.NO_TURN_NS) == mb.NO_READ_ERR_PCT
+    assert mb.access_error(2.2, 2.0) == pytest.approx(10.0)
+    assert mb.access_error(2.0, 2.2) == pytest.approx(100 * 0.2 / 2.2)
+
+
 def _toy_read(tmp_path, q_falls: bool) -> str:
     """The read deck's own .control on a toy circuit: WLN15 falls 1 ns into each timed read's
     access phase (31 and 71 ns), SE 2 ns, Q15 rises at 33.5 ns and, if q_falls, falls at 74 ns."""

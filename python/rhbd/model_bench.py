@@ -46,6 +46,7 @@ READ_TIMED = (("t1", 1, "rise"), ("t0", 3, "fall"))
 
 NO_TURN_NS = 1000.0   # transistor access printed when a timed read has not turned Q by the end of
                       # its access phase (as model_params' NO_RESOLVE_NS)
+NO_READ_ERR_PCT = 100.0   # access error printed when the transistors did not read: above any limit
 
 
 class BenchError(RuntimeError):
@@ -59,6 +60,14 @@ def err_pct(model: float, transistors: float) -> float:
     if transistors <= 0:
         raise BenchError(f"transistor access {transistors} ns is not positive")
     return abs(model - transistors) / transistors * 100.0
+
+
+def access_error(model: float, transistors: float) -> float:
+    """The row's figure: err_pct, or NO_READ_ERR_PCT when the transistors' timed read never
+    turned Q (no read to agree with: the row fails, whatever the model's figure)."""
+    if transistors >= NO_TURN_NS:
+        return NO_READ_ERR_PCT
+    return err_pct(model, transistors)
 
 
 def read_deck(header: str, netlist: str) -> str:
@@ -170,7 +179,7 @@ def main(argv: list[str] | None = None) -> int:
         ses = mp.ses_setting(SES_SP.read_text())
         model = run_model(params, ses, work)
         t_model = model_access(model)
-        pct = err_pct(t_model, tr["t_access_ns"])
+        pct = access_error(t_model, tr["t_access_ns"])
     except (mp.ModelParamError, BenchError, OSError) as exc:
         print(f"rhbd.model_bench: error: {exc}", file=sys.stderr)
         return 1

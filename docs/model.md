@@ -121,6 +121,14 @@ same corner, simulated in the bench, then the model's March C- in Icarus.
   model's access and split at SE, its supply current, every parameter (`p_*`) and the checks
   (`x_*`: the column's own SE time and split, the read current of each value). The bench exits
   non-zero when a simulation, the Icarus compile or run fails, or a figure is missing.
+- A timed transistor read that has not turned Q15 the asked way by the end of its access phase
+  is no read: its access is printed as 1000 ns and `t_access_err_pct` as 100 (the row fails,
+  whatever the model gives), and the bench goes on to the model's March. The planted fault
+  sa_pair_length (one sense amp's BLN input 2.0 um long) does this at tt with SES = 1: the
+  transistors' read of 0 never turns, and the model, its offset bound above the split, reads
+  every bit unknown: march_errors 3840 (signoff sim of the patched copy, tt_1v20_27c,
+  2026-12-24). Before this rule the bench stopped at the failed measure, and signoff's fault
+  check found no row that went from pass to fail (clean-clone run of commit 62b8512).
 
 ## Figures
 
