@@ -132,71 +132,71 @@ same corner, simulated in the bench, then the model's March C- in Icarus.
 
 ## Figures
 
-Model bench at the five corners (`signoff sim signoff/sram.toml model --corner C`, schematic
-blocks and the drawn tile extracted, 2026-12-24; tt at commit 767d47c, the others at commit
-81d6a54; the commits between change tests, the plot and docs only). Transistors = the macro's read
-access simulated in the bench.
+Model bench at the five corners in the clean-clone sign-off run of commit 62b8512 (2026-12-24;
+schematic blocks and the drawn tile extracted; SES = 1). Transistors = the macro's read access
+simulated in the bench. That run's model took A, WE and D at CLK's rise; taking them at CLK's
+fall, as now, moves no figure below (model bench at ss_1v08_125c and tt_1v20_27c with the model
+as it is now, signoff sim, 2026-12-24: 7.56 % and 7.02 %, 0 errors).
 
 | corner | transistors, ns | model, ns | t_access_err_pct | march_errors | split at SE, mV | os_bound, mV | model supply, uA | bench time |
 |---|---|---|---|---|---|---|---|---|
-| tt_1v20_27c | 2.2868 | 2.1727 | 4.99 | 0 | 568.5 | 166.1 | 68.2 | 316 s |
-| ss_1v08_125c | 4.0220 | 3.8143 | 5.16 | 0 | 493.9 | 166.1 | 63.8 | 369 s |
-| ff_1v32_m40c | 1.4469 | 1.3857 | 4.23 | 0 | 666.8 | 166.1 | 73.6 | 392 s |
-| sf_1v08_125c | 3.2424 | 3.0882 | 4.76 | 0 | 567.3 | 166.0 | 74.7 | 315 s |
-| fs_1v08_m40c | 2.4953 | 2.3352 | 6.42 | 0 | 419.4 | 166.1 | 66.8 | 345 s |
+| tt_1v20_27c | 1.2762 | 1.1866 | 7.02 | 0 | 488.5 | 166.1 | 61.9 | 314 s |
+| ss_1v08_125c | 2.2136 | 2.0462 | 7.56 | 0 | 423.0 | 166.1 | 57.8 | 301 s |
+| ff_1v32_m40c | 0.8039 | 0.7559 | 5.97 | 0 | 577.6 | 166.1 | 66.8 | 312 s |
+| sf_1v08_125c | 1.7107 | 1.6122 | 5.76 | 0 | 490.7 | 166.0 | 62.9 | 265 s |
+| fs_1v08_m40c | 1.5141 | 1.3626 | 10.01 | 0 | 356.8 | 166.1 | 61.2 | 295 s |
 
 Parameters (same runs):
 
 | corner | t_wl | t_wloff | t_wldum | t_se0 | t_step | i_read, uA | c_bl, fF | t_sa | t_write | q_read, fC | q_write, fC |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_1v20_27c | 0.954 | 0.513 | 0.007 | 0.363 | 0.494 | 6.289 | 20.48 | 0.321 | 1.500 | 682 | 2047 |
-| ss_1v08_125c | 1.581 | 0.856 | 0.012 | 0.599 | 0.884 | 3.343 | 22.09 | 0.551 | 2.702 | 656 | 1897 |
-| ff_1v32_m40c | 0.605 | 0.330 | 0.005 | 0.231 | 0.315 | 10.70 | 18.93 | 0.206 | 0.851 | 741 | 2204 |
-| sf_1v08_125c | 1.200 | 0.661 | 0.011 | 0.436 | 0.738 | 4.390 | 20.59 | 0.427 | 1.703 | 910 | 2076 |
-| fs_1v08_m40c | 1.205 | 0.640 | 0.008 | 0.477 | 0.486 | 4.442 | 20.60 | 0.390 | 3.009 | 577 | 2094 |
+| tt_1v20_27c | 0.943 | 0.499 | 0.007 | 0.363 | 0.494 | 10.62 | 18.79 | 0.322 | 1.278 | 624 | 1852 |
+| ss_1v08_125c | 1.561 | 0.829 | 0.011 | 0.599 | 0.884 | 5.727 | 20.23 | 0.552 | 2.323 | 594 | 1718 |
+| ff_1v32_m40c | 0.599 | 0.322 | 0.005 | 0.231 | 0.315 | 18.28 | 17.42 | 0.206 | 0.714 | 683 | 1988 |
+| sf_1v08_125c | 1.188 | 0.642 | 0.010 | 0.436 | 0.738 | 7.833 | 18.90 | 0.428 | 1.410 | 739 | 1779 |
+| fs_1v08_m40c | 1.189 | 0.623 | 0.008 | 0.477 | 0.486 | 6.942 | 18.91 | 0.391 | 2.748 | 535 | 1914 |
 
-Times in ns. The chosen SE setting is 3 (spice/ses.sp) at every corner.
+Times in ns. The chosen SE setting is 1 (spice/ses.sp) at every corner. i_read is the mean
+current over the wordline-to-SE window, so it is larger at the earlier setting 1 than it was at
+setting 3 (6.3 uA at tt, commit 767d47c).
 
 What the figures say:
-- The model's access is 4-6.5 % short of the transistors' at every corner, always on the same
-  side. Two parts: SE comes earlier in the model (ss: t_wldum + t_se0 + 3 t_step = 3.26 ns
-  against 3.38 ns in the macro and 3.43 ns in the column deck) because the sed deck drives IN
-  with a kit buffer's sharp edge where the macro's WLDUM is a driver on a loaded dummy line; and
-  the sense amp resolves faster in the sa deck (ss 0.55 ns) than in the macro (Q - SE 0.65 ns),
-  whose SE edge is the slower one of a line with 16 amps on it.
-- The split at SE clears the offset bound by 250-500 mV at every corner; fs (fast nMOS, slow
+- The model's access is 6-10 % short of the transistors' at every corner, always on the same
+  side, and the most at fs (10.0 %, limit 15 %). Two parts: SE comes earlier in the model,
+  because the sed deck drives IN with a kit buffer's sharp edge where the macro's WLDUM is a
+  driver on a loaded dummy line; and the sense amp resolves faster in the sa deck than in the
+  macro, whose SE edge is the slower one of a line with 16 amps on it. At setting 1 SE comes one
+  step after the delay line's setting-0 delay, so these fixed parts weigh more against the
+  shorter access than at setting 3 (4-6.5 % there).
+- The split at SE clears the offset bound by 190-410 mV at every corner; fs (fast nMOS, slow
   pMOS, -40 C: the pMOS read path is weakest) has the least split.
-- Writes take 0.85-3.0 ns of a wordline pulse of 9.3-9.7 ns (10 ns + t_wloff - t_wl).
-- The model's supply current over the March (half reads, half writes) is 64-75 uA; the
-  checkerboard bench, also half reads and half writes, gave 70.07 uA at tt on transistors (the
-  clean-clone sign-off run of commit a68e7e7; README). No row judges the model's figure.
-- Bench time: in the runs of the table the transistors' read of the whole macro was 250-300 s
-  of each run (the column deck 48-70 s, the sed and sa decks about 10 s each, Icarus under 1 s),
-  on the shared machine with other runs beside it. With the read deck on KLU (commit f29676e)
-  tt_1v20_27c and ss_1v08_125c gave the same figures to the last printed digit in 256 s and
-  252 s (read deck 195 s and 192 s, column 44 s; signoff sim, 2026-12-24): still over the
-  plan's 3 minutes a corner, by the macro's own read.
+- Writes take 0.7-2.7 ns of a wordline pulse of 9.3-9.7 ns (10 ns + t_wloff - t_wl).
+- The model's supply current over the March (half reads, half writes) is 58-67 uA; the
+  checkerboard bench gave 63.48 uA at tt on transistors in the same run. No row judges the
+  model's figure.
+- Bench time: 265-314 s a corner in that run, most of it the transistors' read of the whole
+  macro (on KLU), over the plan's 3 minutes a corner.
 
 ![model against transistors](model.png)
 
 `docs/model.png` is written by `python3 model/plot_model.py docs/model.png
-build/signoff/model_*/spec/model/*/command.log` from the five runs above.
+build/signoff/sram/spec/model/*/command.log` from the five runs above (the run folders of the
+clean-clone sign-off run of commit 62b8512).
 
 ## Planted fault
 
 `tests/faults/sa_pair_length.patch` ([[fault]] with fails = "spec:model_march"): the sense
 amp's BLN-side input device XM2 typed 2.0 um long where XM1 is 0.2 um. The sa deck's bisection
-finds the trip points at -524.3 / -527.6 mV, the offset bound becomes 693.2 mV against a split at
-SE of 490 mV, every read of the model is unknown, and the sense amp does not turn Q over at the
-column's split (t_sa 1000 ns): at ss_1v08_125c march_errors = 3840, model_march fails (signoff
-sim on a patched copy of commit e72883f, 2026-12-24; model_access fails too, 22003 %, as no read
-of the model turns Q and its access is then its equation's 1003 ns; the same with commit
-7dc8171). Without
-the patch the same corner gives march_errors = 0 (the table above). At ff_1v32_m40c, the corner
-with the largest split, the patched copy of commit 82b9280 gives trip points at the search's
-edge, -599.9 mV (x_trip_clipped = 1: the trip lies beyond), so the bound is taken at the full
-supply plus 4 sigma, 1485.6 mV, against a split of 661.7 mV: march_errors = 3840 (signoff sim,
-2026-12-24; with commit fe548d5, before the edge was handled so, the bound was 765.5 mV and
-march_errors 3840 as well). The same commit without the patch at ff: march_errors = 0,
-t_access_err_pct 4.23 %, bound 166.1 mV, 276 s. tt, sf and fs were not run with the patch by hand; signoff reruns the row at every
-corner.
+then finds trip points hundreds of mV off centre, the offset bound rises above the split at SE,
+and every read of the model is unknown. With SES = 1 the transistors' own read of 0 does not turn
+Q15 either. At tt_1v20_27c (signoff sim on a patched copy of commit 9bafec9, 2026-12-24): offset
+bound 752.6 mV against a split of 482.2 mV, march_errors = 3840, model_march fails; the
+transistors' access printed as 1000 ns and the model's as its equation's 1000.9 ns, so the access
+error came out at 0.09 % and model_access passed on two reads that never happened. Since commit
+19d9a53 a transistor read that never turns Q gives 100 % (unit test
+test_no_transistor_read_is_no_agreement; the patched run was not repeated). Without the patch the
+same corner gives 0 errors and 7.02 %.
+In the clean-clone run of commit 62b8512 the bench stopped at the failed measure at three of the
+five corners, and signoff found no row of the fault that went from pass to fail (a failed fault
+check); the no-read rule above is the fix. With SES = 3 and P1/P3 8.0 um the transistors still
+read and the fault gave march_errors 3840 at ss and ff (commits e72883f and 82b9280).
