@@ -427,3 +427,26 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
 - **Failed:** the co-simulation ran 3.5 times slower than the same analog deck. **Cause:** ngspice
   lowers the truncation-error tolerance trtol from 7 to 1 once a deck holds XSPICE devices.
   **Fix:** the run folder's .spiceinit sets xtrtol=7, the benches' trtol.
+
+## The hold-SNM bench's first point on the wrong branch (benches/hsnm.sp)
+- **Failed:** in the clean-clone run of commit 62b8512 the stretch row hold_0v9 was not measured:
+  at ff, 0.9 V, 125 C, sample 38, the sweep of QN down from VDD in state 0 started with Q high
+  (Q 0.87 V, S0 0.005 V, S1 0.87 V) and rhbd.snm stopped on it, as it must.
+- **Cause:** the first point of each forced sweep was solved from a .nodeset of the rails; with QN
+  held at VDD the cell has a second solution with Q high, and the solver took it, although a
+  transient from state 0 with the same forcing held Q at 0.20 V. An op of the free cell from the
+  same .nodeset, tried first, landed between the states (Q = QN = 0.69 V) in sample 13.
+- **Fix:** before each sweep a 50 ns transient of the free cell from the rails (.ic, uic) finds the
+  held state, and its node voltages are the sweep's .nodeset. hsnm, 50 samples (signoff sim,
+  2026-12-24): ff 0.9 V 125 C worst 216.77 mV, every sample measured; ff 1.08 V 125 C 244.06 mV;
+  ss 1.08 V -40 C 347.26 mV.
+
+## The model bench stopped on the planted sense-amp fault (python/rhbd/model_bench.py)
+- **Failed:** in the clean-clone run of commit 62b8512 the fault check of sa_pair_length failed:
+  at three corners the bench exited at the failed measure of Q15's fall (the faulted sense amp
+  never turned Q), so no row went from pass to fail.
+- **Cause:** with SES = 1 the split at SE is smaller than at setting 3, and the transistors' read
+  with the faulted amp no longer turns Q; the bench took a missing crossing for a broken run.
+- **Fix:** a timed read whose Q has not turned the asked way by the end of its access phase is
+  printed as no read (1000 ns) and the access error as 100 %, and the bench goes on to the
+  model's March (march_errors 3840 on the patched copy at tt, signoff sim, 2026-12-24).
