@@ -9,7 +9,7 @@ the first cut (V1-V4), the test or run that covers it, and its state. Figures ar
 | R2 | the column bench's wordlines carried one cell | `spice/column16.sp`: a wlload on every WLN (15 cells' access gates, 0.45/0.13 as the cell's, and 15 cells of the drawn tile's extracted wordline, 1.10 fF each), the critical cell at the far end; the lines PREN, WACT, SE carry the other 15 columns' gates as lumps and the drawn pitch's wire; benches/wrmm.sp prints wl_edge_ns | covered. wrmm wl_edge_ns 0.23-0.24 ns (ss 1.08 V -40 C) and 0.26-0.27 ns (ss 125 C), 3 samples each (signoff sim, 2026-12-24, commit 5ceac9c); the decoder's own bench (decctrl, full row load) gives 0.24 ns at ss -40 C, same run |
 | R3 | strike recovery judged by levels | benches/strike.sp: flipped = the sign of Q-QN or S1-S0 after the strike (at strike + 5 ns and at the end of its phase) differs from its sign just before; excursion_mv against an unstruck twin; the 6T cells (flips_6t) are the flipped case in the same run | covered |
 | R4 | strikes from .ic hide the real weak 0 | benches/strike.sp: three starts, each printed (flips_ic, flips_written, flips_after_read): from .ic; written through the access path by the real row decoder (assisted writes) and struck 20 ns after the last wordline closes; struck 0.5 ns after the row's read wordline has closed; `unwritten` counts cells that did not hold their data before the strike; the tile alone: benches/tilestrike.sp (signoff/tile.toml) | covered: every start recovers at the five corners on the extracted tile (flips 0, unwritten 0); at ss 1.08 V -40 C (project rows strike_*_cold) unwritten 2, flips_written 2, flips_after_read 4 (clean-clone sign-off run of commit a68e7e7, 2026-12-24; signoff/pending); tile_strike 0 at the five corners (same run) |
-| R5 | butterfly from two sweeps | benches/hsnm.sp: four DC sweeps of one cell in one session, each from a .nodeset of its lobe's state; python/rhbd/snm.py checks each sweep's first point; tests/test_snm.py: hysteretic pair whose answer changes if a branch is swapped, wrong-state starts fail | covered; hold_snm met, worst 213.56 mV over 200 samples (ff, 125 C, 1.08 V; 306.45 mV with the first cut, the wide P1/P3 cost it), best 374.18 mV (ss -40 C); hold_0v9 worst 189.43 mV (clean-clone sign-off run of commit a68e7e7, 2026-12-24) |
+| R5 | butterfly from two sweeps | benches/hsnm.sp: four DC sweeps of one cell in one session, each from a .nodeset of its lobe's held state, found by a 50 ns transient of the free cell from the rails; python/rhbd/snm.py checks each sweep's first point; tests/test_snm.py: hysteretic pair whose answer changes if a branch is swapped, wrong-state starts fail | covered; hold_snm met in the clean-clone run of commit 62b8512 (2026-12-24), worst 244.06 mV (ff, 125 C, 1.08 V), best 379.11 mV; in that run hold_0v9 was not measured in 1 of 200 runs (a sweep's first point on the other branch; docs/failures.md), fixed in the bench: 50 samples at ff 0.9 V 125 C worst 216.77 mV, every sample measured (signoff sim, 2026-12-24) |
 | R6 | critical charge that never brackets | python/rhbd/qcrit.py returns (bound, bracketed = 0) when the upper bound does not flip and fails on a crashed or undecided step, in a bounded number of steps; tests/test_qcrit.py; the qcrit command bench (python/rhbd/qcrit_bench.py: one ngspice session per struck node, alterparam and reset, cells written through their access path, the strike bench's judge) prints qcrit.*_bracketed beside each figure; tests/test_qcrit_bench.py with a stand-in simulator | covered. 12T: no node flips at the 200 fC bound at any of the five corners nor at ss 1.08 V -40 C (bracketed 0: '> 200 fC'); 6T 10.16 fC (tt), 7.03 (ss 125 C, sf), 14.06 (ff), 10.16 (fs), 8.59 (ss -40 C), bracketed 1 (signoff sim, 2026-12-24, commit b337204; docs/crossings.md) |
 | R7 | the write cannot flip S0/S1 at 1.08 V cold | write assist in rowdec (VNEG bootstrap on a kit MIM capacitor, selected WLN about 0.12 V below VSS in writes); wrmm at ss both temperature ends (50 samples); the unassisted margin kept as the stretch row write_unassisted (benches/wrua.sp) | covered: mismatch_write_read fails 0 of 50 at ss 1.08 V -40 C (write 5.09-7.82 ns of the 10 ns pulse) and 125 C (2.61-2.86 ns) (clean-clone sign-off run of commit a68e7e7, 2026-12-24); unassisted lowest V(Q) 0.555 V at ss -40 C (the S pair does not flip), 0.393 V at ss 125 C, 0.525 / 0.356 V at fs -40 / 125 C (signoff sim, 2026-12-24, commit 699e857; docs/failures.md) |
 | R8 | the current budget did not add up | benches/checkerboard.sp prints i_vdda_ua (array) and i_vdd_ua (periphery) apart; read wordline closed once SE fires (ctrl) | **missed**: at tt 70.07 uA (VDDA 12.88, VDD 57.19) against 60 (clean-clone sign-off run of commit a68e7e7, 2026-12-24; 51.59 uA with the first cut); where it grew in docs/failures.md; signoff/pending. Other corners (no limit): ss 125 C 64.23, ff 77.52, sf 75.95, fs 70.64 uA (same run; fs no longer stands out, V2). The periphery's break-down by block is in the block benches (sa, sedelay, decctrl), not yet in a datasheet |
