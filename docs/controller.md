@@ -156,7 +156,14 @@ controller's fail and busy, and `make cosim` writes runs/cosim/tt_1v20_27c-W<N>.
 trtol to 1 once a deck holds XSPICE devices (3.5 times the run time here); the deck sets it back
 to 7, the benches' value.
 
-Run of 2026-12-24 with the controller that compared two edges after a read (simulated sources
+Run of 2026-12-24 with the controller as it is now, comparing one edge after a read (simulated
+sources as of commit 47e54b6, the P1/P3 4.0 um cell, SES = 1; default 4 words; ngspice 72 min on
+one core at low priority beside a whole sign-off run; runs/cosim/tt_1v20_27c-W4.md): all 24
+operations in March C- order at the pins, the 4 reads right at the end of their cycles, just
+before the compare edge (0 wrong bits of 64), fail low and busy high throughout. Average currents
+over the 545 ns: VDDA 14.26 uA, VDD 49.63 uA (reset and idle cycles included).
+
+The earlier run, with the controller that compared two edges after a read (simulated sources
 as of commit b74a439, the P1/P3 8.0 um cell; default 4 words, 24 operations, 27 cycles of 20 ns,
 24 min on one core): all 24 operations in March C- order at the pins, the 4 reads right at both
 samples then taken (end of the read's cycle and 39 ns after its edge; 0 wrong bits of 128), fail
