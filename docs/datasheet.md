@@ -154,22 +154,23 @@ real row decoder and write drivers), at tt and ss: 20 ns after the write wordlin
 unstruck twin in the next column. A cell counts as flipped when the sign of Q - QN or of S1 - S0
 differs from before the strike at strike + 5 ns or at the end of the phase. The same runs
 (`signoff sim signoff/sram.toml strike --corner tt_1v20_27c` and `--corner ss_1v08_125c`,
-2026-12-24, circuits and benches of commit 4e99937, tiles extracted): no flip of any strike from
-any start (unwritten 0), the 6T cells flip 2 of 2, largest excursion against the twin 2139 mV (tt)
-and 1924 mV (ss). Each run also holds the project's cold rows at -40 C: at tt -40 C no flip; at ss
-1.08 V -40 C two cells are not written by the assisted write (unwritten 2) and flips_s0 1,
-flips_s1 1, flips_s0s1 4 (the rows strike_*_cold, open on signoff/pending).
+2026-12-24, circuits and benches of commit 4ca3e8e, tiles extracted): no flip of any strike from
+any start (unwritten 0), the 6T cells flip 2 of 2, largest excursion against the twin 2161 mV (tt)
+and 1932 mV (ss). Each run also holds the project's cold rows at -40 C: at tt -40 C no flip; at ss
+1.08 V -40 C one cell is not written by the assisted write (unwritten 1) and flips_s0 1,
+flips_s1 2, flips_s0s1 4, of which 3 after a write and 4 after a read (the rows
+strike_*_cold, open on signoff/pending).
 
 At ss, 1.08 V, -40 C, a crossing outside the five corners, the extracted tile does not recover in
 time (the rows strike_s0_cold, strike_s1_cold and strike_s0s1_cold, open on signoff/pending):
 
 ![strike on S0 at ss -40 C](img/strike_s0_cold.png)
 
-Here (same run as the ss panels above, its cold rows' run) the written 1 is still weak 20 ns after
-the write: Q about 0.70 V and QN about 0.53 V before the strike, in the struck cell and its twin
-alike. After the write S1 - S0 is back to its sign before strike + 5 ns; after a read S0 is still
-above S1 at strike + 5 ns, so the strike counts as a flip, although the pair comes back about 2 ns
-later.
+Here (same run as the ss panels above, its cold rows' run) the written 1's QN is a weak 0 of
+about 0.5 V before the strike, in the struck cell and its twin alike. After the write S0 falls
+back below S1 about 4.5 ns after the strike, just before the judge at strike + 5 ns; after a read
+S0 is still about 0.8 V above S1 at strike + 5 ns and the pair has not come back by the end of the
+plot, so the strike counts as a flip.
 
 ### Critical charge
 
@@ -179,7 +180,7 @@ Critical charge by bisection, the lower of both stored values, each cell written
 access path first. No node of the 12T cell flips up to the search's 200 fC bound at any corner
 (printed as bracketed = 0: "> 200 fC"); the plain 6T cell on the same bench flips at 7.0 fC (ss,
 sf), 10.2 fC (tt, fs) and 14.1 fC (ff) (`signoff sim signoff/sram.toml qcrit` at the five corners,
-nominal, 2026-12-24, circuits and benches of commit 4e99937).
+nominal, 2026-12-24, circuits and benches of commit ea3451e).
 
 ### Read access against the sense-enable setting
 
