@@ -22,9 +22,11 @@ def block(table, commit, date, verdict):
         raise SystemExit(f"readme_table: {len(lines)} lines, not a signoff spec table")
     head = (f"Run: `signoff run signoff/sram.toml` (configuration sram, kind models; corners "
             f"{CORNERS}; 50 fixed-seed mismatch samples where a row asks), commit {commit}, "
-            f"{date}; verdict {verdict}. Source of every figure: transistors; the 2x4 tiles from "
-            f"their drawn layout, extracted with its capacitance, every other block from its "
-            f"schematic; no figure comes from a model.")
+            f"{date}; verdict {verdict}. Sources: the circuit rows simulate transistors, the 2x4 "
+            f"tiles from their drawn layout extracted with its capacitance and every other block "
+            f"from its schematic; the model's rows compare the real-number model with those "
+            f"transistors; the controller's rows come from its RTL and routed netlist, the "
+            f"spacing rows from the drawn GDS (docs/datasheet.md names the source of each row).")
     return "\n".join([BEGIN, "", head, ""] + lines + ["", END])
 
 
