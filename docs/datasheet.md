@@ -57,7 +57,7 @@ Q         ========== previous read =========X====== this read ======
 - Read at each corner, row 15 column 15: the transistors' read in the model bench (the whole
   macro as the read bench builds it, the 2x4 tiles extracted; WLN15 50 % to Q15 50 %, reading 1
   after 0 and 0 after 1), and the split at SE in the same corner's column deck (column16, the
-  model's parameter run); clean-clone sign-off run of commit 62b8512, 2026-12-24, nominal, SES = 1:
+  model's parameter run); clean-clone sign-off runs of commits 62b8512 and 90a8c46 (the same figures), 2026-12-24, nominal, SES = 1:
 
   | corner | access, worse of 0 and 1 (ns) | reading 1 / 0 (ns) | SE after WLN (ns) | split at SE (mV) |
   |---|---|---|---|---|
@@ -141,8 +141,8 @@ once SE has fired, so the bitline swing stops near 0.6 V. The cell's Q in the wr
 
 Butterfly across Q and QN with S0 and S1 free: each lobe from the two sweeps that start in its
 state (the curves are hysteretic), with its largest square, nominal. Over 50 fixed-seed mismatch
-samples the worst hold SNM is 213.56 mV (ff, 1.08 V, 125 C) against the 150 mV limit, and 189.43 mV
-at 0.9 V (clean-clone sign-off run of commit a68e7e7, 2026-12-24).
+samples the worst hold SNM is 244.06 mV (ff, 1.08 V, 125 C) against the 150 mV limit, and 216.77 mV
+at 0.9 V (ff, 125 C) (clean-clone sign-off run of commit 90a8c46, 2026-12-24).
 
 ### A strike on S0 and its recovery
 
@@ -198,7 +198,7 @@ earlier settings, where the split at SE is smaller. Setting 1 is used at every c
 2 rows x 4 columns of cells under the kit's ordinary logic rules; cell pitch 9.53 um x 5.175 um
 (49.32 um2), tile 38.12 um x 10.35 um, P1 and P3 drawn as four 1 um fingers in one strip. DRC
 clean and LVS match, 96 devices (`signoff run signoff/tile.toml` in the clean-clone run of commit
-62b8512, 2026-12-24); QN's and Q's drains are 1.55 um from S0's and S1's (spacing bench, same
+90a8c46, 2026-12-24); QN's and Q's drains are 1.55 um from S0's and S1's (spacing bench, same
 run). Extracted wire a cell: Q 4.0 fF, QN 4.3 fF, S0 3.2 fF, S1 3.5 fF; bitlines 0.66 fF (BL)
 and 0.77 fF (BLN), wordline 1.10 fF.
 
@@ -337,7 +337,7 @@ runs the full 256-bit March C- (three backgrounds) on it.
 | fs_1v08_m40c | 1.514 | 1.363 | 10.0 | 357 | 0 |
 
 Clean-clone sign-off run of commit 62b8512, 2026-12-24 (rows model_access, at most 15 %, and
-model_march, 0). That run's model took its inputs at CLK's rise and accessed one cycle later than
+model_march, 0); the run of commit 90a8c46 gave the same figures (figure table). That run's model took its inputs at CLK's rise and accessed one cycle later than
 the macro; the access figures above do not depend on it, and the model bench at ss_1v08_125c with
 the model as it is now gave the same 7.56 % and 0 errors (signoff sim, 2026-12-24). The model is
 optimistic by 6-10 %: its sense amp resolves from the split at SE alone. The planted fault
@@ -364,8 +364,9 @@ a die of 128.8 um x 128.8 um. Runs of 2026-12-24 with the controller as it is no
 sources of commit 47e54b6): self-checking logic bench around the model, 12 cases (fault-free and
 stuck-at, transition and coupling faults), failures 0; outputs unknown after reset 0 (RTL and
 routed netlist); setup slack 0.149 ns (slow), hold slack 0.180 ns (fast); detailed-router and
-antenna violations 0. The figure table above holds the same rows from the clean-clone run of
-commit 62b8512, whose controller compared two edges after a read (setup 0.312 ns, hold 0.162 ns).
+antenna violations 0; the figure table above holds the same figures from the clean-clone run of
+commit 90a8c46. The controller before, which compared two edges after a read, had setup 0.312 ns
+and hold 0.162 ns (clean-clone run of commit 62b8512).
 A co-simulation of the transistor macro with the controller (`make cosim`, ngspice d_cosim with
 Icarus, tt) and the controller against the macro's pin timing over the whole March C- (`make
 cosim-timing`) are in docs/controller.md.

@@ -135,8 +135,9 @@ same corner, simulated in the bench, then the model's March C- in Icarus.
 Model bench at the five corners in the clean-clone sign-off run of commit 62b8512 (2026-12-24;
 schematic blocks and the drawn tile extracted; SES = 1). Transistors = the macro's read access
 simulated in the bench. That run's model took A, WE and D at CLK's rise; taking them at CLK's
-fall, as now, moves no figure below (model bench at ss_1v08_125c and tt_1v20_27c with the model
-as it is now, signoff sim, 2026-12-24: 7.56 % and 7.02 %, 0 errors).
+fall, as now, moves no access or March figure below and the model's supply current by under
+0.1 uA (the clean-clone run of commit 90a8c46, the model as it is now: the same access figures,
+tt 61.94 uA, fs 61.29 uA).
 
 | corner | transistors, ns | model, ns | t_access_err_pct | march_errors | split at SE, mV | os_bound, mV | model supply, uA | bench time |
 |---|---|---|---|---|---|---|---|---|
