@@ -34,53 +34,57 @@ hand-written SPICE subcircuit in `spice/`, with the reason for each size beside 
 
 ## Results
 
-The table is written from signoff's `spec/table.md` of the run named in its first line. Every figure
-comes from transistors: the 2x4 tiles (the array's critical row and column, and the strike
-benches' tiles) are simulated from their drawn layout, extracted with its capacitance; every
-other block, and the rows marked "schematic", from the schematics. signoff's status words every
-row of this configuration "on the schematic", since it is of kind models and only the tile is
-drawn. No figure comes from a model yet. The drawn tile's own configuration (DRC, LVS, extraction,
-tile_strike) is below.
+The table is written from signoff's `spec/table.md` of the run named in its first line. The
+circuit rows come from transistors: the 2x4 tiles (the array's critical row and column, and the
+strike benches' tiles) are simulated from their drawn layout, extracted with its capacitance;
+every other block, and the rows marked "schematic", from the schematics. The two model rows
+compare the real-number model (docs/model.md) with those transistors; the controller's rows come
+from its RTL and routed netlist (docs/controller.md), the spacing rows from the drawn GDS.
+signoff's status words every simulated row "on the schematic", since the configuration is of kind
+models and only the tile is drawn. Rows missed are on signoff/pending with their best figures and
+attempts (docs/failures.md). docs/datasheet.md has the same table with each row's source. The
+drawn tile's own configuration (DRC, LVS, extraction, tile_strike) is below.
 
 <!-- results: written by scripts/readme_table.py from a signoff run; do not edit -->
 
-Run: `signoff run signoff/sram.toml` (configuration sram, kind models; corners tt_1v20_27c, ss_1v08_125c, ff_1v32_m40c, sf_1v08_125c, fs_1v08_m40c; 50 fixed-seed mismatch samples where a row asks), commit a68e7e7, run of 2026-12-24 (.ci/run on a clean clone, 05:51-07:26 UTC, 93 min on 8 cores); verdict SIGNOFF FAIL: supply_current missed at tt (70.07 uA against 60) before it was on signoff/pending, and the planted fault P7 on S1 not caught (the strike bench simulated the drawn tile, drawn from the right cell); both are handled after this run (signoff/pending, tests/faults/p7_gate_s1.patch). Source of every figure: transistors; the 2x4 tiles from their drawn layout, extracted with its capacitance, every other block from its schematic; no figure comes from a model.
+Run: `signoff run signoff/sram.toml` (configuration sram, kind models; corners tt_1v20_27c, ss_1v08_125c, ff_1v32_m40c, sf_1v08_125c, fs_1v08_m40c; 50 fixed-seed mismatch samples where a row asks), commit 90a8c46, 2026-12-24 (.ci/run on a clean clone, 18:06-19:35 UTC, 89 min on 8 cores beside other runs); verdict SIGNOFF OPEN (open: spec, the rows on signoff/pending; faults 4 of 4 caught). Sources: the circuit rows simulate transistors, the 2x4 tiles from their drawn layout extracted with its capacitance and every other block from its schematic; the model's rows compare the real-number model with those transistors; the controller's rows come from its RTL and routed netlist, the spacing rows from the drawn GDS (docs/datasheet.md names the source of each row).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | checkerboard and inverse, every word, 50 MHz, typical (transistors) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic |
 | checkerboard and inverse written and read, 50 MHz, every corner (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic |
-| read access, wordline edge to valid latch output (transistors, extracted tile) | at most 8 | 4.0219 | ns | ss_1v08_125c | 4.0219 | 4.0219 | met on the schematic |
-| read access, stretch (transistors, extracted tile) | at most 5 | 4.0219 | ns | ss_1v08_125c | 4.0219 | 4.0219 | met on the schematic (stretch) |
+| read access, wordline edge to valid latch output (transistors, extracted tile) | at most 8 | 2.2058 | ns | ss_1v08_125c | 2.2058 | 2.2058 | met on the schematic |
+| read access, stretch (transistors, extracted tile) | at most 5 | 2.2058 | ns | ss_1v08_125c | 2.2058 | 2.2058 | met on the schematic (stretch) |
 | 70 fC on QN, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic |
 | 70 fC on S0, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic |
 | 70 fC on S1, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic |
 | simultaneous 50 fC on S0 and S1, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic |
 | a plain 6T cell on the same bench flips at the same 70 fC pulse, both stored values (transistors) | at least 2 | 2 |  | tt_1v20_27c | 2 | 2 | met on the schematic |
-| hold SNM, butterfly across Q and QN with S0 and S1 free, every sample (schematic) | at least 150 | 213.56 | mV | ff_1v32_m40c temp=125 vdd=1.08 sample 47 | 213.56 | 374.18 | met on the schematic |
+| hold SNM, butterfly across Q and QN with S0 and S1 free, every sample (schematic) | at least 150 | 244.06 | mV | ff_1v32_m40c temp=125 vdd=1.08 sample 47 | 244.06 | 379.11 | met on the schematic |
 | writes within a 10 ns wordline pulse and reads at the chosen sense-enable setting, every sample (schematic) | at most 0 | 0 |  | ss_1v08_125c temp=-40 vdd=1.08 sample 1 | 0 | 0 | met on the schematic |
-| hold retained at 0.9 V: signed hold SNM above zero in every sample, stretch (schematic) | at least 0 | 189.43 | mV | ff_1v32_m40c temp=125 vdd=0.9 sample 9 | 189.43 | 319.65 | met on the schematic (stretch) |
-| average supply current over the checkerboard pattern at 50 MHz (transistors) | at most 60 | 70.074 | uA | tt_1v20_27c | 70.074 | 70.074 | missed on the schematic |
-| standby current of the whole macro, clock stopped, reported at fast, 1.32 V, 125 C (transistors) | no limit | 42.296 | uA | ff_1v32_m40c temp=125 vdd=1.32 | 42.296 | 42.296 | measured on the schematic (stretch) |
+| hold retained at 0.9 V: signed hold SNM above zero in every sample, stretch (schematic) | at least 0 | 216.77 | mV | ff_1v32_m40c temp=125 vdd=0.9 sample 47 | 216.77 | 331.39 | met on the schematic (stretch) |
+| average supply current over the checkerboard pattern at 50 MHz (transistors) | at most 60 | 63.48 | uA | tt_1v20_27c | 63.48 | 63.48 | missed on the schematic |
+| standby current of the whole macro, clock stopped, reported at fast, 1.32 V, 125 C (transistors) | no limit | 26.601 | uA | ff_1v32_m40c temp=125 vdd=1.32 | 26.601 | 26.601 | measured on the schematic (stretch) |
 | failure probability: samples in which any strike of the set flipped a cell, over samples (transistors) | no limit | 0 |  | ss_1v08_125c, mean of 50 samples | 0 | 0 | measured on the schematic (stretch) |
 | critical charge of QN (state 1) and Q (state 0), the lower, by bisection (transistors) | no limit | 200 | fC | tt_1v20_27c | 200 | 200 | measured on the schematic (stretch) |
 | critical charge of S0, the lower of both stored values (transistors) | no limit | 200 | fC | tt_1v20_27c | 200 | 200 | measured on the schematic (stretch) |
 | critical charge of S1, the lower of both stored values (transistors) | no limit | 200 | fC | tt_1v20_27c | 200 | 200 | measured on the schematic (stretch) |
 | critical charge on each of S0 and S1 struck together (transistors) | no limit | 200 | fC | tt_1v20_27c | 200 | 200 | measured on the schematic (stretch) |
 | critical charge of the plain 6T cell (transistors) | no limit | 10.156 | fC | tt_1v20_27c | 7.0312 | 14.062 | measured on the schematic (stretch) |
-| model's read access time within 15 % of the transistors' at the same corner (model) | at most 15 |  | % |  |  |  | not measured |
-| full 256-bit March C- on the model with this corner's block parameters (model) | at most 0 |  |  |  |  |  | not measured |
+| model's read access time within 15 % of the transistors' at the same corner (model) | at most 15 | 10.008 | % | fs_1v08_m40c | 5.7579 | 10.008 | met on the schematic |
+| full 256-bit March C- on the model with this corner's block parameters (model) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic |
 | QN's drains to S0's and S1's drains, least distance in any cell of the tile (layout) | at least 1.5 | 1.55 | um | tt_1v20_27c | 1.55 | 1.55 | met |
-| self-checking bench of the March C- controller around the model (RTL) | at most 0 |  |  |  |  |  | not measured |
-| outputs unknown after reset, Icarus (RTL and routed netlist) | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack of the routed controller, slow and fast, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed controller, slow and fast, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| detailed-router and antenna violations of the routed controller | at most 0 |  |  |  |  |  | not measured |
+| self-checking bench of the March C- controller around the model (RTL) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic |
+| outputs unknown after reset, Icarus (RTL and routed netlist) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met |
+| worst setup slack of the routed controller, slow and fast, 5 % derate | at least 0 | 0.1487 | ns | tt_1v20_27c | 0.1487 | 0.1487 | met |
+| worst hold slack of the routed controller, slow and fast, 5 % derate | at least 0 | 0.1797 | ns | tt_1v20_27c | 0.1797 | 0.1797 | met |
+| detailed-router and antenna violations of the routed controller | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met |
+| supply current, the mean of write cycles and read cycles, all supplies (the bench also prints each block class's write and read averages: the datasheet's supply current by block) | no limit | 61.613 | uA | tt_1v20_27c | 61.613 | 61.613 | measured on the schematic (stretch) |
 | Q's drains to S0's and S1's drains, least distance in any cell of the tile (layout) | at least 1.5 | 1.55 | um | tt_1v20_27c | 1.55 | 1.55 | met |
-| greatest voltage across any two terminals of the wordline-driver, assist and access devices during writes, 1.32 V (schematic) | at most 1.5 | 1.4613 | V | ss_1v08_125c temp=-40 vdd=1.32 | 1.4545 | 1.4613 | met on the schematic |
-| unassisted write: lowest V(Q) in a 10 ns wordline pulse at VSS, one cell (schematic; wrua also prints s_flipped) | no limit | 0.55523 | V | ss_1v08_125c temp=-40 | 0.35653 | 0.55523 | measured on the schematic (stretch) |
+| greatest voltage across any two terminals of the wordline-driver, assist and access devices during writes, 1.32 V (schematic) | at most 1.5 | 1.4616 | V | ss_1v08_125c temp=-40 vdd=1.32 | 1.4544 | 1.4616 | met on the schematic |
+| unassisted write: lowest V(Q) in a 10 ns wordline pulse at VSS, one cell (schematic; wrua also prints s_flipped) | no limit | 0.53694 | V | ss_1v08_125c temp=-40 | 0.33085 | 0.53694 | measured on the schematic (stretch) |
 | 70 fC on S0, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 1 |  | ss_1v08_125c temp=-40 | 1 | 1 | missed on the schematic |
-| 70 fC on S1, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 1 |  | ss_1v08_125c temp=-40 | 1 | 1 | missed on the schematic |
+| 70 fC on S1, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 2 |  | ss_1v08_125c temp=-40 | 2 | 2 | missed on the schematic |
 | simultaneous 50 fC on S0 and S1, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 4 |  | ss_1v08_125c temp=-40 | 4 | 4 | missed on the schematic |
 | row decoder and control: write cycles with a read's SE or WLDUM and read cycles with WACT, ss 1.08 V -40 C (transistors) | at most 0 | 0 |  | ss_1v08_125c temp=-40 | 0 | 0 | met on the schematic |
 

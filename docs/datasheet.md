@@ -82,43 +82,44 @@ drawn. Each plot below names the commit of the circuits it shows.
 
 <!-- figures: written by scripts/datasheet.py from a signoff run; do not edit -->
 
-Run: `signoff run signoff/sram.toml` (configuration sram, kind models; the five corners; fixed-seed mismatch samples where a row asks), commit a68e7e7, 2026-12-24; verdict SIGNOFF FAIL (supply_current missed at tt before it was on signoff/pending; the planted fault P7 on S1 not caught, handled after the run). The table as recorded in the README from the clean-clone .ci/run of that commit (05:51-07:26 UTC); its report.json is not kept, so the verdict is given in the words recorded there.
+Run: `signoff run signoff/sram.toml` (configuration sram, kind models; the five corners; fixed-seed mismatch samples where a row asks), commit 90a8c46, 2026-12-24; verdict SIGNOFF OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
 | checkerboard and inverse, every word, 50 MHz, typical (transistors) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
 | checkerboard and inverse written and read, 50 MHz, every corner (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
-| read access, wordline edge to valid latch output (transistors, extracted tile) | at most 8 | 4.0219 | ns | ss_1v08_125c | 4.0219 | 4.0219 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
-| read access, stretch (transistors, extracted tile) | at most 5 | 4.0219 | ns | ss_1v08_125c | 4.0219 | 4.0219 | met on the schematic (stretch) | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| read access, wordline edge to valid latch output (transistors, extracted tile) | at most 8 | 2.2058 | ns | ss_1v08_125c | 2.2058 | 2.2058 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| read access, stretch (transistors, extracted tile) | at most 5 | 2.2058 | ns | ss_1v08_125c | 2.2058 | 2.2058 | met on the schematic (stretch) | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
 | 70 fC on QN, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
 | 70 fC on S0, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
 | 70 fC on S1, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
 | simultaneous 50 fC on S0 and S1, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
 | a plain 6T cell on the same bench flips at the same 70 fC pulse, both stored values (transistors) | at least 2 | 2 |  | tt_1v20_27c | 2 | 2 | met on the schematic | schematic (the 6T reference cells of the strike bench) |
-| hold SNM, butterfly across Q and QN with S0 and S1 free, every sample (schematic) | at least 150 | 213.56 | mV | ff_1v32_m40c temp=125 vdd=1.08 sample 47 | 213.56 | 374.18 | met on the schematic | schematic |
+| hold SNM, butterfly across Q and QN with S0 and S1 free, every sample (schematic) | at least 150 | 244.06 | mV | ff_1v32_m40c temp=125 vdd=1.08 sample 47 | 244.06 | 379.11 | met on the schematic | schematic |
 | writes within a 10 ns wordline pulse and reads at the chosen sense-enable setting, every sample (schematic) | at most 0 | 0 |  | ss_1v08_125c temp=-40 vdd=1.08 sample 1 | 0 | 0 | met on the schematic | schematic |
-| hold retained at 0.9 V: signed hold SNM above zero in every sample, stretch (schematic) | at least 0 | 189.43 | mV | ff_1v32_m40c temp=125 vdd=0.9 sample 9 | 189.43 | 319.65 | met on the schematic (stretch) | schematic |
-| average supply current over the checkerboard pattern at 50 MHz (transistors) | at most 60 | 70.074 | uA | tt_1v20_27c | 70.074 | 70.074 | missed on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
-| standby current of the whole macro, clock stopped, reported at fast, 1.32 V, 125 C (transistors) | no limit | 42.296 | uA | ff_1v32_m40c temp=125 vdd=1.32 | 42.296 | 42.296 | measured on the schematic (stretch) | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| hold retained at 0.9 V: signed hold SNM above zero in every sample, stretch (schematic) | at least 0 | 216.77 | mV | ff_1v32_m40c temp=125 vdd=0.9 sample 47 | 216.77 | 331.39 | met on the schematic (stretch) | schematic |
+| average supply current over the checkerboard pattern at 50 MHz (transistors) | at most 60 | 63.48 | uA | tt_1v20_27c | 63.48 | 63.48 | missed on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| standby current of the whole macro, clock stopped, reported at fast, 1.32 V, 125 C (transistors) | no limit | 26.601 | uA | ff_1v32_m40c temp=125 vdd=1.32 | 26.601 | 26.601 | measured on the schematic (stretch) | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
 | failure probability: samples in which any strike of the set flipped a cell, over samples (transistors) | no limit | 0 |  | ss_1v08_125c, mean of 50 samples | 0 | 0 | measured on the schematic (stretch) | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
 | critical charge of QN (state 1) and Q (state 0), the lower, by bisection (transistors) | no limit | 200 | fC | tt_1v20_27c | 200 | 200 | measured on the schematic (stretch) | schematic |
 | critical charge of S0, the lower of both stored values (transistors) | no limit | 200 | fC | tt_1v20_27c | 200 | 200 | measured on the schematic (stretch) | schematic |
 | critical charge of S1, the lower of both stored values (transistors) | no limit | 200 | fC | tt_1v20_27c | 200 | 200 | measured on the schematic (stretch) | schematic |
 | critical charge on each of S0 and S1 struck together (transistors) | no limit | 200 | fC | tt_1v20_27c | 200 | 200 | measured on the schematic (stretch) | schematic |
 | critical charge of the plain 6T cell (transistors) | no limit | 10.156 | fC | tt_1v20_27c | 7.0312 | 14.062 | measured on the schematic (stretch) | schematic |
-| model's read access time within 15 % of the transistors' at the same corner (model) | at most 15 |  | % |  |  |  | not measured | model |
-| full 256-bit March C- on the model with this corner's block parameters (model) | at most 0 |  |  |  |  |  | not measured | model |
+| model's read access time within 15 % of the transistors' at the same corner (model) | at most 15 | 10.008 | % | fs_1v08_m40c | 5.7579 | 10.008 | met on the schematic | model |
+| full 256-bit March C- on the model with this corner's block parameters (model) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic | model |
 | QN's drains to S0's and S1's drains, least distance in any cell of the tile (layout) | at least 1.5 | 1.55 | um | tt_1v20_27c | 1.55 | 1.55 | met | layout (drawn tile's GDS) |
-| self-checking bench of the March C- controller around the model (RTL) | at most 0 |  |  |  |  |  | not measured | RTL (bench around the model) |
-| outputs unknown after reset, Icarus (RTL and routed netlist) | at most 0 |  |  |  |  |  | not measured | RTL and routed netlist |
-| worst setup slack of the routed controller, slow and fast, 5 % derate | at least 0 |  | ns |  |  |  | not measured | routed netlist (OpenROAD) |
-| worst hold slack of the routed controller, slow and fast, 5 % derate | at least 0 |  | ns |  |  |  | not measured | routed netlist (OpenROAD) |
-| detailed-router and antenna violations of the routed controller | at most 0 |  |  |  |  |  | not measured | routed netlist (OpenROAD) |
+| self-checking bench of the March C- controller around the model (RTL) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic | RTL (bench around the model) |
+| outputs unknown after reset, Icarus (RTL and routed netlist) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met | RTL and routed netlist |
+| worst setup slack of the routed controller, slow and fast, 5 % derate | at least 0 | 0.1487 | ns | tt_1v20_27c | 0.1487 | 0.1487 | met | routed netlist (OpenROAD) |
+| worst hold slack of the routed controller, slow and fast, 5 % derate | at least 0 | 0.1797 | ns | tt_1v20_27c | 0.1797 | 0.1797 | met | routed netlist (OpenROAD) |
+| detailed-router and antenna violations of the routed controller | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met | routed netlist (OpenROAD) |
+| supply current, the mean of write cycles and read cycles, all supplies (the bench also prints each block class's write and read averages: the datasheet's supply current by block) | no limit | 61.613 | uA | tt_1v20_27c | 61.613 | 61.613 | measured on the schematic (stretch) | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
 | Q's drains to S0's and S1's drains, least distance in any cell of the tile (layout) | at least 1.5 | 1.55 | um | tt_1v20_27c | 1.55 | 1.55 | met | layout (drawn tile's GDS) |
-| greatest voltage across any two terminals of the wordline-driver, assist and access devices during writes, 1.32 V (schematic) | at most 1.5 | 1.4613 | V | ss_1v08_125c temp=-40 vdd=1.32 | 1.4545 | 1.4613 | met on the schematic | schematic |
-| unassisted write: lowest V(Q) in a 10 ns wordline pulse at VSS, one cell (schematic; wrua also prints s_flipped) | no limit | 0.55523 | V | ss_1v08_125c temp=-40 | 0.35653 | 0.55523 | measured on the schematic (stretch) | schematic |
+| greatest voltage across any two terminals of the wordline-driver, assist and access devices during writes, 1.32 V (schematic) | at most 1.5 | 1.4616 | V | ss_1v08_125c temp=-40 vdd=1.32 | 1.4544 | 1.4616 | met on the schematic | schematic |
+| unassisted write: lowest V(Q) in a 10 ns wordline pulse at VSS, one cell (schematic; wrua also prints s_flipped) | no limit | 0.53694 | V | ss_1v08_125c temp=-40 | 0.33085 | 0.53694 | measured on the schematic (stretch) | schematic |
 | 70 fC on S0, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 1 |  | ss_1v08_125c temp=-40 | 1 | 1 | missed on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
-| 70 fC on S1, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 1 |  | ss_1v08_125c temp=-40 | 1 | 1 | missed on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| 70 fC on S1, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 2 |  | ss_1v08_125c temp=-40 | 2 | 2 | missed on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
 | simultaneous 50 fC on S0 and S1, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 4 |  | ss_1v08_125c temp=-40 | 4 | 4 | missed on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
 | row decoder and control: write cycles with a read's SE or WLDUM and read cycles with WACT, ss 1.08 V -40 C (transistors) | at most 0 | 0 |  | ss_1v08_125c temp=-40 | 0 | 0 | met on the schematic | schematic |
 
@@ -259,7 +260,7 @@ reads, about 0.5 uA for the checkerboard's two such cycles. The limit is missed 
 
 <!-- sweeps: results of make sweep-strikemc and make sweep-qcrit -->
 Sweeps run so far, small, to show the targets work (2026-12-24, circuits and benches of commit
-4e99937; full records in runs/):
+4e99937, the P1/P3 8.0 um cell and SES 3; not rerun with the 4.0 um cell; full records in runs/):
 
 | sweep | command | samples | result |
 |---|---|---|---|
