@@ -450,3 +450,21 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
 - **Fix:** a timed read whose Q has not turned the asked way by the end of its access phase is
   printed as no read (1000 ns) and the access error as 100 %, and the bench goes on to the
   model's March (march_errors 3840 on the patched copy at tt, signoff sim, 2026-12-24).
+
+## Two tests typed in the cell's old figures (tests/test_logic_bench.py, tests/test_model_params.py)
+- **Failed:** CI on commit 6034ff8: two pytest cases failed after the cell change, one expecting
+  the SE setting 3 and one the bitline wire 12.32 fF of the P1/P3 8.0 um cell.
+- **Cause:** each typed in a design figure instead of reading it from the file it checks.
+- **Fix:** the setting is read from spice/ses.sp's own header line and the wire from
+  spice/column16.sp; pytest 275 passed in the clean-clone run of commit 90a8c46.
+
+## The wordline's poly ladder against the assist's 1.5 V rule (not merged)
+- **Failed:** with the row's poly resistance as an RC ladder in the array and column netlists,
+  assistv at ss 1.32 V -40 C gave 1.503 V against the 1.5 V rule, across an unselected row
+  driver's nMOS (signoff sim, 2026-12-24, on a branch of commit 62b8512).
+- **Cause:** the assist capacitor's fast edge now meets only the driver's end of the 7-11 kOhm row,
+  so VNEG went to -0.183 V against -0.142 V.
+- **Fix tried:** the capacitor driver at 0.3/0.4 um (from 0.6/0.13) gives 1.471 V and keeps the far
+  cell's assist at -0.105 V, checked at ss and ff only; a 0.15/1.0 um driver gave 1.442 V but a
+  shallow VNEG (-0.122 V). Neither the ladder nor the change is in the macro yet
+  (signoff/pending, wordline_resistance).
