@@ -34,6 +34,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+from rhbd import bounds, qcrit_bench  # noqa: E402
 BEGIN = "<!-- figures: written by scripts/datasheet.py from a signoff run; do not edit -->"
 END = "<!-- end of figures -->"
 HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -136,8 +138,9 @@ def sources(cfg: dict, root: Path) -> dict[str, tuple[str, str]]:
     return out
 
 
-def parse_table(text: str) -> list[list[str]]:
-    """Rows of signoff's spec/table.md, each with the 8 cells of its header."""
+def parse_table(text: str, bound_marks: bool = False) -> list[list[str]]:
+    """Rows of signoff's spec/table.md, each with the 8 cells of its header. bound_marks lets a
+    value cell read '> N' (a search bound written by rhbd.bounds)."""
     lines = [ln for ln in text.strip().splitlines() if ln.strip()]
     if len(lines) < 3:
         raise DatasheetError(f"table: {len(lines)} lines, no rows")
@@ -158,7 +161,8 @@ def parse_table(text: str) -> list[list[str]]:
         if len(c) != len(HEADER):
             raise DatasheetError(f"table: {len(c)} cells in {ln[:60]!r}")
         for k in (2, 5, 6):
-            if c[k] and not re.fullmatch(r"-?[0-9.]+(e[-+]?[0-9]+)?", c[k], re.I):
+            num = c[k][2:] if bound_marks and c[k].startswith("> ") else c[k]
+            if num and not re.fullmatch(r"-?[0-9.]+(e[-+]?[0-9]+)?", num, re.I):
                 raise DatasheetError(f"table: {HEADER[k]} {c[k]!r} is not a number")
         if not c[0] or not c[7]:
             raise DatasheetError(f"table: row without words or status: {ln[:60]!r}")
@@ -225,12 +229,17 @@ def main(argv: list[str] | None = None) -> int:
         verdict = read_verdict(Path(a.report)) if a.report else a.verdict
         if not a.report and not re.match(r"SIGNOFF (PASS|OPEN|FAIL)\b", verdict):
             raise DatasheetError(f"verdict {verdict!r}: not a whole run's")
-        src = sources(load_config(Path(a.config), root), root)
-        rows = parse_table(Path(a.table).read_text())
+        cfg = load_config(Path(a.config), root)
+        src = sources(cfg, root)
+        table = Path(a.table).read_text()
+        parse_table(table)      # signoff's table as it was written: numbers only
+        # then a critical charge that never bracketed is written as its bound, "> 2000"
+        table = bounds.mark_run(table, Path(a.table).parent, cfg["spec"], qcrit_bench.HI_FC)
+        rows = parse_table(table, bound_marks=True)
         new = block(rows, src, a.commit, a.date, verdict, a.note)
         path = Path(a.datasheet)
         path.write_text(replace_block(path.read_text(), new))
-    except (DatasheetError, OSError) as exc:
+    except (DatasheetError, bounds.BoundsError, OSError) as exc:
         print(f"datasheet: error: {exc}", file=sys.stderr)
         return 1
     print(f"datasheet: {len(rows)} rows written to {a.datasheet}")

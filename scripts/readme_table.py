@@ -4,11 +4,18 @@
 usage: scripts/readme_table.py TABLE_MD COMMIT DATE VERDICT
 
 The block between the README's two marker lines is replaced by a line naming the run and the
-table as signoff wrote it. Run it on the spec/table.md of a whole `signoff run
+table as signoff wrote it, except that a critical charge whose search never bracketed is written as
+its bound, "> 2000" (rhbd.bounds: it reads each corner's qcrit log beside the table). Run it on the spec/table.md of a whole `signoff run
 signoff/sram.toml` (build/signoff/sram/spec/table.md) and commit the README with it.
 """
 import os
 import sys
+from pathlib import Path
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "python"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from rhbd import bounds, qcrit_bench  # noqa: E402
+import datasheet  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BEGIN = "<!-- results: written by scripts/readme_table.py from a signoff run; do not edit -->"
@@ -35,6 +42,8 @@ def main(argv):
         raise SystemExit(__doc__)
     with open(argv[1]) as f:
         table = f.read()
+    specs = datasheet.load_config(Path("signoff/sram.toml"), Path(ROOT))["spec"]
+    table = bounds.mark_run(table, Path(argv[1]).parent, specs, qcrit_bench.HI_FC)
     path = os.path.join(ROOT, "README.md")
     with open(path) as f:
         text = f.read()

@@ -1,40 +1,14 @@
 * wlload: the load that 15 cells put on a wordline (column bench: one cell12t + one wlload on
-* each WLN = a full row of 16 cells). Gate capacitance only: 30 access-pMOS gates the size of the
-* cell's P5/P6 (w=0.45u l=0.13u, spice/cell12t.sp), drain, source and bulk on VDD so that nothing
-* here can be selected or hold a value, plus 15 cells of wordline wire (1.10 fF a cell, the drawn
-* tile's extracted wordline: docs/conventions.md). Each device is its own line so each gets its
-* own mismatch draw, as the cells' access devices would.
+* each WLN = a full row of 16 cells). Gate capacitance only: the 30 access-pMOS gates of 15 cells,
+* the size of the cell's P5/P6 (w=0.45u l=0.13u, spice/cell12t.sp), drain, source and bulk on VDD
+* so that nothing here can be selected or hold a value, plus 15 cells of wordline wire (1.10 fF a
+* cell, the drawn tile's extracted wordline: docs/conventions.md).
+* The 15 gates of each side are one device with m=15: a load's threshold mismatch moves only the
+* wordline level at which its gate capacitance turns on, a few mV of a 1.2 V swing, so the copies
+* share one draw; one line per gate (30 devices) cost a third of the mismatch column's devices.
 .subckt wlload WLN VDD
-XG0_5 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ cell 1 P5, QN side: same size as the cell's access device
-XG0_6 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ cell 1 P6, Q side: same size as the cell's access device
-XG1_5 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ cell 2 P5, QN side: same size as the cell's access device
-XG1_6 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ cell 2 P6, Q side: same size as the cell's access device
-XG2_5 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ cell 3 P5, QN side: same size as the cell's access device
-XG2_6 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ cell 3 P6, Q side: same size as the cell's access device
-XG3_5 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ cell 4 P5, QN side: same size as the cell's access device
-XG3_6 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ cell 4 P6, Q side: same size as the cell's access device
-XG4_5 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ cell 5 P5, QN side: same size as the cell's access device
-XG4_6 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ cell 5 P6, Q side: same size as the cell's access device
-XG5_5 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ cell 6 P5, QN side: same size as the cell's access device
-XG5_6 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ cell 6 P6, Q side: same size as the cell's access device
-XG6_5 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ cell 7 P5, QN side: same size as the cell's access device
-XG6_6 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ cell 7 P6, Q side: same size as the cell's access device
-XG7_5 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ cell 8 P5, QN side: same size as the cell's access device
-XG7_6 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ cell 8 P6, Q side: same size as the cell's access device
-XG8_5 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ cell 9 P5, QN side: same size as the cell's access device
-XG8_6 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ cell 9 P6, Q side: same size as the cell's access device
-XG9_5 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ cell 10 P5, QN side: same size as the cell's access device
-XG9_6 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ cell 10 P6, Q side: same size as the cell's access device
-XG10_5 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ cell 11 P5, QN side: same size as the cell's access device
-XG10_6 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ cell 11 P6, Q side: same size as the cell's access device
-XG11_5 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ cell 12 P5, QN side: same size as the cell's access device
-XG11_6 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ cell 12 P6, Q side: same size as the cell's access device
-XG12_5 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ cell 13 P5, QN side: same size as the cell's access device
-XG12_6 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ cell 13 P6, Q side: same size as the cell's access device
-XG13_5 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ cell 14 P5, QN side: same size as the cell's access device
-XG13_6 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ cell 14 P6, Q side: same size as the cell's access device
-XG14_5 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ cell 15 P5, QN side: same size as the cell's access device
-XG14_6 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u  $ cell 15 P6, Q side: same size as the cell's access device
+XG5 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u m=15  $ 15 cells' P5 (QN side): the cell's access device size
+XG6 VDD WLN VDD VDD sg13_lv_pmos w=0.45u l=0.13u m=15  $ 15 cells' P6 (Q side): the cell's access device size
 * wire: 15 cells x 1.10 fF = 16.5 fF; VSS is not a port, so the wire's far plate is VDD (an AC ground)
 Xw WLN VDD cparasitic c=16.5f
 .ends wlload

@@ -61,9 +61,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 NGSPICE = "ngspice"
 
-# offset bound (docs/model.md, "Offset bound"): the sense amp's offset sigma, the larger of the
-# mismatch runs of model/offset.toml, 40 fixed-seed samples each (signoff sim, 2026-12-24, commit
-# 9d915c2): trip points' sigma 40.5 / 40.6 mV at tt_1v20_27c, 41.3 / 41.4 mV at ss_1v08_125c
+# offset bound (docs/model.md, "Offset bound"): the sense amp's offset sigma, TYPED IN from a run,
+# not derived in the bench that uses it (the model bench runs at a corner without mismatch): the
+# larger of the mismatch runs of model/offset.toml, 40 fixed-seed samples each (signoff sim,
+# 2026-12-24, commit 9d915c2): trip points' sigma 40.5 / 40.6 mV at tt_1v20_27c, 41.3 / 41.4 mV at
+# ss_1v08_125c. spice/senseamp.sp's devices have not changed since that commit (only its comments);
+# a change to them needs that run again and this figure with it.
 SIGMA_OS_MV = 41.4
 K_SIGMA = 4.0
 NO_FLIP_NS = 1000.0        # write time printed when the cell never flips within the run

@@ -90,7 +90,14 @@ C_PROBE_PF = 1.0                    # charge probe: V(chk) in volts x 1000 = cha
 PROBE_TOL = 0.01                    # the probe must hold the charge within 1 % ...
 PROBE_FLOOR_FC = 0.05               # ... or 0.05 fC at charge zero
 
-LO_FC, HI_FC, TOL_FC, MAX_STEPS = 0.0, 200.0, 1.0, 20
+# The search's bounds. The upper one is 2000 fC: a linear energy transfer of 100 MeV cm2/mg
+# deposits about 1.03 pC a micron in silicon, so about 2 pC over a 2 um collection depth, the
+# heaviest ion of a space environment on a node. At 200 fC (the bound before) no node of the 12T
+# cell bracketed at any corner; at 2000 fC none does at tt either (signoff sim qcrit, tt_1v20_27c,
+# 2026-12-25), so the 12T figures are bounds: printed with N_bracketed = 0, and written "> 2000"
+# in the README's and the datasheet's tables (rhbd.bounds). Bisection from 0 to 2000 fC to 1 fC
+# takes 13 steps, within MAX_STEPS.
+LO_FC, HI_FC, TOL_FC, MAX_STEPS = 0.0, 2000.0, 1.0, 20
 NGSPICE = "ngspice"
 
 

@@ -283,8 +283,9 @@ temperature. Here it runs on 130 nm sg13_lv devices from 1.08 to 1.32 V and
    show: a write cannot flip the S0/S1 pair at 1.08 V cold (P3, gated by Q's weak 0, has no
    overdrive against N3), and after a strike on S0 or S1 at cold the pull-up P1 (gated by QN's
    weak 0) barely holds S1 against N1 (the S-pair race). The unassisted write margin is kept on
-   record: lowest V(Q) in a 10 ns wordline at VSS 0.555 V at ss -40 C, where the S pair does not
-   flip (wrua bench, write_unassisted row).
+   record: lowest V(Q) in a 10 ns wordline at VSS 0.537 V at ss -40 C, where the S pair does not
+   flip (wrua bench, write_unassisted row; the table above, clean-clone sign-off run of commit
+   90a8c46).
 2. **The S pair sized for the race and the current: P1/P3 4.0/0.13 um** (four 1 um fingers),
    N1/N3 weak (0.15/2.0 um). Strikes right after a read at ss 1.08 V -40 C left S1 - S0 inverted
    5 ns after the strike with P1/P3 at 1.0 to 3.0 um; 4.0 um met the strike rows at the five

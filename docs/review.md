@@ -25,7 +25,7 @@ the first cut (V1-V4), the test or run that covers it, and its state. Figures ar
 | M1 | the real-number model against the transistors (model_access, model_march) | model bench (python/rhbd/model_bench.py: block decks at the corner, the macro's read in the same bench, March C- in Icarus); planted fault sa_pair_length | met with the cell of P1/P3 8 um and SES 3 (signoff sim, 2026-12-24, branch commits 767d47c-82b9280): error 4.2-6.4 %, March errors 0 at five corners; the fault gave 3840 errors at ss and ff. Not rerun with the 4 um cell and SES 1 (commit 7f624e3) |
 | M2 | controller's compare edge against the transistor macro's pin timing | d_cosim co-simulation of the transistor macro with the controller (`make cosim`, M0 and 4 words of M1, tt); `make cosim-timing`: the whole March C- in Icarus against a fault-free memory with the macro's pin timing, Q 10.5, 13.4, 18.5 and 19.5 ns after the read's edge; the logic bench (logic_bench) and the model bench (model_access, model_march) on the model that takes its inputs at CLK's fall | fixed: the controller compares a read one edge after issuing it and the model takes A, WE and D at CLK's fall, as the macro's input latches; cosim-timing done with fail low at all four Q times (with the earlier controller fail rose in M5 of background 2); logic bench failures 0 of 12 at tt, 12 with the planted fault march_m4_up; model bench at ss_1v08_125c t_access_err 7.56 %, march_errors 0 (signoff sim, 2026-12-24) |
 | M3 | supply current over the limit at tt | block break-down: benches/supplysplit.sp (row supply_current_split, stretch, tt); three attempts (docs/failures.md) | **open**: 63.48 uA against 60 with the adopted attempt (checkerboard, clean-clone sign-off run of commit 62b8512, 2026-12-24); by block class at steady state 61.61 uA, writes 76.23 and reads 47.00 (supplysplit, signoff sim, 2026-12-24, commit ae69554) |
-| W1 | the wordline's poly resistance is in no bench (the tile is extracted for capacitance only) | `python3 -m rhbd.wlres` on the drawn tile (tests/test_wlres.py): 66.90 squares a cell, 7.5 kOhm a row at tt 27 C, 11.2 kOhm at ss 125 C | **open** (signoff/pending, wordline_resistance): an RC ladder in the netlists, tried on a branch, raised assistv to 1.503 V at ss 1.32 V -40 C; with a slower assist capacitor driver 1.471 V, at ss and ff only; not merged (docs/failures.md) |
+| W1 | the wordline's poly resistance is in no bench (the tile is extracted for capacitance only) | `python3 -m rhbd.wlres` on the drawn tile (tests/test_wlres.py): 66.90 squares a cell, 7.5 kOhm a row at tt 27 C, 10.9 kOhm at ss 125 C (1070 squares x 7.8 Ohm/sq x (1 + 3100 ppm/K x 98 K)) | **open** (signoff/pending, wordline_resistance): an RC ladder in the netlists, tried on a branch, raised assistv to 1.503 V at ss 1.32 V -40 C; with a slower assist capacitor driver 1.471 V, at ss and ff only; not merged (docs/failures.md) |
 
 ## CI time (R9)
 

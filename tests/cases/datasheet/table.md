@@ -5,4 +5,4 @@
 | a plain 6T cell flips (transistors) | at least 2 | 2 |  | tt_1v20_27c | 2 | 2 | met on the schematic |
 | model's read access within 15 % (model) | at most 15 |  | % |  |  |  | not measured |
 | QN's drains to S0's and S1's (layout) | at least 1.5 | 1.55 | um | tt_1v20_27c | 1.55 | 1.55 | met |
-| critical charge of S0 (transistors) | no limit | 200 | fC | tt_1v20_27c | 200 | 200 | measured on the schematic (stretch) |
+| critical charge of S0 (transistors) | no limit | 2000 | fC | tt_1v20_27c | 2000 | 2000 | measured on the schematic (stretch) |
