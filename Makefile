@@ -1,12 +1,12 @@
-# rhbd_sram16x16. `make sim`: the checkerboard at the typical corner. `make test`: what CI runs.
+# rhbd_sram16x16. `make sim`: a short run of the macro at the typical corner. `make test`: what CI runs.
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
-GENERATED = spice/array.sp spice/sram16x16.sp spice/column16.sp \
-            benches/strike.sp benches/strikemc.sp benches/checkerboard.sp benches/read.sp \
+GENERATED = spice/array.sp spice/array_crit.sp spice/cell12t_drawn.sp spice/sram16x16.sp \
+            spice/column16.sp benches/strikemc.sp benches/read.sp \
             benches/standby.sp benches/wrmm.sp \
             spice/rowdec.sp benches/decctrl.sp benches/sa.sp benches/sedelay.sp \
             benches/tilestrike.sp benches/assistv.sp benches/wrua.sp \
-            spice/sram16x16_split.sp benches/supplysplit.sp
+            spice/sram16x16_split.sp benches/supply_cells.inc benches/sim_cells.inc
 
 .PHONY: all levels benches generated check-generated pytest sim signoff test layout
 
@@ -15,7 +15,7 @@ all: generated
 levels:
 	$(PYTHON) scripts/gen_levels.py
 	$(PYTHON) scripts/gen_rowdec.py
-	$(PYTHON) scripts/gen_supplysplit.py
+	$(PYTHON) scripts/gen_supply.py
 
 benches:
 	$(PYTHON) scripts/gen_benches.py
@@ -38,8 +38,10 @@ check-generated: generated
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# one word written and read back through the whole macro at tt (benches/sim.sp): its read access
+# and supply current, in a few minutes on one core
 sim: generated layout
-	signoff sim signoff/sram.toml checkerboard --corner tt_1v20_27c
+	signoff sim signoff/sram.toml sim --corner tt_1v20_27c
 
 # the drawn tile's own configuration (DRC, LVS, extraction, tile_strike), then the macro's
 signoff: generated layout
@@ -108,6 +110,33 @@ define sweep
 	  echo "wrote $$r.md"; [ $$rc -le 1 ] || status=1; \
 	done; exit $$status
 endef
+
+# The checkerboard on the full array (runs/full.toml), outside CI: benches/checkerboard.sp on
+# spice/array.sp, all 256 positions storing (the 168 outside the drawn tiles schematic cells with
+# the drawn node wire), every output bit and cell judged; about 75 min at tt on one core. CI's
+# checkerboard row runs the same deck on the specification's array model, spice/array_crit.sp.
+# `make checkerboard-full CORNER=ss_1v08_125c`; the run is recorded in
+# runs/checkerboard_full/CORNER.md with its command, dates, exit status, commit, signoff's output
+# and table.
+CORNER ?= tt_1v20_27c
+FULL_DECK = build/checkerboard_full/checkerboard_full.sp
+.PHONY: checkerboard-full
+$(FULL_DECK): benches/checkerboard.sp scripts/gen_levels.py
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/gen_levels.py --checkerboard-full benches/checkerboard.sp $@
+
+checkerboard-full: $(FULL_DECK) layout
+	@mkdir -p runs/checkerboard_full; o=build/checkerboard_full/$(CORNER); \
+	r=runs/checkerboard_full/$(CORNER).md; \
+	cmd="signoff sim runs/full.toml checkerboard_full --corner $(CORNER) --out $$o"; \
+	start=$$(date -u '+%Y-%m-%d %H:%M'); echo "+ $$cmd"; rc=0; \
+	$$cmd > $$o.log 2>&1 || rc=$$?; \
+	{ echo "# checkerboard on the full array (all 256 cells) at $(CORNER)"; echo; \
+	  echo "Command: \`make checkerboard-full CORNER=$(CORNER)\`, which runs \`$$cmd\` on $(FULL_DECK) (written by scripts/gen_levels.py --checkerboard-full from benches/checkerboard.sp)  "; \
+	  echo "Started $$start UTC, finished $$(date -u '+%Y-%m-%d %H:%M') UTC; exit status $$rc (1: a row missed, 2: no run); commit $$(git rev-parse --short HEAD)$$(git status --porcelain -- spice benches layout signoff runs/full.toml scripts/gen_levels.py | grep -q . && echo ', circuits changed since')."; \
+	  echo; echo "## signoff's output"; echo; echo '```'; cat $$o.log; echo '```'; \
+	  echo; echo "## signoff's table"; echo; cat $$o/spec/table.md 2>/dev/null || echo "(none)"; } > $$r; \
+	echo "wrote $$r"; cat $$o.log; [ $$rc -eq 0 ]
 
 # strikemc: one drawn tile, each cell struck once after a real write (70 fC on QN/Q, S0, S1 and
 # 50 fC on S0 and S1 together, both stored values); flipped 0 or 1 a sample

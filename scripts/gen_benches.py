@@ -143,136 +143,6 @@ def ic_lines(cells_states, kinds):
     return out
 
 
-def strike_deck():
-    """Two tiles (rows 0-3) and two 6T cells. Columns 0 and 1 hold 1, columns 2 and 3 hold 0.
-    Columns 0 and 2 are struck; 1 and 3 are their unstruck twins. Row 0: the 0-node of the Q/QN
-    pair (QN in state 1, Q in state 0), row 1: S0, row 2: S1, row 3: S0 and S1 together.
-    Three starts (design-review R4): from .ic at 3 ns (second case); written through the access
-    path, struck 20 ns after the last wordline closes; and struck right after the row's read."""
-    rows_kind = ["qn", "s0", "s1", "s0s1"]
-    cell = {}
-    for r in range(4):
-        for c in range(4):
-            cell[r, c] = f"xt{'a' if r < 2 else 'b'}.x{r % 2}_{c}"
-    data = {0: 1, 1: 1, 2: 0, 3: 0}
-    # rows 0-3 written with the inverse data, then with the data, so that every write flips
-    writes = [40 + 20 * k for k in range(8)]        # write cycle starts
-    wrow = [0, 1, 2, 3, 0, 1, 2, 3]
-    reads = [260 + 20 * r for r in range(4)]
-    t_end = 350.0
-    phases = {"ic": (3.0, 30.0), "write": (writes[-1] + 11.5 + 20.0, 255.0)}
-    strikes = []
-    for r, kind in enumerate(rows_kind):
-        fc = 50.0 if kind == "s0s1" else 70.0
-        for c, twin in ((0, 1), (2, 3)):
-            st = data[c]
-            strikes.append(Strike(kind, cell[r, c], st, phases["ic"][0], fc, cell[r, twin], "ic"))
-            strikes.append(Strike(kind, cell[r, c], st, phases["write"][0], fc, cell[r, twin],
-                                  "write"))
-            strikes.append(Strike(kind, cell[r, c], st, reads[r] + 5.0, fc, cell[r, twin],
-                                  "read"))
-    strikes.append(Strike("6t", "x6a", 1, 3.0, 70.0, None, "ic"))
-    strikes.append(Strike("6t", "x6b", 0, 3.0, 70.0, None, "ic"))
-
-    def end_of(s):
-        return {"ic": phases["ic"][1], "write": phases["write"][1], "read": t_end}[s.phase]
-
-    L = ["strike: 70 fC strikes on QN/Q, S0, S1 and 50 fC on S0+S1, both stored values, "
-         "three starts; two 6T cells as the reference\n", HEADER,
-         "* Flipped = the sign of Q-QN or of S1-S0 differs from the written state at strike + 5 ns\n"
-         "* or at the end of the strike's phase (design-review R3). Pulses: double exponential,\n"
-         f"* tau_r = {TAU_R * 1e12:g} ps, tau_f = {TAU_F * 1e12:g} ps, I0 = Q / (tau_f - tau_r).\n",
-         ".option method=gear reltol=1e-4\n",
-         "* supplies\n", "Vdd vdd 0 {vdd}\n", "Vdrv vdrv 0 {vdrv}\n",
-         "* stimulus: kit buffers on vdrv, 100 ps edges. PREN low = precharge; WLN active low\n"]
-    acc_on = [t + 0.5 for t in writes] + [t + 0.5 for t in reads]
-    acc_off = [t + 12.5 for t in writes] + [t + 5.5 for t in reads]
-    # the wordlines come from the real row decoder (so a write is assisted as in the macro);
-    # ACT leads the wordline by the decoder's delay (about 0.4 ns at ss -40 C), so that the read
-    # wordline is open from about +1.5 to +4.5 ns and the after-read strike (+5.0 ns) comes 0.5 ns
-    # after it has closed, as with the buffer-driven wordlines before (with ACT falling at +4.5 ns
-    # the strike hit the closing wordline, still at 0.18 V, at ss -40 C):
-    # ACT opens the addressed row, WACT (= ACT in a write, as ctrl makes it) drives the bitlines
-    # and starts the assist, SEEN is high in read cycles; the address is set at each cycle's
-    # start, while PREN is low and the decoder's latches are open
-    nets = [("pren", square(acc_on, acc_off, "0", "{vdrv}")),
-            ("act", square([t + 1.1 for t in writes] + [t + 1.1 for t in reads],
-                           [t + 11.1 for t in writes] + [t + 4.1 for t in reads], "0", "{vdrv}")),
-            ("wact", square([t + 1.1 for t in writes], [t + 11.1 for t in writes], "0", "{vdrv}")),
-            ("seen", pwl([(0, "0"), (reads[0], "0"), (reads[0] + 0.1, "{vdrv}")]))]
-    rows_in_cycle = list(wrow) + list(range(4))
-    starts = writes + reads
-    for b in range(2):
-        lv_ = lambda x: "{vdrv}" if x else "0"
-        pts = [(0, lv_((rows_in_cycle[0] >> b) & 1))]
-        for k in range(1, len(starts)):
-            prev, cur = (rows_in_cycle[k - 1] >> b) & 1, (rows_in_cycle[k] >> b) & 1
-            if prev != cur:
-                pts += [(starts[k], lv_(prev)), (starts[k] + 0.1, lv_(cur))]
-        nets.append((f"a{b}", pwl(pts)))
-    for c in range(4):
-        # inverse data from the first write cycle, the data from the fifth (changes at the
-        # cycle's start, while the latch in wdrv is closed)
-        lv = lambda b: "{vdrv}" if b else "0"
-        nets.append((f"d{c}", pwl([(0, lv(data[c])), (writes[0], lv(data[c])),
-                                   (writes[0] + 0.1, lv(1 - data[c])), (writes[4], lv(1 - data[c])),
-                                   (writes[4] + 0.1, lv(data[c]))])))
-    L += drivers(nets)
-    L += ["* circuit: the row decoder (rows 0-3 used; A2 = A3 = 0), two tiles on four bitline\n"
-          "* pairs, with precharge and write drivers\n",
-          "Xdec a0 a1 0 0 pren act wact seen wln0 wln1 wln2 wln3 wln4 wln5 wln6 wln7 wln8 wln9\n"
-          "+ wln10 wln11 wln12 wln13 wln14 wln15 wldum vdd 0 rowdec\n",
-          "* the other twelve wordlines: one row's wire each (their drivers hold them at VDD)\n"]
-    L += [f"XWL{r} wln{r} 0 cparasitic c=17.6f\n" for r in range(4, 16)]
-    L += ["* rows 0-3: a wlload (15 cells' access gates and wire) beside the tile's 4 cells, a row's load\n"]
-    L += [f"XLL{r} wln{r} vdd wlload\n" for r in range(4)]
-    L += ["Xta bl0 bl1 bl2 bl3 bln0 bln1 bln2 bln3 wln0 wln1 vdd 0 tile2x4\n",
-          "Xtb bl0 bl1 bl2 bl3 bln0 bln1 bln2 bln3 wln2 wln3 vdd 0 tile2x4\n"]
-    L += periphery_4col()
-    L += ["* the 6T reference cells, in hold (WL low, bitlines at VDD)\n",
-          "X6a vdd vdd 0 vdd 0 cell6t\n", "X6b vdd vdd 0 vdd 0 cell6t\n"]
-    L += ["* strikes\n"] + strike_sources(strikes)
-    cs = [((cell[r, c]), data[c]) for r in range(4) for c in range(4)] + [("x6a", 1), ("x6b", 0)]
-    L += ["* start states (the .ic start is the first phase's case)\n"]
-    L += ic_lines(cs, ["12t"] * 16 + ["6t"] * 2)
-    L += [f".tran 20p {t_end:g}n\n"]
-    save = set()
-    for s in strikes:
-        for n in ("q", "qn") + (("s0", "s1") if s.kind != "6t" else ()):
-            save.add(f"v({s.cell}.{n})")
-            if s.twin:
-                save.add(f"v({s.twin}.{n})")
-    L += [".save " + " ".join(sorted(save)) + "\n", ".control\n", "run\n"]
-    meas, count = flip_checks(strikes, end_of)
-    L += meas + count
-    # excursion of the struck node against the same node of its unstruck twin
-    L += ["let exmax = 0\n"]
-    for k, s in enumerate(strikes):
-        if not s.twin:
-            continue
-        node = s.nodes()[0][0].split(".")[-1]
-        L += [f"let dd = abs(v({s.cell}.{node}) - v({s.twin}.{node}))\n",
-              f"meas tran ex{k} max dd from={s.t:g}n to={s.t + 5:g}n\n",
-              f"if ex{k} gt exmax\n  let exmax = ex{k}\nend\n"]
-    groups = {"flips_qn": [k for k, s in enumerate(strikes) if s.kind == "qn"],
-              "flips_q": [k for k, s in enumerate(strikes) if s.kind == "qn" and s.state == 0],
-              "flips_s0": [k for k, s in enumerate(strikes) if s.kind == "s0"],
-              "flips_s1": [k for k, s in enumerate(strikes) if s.kind == "s1"],
-              "flips_s0s1": [k for k, s in enumerate(strikes) if s.kind == "s0s1"],
-              "flips_6t": [k for k, s in enumerate(strikes) if s.kind == "6t"],
-              "flips_ic": [k for k, s in enumerate(strikes) if s.phase == "ic" and s.kind != "6t"],
-              "flips_written": [k for k, s in enumerate(strikes) if s.phase == "write"],
-              "flips_after_read": [k for k, s in enumerate(strikes) if s.phase == "read"]}
-    L.append("let unwritten = " + " + ".join(f"u{k}" for k in range(len(strikes))) + "\n")
-    L.append('echo "unwritten = $&unwritten"\n')
-    for name, ks in groups.items():
-        L.append(f"let {name} = " + " + ".join(f"f{k}" for k in ks) + "\n")
-        L.append(f'echo "{name} = $&{name}"\n')
-        L.append(f'echo "{name}_struck = {len(ks)}"\n')
-    L += ["let exc_mv = exmax * 1000\n", 'echo "excursion_mv = $&exc_mv"\n', ".endc\n", ".end\n"]
-    return "".join(L)
-
-
 def strikemc_deck():
     """Lean mismatch deck: one tile, written through its access path, all eight cells struck at
     once 20 ns after the last wordline closes, each on a different node."""
@@ -377,9 +247,12 @@ MACRO_PINS = ("clk a0 a1 a2 a3 we " + " ".join(f"d{b}" for b in range(16)) + " "
               + " ".join(f"q{b}" for b in range(16)) + " ses0 ses1 ses2 ses3 vdda vddp 0")
 
 
-def macro_circuit():
+def macro_circuit(array="array"):
+    """The macro with its output loads. array: "array" (spice/array.sp, all 256 cells) or
+    "array_crit" (spice/array_crit.sp, the specification's array model: the critical row and
+    column from the drawn tiles, the rest as loads)."""
     return ["* circuit: the macro, the sense-enable setting of spice/ses.sp, output loads\n",
-            ".include spice/array.sp\n", ".include spice/sram16x16.sp\n", ".include spice/ses.sp\n",
+            f".include spice/{array}.sp\n", ".include spice/sram16x16.sp\n", ".include spice/ses.sp\n",
             f"Xdut {MACRO_PINS} sram16x16\n",
             "Xses ses0 ses1 ses2 ses3 vdrv 0 ses_setting\n",
             "* each Q drives a kit inverter input and 5 fF\n"] + \
@@ -387,13 +260,16 @@ def macro_circuit():
             for b in range(16)]
 
 
-def cell_ics(state_of):
-    """.ic lines for all 256 cells: state_of(r, c) -> 0 or 1."""
+def cell_ics(state_of, tiles_only=False):
+    """.ic lines for all 256 cells (tiles_only: the 88 cells of the drawn tiles, those of
+    spice/array_crit.sp): state_of(r, c) -> 0 or 1."""
     sys.path.insert(0, os.path.join(ROOT, "scripts"))
-    from gen_levels import cell_net
+    from gen_levels import cell_net, in_tile
     out = []
     for r in range(16):
         for c in range(16):
+            if tiles_only and not in_tile(r, c):
+                continue
             n = {k: "xdut.xarr." + cell_net(r, c, k) for k in ("q", "qn", "s0", "s1")}
             st = state_of(r, c)
             hi, lo = "{vdd}", "0"
@@ -404,79 +280,6 @@ def cell_ics(state_of):
 
 def grid_index(t_ns):
     return int(round(t_ns / TSTEP))
-
-
-def checkerboard_deck():
-    """64 cycles: write the checkerboard into all 16 words, read them all, write the inverse,
-    read them all. Every read word's 16 outputs are checked, and just before the cycle after
-    each read sweep every one of the 256 cells is checked (the signs of Q-QN and S1-S0 against
-    the written data): a read that destroys a bit is an error even when its output was right."""
-    sys.path.insert(0, os.path.join(ROOT, "scripts"))
-    from gen_levels import cell_net
-    ops = ([("w", w, pattern(w)) for w in range(16)] + [("r", w, pattern(w)) for w in range(16)]
-           + [("w", w, pattern(w, True)) for w in range(16)]
-           + [("r", w, pattern(w, True)) for w in range(16)])
-    t_end = len(ops) * CYCLE
-    L = ["checkerboard: checkerboard and inverse written and read in all 16 words, 50 MHz\n",
-         HEADER,
-         "* errors = wrong output bits over the 32 reads (512 bits) + cells whose Q-QN or S1-S0\n"
-         "* sign differs from the written data at the end of each read sweep (2 x 256 cells);\n"
-         "* bits_checked counts both. Currents: VDDA (array) and VDD (periphery) apart; bench\n"
-         "* drivers and loads sit on vdrv and are not counted.\n",
-         MACRO_OPTIONS,
-         "* supplies\n", "Vdda vdda 0 {vdd}\n", "Vddp vddp 0 {vdd}\n", "Vdrv vdrv 0 {vdrv}\n",
-         "* stimulus\n"]
-    L += macro_stimulus(ops)
-    L += macro_circuit()
-    L += ["* start: every cell holds the inverse of the first pattern, so every first write flips\n"]
-    L += cell_ics(lambda r, c: 1 - pattern(r)[c])
-    L += [f".tran {TSTEP:g}n {t_end:g}n 0 1n uic\n"]
-    save = ["v(q%d)" % b for b in range(16)] + ["i(vdda)", "i(vddp)", "v(vdda)"]
-    for r in range(16):
-        for c in range(16):
-            save += [f"v(xdut.xarr.{cell_net(r, c, n)})" for n in ("q", "qn", "s0", "s1")]
-    L += [".save " + " ".join(save) + "\n", ".control\n", "run\n"]
-    L += reached(t_end, "checkerboard")
-    L += [f"meas tran ia avg i(vdda) from=0 to={t_end:g}n\n",
-          f"meas tran ip avg i(vddp) from=0 to={t_end:g}n\n",
-          "let i_vdda_ua = -ia * 1e6\n", "let i_vdd_ua = -ip * 1e6\n",
-          "let i_avg_ua = i_vdda_ua + i_vdd_ua\n"]
-    L += ok_lines()
-    L += ["if ok\n", '  echo "i_avg_ua = $&i_avg_ua"\n', '  echo "i_vdda_ua = $&i_vdda_ua"\n',
-          '  echo "i_vdd_ua = $&i_vdd_ua"\n', "end\n",
-          "* onto a uniform 100 ps grid, so that a sample is an index\n", "linearize\n"]
-    L += ok_lines()
-    # the grid check: after linearize the samples are on a uniform grid; stop if not
-    ti = grid_index(t_end - 0.5)
-    L += [f"if abs(time[{ti}] - {(t_end - 0.5) * 1e-9:.6e}) > 1e-12\n"
-          "  echo \"checkerboard: time grid is not uniform, no figure\"\n  let ok = 0\nend\n"]
-    L += ["let err_out = 0\n", "let err_cell = 0\n", "let half = v(vdda)[0] / 2\n"]
-    nchk = 0
-    for k, (op, w, bits) in enumerate(ops):
-        if op != "r":
-            continue
-        i = grid_index(k * CYCLE + CYCLE - 0.3)
-        for b in range(16):
-            cmp_ = "lt" if bits[b] else "gt"
-            L.append(f"if v(q{b})[{i}] {cmp_} half\n  let err_out = err_out + 1\nend\n")
-            nchk += 1
-    for end_cycle, inv in ((32, False), (64, True)):
-        i = grid_index(end_cycle * CYCLE - 0.3)
-        for r in range(16):
-            bits = pattern(r, inv)
-            for c in range(16):
-                n = {k: "xdut.xarr." + cell_net(r, c, k) for k in ("q", "qn", "s0", "s1")}
-                op_ = "lt" if bits[c] else "gt"
-                L.append(f"if (v({n['q']})[{i}] - v({n['qn']})[{i}] {op_} 0) or "
-                         f"(v({n['s1']})[{i}] - v({n['s0']})[{i}] {op_} 0)\n"
-                         "  let err_cell = err_cell + 1\nend\n")
-                nchk += 1
-    L += ["let errors = err_out + err_cell\n",
-          "if ok\n",
-          '  echo "errors = $&errors"\n', '  echo "errors_output = $&err_out"\n',
-          '  echo "errors_cells = $&err_cell"\n', f'  echo "bits_checked = {nchk}"\n',
-          "end\n", ".endc\n", ".end\n"]
-    return "".join(L)
 
 
 def read_deck():
@@ -493,9 +296,11 @@ def read_deck():
          "* supplies\n", "Vdda vdda 0 {vdd}\n", "Vddp vddp 0 {vdd}\n", "Vdrv vdrv 0 {vdrv}\n",
          "* stimulus\n"]
     L += macro_stimulus(ops)
-    L += macro_circuit()
+    L += ["* the array as the specification models it: row 15 and column 15 from the drawn tiles,\n"
+          "* the other positions as wordline and bitline loads (spice/array_crit.sp)\n"]
+    L += macro_circuit("array_crit")
     L += ["* start: rows 14 and 15 hold the inverse of what is written first\n"]
-    L += [ln for ln in cell_ics(lambda r, c: 0 if r == 15 else 1)]
+    L += cell_ics(lambda r, c: 0 if r == 15 else 1, tiles_only=True)
     L += [f".tran {TSTEP:g}n {t_end:g}n 0 1n uic\n"]
     L += [".save v(q15) v(xdut.wln15) v(xdut.se) v(xdut.bl15) v(xdut.bln15) v(vdda)\n",
           ".control\n", "run\n", "let half = v(vdda)[0] / 2\n"]
@@ -791,9 +596,7 @@ def wrua_deck():
 
 
 def main():
-    for name, text in (("benches/strike.sp", strike_deck()),
-                       ("benches/strikemc.sp", strikemc_deck()),
-                       ("benches/checkerboard.sp", checkerboard_deck()),
+    for name, text in (("benches/strikemc.sp", strikemc_deck()),
                        ("benches/read.sp", read_deck()), ("benches/standby.sp", standby_deck()),
                        ("benches/wrmm.sp", wrmm_deck()),
                        ("benches/assistv.sp", assistv_deck()),

@@ -1,18 +1,30 @@
 #!/usr/bin/env python3
-"""Writes the levels above the leaf blocks: spice/array.sp, spice/sram16x16.sp, spice/column16.sp.
+"""Writes the levels above the leaf blocks: spice/array.sp, spice/array_crit.sp,
+spice/sram16x16.sp, spice/column16.sp, and the drawn-wire variant of the cell,
+spice/cell12t_drawn.sp.
 
-The leaf blocks are hand-written (one .subckt a file in spice/); these three levels only place and
+The leaf blocks are hand-written (one .subckt a file in spice/); these levels only place and
 connect them, so they are generated.  Run `make levels` (or this script) after a change here, and
 commit the generated files with it.
 
-Array (design-review finding R1: every position stores): the critical row 15 and column 15 are
-tile2x4 (rows 0-15 x columns 12-15 and rows 14-15 x columns 0-11: 11 tiles, the drawn core once
-it is drawn); the other 168 positions are schematic cell12t with their wire as lumped cparasitic.
+Two arrays, both `.subckt array` with the same ports, so that a deck picks one by the file it
+includes:
+  spice/array.sp       the product's full array (design-review finding R1: every position stores):
+                       the critical row 15 and column 15 are tile2x4 (rows 0-15 x columns 12-15
+                       and rows 14-15 x columns 0-11: 11 tiles, simulated from the drawn layout);
+                       the other 168 positions are cell12t_drawn, the schematic cell with the drawn
+                       tile's inner-node wire (finding V5), with their line wire as lumped cparasitic.
+  spice/array_crit.sp  the specification's array model ("the 12T array, simulated as its critical
+                       row and column with the rest as loads"): the same 11 tiles, instance names
+                       and nets, and at the other 168 positions loads that store nothing and can
+                       never be selected: access-device gates and wire on each WLN, access
+                       junctions and wire on each bitline, a few lumped devices a line.
 Cell at row R, column C:
   in a tile:  xtile_<R//2>_<C//4>.x<R%2>_<C%4>   (tile row pair, tile column group)
-  otherwise:  xc_<R>_<C>
+  otherwise:  xc_<R>_<C>                         (spice/array.sp only)
 """
 import os
+import re
 import sys
 
 ROWS, COLS = 16, 16
@@ -28,13 +40,21 @@ C_BLN_CELL = 0.77  # fF of BLN a cell
 PITCH_X = 9.53     # um, along the wordline
 C_PERIPH_LINE = COLS * PITCH_X * 0.15   # fF: a control line across the 16 columns (PREN, WACT, SE) at 0.15 fF/um
 
+# Inner-node wire of a drawn cell (design-review finding V5): each net's total extracted
+# capacitance to every other net (the sum of the Cw lines on it) in the extracted tile netlist of
+# `signoff sim signoff/tile.toml tilestrike --corner tt_1v20_27c` (build/.../netlists/tile2x4.spice),
+# 2026-12-25, working tree after commit e71d55a: Q 4.02, QN 4.29, S0 3.19, S1 3.47 fF, the same in
+# all eight cells; M0 0.52-0.88 (mean 0.79) and M1 0.43-0.79 (mean 0.70) fF.
+C_NODE = {"Q": 4.02, "QN": 4.29, "S0": 3.19, "S1": 3.47, "M0": 0.79, "M1": 0.70}
+
 
 def in_tile(r, c):
     return c >= 12 or r >= 14
 
 
 def cell_path(r, c):
-    """Instance path of the cell at row r, column c inside `array`."""
+    """Instance path of the cell at row r, column c inside `array` (spice/array.sp; in
+    spice/array_crit.sp only the tile cells exist)."""
     if in_tile(r, c):
         return f"xtile_{r // 2}_{c // 4}.x{r % 2}_{c % 4}"
     return f"xc_{r}_{c}"
@@ -46,42 +66,145 @@ def cell_net(r, c, net):
     flat, and a cell's net keeps the schematic's name with '_' for '.' (x0_0.qn becomes x0_0_qn,
     the label in the tile's top cell). signoff renames probes into an extracted cell only where
     the deck itself places the cell, not through the included array, so the benches write the
-    extracted names themselves; a schematic-only run (--schematic) does not resolve them."""
+    extracted names themselves; a schematic-only run (--schematic) does not resolve them.
+    Positions outside the tiles exist in spice/array.sp only."""
     if in_tile(r, c):
         return f"xtile_{r // 2}_{c // 4}.x{r % 2}_{c % 4}_{net}"
     return f"xc_{r}_{c}.{net}"
 
 
-def array():
+# ---------------------------------------------------------------- the cell with its drawn wire
+
+def cell12t_devices():
+    """The device lines of spice/cell12t.sp's subcircuit, as written there."""
+    text = open(os.path.join(ROOT, "spice", "cell12t.sp")).read()
+    m = re.search(r"(?ms)^\.subckt cell12t (.*?)$(.*?)^\.ends", text)
+    if not m or m.group(1).split() != "BL BLN WLN VDD VSS".split():
+        raise SystemExit("spice/cell12t.sp: no .subckt cell12t BL BLN WLN VDD VSS ... .ends")
+    devices = [ln for ln in m.group(2).splitlines() if ln[:1].upper() == "X"]
+    if len(devices) != 12:
+        raise SystemExit(f"spice/cell12t.sp: {len(devices)} devices, expected 12")
+    return devices
+
+
+def access_device():
+    """w, l, as and ps of the Q-side access device XP6 (its bitline end), from spice/cell12t.sp."""
+    line = next(ln for ln in cell12t_devices() if ln.split()[0].upper() == "XP6")
+    kv = dict(re.findall(r"(\w+)=(\S+)", line))
+    if line.split()[3].upper() != "BL":
+        raise SystemExit(f"spice/cell12t.sp: XP6's source is not BL: {line}")
+    return kv["w"], kv["l"], kv["as"], kv["ps"]
+
+
+def cell12t_drawn():
+    out = [HEADER,
+           "* cell12t_drawn: spice/cell12t.sp's twelve device lines, copied by the generator (the\n"
+           "* reason for each size is beside it there), with the drawn tile's inner-node wire on Q,\n"
+           "* QN, S0, S1, M0 and M1 as kit cparasitic to VSS: each net's total extracted capacitance\n"
+           "* (signoff sim signoff/tile.toml tilestrike, tt_1v20_27c, 2026-12-25, working tree after\n"
+           "* commit e71d55a; the same in all eight cells of the tile, M0 and M1 their mean). For the\n"
+           "* schematic cells of the array and the column bench (design-review findings V5, V9);\n"
+           "* spice/cell12t.sp itself stays without wire, as the tile's LVS schematic.\n",
+           ".subckt cell12t_drawn BL BLN WLN VDD VSS\n"]
+    out += [ln + "\n" for ln in cell12t_devices()]
+    out.append("* inner-node wire of the drawn cell\n")
+    for net, c in C_NODE.items():
+        out.append(f"XW{net} {net} VSS cparasitic c={c:.2f}f\n")
+    out.append(".ends cell12t_drawn\n")
+    return "".join(out)
+
+
+# ---------------------------------------------------------------- arrays
+
+def _array_head(title):
     bl = " ".join(f"BL{i}" for i in range(COLS))
     bln = " ".join(f"BLN{i}" for i in range(COLS))
     wln = " ".join(f"WLN{i}" for i in range(ROWS))
-    out = [HEADER,
-           "* array: 16 x 16 RHBD 12T cells, all 256 positions store (11 tiles + 168 cells).\n",
-           f".subckt array {bl} {bln} {wln} VDD VSS\n"]
+    return [HEADER, title, f".subckt array {bl} {bln} {wln} VDD VSS\n"]
+
+
+def _tiles():
     tiles = sorted({(r // 2, c // 4) for r in range(ROWS) for c in range(COLS) if in_tile(r, c)})
     assert len(tiles) == 11, tiles
+    out = ["* the critical row 15 and column 15: 11 drawn tiles (rows 14-15 of every column,\n"
+           "* columns 12-15 of every row)\n"]
     for tr, tc in tiles:
         b = " ".join(f"BL{4 * tc + k}" for k in range(4))
         bn = " ".join(f"BLN{4 * tc + k}" for k in range(4))
         out.append(f"Xtile_{tr}_{tc} {b} {bn} WLN{2 * tr} WLN{2 * tr + 1} VDD VSS tile2x4\n")
+    return out
+
+
+def _outside_rows():
+    """(row, cells outside the tiles on it) for the rows that have any."""
+    return [(r, k) for r in range(ROWS) if (k := sum(not in_tile(r, c) for c in range(COLS)))]
+
+
+def _outside_cols():
+    return [(c, k) for c in range(COLS) if (k := sum(not in_tile(r, c) for r in range(ROWS)))]
+
+
+def _line_wire():
+    out = ["* line wire of the positions outside the tiles (the tiles carry their own), one lump a line\n"]
+    for r, k in _outside_rows():
+        out.append(f"XWW{r} WLN{r} VSS cparasitic c={k * C_WL_CELL:.2f}f\n")
+    for c, k in _outside_cols():
+        out.append(f"XWB{c} BL{c} VSS cparasitic c={k * C_BL_CELL:.2f}f\n")
+        out.append(f"XWBN{c} BLN{c} VSS cparasitic c={k * C_BLN_CELL:.2f}f\n")
+    return out
+
+
+def array():
+    out = _array_head("* array: 16 x 16 RHBD 12T cells, all 256 positions store (11 tiles + 168 cells).\n"
+                      "* The 168 are cell12t_drawn: the schematic cell with the drawn inner-node wire.\n")
+    out.insert(1, ".include cell12t_drawn.sp\n")
+    out += _tiles()
+    out.append("* the other 168 positions\n")
     n = 0
     for r in range(ROWS):
         for c in range(COLS):
             if not in_tile(r, c):
-                out.append(f"Xc_{r}_{c} BL{c} BLN{c} WLN{r} VDD VSS cell12t\n")
+                out.append(f"Xc_{r}_{c} BL{c} BLN{c} WLN{r} VDD VSS cell12t_drawn\n")
                 n += 1
     assert n == 168, n
-    out.append("* wire of the schematic cells (the tiles carry their own): one lump a line\n")
-    for r in range(ROWS):
-        k = sum(1 for c in range(COLS) if not in_tile(r, c))
-        if k:
-            out.append(f"XWW{r} WLN{r} VSS cparasitic c={k * C_WL_CELL:.2f}f\n")
-    for c in range(COLS):
-        k = sum(1 for r in range(ROWS) if not in_tile(r, c))
-        if k:
-            out.append(f"XWB{c} BL{c} VSS cparasitic c={k * C_BL_CELL:.2f}f\n")
-            out.append(f"XWBN{c} BLN{c} VSS cparasitic c={k * C_BLN_CELL:.2f}f\n")
+    out += _line_wire()
+    out.append(".ends array\n")
+    return "".join(out)
+
+
+def array_crit():
+    w, l, as_, ps = access_device()
+    out = _array_head(
+        "* array (critical row and column): the specification's array model, \"simulated as its\n"
+        "* critical row and column with the rest as loads\". The 11 drawn tiles of spice/array.sp,\n"
+        "* with the same instance names and nets (88 cells that store); at the other 168 positions\n"
+        "* (rows 0-13 x columns 0-11) loads that store nothing and can never be selected, lumped a\n"
+        "* line (m copies share one mismatch draw: a gate or junction load, not a matched device):\n"
+        f"* - each WLN: two access gates a position ({w}/{l} pMOS as the cell's P5/P6, drain,\n"
+        "*   source and bulk on VDD, as spice/wlload.sp) and the drawn wordline wire;\n"
+        "* - each BL and BLN: one access junction a position (the bitline end of P6/P5, as/ps from\n"
+        "*   spice/cell12t.sp), its device's gate on VDD (an unselected wordline), so never on. A\n"
+        "*   checkerboard and its inverse leave half of a column's positions with their Q (on BL)\n"
+        "*   or QN (on BLN) low: half of each line's junction devices have their far end on VSS\n"
+        "*   (the off device's leakage from the precharged line, the stored 0 taken at VSS, a bit\n"
+        "*   lower than a cell's weak 0), half on VDD; the far end carries no junction here;\n"
+        "* - the drawn bitline wire.\n"
+        "* Reads of these positions return no data: a bench judges the outputs of the tile cells.\n")
+    out += _tiles()
+    out.append("* wordline loads of the positions outside the tiles\n")
+    for r, k in _outside_rows():
+        out.append(f"XLW{r} VDD WLN{r} VDD VDD sg13_lv_pmos w={w} l={l} m={2 * k}"
+                   f"  $ {k} positions x 2 access gates (P5, P6)\n")
+    out.append("* bitline loads: access junctions of the positions outside the tiles\n")
+    for c, k in _outside_cols():
+        lo, hi = k // 2, k - k // 2
+        for line, dev in ((f"BL{c}", "P6"), (f"BLN{c}", "P5")):
+            tag = line.replace(str(c), "") + str(c)
+            out.append(f"XLJ{tag}a VSS VDD {line} VDD sg13_lv_pmos w={w} l={l} m={lo} ad=0 pd=0 "
+                       f"as={as_} ps={ps}  $ {lo} positions' {dev}, stored 0 on this side\n")
+            out.append(f"XLJ{tag}b VDD VDD {line} VDD sg13_lv_pmos w={w} l={l} m={hi} ad=0 pd=0 "
+                       f"as={as_} ps={ps}  $ {hi} positions' {dev}, stored 1 on this side\n")
+    out += _line_wire()
     out.append(".ends array\n")
     return "".join(out)
 
@@ -95,7 +218,8 @@ def macro():
     wln = " ".join(f"WLN{i}" for i in range(ROWS))
     out = [HEADER,
            "* sram16x16: the macro. VDDA feeds the array alone, VDD the periphery (one supply\n"
-           "* domain, two pins), so that benches measure each.\n",
+           "* domain, two pins), so that benches measure each. The array is the deck's: it includes\n"
+           "* spice/array.sp (all 256 cells) or spice/array_crit.sp (the critical row and column).\n",
            f".subckt sram16x16 CLK {a} WE {d} {q} SES0 SES1 SES2 SES3 VDDA VDD VSS\n",
            "Xctrl CLK WE SE PREN ACT WACT SEEN VDD VSS ctrl\n",
            f"Xdec {a} PREN ACT WACT SEEN {wln} WLDUM VDD VSS rowdec\n",
@@ -115,11 +239,13 @@ def macro():
 def column16():
     wln = " ".join(f"WLN{i}" for i in range(ROWS))
     out = [HEADER,
-           "* column16: the mismatch bench's circuit. 16 cell12t on one bitline pair (the critical\n"
-           "* cell, row 15, at the far end from the periphery), a wlload on every WLN so that each\n"
-           "* wordline carries a full row's load (design-review finding R2), one precharge, write\n"
+           "* column16: the mismatch bench's circuit. 16 cell12t_drawn (the schematic cell with the\n"
+           "* drawn tile's inner-node wire, design-review finding V9) on one bitline pair (the\n"
+           "* critical cell, row 15, at the far end from the periphery), a wlload on every WLN so that\n"
+           "* each wordline carries a full row's load (design-review finding R2), one precharge, write\n"
            "* driver and sense amp, and the real row decoder, SE delay and control.\n"
            "* Cells xc_<row>; the bench probes xc_15.\n",
+           ".include cell12t_drawn.sp\n",
            ".subckt column16 CLK A0 A1 A2 A3 WE D Q SES0 SES1 SES2 SES3 VDDA VDD VSS\n",
            "Xctrl CLK WE SE PREN ACT WACT SEEN VDD VSS ctrl\n",
            f"Xdec A0 A1 A2 A3 PREN ACT WACT SEEN {wln} WLDUM VDD VSS rowdec\n",
@@ -128,7 +254,7 @@ def column16():
            "Xwd BL BLN D PREN WACT VDD VSS wdrv\n",
            "Xsa BL BLN SE Q VDD VSS senseamp\n"]
     for r in range(ROWS):
-        out.append(f"Xc_{r} BL BLN WLN{r} VDDA VSS cell12t\n")
+        out.append(f"Xc_{r} BL BLN WLN{r} VDDA VSS cell12t_drawn\n")
         out.append(f"Xl_{r} WLN{r} VDDA wlload\n")
     out.append(f"* bitline wire: 16 cells x {C_BL_CELL} fF (BL) and x {C_BLN_CELL} fF (BLN), the drawn tile's\n")
     out.append(f"XWB BL VSS cparasitic c={ROWS * C_BL_CELL:.2f}f\n")
@@ -136,20 +262,75 @@ def column16():
     out.append("* control lines as long as the macro's, so that SE and the write phase arrive as late\n")
     for net in ("PREN", "WACT", "SE"):
         out.append(f"XW{net} {net} VSS cparasitic c={C_PERIPH_LINE:.2f}f\n")
-    out.append("* the SE gates of the macro's 15 other sense amps: 0.18 um2 of gate each (tail 0.8/0.13,\n"
-               "* four 0.15/0.13 resets) at about 13 fF/um2 with overlap, 2.4 fF each, as a lump\n")
-    out.append("XLSE SE VSS cparasitic c=36f\n")
-    out.append("* the PREN gates of 15 other columns (precharge 3 x 0.3/0.13, write-driver latch\n"
-               "* 0.21 um2 in all): 2.8 fF each; the WACT gates (write driver 2 x 0.8/0.13 and its\n"
-               "* 0.9/0.13 inverter, 0.33 um2): 4.2 fF each\n")
-    out.append("XLPREN PREN VSS cparasitic c=42f\n")
-    out.append("XLWACT WACT VSS cparasitic c=63f\n")
+    out += [
+        "* the macro's 15 other columns' gates on SE, PREN and WACT, as devices of their sizes (m\n"
+        "* copies: gate load only, drain, source and bulk on a rail, never a path between rails)\n",
+        "* SE (spice/senseamp.sp): the tail 0.3/0.13 nMOS and the two 0.15/0.13 pMOS resets,\n"
+        "* 0.078 um2 an amp\n",
+        "XLSEN VSS SE VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15  $ 15 tails\n",
+        "XLSEP VDD SE VDD VDD sg13_lv_pmos w=0.15u l=0.13u m=30  $ 15 x 2 resets (XR1, XR2)\n",
+        "* PREN (spice/precharge.sp, spice/wdrv.sp): three 0.3/0.13 pMOS of the precharge, and in the\n"
+        "* write driver the PREN inverter (0.3/0.13 pMOS, 0.15/0.13 nMOS), the input gate's pMOS and\n"
+        "* the feedback's nMOS (0.15/0.13 each): 0.215 um2 a column\n",
+        "XLPRENP VDD PREN VDD VDD sg13_lv_pmos w=0.3u l=0.13u m=60  $ 15 x (XP1-XP3 of precharge, XP1 of wdrv)\n",
+        "XLPRENQ VDD PREN VDD VDD sg13_lv_pmos w=0.15u l=0.13u m=15  $ 15 x XP2 of wdrv (input gate)\n",
+        "XLPRENN VSS PREN VSS VSS sg13_lv_nmos w=0.15u l=0.13u m=30  $ 15 x XN1, XN5 of wdrv\n",
+        "* WACT (spice/wdrv.sp): the two 0.8/0.13 nMOS pull-downs and the WACT inverter (0.6/0.13\n"
+        "* pMOS, 0.3/0.13 nMOS): 0.325 um2 a column\n",
+        "XLWACTN VSS WACT VSS VSS sg13_lv_nmos w=0.8u l=0.13u m=30  $ 15 x XN7, XN9\n",
+        "XLWACTI VSS WACT VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=15  $ 15 x XN6\n",
+        "XLWACTP VDD WACT VDD VDD sg13_lv_pmos w=0.6u l=0.13u m=15  $ 15 x XP6\n",
+    ]
     out.append(".ends column16\n")
     return "".join(out)
 
 
+# ---------------------------------------------------------------- the full checkerboard
+
+def checkerboard_full(deck):
+    """benches/checkerboard.sp's text made into the full array's deck (Makefile target
+    checkerboard-full): spice/array.sp in place of spice/array_crit.sp, `let full = 1` (every bit
+    and cell judged), and the start states of the 168 cells outside the tiles, by the deck's rule
+    (every cell holds the inverse of its first write, 1 where row + column is even), which the
+    deck's own .ic lines of the tile cells are checked against first. Raises on any mismatch."""
+    def once(text, old, new):
+        if len(re.findall(rf"(?m)^{re.escape(old)}$", text)) != 1:
+            raise SystemExit(f"benches/checkerboard.sp: not exactly one line '{old}'")
+        return re.sub(rf"(?m)^{re.escape(old)}$", new, text)
+
+    def ic(r, c):
+        n = {k: "xdut.xarr." + cell_net(r, c, k) for k in ("q", "qn", "s0", "s1")}
+        hi, lo = ("{vdd}", "0") if (r + c) % 2 == 0 else ("0", "{vdd}")
+        return f".ic v({n['q']})={hi} v({n['qn']})={lo} v({n['s1']})={hi} v({n['s0']})={lo}"
+
+    tiles = [ic(r, c) for r in range(ROWS) for c in range(COLS) if in_tile(r, c)]
+    given = re.findall(r"(?m)^\.ic .*$", deck)
+    if sorted(given) != sorted(tiles):
+        raise SystemExit("benches/checkerboard.sp: its .ic lines are not the tile cells' start "
+                         "states by the rule (1 where row + column is even)")
+    deck = once(deck, ".include spice/array_crit.sp", ".include spice/array.sp")
+    deck = once(deck, "let full = 0", "let full = 1")
+    rest = [ic(r, c) for r in range(ROWS) for c in range(COLS) if not in_tile(r, c)]
+    head = ("checkerboard_full: the checkerboard on all 256 positions (spice/array.sp)\n"
+            "* GENERATED by scripts/gen_levels.py --checkerboard-full from benches/checkerboard.sp:\n"
+            "* do not edit. The full array, every bit and cell judged, and the start states of the\n"
+            "* 168 cells outside the tiles (added after the tiles' own).\n")
+    last = given[-1]
+    deck = deck.replace(last + "\n", last + "\n" + "\n".join(rest) + "\n", 1)
+    return head + deck.split("\n", 1)[1]
+
+
 def main():
-    files = {"spice/array.sp": array(), "spice/sram16x16.sp": macro(),
+    if len(sys.argv) == 4 and sys.argv[1] == "--checkerboard-full":
+        with open(sys.argv[2]) as f:
+            text = checkerboard_full(f.read())
+        with open(sys.argv[3], "w") as f:
+            f.write(text)
+        return 0
+    if len(sys.argv) != 1:
+        raise SystemExit("usage: gen_levels.py  |  gen_levels.py --checkerboard-full IN OUT")
+    files = {"spice/cell12t_drawn.sp": cell12t_drawn(), "spice/array.sp": array(),
+             "spice/array_crit.sp": array_crit(), "spice/sram16x16.sp": macro(),
              "spice/column16.sp": column16()}
     for name, text in files.items():
         with open(os.path.join(ROOT, name), "w") as f:

@@ -112,7 +112,7 @@ def test_read_deck_keeps_the_read_benchs_definition():
     assert "meas tran t1_wl when v(xdut.wln15)=half fall=1" in d
     assert "meas tran t1_q when v(q15)=half rise=1" in d
     assert "meas tran t0_q when v(q15)=half fall=1" in d
-    assert "sram16x16" in d and f"{ROOT}/spice/array.sp" in d and ".option klu" in d
+    assert "sram16x16" in d and f"{ROOT}/spice/array_crit.sp" in d and ".option klu" in d
 
 
 def test_no_transistor_read_is_no_agreement():

@@ -6,9 +6,11 @@ SIGNOFF_DIR and SIGNOFF_VDD set:
     env PYTHONPATH=python python3 -m rhbd.model_bench
 
 1. rhbd.model_params.extract: the block decks at this corner give the model's parameters.
-2. The transistors' read access at this corner, simulated here: the whole macro (spice/array.sp,
-   spice/sram16x16.sp, the SE setting of spice/ses.sp, each Q on a kit inverter and 5 fF, inputs
-   through kit buffers on vdrv, as benches/read.sp), with the read bench's definition: WLN15 (50 %)
+2. The transistors' read access at this corner, simulated here: the whole macro on the
+   specification's array model (spice/array_crit.sp: row 15 and column 15 from the drawn tiles,
+   the other positions as wordline and bitline loads), spice/sram16x16.sp, the SE setting of
+   spice/ses.sp, each Q on a kit inverter and 5 fF, inputs through kit buffers on vdrv, as
+   benches/read.sp), with the read bench's definition: WLN15 (50 %)
    to Q15 (50 %) at row 15, column 15, reading 1 after a 0 and 0 after a 1, the worse. Its four
    cycles: write word 15 = all 1, read 15 (Q 0 -> 1, timed), write word 15 = all 0, read 15
    (Q 1 -> 0, timed); the output latches start at 0 (.ic), so each timed read turns Q over, as
@@ -77,7 +79,7 @@ def read_deck(header: str, netlist: str) -> str:
     ops = [(op, w, [d] * 16) for op, w, d in READ_OPS]
     t_end = len(ops) * gb.CYCLE
     circuit = [ln.replace(".include spice/", f".include {ROOT}/spice/")
-               for ln in gb.macro_circuit()]
+               for ln in gb.macro_circuit("array_crit")]
     L = ["model read: transistors' read access at row 15, column 15 (rhbd.model_bench)\n",
          f".include \"{header}\"\n", f".include \"{netlist}\"\n", gb.MACRO_OPTIONS,
          "* KLU: this deck's figures to the last printed digit in about 20 % less time than\n"
@@ -89,7 +91,7 @@ def read_deck(header: str, netlist: str) -> str:
     L += circuit
     L += ["* start: row 15 holds the inverse of what is written first (as the read bench); every\n"
           "* output latch holds 0\n"]
-    L += gb.cell_ics(lambda r, c: 0 if r == 15 else 1)
+    L += gb.cell_ics(lambda r, c: 0 if r == 15 else 1, tiles_only=True)
     L += [f".ic v(xdut.xsa{b}.qi)=0 v(xdut.xsa{b}.qbi)={{vdd}}\n" for b in range(16)]
     L += [f".tran {gb.TSTEP:g}n {t_end:g}n 0 1n uic\n",
           ".save v(q15) v(xdut.wln15) v(xdut.se) v(vdda)\n",

@@ -607,7 +607,7 @@ def extract(workdir: str | os.PathLike) -> dict[str, float]:
     col = work / "model_column.sp"
     text = column_deck(env.header, env.netlist, str(wave),
                        (ROOT / "spice" / "column16.sp").read_text())
-    text = text.replace(".option method=gear", f".include \"{ses_inc}\"\n.option method=gear", 1)
+    text = text.replace(".option method=gear", f".include \"{ses_inc}\"\n.include \"{ROOT / 'spice' / 'cell12t_drawn.sp'}\"\n.option method=gear", 1)  # column16's cells
     col.write_text(text)
     parse_figures(run_deck(col, work), ("column_done",))
     figs = column_figures(read_wrdata(wave), env.vdd)

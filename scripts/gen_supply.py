@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Writes spice/sram16x16_split.sp and benches/supplysplit.sp: the supply current by block class.
+"""Writes the supply benches' generated parts: spice/sram16x16_split.sp, benches/supply_cells.inc
+and benches/sim_cells.inc. The decks themselves (benches/supply.sp, benches/sim.sp) are
+hand-written and include these.
 
 spice/sram16x16_split.sp is the macro level spice/sram16x16.sp (from scripts/gen_levels.py) with
 the same instances and nets, except that each block class of the periphery takes its supply from
@@ -19,13 +21,20 @@ write driver and sense amp, the three control-line wires), each leaf's VDD port 
 .subckt line in spice/) must be on the net VDD, and no other pin of the level may touch VDD.
 Anything else stops the script with a non-zero exit and writes nothing.
 
-benches/supplysplit.sp runs the split macro at the corner: 8 cycles at 50 MHz, words 0-3 written
-with the checkerboard (cycles 0-3) and read back (cycles 4-7), and measures each supply's average
-current over the write cycles 1-3 (20-80 ns) and over the read cycles 5-7 (100-160 ns) apart;
-cycle 0 (the start from uic, every node charged from 0) and cycle 4 (the turn from writes to
-reads) are left out of both.
+benches/supply_cells.inc: the start of benches/supply.sp, every one of the 256 cells at the
+inverse of the checkerboard (.ic on Q, QN, S0, S1), and one B source a cell of words 0-7,
+ok_<word>_<bit>, whose voltage is the cell's smaller margin (the side that should be high less
+the side that should be low, of Q/QN and of S1/S0): above 0 when the cell holds what it should
+at the end, words 0-3 the checkerboard that the bench writes into them, words 4-7 the start
+state that the bench reads. The B sources only sense (no current into the cells); they give
+the checks uniform names whatever the array's instance paths (gen_levels.cell_net).
 
-Run `make levels` (or this script, after scripts/gen_levels.py) and commit both outputs with it.
+benches/sim_cells.inc: the start of benches/sim.sp, whose array is spice/array_crit.sp (the
+specification's model: the 88 cells of the 11 tiles store, the other positions are loads): every
+tile cell holding its column's parity (bit b = b mod 2), and ok_15_<bit> for the word that the
+bench writes (the checkerboard word 15, bit b = 1 - b mod 2).
+
+Run `make levels` (or this script, after scripts/gen_levels.py) and commit its outputs with it.
 """
 import os
 import re
@@ -34,13 +43,15 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
-GEN = "gen_supplysplit.py"
+GEN = "gen_supply.py"
 from genout import banner  # noqa: E402
 
 HEADER = banner(GEN) + "\n"
 LEVEL = "spice/sram16x16.sp"
 SPLIT = "spice/sram16x16_split.sp"
-BENCH = "benches/supplysplit.sp"
+SUPPLY_CELLS = "benches/supply_cells.inc"
+SIM_CELLS = "benches/sim_cells.inc"
+ROWS = 16
 COLS = 16
 
 # block class -> (its supply pin in the split level, the macro's instances of it)
@@ -162,103 +173,72 @@ def split_level(text, ports=leaf_ports):
             "* sram16x16_split: the macro of spice/sram16x16.sp, the same instances and nets, with each\n"
             "* block class of the periphery on its own supply pin (VDD_CTRL ctrl, VDD_DEC rowdec,\n"
             "* VDD_SED sedelay, VDD_PC precharge x16, VDD_WD wdrv x16, VDD_SA senseamp x16) and VDDA\n"
-            "* on the array as in the macro; for the supply-current bench (benches/supplysplit.sp).\n",
+            "* on the array as in the macro; for the supply-current bench (benches/supply.sp).\n",
             ".subckt sram16x16_split " + " ".join(new_pins) + "\n"]
     text += [l + "\n" for l in out]
     text.append(".ends sram16x16_split\n")
     return "".join(text), new_pins
 
 
-# ---------------------------------------------------------------- the bench
-T_W = (20.0, 80.0)      # ns: the write cycles measured (1-3)
-T_R = (100.0, 160.0)    # ns: the read cycles measured (5-7)
-NAMES = [("vdda", "VDDA"), ("ctrl", "VDD_CTRL"), ("rowdec", "VDD_DEC"), ("sedelay", "VDD_SED"),
-         ("precharge", "VDD_PC"), ("wdrv", "VDD_WD"), ("senseamp", "VDD_SA")]
+# ---------------------------------------------------------------- the cells' start and checks
+def checkerboard(word, bit):
+    """The checkerboard, as the checkerboard bench writes it: bit b of word w is (w + b) mod 2."""
+    return (word + bit) % 2
 
 
-def measure_lines(supplies, t_w, t_r):
-    """Control lines that print, for each (name, voltage source) in supplies, the average
-    current it delivers over the write window t_w and the read window t_r (ns), in uA and
-    positive when the source feeds the circuit: i_w_NAME_ua, i_r_NAME_ua; the totals
-    i_w_total_ua and i_r_total_ua; and i_mean_ua, the mean of the two totals. Nothing is
-    printed when the shell variable `stopped` is set (gen_benches.reached)."""
-    L = []
-    for tag, (t0, t1) in (("w", t_w), ("r", t_r)):
-        for name, src in supplies:
-            L.append(f"meas tran m_{tag}_{name} avg i({src}) from={t0:g}n to={t1:g}n\n")
-        for name, _ in supplies:
-            L.append(f"let i_{tag}_{name}_ua = -m_{tag}_{name} * 1e6\n")
-        L.append(f"let i_{tag}_total_ua = " + " + ".join(f"i_{tag}_{n}_ua" for n, _ in supplies) + "\n")
-    L.append("let i_mean_ua = (i_w_total_ua + i_r_total_ua) / 2\n")
-    L += ["let ok = 1\n", "if $?stopped\n  let ok = 0\nend\n", "if ok\n"]
-    for tag in ("w", "r"):
-        for name, _ in list(supplies) + [("total", None)]:
-            L.append(f'  echo "i_{tag}_{name}_ua = $&i_{tag}_{name}_ua"\n')
-    L += ['  echo "i_mean_ua = $&i_mean_ua"\n', "end\n"]
-    return L
+def cell_nets(r, c):
+    """Top-level paths of the cell's Q, QN, S0, S1 in the bench's Xdut (the macro's Xarr)."""
+    from gen_levels import cell_net
+    return {n: "xdut.xarr." + cell_net(r, c, n) for n in ("q", "qn", "s0", "s1")}
 
 
-def bench_deck(split_pins):
-    import gen_benches as gb
-    ops = [("w", w, gb.pattern(w)) for w in range(4)] + [("r", w, gb.pattern(w)) for w in range(4)]
-    t_end = len(ops) * gb.CYCLE
-    assert t_end == T_R[1]
-    node = {pin: pin.lower() for _, pin in NAMES}
-    pins = []
-    for p in split_pins:
-        if p == "VSS":
-            pins.append("0")
-        elif p in node:
-            pins.append(node[p])
-        else:
-            pins.append(p.lower())
-    L = ["supplysplit: the supply current by block class, checkerboard writes and reads, 50 MHz\n",
-         HEADER,
-         "* The macro with each block class on its own supply (spice/sram16x16_split.sp); words 0-3\n"
-         "* written with the checkerboard (cycles 0-3, every write flips 16 cells) and read back\n"
-         "* (cycles 4-7). Each supply's average current over the write cycles 1-3 (20-80 ns) and\n"
-         "* the read cycles 5-7 (100-160 ns) apart: cycle 0 (the start from uic) and cycle 4 (the\n"
-         "* turn from writes to reads) are in neither. i_mean_ua = the mean of the write and the\n"
-         "* read totals, which is what a pattern of as many writes as reads draws (the checkerboard\n"
-         "* bench's). errors_output counts wrong output bits over the 4 reads (64 bits). Bench\n"
-         "* drivers, the SE setting and the output loads sit on vdrv and are not counted.\n",
-         gb.MACRO_OPTIONS, "* supplies\n"]
-    L += [f"V{node[pin]} {node[pin]} 0 {{vdd}}\n" for _, pin in NAMES]
-    L += ["Vdrv vdrv 0 {vdrv}\n", "* stimulus\n"]
-    L += gb.macro_stimulus(ops)
-    L += ["* circuit: the split macro, the sense-enable setting of spice/ses.sp, output loads\n",
-          ".include spice/array.sp\n", f".include {SPLIT}\n", ".include spice/ses.sp\n",
-          "Xdut " + " ".join(pins) + " sram16x16_split\n",
-          "Xses ses0 ses1 ses2 ses3 vdrv 0 ses_setting\n",
-          "* each Q drives a kit inverter input and 5 fF\n"]
-    L += [f"Xld{b} qb{b} q{b} vdrv 0 sg13g2_inv_1\nXcl{b} q{b} 0 cparasitic c=5f\n"
-          for b in range(COLS)]
-    L += ["* start: every cell holds the inverse of the first pattern, so every first write flips\n"]
-    L += gb.cell_ics(lambda r, c: 1 - gb.pattern(r)[c])
-    L += [f".tran {gb.TSTEP:g}n {t_end:g}n 0 1n uic\n"]
-    save = [f"v(q{b})" for b in range(COLS)] + [f"i(v{node[pin]})" for _, pin in NAMES] + ["v(vdda)"]
-    L += [".save " + " ".join(save) + "\n", ".control\n", "run\n"]
-    L += gb.reached(t_end, "supplysplit")
-    L += measure_lines([(name, f"v{node[pin]}") for name, pin in NAMES], T_W, T_R)
-    L += ["* onto a uniform 100 ps grid, so that a sample is an index\n", "linearize\n"]
-    L += gb.ok_lines()
-    ti = gb.grid_index(t_end - 0.5)
-    L += [f"if abs(time[{ti}] - {(t_end - 0.5) * 1e-9:.6e}) > 1e-12\n"
-          '  echo "supplysplit: time grid is not uniform, no figure"\n  let ok = 0\nend\n']
-    L += ["let err_out = 0\n", "let half = v(vdda)[0] / 2\n"]
-    nchk = 0
-    for k, (op, w, bits) in enumerate(ops):
-        if op != "r":
-            continue
-        i = gb.grid_index(k * gb.CYCLE + gb.CYCLE - 0.3)
-        for b in range(COLS):
-            cmp_ = "lt" if bits[b] else "gt"
-            L.append(f"if v(q{b})[{i}] {cmp_} half\n  let err_out = err_out + 1\nend\n")
-            nchk += 1
-    L += ["if ok\n", '  echo "errors_output = $&err_out"\n', f'  echo "bits_checked = {nchk}"\n',
-          "end\n", ".endc\n", ".end\n"]
+def ic_line(r, c, state):
+    """.ic on the cell's four inner nets: stored 1 is Q = S1 = VDD, QN = S0 = 0 (cell12t)."""
+    n = cell_nets(r, c)
+    hi, lo = ("{vdd}", "0") if state else ("0", "{vdd}")
+    return (f".ic v({n['q']})={hi} v({n['qn']})={lo} v({n['s1']})={hi} v({n['s0']})={lo}\n")
+
+
+def ok_line(r, c, state):
+    """B source ok_r_c: the cell's smaller margin towards `state` (V, > 0 when it holds it)."""
+    n = cell_nets(r, c)
+    hi_q, lo_q, hi_s, lo_s = ((n["q"], n["qn"], n["s1"], n["s0"]) if state
+                              else (n["qn"], n["q"], n["s0"], n["s1"]))
+    return (f"Bok_{r}_{c} ok_{r}_{c} 0 v = min(v({hi_q}) - v({lo_q}), "
+            f"v({hi_s}) - v({lo_s}))\n")
+
+
+def cells_include(title, start, want, rows_checked, cells=None):
+    """An include of .ic lines for the cells (all 256, or those of `cells(r, c)`; start(r, c) ->
+    0/1) and ok_ B sources for the rows checked (want(r, c) -> 0/1), with a .save of the ok_
+    nodes."""
+    L = [HEADER, title]
+    L += [ic_line(r, c, start(r, c)) for r in range(ROWS) for c in range(COLS)
+          if cells is None or cells(r, c)]
+    L.append("* checks: ok_<word>_<bit> > 0 when the cell holds what it should\n")
+    L += [ok_line(r, c, want(r, c)) for r in rows_checked for c in range(COLS)]
+    L.append(".save " + " ".join(f"v(ok_{r}_{c})" for r in rows_checked for c in range(COLS)) + "\n")
     return "".join(L)
 
+
+def supply_cells():
+    return cells_include(
+        "* supply_cells: every cell starts at the inverse of the checkerboard (benches/supply.sp writes\n"
+        "* words 0-3, flipping each cell, and reads words 4-7); checks on words 0-7.\n",
+        lambda r, c: 1 - checkerboard(r, c),
+        lambda r, c: checkerboard(r, c) if r < 4 else 1 - checkerboard(r, c),
+        range(8))
+
+
+def sim_cells():
+    from gen_levels import in_tile
+    return cells_include(
+        "* sim_cells: the 88 cells of spice/array_crit.sp (its 11 tiles) start at their column's\n"
+        "* parity, b mod 2 (benches/sim.sp writes the checkerboard word 15, 1 - b mod 2, flipping\n"
+        "* each cell of it); checks on word 15.\n",
+        lambda r, c: c % 2,
+        lambda r, c: checkerboard(15, c),
+        [15], cells=in_tile)
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
@@ -266,15 +246,12 @@ def main(argv=None):
     try:
         with open(src) as f:
             level = f.read()
-        split_text, pins = split_level(level)
-        deck = bench_deck(pins)
-    except SplitError as e:
-        print(f"gen_supplysplit: {e}; nothing written", file=sys.stderr)
+        split_text, _ = split_level(level)
+        outs = ((SPLIT, split_text), (SUPPLY_CELLS, supply_cells()), (SIM_CELLS, sim_cells()))
+    except (SplitError, OSError) as e:
+        print(f"gen_supply: {e}; nothing written", file=sys.stderr)
         return 1
-    except OSError as e:
-        print(f"gen_supplysplit: {e}; nothing written", file=sys.stderr)
-        return 1
-    for rel, text in ((SPLIT, split_text), (BENCH, deck)):
+    for rel, text in outs:
         with open(os.path.join(ROOT, rel), "w") as f:
             f.write(text)
     return 0

@@ -64,7 +64,8 @@ the architecture's design budget where there is no locked limit.
 | wrmm | ff 1.08 V 125 C | b337204 | fails 0; write 1.27 ns; split 654 mV | | works |
 | wrmm | ss + bcs | b337204 | fails 0; write 2.55 ns (corner 2.62); split 555 mV | | works |
 | wrmm | ff + wcs | b337204 | fails 0; write 0.83 ns (corner 0.81); split 728 mV | | works |
-| strike | ss -40 C | b337204 | flips 0 for every strike and start (.ic, written, after a read); 6T 2; excursion 2109 mV | locked strike rows hold at the five corners; 0 flips | works (project rows strike_s0_cold, strike_s1_cold, strike_s0s1_cold met) |
+| strike | ss -40 C | b337204 | flips 0 for every strike and start (.ic, written, after a read); 6T 2; excursion 2109 mV (P1/P3 8.0/0.13, schematic tile) | locked strike rows hold at the five corners; 0 flips | worked with the 8 um cell on the schematic tile; the cell as it lands (4 um, extracted) fails, the row above |
+| strike | ss -40 C | working tree after 4c70acb (P1/P3 4.0/0.13, extracted tile, every start freshly written) | **flips_s0 2, flips_s1 2, flips_s0s1 4** (each start apart: hold 0, written 4 of 8, after a read 4 of 8), flips_qn 0, unwritten 1; every counted flip is S1-S0 inverted at strike + 5 ns that comes back 14.1-17.0 ns after the strike, none for good (signoff sim, 2026-12-25) | 0 flips | **failed on the cell as it lands**: project rows strike_*_cold on signoff/pending |
 | strike | ss -40 C | 3d35819, 82be7ed | **flips_s0 1, flips_s1 1, flips_s0s1 2**, flips_qn 0; all four from the after-read start (4 of 8), none from .ic or after a write. 70 fC on S0 in state 1 right after a read: S1-S0 -0.69 V at strike + 5 ns, back to +1.08 V at the end of the phase | 0 flips | failed with P1/P3 4.0/0.13; met at b337204 |
 | strike | ff 1.08 V 125 C | b337204 | flips 0 for every strike and start; 6T 2; excursion 1933 mV (1941 mV at 82be7ed, also 0 flips) | 0 flips | works |
 | strike | ss + bcs | b337204 | flips 0; 6T 2; excursion 1946 mV (corner 1946 mV) | 0 flips | works |
@@ -87,8 +88,13 @@ the architecture's design budget where there is no locked limit.
   50 fC on both, struck 0.5 ns after a read, left the S pair inverted at strike + 5 ns with Q and
   QN right, and back by the end of the phase; the judge (design review, R3) counts it as a flip.
   It is the after-read weak 0 of design review V1, at the one end that none of the five corners
-  reaches. With P1/P3 8.0/0.13 (b337204) every strike recovers there; the project rows
-  strike_s0_cold, strike_s1_cold and strike_s0s1_cold hold the case.
+  reaches. With P1/P3 8.0/0.13 (b337204) every strike recovered there on the schematic tile, but
+  not on the extracted one (5ceac9c), and the cell went back to 4.0 um for the supply current. On
+  the cell as it lands, extracted, with every start freshly written (signoff sim, 2026-12-25,
+  working tree after 4c70acb): flips_s0 2, flips_s1 2, flips_s0s1 4, four 20 ns after a write and
+  four 0.5 ns after a read, every one back 14.1-17.0 ns after the strike (docs/failures.md,
+  Strikes and writes at ss 1.08 V -40 C). The project rows strike_s0_cold, strike_s1_cold and
+  strike_s0s1_cold hold the case, on signoff/pending.
 - **read at ss -40 C** failed at commit 7600e71 (the write of 1 did not flip the cell, the read
   found the old 0); with the write assist (3d35819) it reads in 3.04 ns.
 
@@ -100,7 +106,8 @@ write takes 5.00 ns at ss -40 C against the plan's 3 ns (the locked row asks for
 
 ## Notes
 
-- The qcrit bench's bound: 200 fC, about three times the specification's 70 fC. At fs_1v08_m40c
+- The qcrit bench's bound was 200 fC in these runs; it is now 2000 fC (python/rhbd/qcrit_bench.py), and still no
+  node of the 12T cell brackets at tt (the tables print "> 2000"). 200 fC was about three times the specification's 70 fC. At fs_1v08_m40c
   (82be7ed, P1/P3 4.0/0.13) 500 fC and 1000 fC on S0, on S0+S1 and on QN/Q were also run by hand in the bench's
   own session: none flipped either stored value.
 - The strike bench's 20 ps step: in the qcrit deck, the same pulse into an isolated 1 pF held 2.1 %

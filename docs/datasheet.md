@@ -205,41 +205,44 @@ and 0.77 fF (BLN), wordline 1.10 fF.
 
 ## Supply current by block
 
-<!-- supply current by block: from the supplysplit bench's run (benches/supplysplit.sp, row supply_current_split); rewrite from its next run -->
-Average current of each block class at 50 MHz, tt, 1.2 V, 27 C, in uA, from the supplysplit bench:
-the macro of spice/sram16x16.sp with each block class of the periphery on its own supply pin
-(spice/sram16x16_split.sp, generated from the macro level, same devices and nets), words 0-3
-written with the checkerboard (every write flips 16 cells) and read back, each supply averaged
-over the write cycles 1-3 (20-80 ns) and over the read cycles 5-7 (100-160 ns); D holds the last
-written word through the reads, as in the checkerboard. Run: `signoff sim signoff/sram.toml
-supplysplit --corner tt_1v20_27c`, 2026-12-24, commit ae69554, tiles extracted, other blocks
-schematic; output errors 0 over 64 read bits.
+<!-- supply current by block: from the supply bench's run (benches/supply.sp, row supply_current); rewrite from its next run -->
+Average current of each block class at 50 MHz, tt, 1.2 V, 27 C, in uA, from the supply bench
+(benches/supply.sp), whose mean is the figure of the row supply_current: the macro with each block
+class of the periphery on its own supply pin (spice/sram16x16_split.sp, generated from the macro
+level, same devices and nets) and all 256 cells as transistors with their drawn wire (the 11
+extracted tiles and 168 schematic cells carrying the tile's extracted node wire, Q 4.0, QN 4.3,
+S0 3.2, S1 3.5 fF: spice/cell12t_drawn.sp). A start-up read of word 15 is left out; then words 0-3
+are written with the checkerboard (every write flips its 16 cells, which start in the inverse) and
+words 4-7 read, so that A0-A3 toggle at the checkerboard's rates; each supply is averaged over the
+4 write cycles and over the 4 read cycles. Run: `signoff sim signoff/sram.toml supply --corner
+tt_1v20_27c`, 2026-12-25, working tree after commit e71d55a (the circuits of this release), tiles
+extracted, other blocks schematic; errors 0 over 64 read bits and 128 cells.
 
 | block class (supply pin) | write cycles | read cycles | mean of the two |
 |---|---|---|---|
-| array (VDDA) | 18.14 | 0.85 | 9.49 |
-| ctrl: PREN, ACT, WACT, SEEN (VDD_CTRL) | 16.90 | 10.90 | 13.90 |
-| rowdec: latches, predecode, wordline drivers, dummy row, assist (VDD_DEC) | 7.08 | 8.03 | 7.56 |
+| array (VDDA) | 21.78 | -0.16 | 10.81 |
+| ctrl: PREN, ACT, WACT, SEEN (VDD_CTRL) | 16.62 | 11.30 | 13.96 |
+| rowdec: latches, predecode, wordline drivers, dummy row, assist (VDD_DEC) | 6.84 | 9.24 | 8.04 |
 | sedelay (VDD_SED) | 0.00 | 5.00 | 2.50 |
-| precharge x16 (VDD_PC) | 16.91 | 7.56 | 12.24 |
-| wdrv x16 (VDD_WD) | 17.11 | 1.01 | 9.06 |
-| senseamp x16, with their output loads (VDD_SA) | 0.10 | 13.64 | 6.87 |
-| all supplies | 76.23 | 47.00 | 61.61 |
+| precharge x16 (VDD_PC) | 14.62 | 9.82 | 12.22 |
+| wdrv x16 (VDD_WD) | 18.99 | 1.47 | 10.23 |
+| senseamp x16, with their output loads (VDD_SA) | 0.15 | 13.64 | 6.90 |
+| all supplies | 79.01 | 50.31 | 64.66 |
 
 Writes cost most: each one flips 16 cells from VDDA and pulls one bitline of each column to
 ground, which the precharge restores at full swing, while the control swings PREN and WACT across
 the 16 columns; in reads the sense amps and the control take the largest shares, then the row
-decoder, the precharge (the return of the read split) and the SE delay. The mean of the write
-and read totals, 61.61 uA (row supply_current_split, stretch, no limit), is the current of a
-pattern of as many writes as reads at steady state. The checkerboard bench (row supply_current,
-limit 60 uA), the same circuit over its whole 64-cycle pattern (all 16 words, checkerboard and
-inverse), gives 63.48 uA (VDDA 10.29, VDD 53.19; signoff sim, 2026-12-24, commit 7f624e3, whose
-circuits are this run's), 1.87 uA more: its average also holds its first cycle, which starts
-from uic and charges every node, and the first read after each write sweep. In this bench's
-run.sp with measures added for those cycles (ngspice by hand, same date and commit), cycle 0
-drew 173.6 uA, 97 uA above a later write's, about 1.5 uA when spread over the checkerboard's
-64 cycles, and cycle 4, the first read after writes, 62.0 uA against 47.0 uA for the later
-reads, about 0.5 uA for the checkerboard's two such cycles. The limit is missed (signoff/pending).
+decoder, the precharge (the return of the read split) and the SE delay. The array's read average
+is slightly negative: in reads it draws almost nothing and its supply takes a little charge back.
+The mean, 64.66 uA, misses the 60 uA limit (signoff/pending). Per cycle at tt: the start-up read
+146.5 uA (left out), the first write 71.7 and the later writes about 81.5, the first read after the
+writes 61.5 and the later reads about 47.0; the 8 measured cycles hold one turn from reads to
+writes and one back, where the 64-cycle checkerboard holds four, so the figure is about 0.3 uA
+above a long run's. The earlier figure, 63.48 uA (the full checkerboard averaged from t = 0 on
+schematic cells without node wire; clean-clone run of commit 90a8c46), held the uic start-up cycle
+(about 1.9 uA) and lacked the drawn node wire of the 168 schematic cells (about 9 fC a flipped cell).
+The same bench at the other corners, outside CI (same date and tree): ss 125 C 59.36, ff -40 C
+71.14, sf 125 C 65.49, fs -40 C 65.56 uA.
 <!-- end of supply current by block -->
 
 ## Radiation hardness

@@ -203,7 +203,8 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
   flips_s1 1, flips_s0s1 2, all struck 0.5 ns after a read (QN at 0.55 V, higher than in the
   one-cell dev bench); each recovered by the end, but S1-S0 was still inverted at strike + 5 ns
   (-0.69 V for S0, -0.88 V for S0+S1). Every other start recovered.
-- **Three more attempts, on that bench at ss -40 C** (cell12t edited in a copy of the run):
+- **Three more attempts, on that bench at ss -40 C** (cell12t edited in a copy of the run; the
+  bench's tiles were then the schematic tile2x4, not yet extracted):
   P1/P3 6.0 (six fingers): S0 and S1 recover, S0+S1 after a read still -0.03 V at + 5 ns (2
   flips); P7/P8 1.2 um: no better (4 flips), and with P1/P3 6.0 worse than 6.0 alone; P1/P3 6.0
   with N1/N3 0.15/1.5 or 0.15/3.0: S0+S1 -0.18 V (2 flips); **P1/P3 8.0 (eight fingers): no flip
@@ -310,20 +311,57 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
 
 ## Strikes and writes at ss 1.08 V -40 C on the extracted tile (project rows strike_*_cold)
 - **Failed:** strike bench at ss_1v08_125c with temp = -40, the strike bench's two tiles
-  extracted (signoff sim, 2026-12-24, commit 5ceac9c): unwritten 2
-  (two cells still held their old value after the assisted write), flips_s0 1, flips_s1 1,
+  extracted (signoff sim, 2026-12-24, commit 5ceac9c): unwritten 2, flips_s0 1, flips_s1 1,
   flips_s0s1 4, flips_after_read 4 of 8; flips_qn 0. The same bench with the schematic tile gave
   0 everywhere (commit 699e857), and the five sign-off corners give 0 on the extracted tile (same
-  run). tile_strike, the tile alone, is met at the five corners.
-- **Cause:** the drawn cell adds 4.2-4.4 fF of wire to S0 and S1 and 4.4-4.7 fF to Q and QN
-  (the eight-finger P1/P3 drains joined on Metal2 across two strips); at ss -40 C the S pair's
-  flip in a write and N3's discharge of S0 after a strike are both slower than the strike
-  judge's 5 ns and the write's 10 ns allow. The assist cannot go deeper (1.461 V of the 1.5 V
-  limit at 1.32 V, assistv).
-- **Not fixed:** stays on signoff/pending. With P1/P3 back at 4.0 um for the supply current (the
-  next section, attempt 1; one strip, S0/S1 wire 3.2-3.5 fF) the same bench gives flips_s0 1,
-  flips_s1 2, flips_s0s1 4, unwritten 1 (signoff sim, 2026-12-24, commit 7f624e3); the five
-  corners stay at 0.
+  run). tile_strike, the tile alone, is met at the five corners. With P1/P3 back at 4.0 um for
+  the supply current (one strip, S0/S1 wire 3.2-3.5 fF) the same bench gave flips_s0 1, flips_s1
+  2, flips_s0s1 4, unwritten 1 (signoff sim, 2026-12-24, commit 7f624e3).
+- **Corrected: the unwritten cells were no failed write.** This entry first read unwritten as
+  cells that still held their old value after the assisted write. The waveforms say otherwise
+  (that bench at ss 1.08 V -40 C with the cell of commit e71d55a, P1/P3 4.0 um: its run.sp with
+  every struck cell's and twin's Q, QN, S0, S1 written out, 2026-12-25, working tree after commit
+  e71d55a; same figures as above, unwritten 1): the assisted write flips Q and QN inside the
+  wordline pulse, and the S pair follows only after the wordline has closed, 15.5-18.0 ns later
+  for the unstruck twins of rows 0-2, each row followed by the next row's write. Row 3 was the
+  last row written before the bench's idle cycles (precharge on): its unstruck twin holding 1 took
+  37 ns, and its struck cell (50 fC on S0 and S1, state 1) still had S1-S0 = -0.74 V when
+  struck 20 ns after the write (Q-QN +0.36 V): that was the unwritten cell. Nor was it a strike
+  carried over from an earlier start (design review, V6): in that run every strike 20 ns after a
+  write had both signs right again by the end of its phase, and every after-read start began in
+  its written state.
+- **The bench now** (benches/strike.sp, hand-written, 2026-12-25): each struck cell is written
+  again before each start and the figures are printed for each start. `signoff sim
+  signoff/sram.toml strike --corner ss_1v08_125c --at temp=-40`, working tree after commit
+  e71d55a, extracted tile: flips_hold 0, flips_written 4, flips_after_read 4; flips_qn 0,
+  flips_s0 2 (written 1, after read 1), flips_s1 2 (1, 1), flips_s0s1 4 (2, 2); unwritten 1
+  (written start, row 3, which the bench follows with an idle cycle to keep that case: S0+S1 in
+  state 1, S1-S0 -0.73 V at the strike; its twin's S pair completed 32.1 ns after the wordline
+  closed). Read in that run's waveforms (its run.sp run by hand with the four nodes of every
+  struck cell and twin written out):
+  - the 0 node of Q/QN (QN in state 1, Q in state 0) just before the strike: 0.53-0.55 V 20 ns
+    after a write (0.52 V in the unwritten cell), 0.60 V 0.5 ns after a read;
+  - every counted flip is S1-S0 inverted at strike + 5 ns (-0.87 to -0.95 V against the written
+    sign) that comes back: the time until Q-QN and S1-S0 both hold the written sign for good is
+    15.6-17.0 ns after a write (16.7 S0, 16.8 S1, 15.6 and 17.0 S0+S1, the last in the unwritten
+    cell) and 14.1-17.0 ns after a read (14.1 S0, 15.1 S1, 15.9 and 17.0 S0+S1). None flips for
+    good: the written start's phase runs 68.5 ns past the strike, the after-read start's 25-85 ns,
+    and every struck cell ends it in its written state;
+  - the counted flips are all strikes into the low S node (S0 in state 1, S1 in state 0, and
+    S0+S1); the strikes out of the high S node and those on QN or Q regain both signs within
+    0.1-0.3 ns after a write or a read (0.8 ns in hold). Q-QN turns only for those 0.1-0.3 ns of a
+    strike on QN or Q: at +5 ns it is +0.27 to +0.40 V after a write and +0.40 to +0.57 V after a
+    read, in the written sign.
+- **Cause:** the S pair recovers through N3 (gate S1) discharging S0 against P1, whose gate is
+  the weak 0 of QN ("The S pair stayed inverted after a strike at 1.08 V cold"; design review V1
+  and V7); at ss -40 C with the drawn wire
+  on S0 and S1 that takes 14-17 ns, past the judge's 5 ns. The write's S pair completes by the
+  same path, 15-18 ns after the wordline closes, up to 37 ns with the bitlines precharged.
+- **Not fixed:** stays on signoff/pending (strike_s0_cold 2, strike_s1_cold 2, strike_s0s1_cold
+  4). The lever is the one of design review V7: QN's weak 0 (by the review, 20 mV lower about
+  halves the recovery), then
+  P1/P3 from what is left. A write whose S pair completes 32-37 ns after its wordline means
+  that a strike in that time meets a half-written cell.
 
 ## Supply current at tt over the limit with the drawn tile's wire (supply_current, open)
 - **Failed:** checkerboard at tt_1v20_27c, clean-clone sign-off run of commit a68e7e7, 2026-12-24:
@@ -351,7 +389,7 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
   | senseamp x16 (with the 16 output loads) | 0.10 / 13.67 | 0.10 / 13.64 |
   | all, the mean of writes and reads | 68.9 | 62.5 |
 
-  The break-down now comes from the supplysplit bench (benches/supplysplit.sp, row
+  The break-down then came from the supplysplit bench (benches/supplysplit.sp, since replaced; row
   supply_current_split; datasheet, Supply current by block): tt_1v20_27c, signoff sim,
   2026-12-24, commit ae69554, write / read cycles in uA: VDDA 18.14 / 0.85, ctrl 16.90 / 10.90,
   rowdec 7.08 / 8.03, sedelay 0.00 / 5.00, precharge 16.91 / 7.56, wdrv 17.11 / 1.01, senseamp
@@ -360,6 +398,14 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
   reads; the same bench run driven that way gives 2.77 and a mean of 62.50. The checkerboard and
   the bench hold D through reads. The rest of the checkerboard's 63.48 uA is its start from uic
   (cycle 0, about 1.5 uA over its 64 cycles) and the first read after writes (about 0.5 uA).
+
+  The row's figure now comes from the supply bench (benches/supply.sp, figure supply.i_avg_ua,
+  which replaces supplysplit): all 256 cells with their drawn node wire (the 168 schematic cells
+  had none: about 9 fC short a flipped cell), the start-up cycle left out, 4 writes and 4 reads.
+  At tt_1v20_27c (signoff sim, 2026-12-25, working tree after commit e71d55a): 64.66 uA, writes /
+  reads in uA: VDDA 21.78 / -0.16, ctrl 16.62 / 11.30, rowdec 6.84 / 9.24, sedelay 0.00 / 5.00,
+  precharge 14.62 / 9.82, wdrv 18.99 / 1.47, senseamp 0.15 / 13.64; all 79.01 / 50.31. The drawn
+  wire raised the array's write share from 18.14 to 21.78 uA. Still missed: signoff/pending.
 
   Writes cost most: every one flips 16 cells (the S node and Q or QN of each charge from 0 to
   VDD, about 23 fC a cell from VDDA and 18 fC through the write driver's pull-up and the access

@@ -1,7 +1,8 @@
 # Review table
 
-Each finding of the plan's design review (R1-R9), of its second review (C1-C4) and of the review of
-the first cut (V1-V4), the test or run that covers it, and its state. Figures are schematic, from the runs named beside them.
+Each finding of the plan's design review (R1-R9), of its second review (C1-C4), of the review of
+the first cut (V1-V4) and of the review of the model, logic and datasheet landing (V5-V12), the
+test or run that covers it, and its state. Figures are schematic, from the runs named beside them.
 
 | # | finding | test or run that covers it | state |
 |---|---|---|---|
@@ -21,10 +22,10 @@ the first cut (V1-V4), the test or run that covers it, and its state. Figures ar
 | V1 | S-pair race at 1.08 V cold (P1 at QN's weak 0 against N1 at S0 stranded above VDD) | DC analysis and attempts in docs/failures.md (the S pair stayed inverted ...); P1/P3 8.0/0.13 in eight fingers; strike bench at the five corners and the project rows strike_s0_cold, strike_s1_cold, strike_s0s1_cold (ss 1.08 V -40 C); qcrit_s0, qcrit_s1 at the corners and at ss -40 C; tile_strike on the extracted tile | met at the five corners on the extracted tile: strike flips 0 for every strike and start (signoff sim, 2026-12-24, commit 5ceac9c); at ss 1.08 V -40 C met with the schematic tile (commit 699e857) but missed on the extracted tile: flips_s0 1, flips_s1 1, flips_s0s1 4, unwritten 2 (commit 5ceac9c; signoff/pending, docs/failures.md); tile_strike 0 at five corners (signoff run signoff/tile.toml, 2026-12-24); qcrit of S0, S1, S0+S1 above 200 fC. Cost: a 60.85 um2 cell (docs/conventions.md), hold SNM at ff 1.08 V 125 C down to 213.6 mV (from 306 mV) |
 | V2 | supply current at fs cold (checkerboard 108.7 uA at fs_1v08_m40c) | wrmm prints the write cycle's VDDA and VDD currents; docs/failures.md (Supply current at fs_1v08_m40c) | cause found: in the first cut the written cells' S pair flipped only after the wordline closed (10.75 ns), so P1-N1 and the write driver through P6 into P8-N4 fought through the whole pulse; with the final cell and the assist the write cycle's VDDA at fs -40 C fell from 5.6-5.9 to 1.53-1.63 uA (wrmm, signoff sim, 2026-12-24, commit 699e857); checkerboard at fs_1v08_m40c 70.64 uA, VDDA 16.74 uA (was 54.5), VDD 53.90 uA (clean-clone sign-off run of commit a68e7e7, 2026-12-24) |
 | V3 | split state after a read (S pair inverted, Q/QN right, for over 60 ns) | the strike bench's after-read start (0.5 ns after the read wordline has closed; ACT leads the decoder so the timing holds); the judge at strike + 5 ns stays | covered at the five corners (no flip from the after-read start, extracted tile, commit 5ceac9c); at ss -40 C the after-read start flips 4 of 8 on the extracted tile (0 on the schematic tile, where Q-QN kept only 0.075 V at strike + 5 ns; docs/failures.md); open on signoff/pending |
-| V4 | crossings not run (slow-cold, fast-hot at low supply, passives against transistors) | docs/crossings.md: sa, sedelay, decctrl, read, hsnm, wrmm, strike, qcrit at ss -40 C, ff 1.08 V 125 C, ss devices with bcs passives and ff devices with wcs, once, outside CI; the slow-cold cases kept as project rows (strike_*_cold, decctrl_cold) | run; every block works at every crossing on the final cell. decctrl at ss -40 C gave no figure from an operating point; the bench now starts from uic in the precharge phase (project row decctrl_cold met, phase errors 0). Over design budgets, not limits: sense-amp resolve 0.58 ns (budget 0.5), SE setting 0 0.517 ns (budget 0.5), write at ss -40 C up to 6.4 ns (budget 3) |
+| V4 | crossings not run (slow-cold, fast-hot at low supply, passives against transistors) | docs/crossings.md: sa, sedelay, decctrl, read, hsnm, wrmm, strike, qcrit at ss -40 C, ff 1.08 V 125 C, ss devices with bcs passives and ff devices with wcs, once, outside CI; the slow-cold cases kept as project rows (strike_*_cold, decctrl_cold) | run; every block worked at every crossing on the P1/P3 8 um cell with the schematic tile (commit b337204). On the cell as it lands (P1/P3 4.0 um, extracted tile) the strike at ss 1.08 V -40 C fails: flips_s0 2, flips_s1 2, flips_s0s1 4, each back 14.1-17.0 ns after the strike (strike bench with every start freshly written, signoff sim, 2026-12-25; docs/crossings.md, docs/failures.md; signoff/pending). The other crossings ran with the 4.0 um cell only before the tile was drawn (commits 3d35819, 82be7ed, schematic), and have not been rerun on the extracted tile. decctrl at ss -40 C gave no figure from an operating point; the bench now starts from uic in the precharge phase (project row decctrl_cold met, phase errors 0). Over design budgets, not limits: sense-amp resolve 0.58 ns (budget 0.5), SE setting 0 0.517 ns (budget 0.5), write at ss -40 C up to 6.4 ns (budget 3) |
 | M1 | the real-number model against the transistors (model_access, model_march) | model bench (python/rhbd/model_bench.py: block decks at the corner, the macro's read in the same bench, March C- in Icarus); planted fault sa_pair_length | met with the cell of P1/P3 8 um and SES 3 (signoff sim, 2026-12-24, branch commits 767d47c-82b9280): error 4.2-6.4 %, March errors 0 at five corners; the fault gave 3840 errors at ss and ff. Not rerun with the 4 um cell and SES 1 (commit 7f624e3) |
 | M2 | controller's compare edge against the transistor macro's pin timing | d_cosim co-simulation of the transistor macro with the controller (`make cosim`, M0 and 4 words of M1, tt); `make cosim-timing`: the whole March C- in Icarus against a fault-free memory with the macro's pin timing, Q 10.5, 13.4, 18.5 and 19.5 ns after the read's edge; the logic bench (logic_bench) and the model bench (model_access, model_march) on the model that takes its inputs at CLK's fall | fixed: the controller compares a read one edge after issuing it and the model takes A, WE and D at CLK's fall, as the macro's input latches; cosim-timing done with fail low at all four Q times (with the earlier controller fail rose in M5 of background 2); logic bench failures 0 of 12 at tt, 12 with the planted fault march_m4_up; model bench at ss_1v08_125c t_access_err 7.56 %, march_errors 0 (signoff sim, 2026-12-24) |
-| M3 | supply current over the limit at tt | block break-down: benches/supplysplit.sp (row supply_current_split, stretch, tt); three attempts (docs/failures.md) | **open**: 63.48 uA against 60 with the adopted attempt (checkerboard, clean-clone sign-off run of commit 62b8512, 2026-12-24); by block class at steady state 61.61 uA, writes 76.23 and reads 47.00 (supplysplit, signoff sim, 2026-12-24, commit ae69554) |
+| M3 | supply current over the limit at tt | the supply bench (benches/supply.sp, row supply_current: all 256 cells with their drawn wire, 4 writes and 4 reads, the start-up cycle left out; each block class on its own supply, which replaces supplysplit); three attempts (docs/failures.md) | **open**: 64.66 uA against 60 at tt, writes 79.01 and reads 50.31 by block in the datasheet (signoff sim, 2026-12-25, working tree after commit e71d55a); 63.48 uA on the earlier checkerboard figure (clean-clone run of 62b8512) |
 | W1 | the wordline's poly resistance is in no bench (the tile is extracted for capacitance only) | `python3 -m rhbd.wlres` on the drawn tile (tests/test_wlres.py): 66.90 squares a cell, 7.5 kOhm a row at tt 27 C, 10.9 kOhm at ss 125 C (1070 squares x 7.8 Ohm/sq x (1 + 3100 ppm/K x 98 K)) | **open** (signoff/pending, wordline_resistance): an RC ladder in the netlists, tried on a branch, raised assistv to 1.503 V at ss 1.32 V -40 C; with a slower assist capacitor driver 1.471 V, at ss and ff only; not merged (docs/failures.md) |
 
 ## CI time (R9)
