@@ -113,7 +113,7 @@ endef
 
 # The checkerboard on the full array (runs/full.toml), outside CI: benches/checkerboard.sp on
 # spice/array.sp, all 256 positions storing (the 168 outside the drawn tiles schematic cells with
-# the drawn node wire), every output bit and cell judged; about 75 min at tt on one core. CI's
+# the drawn node wire), every output bit and cell judged; 39-41 min a corner on one core (2026-12-25). CI's
 # checkerboard row runs the same deck on the specification's array model, spice/array_crit.sp.
 # `make checkerboard-full CORNER=ss_1v08_125c`; the run is recorded in
 # runs/checkerboard_full/CORNER.md with its command, dates, exit status, commit, signoff's output

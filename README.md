@@ -136,7 +136,7 @@ only for the earlier eight-finger sizing (commit 301a981: 2.10 um2 and 5.68 um d
 
 `make sim` takes about 2 minutes on one core (signoff sim, 2026-12-25: t_access_ns 1.27, i_avg_ua
 63.5, errors 0); `make test` runs every bench at every corner and sample on all cores (see
-docs/review.md, CI time); `make checkerboard-full` about 75 minutes a corner on one core, and it
+docs/review.md, CI time); `make checkerboard-full` about 40 minutes a corner on one core, and it
 writes its record to runs/checkerboard_full/CORNER.md.
 
 ## Where things are

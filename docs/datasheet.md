@@ -150,36 +150,39 @@ at 0.9 V (ff, 125 C) (clean-clone sign-off run of commit 90a8c46, 2026-12-24).
 ![strike on S0](img/strike_s0.png)
 
 70 fC into S0 of a cell holding 1, in the strike bench (two extracted tiles, written through the
-real row decoder and write drivers), at tt and ss: 20 ns after the write wordline closed, and
-0.5 ns after a read wordline closed (QN still lifted by the read, the hardest start). Dashed: the
-unstruck twin in the next column. A cell counts as flipped when the sign of Q - QN or of S1 - S0
-differs from before the strike at strike + 5 ns or at the end of the phase. The same runs
-(`signoff sim signoff/sram.toml strike --corner tt_1v20_27c` and `--corner ss_1v08_125c`,
-2026-12-24, circuits and benches of commit 4ca3e8e, tiles extracted): no flip of any strike from
-any start (unwritten 0), the 6T cells flip 2 of 2, largest excursion against the twin 2161 mV (tt)
-and 1932 mV (ss). Each run also holds the project's cold rows at -40 C: at tt -40 C no flip; at ss
-1.08 V -40 C one cell is not written by the assisted write (unwritten 1) and flips_s0 1,
-flips_s1 2, flips_s0s1 4, of which 3 after a write and 4 after a read (the rows
-strike_*_cold, open on signoff/pending).
+real row decoder and write drivers; each struck cell written again before each start), at tt and
+ss: 20 ns after the write wordline closed, and 0.5 ns after a read wordline closed (QN still
+lifted by the read, the hardest start). Dashed: the unstruck twin in the next column. A cell
+counts as flipped when the sign of Q - QN or of S1 - S0 differs from its written state at
+strike + 5 ns or at the end of its start's phase. The same runs (`signoff sim signoff/sram.toml
+strike --corner tt_1v20_27c` and `--corner ss_1v08_125c` through scripts/plot_strike.py,
+2026-12-25, the bench of commit e99b636, tiles extracted): no flip of any strike from any start
+(unwritten 0), the 6T cells flip 2 of 2, largest excursion against the twin 2161 mV (tt) and
+1931 mV (ss). Each run also holds the project's cold rows at -40 C: at tt -40 C no flip; at ss
+1.08 V -40 C flips 0 from hold, 4 of 8 twenty ns after a write and 4 of 8 after a read
+(flips_s0 2, flips_s1 2, flips_s0s1 4), unwritten 1 (the rows strike_*_cold, open on
+signoff/pending).
 
 At ss, 1.08 V, -40 C, a crossing outside the five corners, the extracted tile does not recover in
 time (the rows strike_s0_cold, strike_s1_cold and strike_s0s1_cold, open on signoff/pending):
 
 ![strike on S0 at ss -40 C](img/strike_s0_cold.png)
 
-Here (same run as the ss panels above, its cold rows' run) the written 1's QN is a weak 0 of
-about 0.5 V before the strike, in the struck cell and its twin alike. After the write S0 falls
-back below S1 about 4.5 ns after the strike, just before the judge at strike + 5 ns; after a read
-S0 is still about 0.8 V above S1 at strike + 5 ns and the pair has not come back by the end of the
-plot, so the strike counts as a flip.
+Here (the cold rows' run of the ss panels above) QN's weak 0 before the strike is 0.55 V after
+the write and 0.60 V after the read. In both starts the strike leaves S1 below S0 past the judge
+at strike + 5 ns, with Q and QN in their written sign; the pair comes back 16.7 ns after the
+strike that followed the write and 14.1 ns after the one that followed the read (outside the
+plot's 9 ns), and every struck cell ends its start in its written state: none flips for good
+(docs/failures.md, Strikes and writes at ss 1.08 V -40 C, from the same bench's waveforms).
 
 ### Critical charge
 
 ![critical charge](img/qcrit.png)
 
 Critical charge by bisection, the lower of both stored values, each cell written through its
-access path first. No node of the 12T cell flips up to the search's 200 fC bound at any corner
-(printed as bracketed = 0: "> 200 fC"); the plain 6T cell on the same bench flips at 7.0 fC (ss,
+access path first. No node of the 12T cell flipped up to the search's 200 fC bound at any corner
+in these runs (bracketed = 0: "> 200 fC"); the bound is now 2000 fC, and at tt nothing flips
+there either (the tables write "> 2000"); the plain 6T cell on the same bench flips at 7.0 fC (ss,
 sf), 10.2 fC (tt, fs) and 14.1 fC (ff) (`signoff sim signoff/sram.toml qcrit` at the five corners,
 nominal, 2026-12-24, circuits and benches of commit ea3451e).
 

@@ -12,3 +12,8 @@ printed no figure shows an empty line, so failures stay on record) and `CORNER-N
 - `make sweep-qcrit [N=1000] [QCRIT_CORNERS="ss_1v08_125c ff_1v32_m40c"] [SWEEP_J=2]`: the qcrit
   bench (bisection of every node's critical charge, schematic cell12t and cell6t) through
   `runs/sweeps.toml`, which samples its rows.
+- `make checkerboard-full CORNER=NAME`: the checkerboard (benches/checkerboard.sp) on the full
+  array, all 256 positions storing (the 11 drawn tiles extracted and 168 cell12t_drawn), every
+  output bit and cell judged, through `runs/full.toml`; one run a corner, 39-41 minutes on one
+  core (the five corners side by side, 2026-12-25). Record: `runs/checkerboard_full/CORNER.md`
+  (command, start and end time, exit status, commit, signoff's output and table).
