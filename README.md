@@ -37,7 +37,11 @@ hand-written SPICE subcircuit in `spice/`, with the reason for each size beside 
 The table is written from signoff's `spec/table.md` of the run named in its first line. The
 circuit rows come from transistors: the 2x4 tiles (the array's critical row and column, and the
 strike benches' tiles) are simulated from their drawn layout, extracted with its capacitance;
-every other block, and the rows marked "schematic", from the schematics. The two model rows
+every other block, and the rows marked "schematic", from the schematics. The checkerboard, read
+and model rows simulate the array as the specification models it (spice/array_crit.sp: row 15
+and column 15 as the 11 extracted tiles, the other 168 positions as wordline and bitline loads);
+the supply row simulates all 256 cells (the 168 outside the tiles schematic with the drawn
+tile's node wire), as does `make checkerboard-full` outside CI (docs/review.md, R1). The two model rows
 compare the real-number model (docs/model.md) with those transistors; the controller's rows come
 from its RTL and routed netlist (docs/controller.md), the spacing rows from the drawn GDS.
 signoff's status words every simulated row "on the schematic", since the configuration is of kind
@@ -47,14 +51,14 @@ drawn tile's own configuration (DRC, LVS, extraction, tile_strike) is below.
 
 <!-- results: written by scripts/readme_table.py from a signoff run; do not edit -->
 
-Run: `signoff run signoff/sram.toml` (configuration sram, kind models; corners tt_1v20_27c, ss_1v08_125c, ff_1v32_m40c, sf_1v08_125c, fs_1v08_m40c; 50 fixed-seed mismatch samples where a row asks), commit 90a8c46, 2026-12-24 (.ci/run on a clean clone, 18:06-19:35 UTC, 89 min on 8 cores beside other runs); verdict SIGNOFF OPEN (open: spec, the rows on signoff/pending; faults 4 of 4 caught). Sources: the circuit rows simulate transistors, the 2x4 tiles from their drawn layout extracted with its capacitance and every other block from its schematic; the model's rows compare the real-number model with those transistors; the controller's rows come from its RTL and routed netlist, the spacing rows from the drawn GDS (docs/datasheet.md names the source of each row).
+Run: `signoff run signoff/sram.toml` (configuration sram, kind models; corners tt_1v20_27c, ss_1v08_125c, ff_1v32_m40c, sf_1v08_125c, fs_1v08_m40c; 50 fixed-seed mismatch samples where a row asks), commit b648336, 2026-12-25 (.ci/run on a clean clone, 03:14-04:00 UTC, 46 min on 8 cores); verdict SIGNOFF OPEN (open: spec, the rows on signoff/pending; faults 4 of 4 caught). Sources: the circuit rows simulate transistors, the 2x4 tiles from their drawn layout extracted with its capacitance and every other block from its schematic; the model's rows compare the real-number model with those transistors; the controller's rows come from its RTL and routed netlist, the spacing rows from the drawn GDS (docs/datasheet.md names the source of each row).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| checkerboard and inverse, every word, 50 MHz, typical (transistors) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic |
-| checkerboard and inverse written and read, 50 MHz, every corner (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic |
-| read access, wordline edge to valid latch output (transistors, extracted tile) | at most 8 | 2.2058 | ns | ss_1v08_125c | 2.2058 | 2.2058 | met on the schematic |
-| read access, stretch (transistors, extracted tile) | at most 5 | 2.2058 | ns | ss_1v08_125c | 2.2058 | 2.2058 | met on the schematic (stretch) |
+| checkerboard and inverse, every word, 50 MHz, typical (transistors; the array as its critical row and column from the extracted tile, the rest as loads) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic |
+| checkerboard and inverse written and read, 50 MHz, every corner (transistors; the array as its critical row and column from the extracted tile, the rest as loads) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic |
+| read access, wordline edge to valid latch output (transistors, extracted tile) | at most 8 | 2.2059 | ns | ss_1v08_125c | 2.2059 | 2.2059 | met on the schematic |
+| read access, stretch (transistors, extracted tile) | at most 5 | 2.2059 | ns | ss_1v08_125c | 2.2059 | 2.2059 | met on the schematic (stretch) |
 | 70 fC on QN, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic |
 | 70 fC on S0, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic |
 | 70 fC on S1, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic |
@@ -63,15 +67,15 @@ Run: `signoff run signoff/sram.toml` (configuration sram, kind models; corners t
 | hold SNM, butterfly across Q and QN with S0 and S1 free, every sample (schematic) | at least 150 | 244.06 | mV | ff_1v32_m40c temp=125 vdd=1.08 sample 47 | 244.06 | 379.11 | met on the schematic |
 | writes within a 10 ns wordline pulse and reads at the chosen sense-enable setting, every sample (schematic) | at most 0 | 0 |  | ss_1v08_125c temp=-40 vdd=1.08 sample 1 | 0 | 0 | met on the schematic |
 | hold retained at 0.9 V: signed hold SNM above zero in every sample, stretch (schematic) | at least 0 | 216.77 | mV | ff_1v32_m40c temp=125 vdd=0.9 sample 47 | 216.77 | 331.39 | met on the schematic (stretch) |
-| average supply current over the checkerboard pattern at 50 MHz (transistors) | at most 60 | 63.48 | uA | tt_1v20_27c | 63.48 | 63.48 | missed on the schematic |
-| standby current of the whole macro, clock stopped, reported at fast, 1.32 V, 125 C (transistors) | no limit | 26.601 | uA | ff_1v32_m40c temp=125 vdd=1.32 | 26.601 | 26.601 | measured on the schematic (stretch) |
+| average supply current over the checkerboard pattern at 50 MHz: every one of the 256 cells as transistors with its drawn wire, as many writes as reads, each write flipping its word, the start-up cycle left out (transistors) | at most 60 | 64.663 | uA | tt_1v20_27c | 64.663 | 64.663 | missed on the schematic |
+| standby current of the whole macro, clock stopped, reported at fast, 1.32 V, 125 C (transistors) | no limit | 26.607 | uA | ff_1v32_m40c temp=125 vdd=1.32 | 26.607 | 26.607 | measured on the schematic (stretch) |
 | failure probability: samples in which any strike of the set flipped a cell, over samples (transistors) | no limit | 0 |  | ss_1v08_125c, mean of 50 samples | 0 | 0 | measured on the schematic (stretch) |
-| critical charge of QN (state 1) and Q (state 0), the lower, by bisection (transistors) | no limit | 200 | fC | tt_1v20_27c | 200 | 200 | measured on the schematic (stretch) |
-| critical charge of S0, the lower of both stored values (transistors) | no limit | 200 | fC | tt_1v20_27c | 200 | 200 | measured on the schematic (stretch) |
-| critical charge of S1, the lower of both stored values (transistors) | no limit | 200 | fC | tt_1v20_27c | 200 | 200 | measured on the schematic (stretch) |
-| critical charge on each of S0 and S1 struck together (transistors) | no limit | 200 | fC | tt_1v20_27c | 200 | 200 | measured on the schematic (stretch) |
-| critical charge of the plain 6T cell (transistors) | no limit | 10.156 | fC | tt_1v20_27c | 7.0312 | 14.062 | measured on the schematic (stretch) |
-| model's read access time within 15 % of the transistors' at the same corner (model) | at most 15 | 10.008 | % | fs_1v08_m40c | 5.7579 | 10.008 | met on the schematic |
+| critical charge of QN (state 1) and Q (state 0), the lower, by bisection (transistors) | no limit | > 2000 | fC | tt_1v20_27c | > 2000 | > 2000 | measured on the schematic (stretch) |
+| critical charge of S0, the lower of both stored values (transistors) | no limit | > 2000 | fC | tt_1v20_27c | > 2000 | > 2000 | measured on the schematic (stretch) |
+| critical charge of S1, the lower of both stored values (transistors) | no limit | > 2000 | fC | tt_1v20_27c | > 2000 | > 2000 | measured on the schematic (stretch) |
+| critical charge on each of S0 and S1 struck together (transistors) | no limit | > 2000 | fC | tt_1v20_27c | > 2000 | > 2000 | measured on the schematic (stretch) |
+| critical charge of the plain 6T cell (transistors) | no limit | 10.742 | fC | tt_1v20_27c | 6.8359 | 14.648 | measured on the schematic (stretch) |
+| model's read access time within 15 % of the transistors' at the same corner (model) | at most 15 | 10.007 | % | fs_1v08_m40c | 5.7917 | 10.007 | met on the schematic |
 | full 256-bit March C- on the model with this corner's block parameters (model) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic |
 | QN's drains to S0's and S1's drains, least distance in any cell of the tile (layout) | at least 1.5 | 1.55 | um | tt_1v20_27c | 1.55 | 1.55 | met |
 | self-checking bench of the March C- controller around the model (RTL) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic |
@@ -79,11 +83,10 @@ Run: `signoff run signoff/sram.toml` (configuration sram, kind models; corners t
 | worst setup slack of the routed controller, slow and fast, 5 % derate | at least 0 | 0.1487 | ns | tt_1v20_27c | 0.1487 | 0.1487 | met |
 | worst hold slack of the routed controller, slow and fast, 5 % derate | at least 0 | 0.1797 | ns | tt_1v20_27c | 0.1797 | 0.1797 | met |
 | detailed-router and antenna violations of the routed controller | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met |
-| supply current, the mean of write cycles and read cycles, all supplies (the bench also prints each block class's write and read averages: the datasheet's supply current by block) | no limit | 61.613 | uA | tt_1v20_27c | 61.613 | 61.613 | measured on the schematic (stretch) |
 | Q's drains to S0's and S1's drains, least distance in any cell of the tile (layout) | at least 1.5 | 1.55 | um | tt_1v20_27c | 1.55 | 1.55 | met |
-| greatest voltage across any two terminals of the wordline-driver, assist and access devices during writes, 1.32 V (schematic) | at most 1.5 | 1.4616 | V | ss_1v08_125c temp=-40 vdd=1.32 | 1.4544 | 1.4616 | met on the schematic |
+| greatest voltage across any two terminals of the wordline-driver, assist and access devices during writes, 1.32 V (schematic) | at most 1.5 | 1.4616 | V | ss_1v08_125c temp=-40 vdd=1.32 | 1.4545 | 1.4616 | met on the schematic |
 | unassisted write: lowest V(Q) in a 10 ns wordline pulse at VSS, one cell (schematic; wrua also prints s_flipped) | no limit | 0.53694 | V | ss_1v08_125c temp=-40 | 0.33085 | 0.53694 | measured on the schematic (stretch) |
-| 70 fC on S0, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 1 |  | ss_1v08_125c temp=-40 | 1 | 1 | missed on the schematic |
+| 70 fC on S0, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 2 |  | ss_1v08_125c temp=-40 | 2 | 2 | missed on the schematic |
 | 70 fC on S1, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 2 |  | ss_1v08_125c temp=-40 | 2 | 2 | missed on the schematic |
 | simultaneous 50 fC on S0 and S1, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 4 |  | ss_1v08_125c temp=-40 | 4 | 4 | missed on the schematic |
 | row decoder and control: write cycles with a read's SE or WLDUM and read cycles with WACT, ss 1.08 V -40 C (transistors) | at most 0 | 0 |  | ss_1v08_125c temp=-40 | 0 | 0 | met on the schematic |
@@ -134,10 +137,11 @@ only for the earlier eight-finger sizing (commit 301a981: 2.10 um2 and 5.68 um d
     make layout  # the drawn tile's GDS, build/gds/tile2x4.gds (needs the klayout Python module)
     make checkerboard-full CORNER=tt_1v20_27c   # the checkerboard on all 256 cells, outside CI
 
-`make sim` takes about 2 minutes on one core (signoff sim, 2026-12-25: t_access_ns 1.27, i_avg_ua
-63.5, errors 0); `make test` runs every bench at every corner and sample on all cores (see
-docs/review.md, CI time); `make checkerboard-full` about 40 minutes a corner on one core, and it
-writes its record to runs/checkerboard_full/CORNER.md.
+`make sim` takes about 2 minutes on one core (1 min 36 s with the layout step, commit b648336,
+2026-12-25: t_access_ns 1.274, i_avg_ua 63.51 over its write and read cycles, errors 0). `make
+test` runs every bench at every corner and sample on all cores: 46 minutes on 8 cores in the
+clean-clone run of commit b648336 (docs/review.md, CI time). `make checkerboard-full` takes about
+40 minutes a corner on one core and writes its record to runs/checkerboard_full/CORNER.md.
 
 ## Where things are
 

@@ -82,14 +82,14 @@ drawn. Each plot below names the commit of the circuits it shows.
 
 <!-- figures: written by scripts/datasheet.py from a signoff run; do not edit -->
 
-Run: `signoff run signoff/sram.toml` (configuration sram, kind models; the five corners; fixed-seed mismatch samples where a row asks), commit 90a8c46, 2026-12-24; verdict SIGNOFF OPEN.
+Run: `signoff run signoff/sram.toml` (configuration sram, kind models; the five corners; fixed-seed mismatch samples where a row asks), commit b648336, 2026-12-25; verdict SIGNOFF OPEN. (.ci/run on a clean clone, 03:14-04:00 UTC)
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| checkerboard and inverse, every word, 50 MHz, typical (transistors) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
-| checkerboard and inverse written and read, 50 MHz, every corner (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
-| read access, wordline edge to valid latch output (transistors, extracted tile) | at most 8 | 2.2058 | ns | ss_1v08_125c | 2.2058 | 2.2058 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
-| read access, stretch (transistors, extracted tile) | at most 5 | 2.2058 | ns | ss_1v08_125c | 2.2058 | 2.2058 | met on the schematic (stretch) | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| checkerboard and inverse, every word, 50 MHz, typical (transistors; the array as its critical row and column from the extracted tile, the rest as loads) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| checkerboard and inverse written and read, 50 MHz, every corner (transistors; the array as its critical row and column from the extracted tile, the rest as loads) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| read access, wordline edge to valid latch output (transistors, extracted tile) | at most 8 | 2.2059 | ns | ss_1v08_125c | 2.2059 | 2.2059 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| read access, stretch (transistors, extracted tile) | at most 5 | 2.2059 | ns | ss_1v08_125c | 2.2059 | 2.2059 | met on the schematic (stretch) | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
 | 70 fC on QN, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
 | 70 fC on S0, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
 | 70 fC on S1, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
@@ -98,15 +98,15 @@ Run: `signoff run signoff/sram.toml` (configuration sram, kind models; the five 
 | hold SNM, butterfly across Q and QN with S0 and S1 free, every sample (schematic) | at least 150 | 244.06 | mV | ff_1v32_m40c temp=125 vdd=1.08 sample 47 | 244.06 | 379.11 | met on the schematic | schematic |
 | writes within a 10 ns wordline pulse and reads at the chosen sense-enable setting, every sample (schematic) | at most 0 | 0 |  | ss_1v08_125c temp=-40 vdd=1.08 sample 1 | 0 | 0 | met on the schematic | schematic |
 | hold retained at 0.9 V: signed hold SNM above zero in every sample, stretch (schematic) | at least 0 | 216.77 | mV | ff_1v32_m40c temp=125 vdd=0.9 sample 47 | 216.77 | 331.39 | met on the schematic (stretch) | schematic |
-| average supply current over the checkerboard pattern at 50 MHz (transistors) | at most 60 | 63.48 | uA | tt_1v20_27c | 63.48 | 63.48 | missed on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
-| standby current of the whole macro, clock stopped, reported at fast, 1.32 V, 125 C (transistors) | no limit | 26.601 | uA | ff_1v32_m40c temp=125 vdd=1.32 | 26.601 | 26.601 | measured on the schematic (stretch) | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| average supply current over the checkerboard pattern at 50 MHz: every one of the 256 cells as transistors with its drawn wire, as many writes as reads, each write flipping its word, the start-up cycle left out (transistors) | at most 60 | 64.663 | uA | tt_1v20_27c | 64.663 | 64.663 | missed on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| standby current of the whole macro, clock stopped, reported at fast, 1.32 V, 125 C (transistors) | no limit | 26.607 | uA | ff_1v32_m40c temp=125 vdd=1.32 | 26.607 | 26.607 | measured on the schematic (stretch) | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
 | failure probability: samples in which any strike of the set flipped a cell, over samples (transistors) | no limit | 0 |  | ss_1v08_125c, mean of 50 samples | 0 | 0 | measured on the schematic (stretch) | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
-| critical charge of QN (state 1) and Q (state 0), the lower, by bisection (transistors) | no limit | 200 | fC | tt_1v20_27c | 200 | 200 | measured on the schematic (stretch) | schematic |
-| critical charge of S0, the lower of both stored values (transistors) | no limit | 200 | fC | tt_1v20_27c | 200 | 200 | measured on the schematic (stretch) | schematic |
-| critical charge of S1, the lower of both stored values (transistors) | no limit | 200 | fC | tt_1v20_27c | 200 | 200 | measured on the schematic (stretch) | schematic |
-| critical charge on each of S0 and S1 struck together (transistors) | no limit | 200 | fC | tt_1v20_27c | 200 | 200 | measured on the schematic (stretch) | schematic |
-| critical charge of the plain 6T cell (transistors) | no limit | 10.156 | fC | tt_1v20_27c | 7.0312 | 14.062 | measured on the schematic (stretch) | schematic |
-| model's read access time within 15 % of the transistors' at the same corner (model) | at most 15 | 10.008 | % | fs_1v08_m40c | 5.7579 | 10.008 | met on the schematic | model |
+| critical charge of QN (state 1) and Q (state 0), the lower, by bisection (transistors) | no limit | > 2000 | fC | tt_1v20_27c | > 2000 | > 2000 | measured on the schematic (stretch) | schematic |
+| critical charge of S0, the lower of both stored values (transistors) | no limit | > 2000 | fC | tt_1v20_27c | > 2000 | > 2000 | measured on the schematic (stretch) | schematic |
+| critical charge of S1, the lower of both stored values (transistors) | no limit | > 2000 | fC | tt_1v20_27c | > 2000 | > 2000 | measured on the schematic (stretch) | schematic |
+| critical charge on each of S0 and S1 struck together (transistors) | no limit | > 2000 | fC | tt_1v20_27c | > 2000 | > 2000 | measured on the schematic (stretch) | schematic |
+| critical charge of the plain 6T cell (transistors) | no limit | 10.742 | fC | tt_1v20_27c | 6.8359 | 14.648 | measured on the schematic (stretch) | schematic |
+| model's read access time within 15 % of the transistors' at the same corner (model) | at most 15 | 10.007 | % | fs_1v08_m40c | 5.7917 | 10.007 | met on the schematic | model |
 | full 256-bit March C- on the model with this corner's block parameters (model) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic | model |
 | QN's drains to S0's and S1's drains, least distance in any cell of the tile (layout) | at least 1.5 | 1.55 | um | tt_1v20_27c | 1.55 | 1.55 | met | layout (drawn tile's GDS) |
 | self-checking bench of the March C- controller around the model (RTL) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic | RTL (bench around the model) |
@@ -114,11 +114,10 @@ Run: `signoff run signoff/sram.toml` (configuration sram, kind models; the five 
 | worst setup slack of the routed controller, slow and fast, 5 % derate | at least 0 | 0.1487 | ns | tt_1v20_27c | 0.1487 | 0.1487 | met | routed netlist (OpenROAD) |
 | worst hold slack of the routed controller, slow and fast, 5 % derate | at least 0 | 0.1797 | ns | tt_1v20_27c | 0.1797 | 0.1797 | met | routed netlist (OpenROAD) |
 | detailed-router and antenna violations of the routed controller | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met | routed netlist (OpenROAD) |
-| supply current, the mean of write cycles and read cycles, all supplies (the bench also prints each block class's write and read averages: the datasheet's supply current by block) | no limit | 61.613 | uA | tt_1v20_27c | 61.613 | 61.613 | measured on the schematic (stretch) | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
 | Q's drains to S0's and S1's drains, least distance in any cell of the tile (layout) | at least 1.5 | 1.55 | um | tt_1v20_27c | 1.55 | 1.55 | met | layout (drawn tile's GDS) |
-| greatest voltage across any two terminals of the wordline-driver, assist and access devices during writes, 1.32 V (schematic) | at most 1.5 | 1.4616 | V | ss_1v08_125c temp=-40 vdd=1.32 | 1.4544 | 1.4616 | met on the schematic | schematic |
+| greatest voltage across any two terminals of the wordline-driver, assist and access devices during writes, 1.32 V (schematic) | at most 1.5 | 1.4616 | V | ss_1v08_125c temp=-40 vdd=1.32 | 1.4545 | 1.4616 | met on the schematic | schematic |
 | unassisted write: lowest V(Q) in a 10 ns wordline pulse at VSS, one cell (schematic; wrua also prints s_flipped) | no limit | 0.53694 | V | ss_1v08_125c temp=-40 | 0.33085 | 0.53694 | measured on the schematic (stretch) | schematic |
-| 70 fC on S0, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 1 |  | ss_1v08_125c temp=-40 | 1 | 1 | missed on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| 70 fC on S0, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 2 |  | ss_1v08_125c temp=-40 | 2 | 2 | missed on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
 | 70 fC on S1, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 2 |  | ss_1v08_125c temp=-40 | 2 | 2 | missed on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
 | simultaneous 50 fC on S0 and S1, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 4 |  | ss_1v08_125c temp=-40 | 4 | 4 | missed on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
 | row decoder and control: write cycles with a read's SE or WLDUM and read cycles with WACT, ss 1.08 V -40 C (transistors) | at most 0 | 0 |  | ss_1v08_125c temp=-40 | 0 | 0 | met on the schematic | schematic |
@@ -181,8 +180,9 @@ plot's 9 ns), and every struck cell ends its start in its written state: none fl
 
 Critical charge by bisection, the lower of both stored values, each cell written through its
 access path first. No node of the 12T cell flipped up to the search's 200 fC bound at any corner
-in these runs (bracketed = 0: "> 200 fC"); the bound is now 2000 fC, and at tt nothing flips
-there either (the tables write "> 2000"); the plain 6T cell on the same bench flips at 7.0 fC (ss,
+in these runs (bracketed = 0: "> 200 fC"); the bound is now 2000 fC, and at none of the five
+corners does anything flip there either (clean-clone run of commit b648336, 2026-12-25; the tables
+write "> 2000"); the plain 6T cell on the same bench flips at 7.0 fC (ss,
 sf), 10.2 fC (tt, fs) and 14.1 fC (ff) (`signoff sim signoff/sram.toml qcrit` at the five corners,
 nominal, 2026-12-24, circuits and benches of commit ea3451e).
 

@@ -6,15 +6,15 @@ test or run that covers it, and its state. Figures are schematic, from the runs 
 
 | # | finding | test or run that covers it | state |
 |---|---|---|---|
-| R1 | load cells were selectable | `spice/array.sp` (generated): all 256 positions are cells (11 tile2x4 on row 15 and column 15, simulated from the drawn tile's extraction, and 168 cell12t with the drawn tile's wire); benches/checkerboard.sp checks all 32 read words' outputs and every one of the 256 cells after each read sweep, and prints bits_checked (1024) beside errors; supply_current | covered: errors 0 over 1024 checks at all five corners (clean-clone sign-off run of commit a68e7e7, 2026-12-24); supply current missed (R8) |
+| R1 | load cells were selectable | CI's checkerboard runs the specification's array model, `spice/array_crit.sp` (generated): the 11 drawn tiles on row 15 and column 15 (88 cells that store, simulated extracted) and, at the 168 other positions, loads that cannot be selected: each WLN carries two access gates a position (pMOS with drain, source and bulk on VDD) and the drawn wire, each bitline one access junction a position whose device's gate sits on VDD; benches/checkerboard.sp checks the 32 reads' outputs of the tile cells and every tile cell after each read sweep, and prints bits_checked and cells_checked (176 and 176) beside errors. `make checkerboard-full` (runs/full.toml) runs the same deck on `spice/array.sp`, all 256 positions storing (168 cell12t_drawn), 512 bits and 512 cells judged | covered: errors 0 over 176 output bits and 176 cells at all five corners (clean-clone `.ci/run` of commit b648336, 2026-12-25); on the full array (`make checkerboard-full`, commit e99b636, 2026-12-25, runs/checkerboard_full/): errors 0 over 512 output bits and 512 cells at tt_1v20_27c, ss_1v08_125c, ff_1v32_m40c, sf_1v08_125c and fs_1v08_m40c; average current there 66.20, 60.50, 72.95, 66.71, 67.87 uA (from t = 0, start cycle included) |
 | R2 | the column bench's wordlines carried one cell | `spice/column16.sp`: a wlload on every WLN (15 cells' access gates, 0.45/0.13 as the cell's, and 15 cells of the drawn tile's extracted wordline, 1.10 fF each), the critical cell at the far end; the lines PREN, WACT, SE carry the other 15 columns' gates as lumps and the drawn pitch's wire; benches/wrmm.sp prints wl_edge_ns | covered. wrmm wl_edge_ns 0.23-0.24 ns (ss 1.08 V -40 C) and 0.26-0.27 ns (ss 125 C), 3 samples each (signoff sim, 2026-12-24, commit 5ceac9c); the decoder's own bench (decctrl, full row load) gives 0.24 ns at ss -40 C, same run |
 | R3 | strike recovery judged by levels | benches/strike.sp: flipped = the sign of Q-QN or S1-S0 after the strike (at strike + 5 ns and at the end of its phase) differs from its sign just before; excursion_mv against an unstruck twin; the 6T cells (flips_6t) are the flipped case in the same run | covered |
-| R4 | strikes from .ic hide the real weak 0 | benches/strike.sp: three starts, each printed (flips_ic, flips_written, flips_after_read): from .ic; written through the access path by the real row decoder (assisted writes) and struck 20 ns after the last wordline closes; struck 0.5 ns after the row's read wordline has closed; `unwritten` counts cells that did not hold their data before the strike; the tile alone: benches/tilestrike.sp (signoff/tile.toml) | covered: every start recovers at the five corners on the extracted tile (flips 0, unwritten 0); at ss 1.08 V -40 C (project rows strike_*_cold) unwritten 2, flips_written 2, flips_after_read 4 (clean-clone sign-off run of commit a68e7e7, 2026-12-24; signoff/pending); tile_strike 0 at the five corners (same run) |
+| R4 | strikes from .ic hide the real weak 0 | benches/strike.sp: three starts, each from a freshly written cell and printed apart (flips_hold, flips_written, flips_after_read, unwritten_* and flips_<node>_<start>): from .ic; written through the access path by the real row decoder (assisted writes) and struck 20 ns after its wordline closed; written again, read, and struck 0.5 ns after the read wordline closed; `unwritten` counts cells that did not hold their data 50 ps before the strike; the tile alone: benches/tilestrike.sp (signoff/tile.toml) | covered at the five corners: flips 0 from every start, unwritten 0 (extracted tile, clean-clone `.ci/run` of commit b648336, 2026-12-25); at ss 1.08 V -40 C (project rows strike_*_cold) flips 0 from hold, 4 of 8 written, 4 of 8 after a read, unwritten 1, none flipped for good (same run; docs/failures.md; signoff/pending); tile_strike 0 at the five corners (same run) |
 | R5 | butterfly from two sweeps | benches/hsnm.sp: four DC sweeps of one cell in one session, each from a .nodeset of its lobe's held state, found by a 50 ns transient of the free cell from the rails; python/rhbd/snm.py checks each sweep's first point; tests/test_snm.py: hysteretic pair whose answer changes if a branch is swapped, wrong-state starts fail | covered; hold_snm met in the clean-clone run of commit 62b8512 (2026-12-24), worst 244.06 mV (ff, 125 C, 1.08 V), best 379.11 mV; in that run hold_0v9 was not measured in 1 of 200 runs (a sweep's first point on the other branch; docs/failures.md), fixed in the bench: 50 samples at ff 0.9 V 125 C worst 216.77 mV, every sample measured (signoff sim, 2026-12-24) |
-| R6 | critical charge that never brackets | python/rhbd/qcrit.py returns (bound, bracketed = 0) when the upper bound does not flip and fails on a crashed or undecided step, in a bounded number of steps; tests/test_qcrit.py; the qcrit command bench (python/rhbd/qcrit_bench.py: one ngspice session per struck node, alterparam and reset, cells written through their access path, the strike bench's judge) prints qcrit.*_bracketed beside each figure; tests/test_qcrit_bench.py with a stand-in simulator | covered. 12T: no node flips at the 200 fC bound at any of the five corners nor at ss 1.08 V -40 C (bracketed 0: '> 200 fC'); 6T 10.16 fC (tt), 7.03 (ss 125 C, sf), 14.06 (ff), 10.16 (fs), 8.59 (ss -40 C), bracketed 1 (signoff sim, 2026-12-24, commit b337204; docs/crossings.md) |
+| R6 | critical charge that never brackets | python/rhbd/qcrit.py returns (bound, bracketed = 0) when the upper bound does not flip and fails on a crashed or undecided step, in a bounded number of steps; tests/test_qcrit.py; the qcrit command bench (python/rhbd/qcrit_bench.py: one ngspice session per struck node, alterparam and reset, cells written through their access path, the strike bench's judge, upper bound 2000 fC) prints qcrit.*_bracketed beside each figure; an unbracketed figure is written "> 2000" in the tables (python/rhbd/bounds.py, V11); tests/test_qcrit_bench.py with a stand-in simulator | covered. 12T: no node flips at the 2000 fC bound at any of the five corners (bracketed 0, written "> 2000"); 6T 6.84 fC (sf), 7.81 (ss 125 C), 10.74 (tt, fs), 14.65 (ff), bracketed 1 (clean-clone `.ci/run` of commit b648336, 2026-12-25); at ss 1.08 V -40 C last run with the 200 fC bound (commit b337204; docs/crossings.md) |
 | R7 | the write cannot flip S0/S1 at 1.08 V cold | write assist in rowdec (VNEG bootstrap on a kit MIM capacitor, selected WLN about 0.12 V below VSS in writes); wrmm at ss both temperature ends (50 samples); the unassisted margin kept as the stretch row write_unassisted (benches/wrua.sp) | covered: mismatch_write_read fails 0 of 50 at ss 1.08 V -40 C (write 5.09-7.82 ns of the 10 ns pulse) and 125 C (2.61-2.86 ns) (clean-clone sign-off run of commit a68e7e7, 2026-12-24); unassisted lowest V(Q) 0.555 V at ss -40 C (the S pair does not flip), 0.393 V at ss 125 C, 0.525 / 0.356 V at fs -40 / 125 C (signoff sim, 2026-12-24, commit 699e857; docs/failures.md) |
-| R8 | the current budget did not add up | benches/checkerboard.sp prints i_vdda_ua (array) and i_vdd_ua (periphery) apart; read wordline closed once SE fires (ctrl) | **missed**: at tt 70.07 uA (VDDA 12.88, VDD 57.19) against 60 (clean-clone sign-off run of commit a68e7e7, 2026-12-24; 51.59 uA with the first cut); where it grew in docs/failures.md; signoff/pending. Other corners (no limit): ss 125 C 64.23, ff 77.52, sf 75.95, fs 70.64 uA (same run; fs no longer stands out, V2). The periphery's break-down by block is in the block benches (sa, sedelay, decctrl), not yet in a datasheet |
-| R9 | CI time (the clean-clone run of the current main was not made: see below) | each bench timed once (below); `make test` prints its run time | **over**: the clean-clone `.ci/run` of commit a68e7e7 (2026-12-24) took 5585 s (93 min) on 8 cores, over the 30-minute aim and the 75-minute bound: the five checkerboards ran side by side for about 75-80 min each (44 min with the first cut), now with the extracted tiles' capacitors, the drawn pitch's wire and the wider cell; the spec rows took 4925 s, the two faults 630 s. Not yet brought down |
+| R8 | the current budget did not add up | benches/supply.sp (row supply_current): each block class on its own supply, write and read averages apart (datasheet, Supply current by block); read wordline closed once SE fires (ctrl) | **missed**: supply.i_avg_ua 64.66 uA at tt against 60 (writes 79.01, reads 50.31; clean-clone `.ci/run` of commit b648336, 2026-12-25); by class in the datasheet and M3; signoff/pending |
+| R9 | CI time | each bench timed in the clean-clone run (below); `make test` prints its run time | **under the 60-minute bound, over the 30-minute aim**: the clean-clone `.ci/run` of commit b648336, 2026-12-25 took 2781 s (46 min) on 8 cores: set-up, pytest and the tile's configuration about 1.5 min, the macro's spec rows 2231 s (37 min), the four planted faults 464 s (8 min) |
 | C1 | a read that destroys the stored bit passes every row | checkerboard: every cell's Q-QN and S1-S0 signs against the written data just before the cycle after each read sweep (errors_cells); wrmm: all 16 cells after each read | fixed in the benches |
 | C2 | inputs may change at CLK rise while the write wordline is still open | A latched in rowdec, WE in ctrl, D in each wdrv, transparent only while PREN is low; ctrl lets PREN fall only after a replica of the wordline path has closed; benches change every input right at CLK rise | fixed in the circuit; checked by the checkerboard at every corner |
 | C3 | no bench judges the 1.5 V device limit under the write assist | benches/assistv.sp (generated): two writes of column16 at 1.32 V, every terminal pair of the selected and an unselected wordline driver, the assist's devices and the access devices; project row assist_device_voltage (at most 1.5 V, ss and ff, -40 and 125 C); tests/test_assistv.py | covered: at most 1.461 V (ss and ff, -40 and 125 C, 1.32 V; clean-clone sign-off run of commit a68e7e7, 2026-12-24) |
@@ -26,25 +26,39 @@ test or run that covers it, and its state. Figures are schematic, from the runs 
 | M1 | the real-number model against the transistors (model_access, model_march) | model bench (python/rhbd/model_bench.py: block decks at the corner, the macro's read in the same bench, March C- in Icarus); planted fault sa_pair_length | met with the cell of P1/P3 8 um and SES 3 (signoff sim, 2026-12-24, branch commits 767d47c-82b9280): error 4.2-6.4 %, March errors 0 at five corners; the fault gave 3840 errors at ss and ff. Not rerun with the 4 um cell and SES 1 (commit 7f624e3) |
 | M2 | controller's compare edge against the transistor macro's pin timing | d_cosim co-simulation of the transistor macro with the controller (`make cosim`, M0 and 4 words of M1, tt); `make cosim-timing`: the whole March C- in Icarus against a fault-free memory with the macro's pin timing, Q 10.5, 13.4, 18.5 and 19.5 ns after the read's edge; the logic bench (logic_bench) and the model bench (model_access, model_march) on the model that takes its inputs at CLK's fall | fixed: the controller compares a read one edge after issuing it and the model takes A, WE and D at CLK's fall, as the macro's input latches; cosim-timing done with fail low at all four Q times (with the earlier controller fail rose in M5 of background 2); logic bench failures 0 of 12 at tt, 12 with the planted fault march_m4_up; model bench at ss_1v08_125c t_access_err 7.56 %, march_errors 0 (signoff sim, 2026-12-24) |
 | M3 | supply current over the limit at tt | the supply bench (benches/supply.sp, row supply_current: all 256 cells with their drawn wire, 4 writes and 4 reads, the start-up cycle left out; each block class on its own supply, which replaces supplysplit); three attempts (docs/failures.md) | **open**: 64.66 uA against 60 at tt, writes 79.01 and reads 50.31 by block in the datasheet (signoff sim, 2026-12-25, working tree after commit e71d55a); 63.48 uA on the earlier checkerboard figure (clean-clone run of 62b8512) |
+| V5 | the supply figure was taken on cells lighter than drawn, and from t = 0 | benches/supply.sp (row supply_current, figure supply.i_avg_ua): all 256 cells as transistors with their drawn wire (the 11 tiles extracted, the 168 others cell12t_drawn: the schematic cell with the tile's Q 4.02, QN 4.29, S0 3.19, S1 3.47 fF), the start-up cycle left out, 4 writes that flip their words and 4 reads, each block class on its own supply; tests/test_supply.py | covered; the row is **missed**: 64.66 uA at tt (signoff sim, 2026-12-25, working tree after commit e71d55a; M3, signoff/pending) |
+| V6 | the strike bench struck one cell three times without rewriting it | benches/strike.sp (hand-written): each struck row written again before each start, flips and unwritten printed for each start and struck node; the ss -40 C waveforms of the written start read (docs/failures.md, Strikes and writes at ss 1.08 V -40 C); tests/test_strike_deck.py runs the deck's judge on a toy of ideal sources | covered: at tt every start 0 flips, unwritten 0 (signoff sim, 2026-12-25, commit e99b636's bench); at ss 1.08 V -40 C flips 0 / 4 / 4 (hold / written / after a read), unwritten 1, none flipped for good, each back 14.1-17.0 ns after the strike (same date and bench; signoff/pending) |
+| V7 | a strike right after a read at ss 1.08 V -40 C strands the cell for 14-17 ns | the strike bench's after-read start at ss -40 C (rows strike_*_cold) | **open**: recovery 14.1-17.0 ns on the extracted tile (V6's run); no recovery-time figure at every corner, no re-read bench yet; the lever (QN's weak 0 after a read) is not yet worked |
+| V8 | the wordline's poly resistance meets the control and the assist in no bench | see W1 | **open** (signoff/pending, wordline_resistance) |
+| V9 | the mismatch write was judged on a cell lighter than drawn | spice/column16.sp (generated): its 16 cells are cell12t_drawn (the tile's node wire), and the 15 other columns' gates on SE, PREN and WACT are devices of the present sizes (SE: the tail 0.3/0.13 and two 0.15/0.13 resets an amp, 0.078 um2, where the old lump assumed 0.18 um2); wrmm, 50 samples, ss both temperature ends | covered: fails 0 of 50 at ss 1.08 V -40 C (write 6.03-9.13 ns, was 5.09-7.82 ns on the lighter cell) and 0 of 50 at 125 C (2.85-3.15 ns); wordline edge 0.22-0.26 / 0.24-0.28 ns (signoff sim, 2026-12-25, working tree after commit 4c70acb, column16 as committed in e99b636) |
+| V10 | CI at 89 min against the 30-minute aim and the 120-minute limit | the checkerboard on the specification's array model (spice/array_crit.sp) at every corner; the full 256-cell checkerboard as `make checkerboard-full` outside CI; the supply current on all 256 cells over 9 cycles; the read and model benches' macro read on the array model; the CI time table below | **over the aim, under the limit**: the clean-clone `.ci/run` of commit b648336, 2026-12-25, took 2781 s (46 min) on 8 cores, against 89 min before; core-minutes by bench below. Over the 30-minute aim: the five checkerboards are 125 of about 300 core-minutes |
+| V11 | a search bound printed as a measured critical charge | python/rhbd/qcrit_bench.py: upper bound 2000 fC; python/rhbd/bounds.py writes an unbracketed figure as "> 2000" in the README's and the datasheet's tables (tests/test_bounds.py) | covered: no 12T node brackets at 2000 fC at any of the five corners, so the tables print "> 2000"; the 6T cell brackets, 6.84-14.65 fC (clean-clone `.ci/run` of commit b648336, 2026-12-25) |
+| V12 | long control lines and a dummy row cost a fifth of the current | the supply bench's current by block class (datasheet, Supply current by block) | **open** (signoff/pending, supply_current): the changes the review names (SE from the replica, data-steered write enable, a finer SE step, the data latch idle in reads) are not built |
 | W1 | the wordline's poly resistance is in no bench (the tile is extracted for capacitance only) | `python3 -m rhbd.wlres` on the drawn tile (tests/test_wlres.py): 66.90 squares a cell, 7.5 kOhm a row at tt 27 C, 10.9 kOhm at ss 125 C (1070 squares x 7.8 Ohm/sq x (1 + 3100 ppm/K x 98 K)) | **open** (signoff/pending, wordline_resistance): an RC ladder in the netlists, tried on a branch, raised assistv to 1.503 V at ss 1.32 V -40 C; with a slower assist capacitor driver 1.471 V, at ss and ff only; not merged (docs/failures.md) |
 
 ## CI time (R9)
 
-Wall time of one run on this machine (8 cores). Rows marked a68e7e7 are from the clean-clone
-`.ci/run` of that commit, 2026-12-24 (runs side by side on all cores); the others from dev runs
-under `signoff sim` as named.
+The clean-clone `.ci/run` of commit b648336, 2026-12-25: 2781 s on 8 cores, every bench side by side in the order of the rows that use it.
+Each run's time below is its run folder's first file time to its last (the deck written, the
+last log line), so it includes the contention of the other runs; user CPU of the whole run 300
+min. Faults run after the spec rows.
 
-| bench | runs | time a run | core-min |
+| bench | runs | longest run | core-min |
 |---|---|---|---|
-| checkerboard | 5 | about 75-80 min (a68e7e7, five side by side with the other benches) | 390 |
-| read | 1 | 4-5 min (ss) | 5 |
-| standby | 1 | not timed alone | |
-| strike | 6 (+5 for the P7 fault) | about 4.5 min (the real row decoder, two extracted tiles) | 50 |
-| strikemc | 100 | 15 s (tt, 2026-12-23) | 25 |
-| hsnm | 400 | 0.85 s (2026-12-23) | 6 |
-| wrmm | 100 | 80 s (ss, 2026-12-23) | 133 |
-| qcrit | 5 | 14-17 s a corner (one session a node; commit b337204) | 2 |
-| assistv, wrua, decctrl | 4, 4, 1 | under 2 min each (not timed apart) | 15 |
-| tilestrike (signoff/tile.toml) | 5 | 18 s for the five (a68e7e7) | 1 |
-| tile DRC, LVS, extraction (signoff/tile.toml) | 1 | 9 s, 1 s, 1 s (a68e7e7) | 1 |
-| spacing | 1 (+1 for its fault, with `make layout`) | under 1 s | 0 |
+| checkerboard (array model, 64 cycles) | 5 | 26.0 min | 124.5 |
+| wrmm | 100 | 0.69 min | 53.4 |
+| strikemc | 100 | 0.31 min | 22.8 |
+| strike | 6 | 4.0 min (ss -40 C) | 21.8 |
+| hsnm | 400 | 0.07 min | 17.2 |
+| model | 5 | 2.9 min | 13.4 |
+| supply | 1 | 8.4 min | 8.4 |
+| read | 1 | 3.1 min | 3.1 |
+| flow, reset | 1, 1 | 2.1, 1.9 min | 4.0 |
+| qcrit, assistv, march, decctrl, standby, wrua, spacing | 5, 4, 1, 1, 1, 4, 1 | under 1 min each | 5.1 |
+| faults: sa_pair_length (model), p7_gate_s1 (strike), march_m4_up, qn_near_s0 | 5, 5, 1, 1 | 2.7 min | 26.1 |
+| tile configuration (DRC, LVS, extraction, tile_strike) | 1 | 21 s in all | under 1 |
+
+Not run in CI: the full-array checkerboard (`make checkerboard-full`, 39-41 min a corner, the five
+side by side on commit e99b636, 2026-12-25) and the supply bench at the four other corners (8-9
+min each, docs/datasheet.md). What would bring CI to the 30-minute aim is not done: the
+checkerboards hold 26 minutes of the spec phase's 37, and the faults run after it.
