@@ -87,6 +87,19 @@ def cell12t_devices():
     return devices
 
 
+def cell12t_body():
+    """The lines of spice/cell12t.sp's subcircuit between .subckt and .ends: its twelve devices,
+    each with the comment lines above it that give the reason for its size."""
+    cell12t_devices()                      # the same checks of the subcircuit
+    text = open(os.path.join(ROOT, "spice", "cell12t.sp")).read()
+    body = re.search(r"(?ms)^\.subckt cell12t .*?$\n(.*?)^\.ends", text).group(1)
+    lines = body.splitlines()
+    if any(ln[:1] not in ("*", "X", "x", "+") for ln in lines if ln.strip()):
+        raise SystemExit("spice/cell12t.sp: a line in the subcircuit that is neither a device "
+                         "nor a comment")
+    return [ln for ln in lines if ln.strip()]
+
+
 def access_device():
     """w, l, as and ps of the Q-side access device XP6 (its bitline end), from spice/cell12t.sp."""
     line = next(ln for ln in cell12t_devices() if ln.split()[0].upper() == "XP6")
@@ -98,15 +111,15 @@ def access_device():
 
 def cell12t_drawn():
     out = [HEADER,
-           "* cell12t_drawn: spice/cell12t.sp's twelve device lines, copied by the generator (the\n"
-           "* reason for each size is beside it there), with the drawn tile's inner-node wire on Q,\n"
+           "* cell12t_drawn: spice/cell12t.sp's twelve devices with the comments that give the\n"
+           "* reason for each size, copied by the generator, and the drawn tile's inner-node wire on Q,\n"
            "* QN, S0, S1, M0 and M1 as kit cparasitic to VSS: each net's total extracted capacitance\n"
            "* (signoff sim signoff/tile.toml tilestrike, tt_1v20_27c, 2026-12-25, working tree after\n"
            "* commit e71d55a; the same in all eight cells of the tile, M0 and M1 their mean). For the\n"
            "* schematic cells of the array and the column bench (design-review findings V5, V9);\n"
            "* spice/cell12t.sp itself stays without wire, as the tile's LVS schematic.\n",
            ".subckt cell12t_drawn BL BLN WLN VDD VSS\n"]
-    out += [ln + "\n" for ln in cell12t_devices()]
+    out += [ln + "\n" for ln in cell12t_body()]
     out.append("* inner-node wire of the drawn cell\n")
     for net, c in C_NODE.items():
         out.append(f"XW{net} {net} VSS cparasitic c={c:.2f}f\n")

@@ -12,7 +12,7 @@ test or run that covers it, and its state. Figures are schematic, from the runs 
 | R4 | strikes from .ic hide the real weak 0 | benches/strike.sp: three starts, each from a freshly written cell and printed apart (flips_hold, flips_written, flips_after_read, unwritten_* and flips_<node>_<start>): from .ic; written through the access path by the real row decoder (assisted writes) and struck 20 ns after its wordline closed; written again, read, and struck 0.5 ns after the read wordline closed; `unwritten` counts cells that did not hold their data 50 ps before the strike; the tile alone: benches/tilestrike.sp (signoff/tile.toml) | covered at the five corners: flips 0 from every start, unwritten 0 (extracted tile, clean-clone `.ci/run` of commit b648336, 2026-12-25); at ss 1.08 V -40 C (project rows strike_*_cold) flips 0 from hold, 4 of 8 written, 4 of 8 after a read, unwritten 1, none flipped for good (same run; docs/failures.md; signoff/pending); tile_strike 0 at the five corners (same run) |
 | R5 | butterfly from two sweeps | benches/hsnm.sp: four DC sweeps of one cell in one session, each from a .nodeset of its lobe's held state, found by a 50 ns transient of the free cell from the rails; python/rhbd/snm.py checks each sweep's first point; tests/test_snm.py: hysteretic pair whose answer changes if a branch is swapped, wrong-state starts fail | covered; hold_snm met in the clean-clone run of commit 62b8512 (2026-12-24), worst 244.06 mV (ff, 125 C, 1.08 V), best 379.11 mV; in that run hold_0v9 was not measured in 1 of 200 runs (a sweep's first point on the other branch; docs/failures.md), fixed in the bench: 50 samples at ff 0.9 V 125 C worst 216.77 mV, every sample measured (signoff sim, 2026-12-24) |
 | R6 | critical charge that never brackets | python/rhbd/qcrit.py returns (bound, bracketed = 0) when the upper bound does not flip and fails on a crashed or undecided step, in a bounded number of steps; tests/test_qcrit.py; the qcrit command bench (python/rhbd/qcrit_bench.py: one ngspice session per struck node, alterparam and reset, cells written through their access path, the strike bench's judge, upper bound 2000 fC) prints qcrit.*_bracketed beside each figure; an unbracketed figure is written "> 2000" in the tables (python/rhbd/bounds.py, V11); tests/test_qcrit_bench.py with a stand-in simulator | covered. 12T: no node flips at the 2000 fC bound at any of the five corners (bracketed 0, written "> 2000"); 6T 6.84 fC (sf), 7.81 (ss 125 C), 10.74 (tt, fs), 14.65 (ff), bracketed 1 (clean-clone `.ci/run` of commit b648336, 2026-12-25); at ss 1.08 V -40 C last run with the 200 fC bound (commit b337204; docs/crossings.md) |
-| R7 | the write cannot flip S0/S1 at 1.08 V cold | write assist in rowdec (VNEG bootstrap on a kit MIM capacitor, selected WLN about 0.12 V below VSS in writes); wrmm at ss both temperature ends (50 samples); the unassisted margin kept as the stretch row write_unassisted (benches/wrua.sp) | covered: mismatch_write_read fails 0 of 50 at ss 1.08 V -40 C (write 5.09-7.82 ns of the 10 ns pulse) and 125 C (2.61-2.86 ns) (clean-clone sign-off run of commit a68e7e7, 2026-12-24); unassisted lowest V(Q) 0.555 V at ss -40 C (the S pair does not flip), 0.393 V at ss 125 C, 0.525 / 0.356 V at fs -40 / 125 C (signoff sim, 2026-12-24, commit 699e857; docs/failures.md) |
+| R7 | the write cannot flip S0/S1 at 1.08 V cold | write assist in rowdec (VNEG bootstrap on a kit MIM capacitor, selected WLN about 0.12 V below VSS in writes); wrmm at ss both temperature ends (50 samples); the unassisted margin kept as the stretch row write_unassisted (benches/wrua.sp) | covered: mismatch_write_read fails 0 of 50 at ss 1.08 V -40 C (write 6.03-9.13 ns of the 10 ns pulse, on column16's cells with the drawn node wire: V9) and 125 C (2.85-3.15 ns) (clean-clone runs of commits b648336 and 7700e31, 2026-12-25; 5.09-7.82 and 2.61-2.86 ns on the lighter cells, commit a68e7e7); unassisted lowest V(Q) 0.555 V at ss -40 C (the S pair does not flip), 0.393 V at ss 125 C, 0.525 / 0.356 V at fs -40 / 125 C (signoff sim, 2026-12-24, commit 699e857; docs/failures.md) |
 | R8 | the current budget did not add up | benches/supply.sp (row supply_current): each block class on its own supply, write and read averages apart (datasheet, Supply current by block); read wordline closed once SE fires (ctrl) | **missed**: supply.i_avg_ua 64.66 uA at tt against 60 (writes 79.01, reads 50.31; clean-clone `.ci/run` of commit b648336, 2026-12-25); by class in the datasheet and M3; signoff/pending |
 | R9 | CI time | each bench timed in the clean-clone run (below); `make test` prints its run time | **under the 60-minute bound, over the 30-minute aim**: the clean-clone `.ci/run` of commit b648336, 2026-12-25 took 2781 s (46 min) on 8 cores: set-up, pytest and the tile's configuration about 1.5 min, the macro's spec rows 2231 s (37 min), the four planted faults 464 s (8 min) |
 | C1 | a read that destroys the stored bit passes every row | checkerboard: every cell's Q-QN and S1-S0 signs against the written data just before the cycle after each read sweep (errors_cells); wrmm: all 16 cells after each read | fixed in the benches |
@@ -30,7 +30,7 @@ test or run that covers it, and its state. Figures are schematic, from the runs 
 | V6 | the strike bench struck one cell three times without rewriting it | benches/strike.sp (hand-written): each struck row written again before each start, flips and unwritten printed for each start and struck node; the ss -40 C waveforms of the written start read (docs/failures.md, Strikes and writes at ss 1.08 V -40 C); tests/test_strike_deck.py runs the deck's judge on a toy of ideal sources | covered: at tt every start 0 flips, unwritten 0 (signoff sim, 2026-12-25, commit e99b636's bench); at ss 1.08 V -40 C flips 0 / 4 / 4 (hold / written / after a read), unwritten 1, none flipped for good, each back 14.1-17.0 ns after the strike (same date and bench; signoff/pending) |
 | V7 | a strike right after a read at ss 1.08 V -40 C strands the cell for 14-17 ns | the strike bench's after-read start at ss -40 C (rows strike_*_cold) | **open**: recovery 14.1-17.0 ns on the extracted tile (V6's run); no recovery-time figure at every corner, no re-read bench yet; the lever (QN's weak 0 after a read) is not yet worked |
 | V8 | the wordline's poly resistance meets the control and the assist in no bench | see W1 | **open** (signoff/pending, wordline_resistance) |
-| V9 | the mismatch write was judged on a cell lighter than drawn | spice/column16.sp (generated): its 16 cells are cell12t_drawn (the tile's node wire), and the 15 other columns' gates on SE, PREN and WACT are devices of the present sizes (SE: the tail 0.3/0.13 and two 0.15/0.13 resets an amp, 0.078 um2, where the old lump assumed 0.18 um2); wrmm, 50 samples, ss both temperature ends | covered: fails 0 of 50 at ss 1.08 V -40 C (write 6.03-9.13 ns, was 5.09-7.82 ns on the lighter cell) and 0 of 50 at 125 C (2.85-3.15 ns); wordline edge 0.22-0.26 / 0.24-0.28 ns (signoff sim, 2026-12-25, working tree after commit 4c70acb, column16 as committed in e99b636) |
+| V9 | the mismatch write was judged on a cell lighter than drawn | spice/column16.sp (generated): its 16 cells are cell12t_drawn (the tile's node wire), and the 15 other columns' gates on SE, PREN and WACT are devices of the present sizes (SE: the tail 0.3/0.13 and two 0.15/0.13 resets an amp, 0.078 um2, where the old lump assumed 0.18 um2); wrmm, 50 samples, ss both temperature ends | covered: fails 0 of 50 at ss 1.08 V -40 C (write 6.03-9.13 ns, was 5.09-7.82 ns on the lighter cell) and 0 of 50 at 125 C (2.85-3.15 ns); wordline edge 0.22-0.26 / 0.24-0.28 ns (signoff sim, 2026-12-25, working tree after commit 4c70acb, column16 as committed in e99b636; the same figures in the clean-clone runs of b648336 and 7700e31). The slowest sample at -40 C leaves 0.9 ns of the 10 ns pulse |
 | V10 | CI at 89 min against the 30-minute aim and the 120-minute limit | the checkerboard on the specification's array model (spice/array_crit.sp) at every corner; the full 256-cell checkerboard as `make checkerboard-full` outside CI; the supply current on all 256 cells over 9 cycles; the read and model benches' macro read on the array model; the CI time table below | **over the aim, under the limit**: the clean-clone `.ci/run` of commit b648336, 2026-12-25, took 2781 s (46 min) on 8 cores, against 89 min before; core-minutes by bench below. Over the 30-minute aim: the five checkerboards are 125 of about 300 core-minutes |
 | V11 | a search bound printed as a measured critical charge | python/rhbd/qcrit_bench.py: upper bound 2000 fC; python/rhbd/bounds.py writes an unbracketed figure as "> 2000" in the README's and the datasheet's tables (tests/test_bounds.py) | covered: no 12T node brackets at 2000 fC at any of the five corners, so the tables print "> 2000"; the 6T cell brackets, 6.84-14.65 fC (clean-clone `.ci/run` of commit b648336, 2026-12-25) |
 | V12 | long control lines and a dummy row cost a fifth of the current | the supply bench's current by block class (datasheet, Supply current by block) | **open** (signoff/pending, supply_current): the changes the review names (SE from the replica, data-steered write enable, a finer SE step, the data latch idle in reads) are not built |
