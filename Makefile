@@ -39,9 +39,12 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # one word written and read back through the whole macro at tt (benches/sim.sp): its read access
-# and supply current, in a few minutes on one core
+# and supply current, in a few minutes on one core; its figures printed plainly at the end
+# (scripts/sim_report.py, which fails when a figure is missing)
+SIM_CORNER = tt_1v20_27c
 sim: generated layout
-	signoff sim signoff/sram.toml sim --corner tt_1v20_27c
+	signoff sim signoff/sram.toml sim --corner $(SIM_CORNER) --out build/sim
+	@$(PYTHON) scripts/sim_report.py build/sim/spec/sim/$(SIM_CORNER)/run.log $(SIM_CORNER)
 
 # the drawn tile's own configuration (DRC, LVS, extraction, tile_strike), then the macro's
 signoff: generated layout
@@ -75,7 +78,7 @@ march-layout: march-flow
 # about 1.5 hours in all on one core (2026-12-24, beside other runs). REUSE=--reuse takes
 # finished runs of the same circuits from build/plots.
 PLOTS = scripts/plot_hsnm.py scripts/plot_qcrit.py scripts/plot_read.py scripts/plot_strike.py \
-        scripts/plot_access.py
+        scripts/plot_access.py scripts/plot_wellbias.py scripts/plot_recovery.py
 REUSE ?=
 .PHONY: plots sweep-strikemc sweep-qcrit
 plots: layout

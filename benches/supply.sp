@@ -30,6 +30,17 @@ supply: average supply current of the macro at 50 MHz, checkerboard writes and r
 * i_total_r_ua the other way round; i_avg_ua holds each once, as a long checkerboard would.
 .option method=gear reltol=1e-4
 
+* The array's n-well VNW starts at the well bias generator's settled level (it settles in
+* about a microsecond from power-up): a first pass solves the generator with the whole
+* array's well as its load (spice/wellload.sp, 256 cells in hold; the bench's levels include
+* it) at DC; alterparam and reset then load the bench itself (.else), which starts from uic
+* with VNW and the generator's inner nets (its power-on timer at rest) at that solution.
+.param wellpass=1 vnw0=0 wb_n1=0 wb_n2=0 wb_n3=0 wb_n4=0 wb_n5=0 wb_n6=0 wb_n7=0 wb_n8=0 wb_n9=0 wb_n10=0 wb_n11=0 wb_n12=0 wb_n13=0 wb_n14=0 wb_n15=0 wb_n16=0 wb_n17=0 wb_n18=0 wb_n19=0 wb_p1=0 wb_p2=0 wb_p3=0 wb_x=0 wb_y=0 wb_yb=0 wb_en=0 wb_nd=0 wb_a1=0
+.if (wellpass == 1)
+Vwlv wlvdd 0 {vdd}
+Xwlv_g wlv wlvdd 0 wellbias
+Xwlv_l wlv wlvdd 0 wellload ncell=256 nbl=256
+.else
 * supplies: one a block class; vdrv for the bench's own cells
 Varray    vdd_array    0 {vdd}
 Vctrl     vdd_ctrl     0 {vdd}
@@ -125,7 +136,87 @@ Xcl15 q15 0 cparasitic c=5f
 .save i(varray) i(vctrl) i(vrowdec) i(vsedelay) i(vprecharge) i(vwdrv) i(vsenseamp) v(vdd_array)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
+* the well at its level, its supply and the lines that couple into it at VDD
+.ic v(xdut.vnw)={vnw0}
+.ic v(xdut.xwb.n1)={wb_n1} v(xdut.xwb.n2)={wb_n2} v(xdut.xwb.n3)={wb_n3} v(xdut.xwb.n4)={wb_n4} v(xdut.xwb.n5)={wb_n5} v(xdut.xwb.n6)={wb_n6}
+.ic v(xdut.xwb.n7)={wb_n7} v(xdut.xwb.n8)={wb_n8} v(xdut.xwb.n9)={wb_n9} v(xdut.xwb.n10)={wb_n10} v(xdut.xwb.n11)={wb_n11} v(xdut.xwb.n12)={wb_n12}
+.ic v(xdut.xwb.n13)={wb_n13} v(xdut.xwb.n14)={wb_n14} v(xdut.xwb.n15)={wb_n15} v(xdut.xwb.n16)={wb_n16} v(xdut.xwb.n17)={wb_n17} v(xdut.xwb.n18)={wb_n18}
+.ic v(xdut.xwb.n19)={wb_n19} v(xdut.xwb.p1)={wb_p1} v(xdut.xwb.p2)={wb_p2} v(xdut.xwb.p3)={wb_p3} v(xdut.xwb.x)={wb_x} v(xdut.xwb.y)={wb_y}
+.ic v(xdut.xwb.yb)={wb_yb} v(xdut.xwb.en)={wb_en} v(xdut.xwb.nd)={wb_nd} v(xdut.xwb.a1)={wb_a1}
+.ic v(vdd_array)={vdd} v(xdut.bl0)={vdd} v(xdut.bl1)={vdd} v(xdut.bl2)={vdd} v(xdut.bl3)={vdd} v(xdut.bl4)={vdd} v(xdut.bl5)={vdd} v(xdut.bl6)={vdd}
+.ic v(xdut.bl7)={vdd} v(xdut.bl8)={vdd} v(xdut.bl9)={vdd} v(xdut.bl10)={vdd} v(xdut.bl11)={vdd} v(xdut.bl12)={vdd} v(xdut.bl13)={vdd} v(xdut.bl14)={vdd}
+.ic v(xdut.bl15)={vdd} v(xdut.bln0)={vdd} v(xdut.bln1)={vdd} v(xdut.bln2)={vdd} v(xdut.bln3)={vdd} v(xdut.bln4)={vdd} v(xdut.bln5)={vdd} v(xdut.bln6)={vdd}
+.ic v(xdut.bln7)={vdd} v(xdut.bln8)={vdd} v(xdut.bln9)={vdd} v(xdut.bln10)={vdd} v(xdut.bln11)={vdd} v(xdut.bln12)={vdd} v(xdut.bln13)={vdd} v(xdut.bln14)={vdd}
+.ic v(xdut.bln15)={vdd} v(xdut.wln0)={vdd} v(xdut.wln1)={vdd} v(xdut.wln2)={vdd} v(xdut.wln3)={vdd} v(xdut.wln4)={vdd} v(xdut.wln5)={vdd} v(xdut.wln6)={vdd}
+.ic v(xdut.wln7)={vdd} v(xdut.wln8)={vdd} v(xdut.wln9)={vdd} v(xdut.wln10)={vdd} v(xdut.wln11)={vdd} v(xdut.wln12)={vdd} v(xdut.wln13)={vdd} v(xdut.wln14)={vdd}
+.ic v(xdut.wln15)={vdd}
+.endif
 .control
+* the well's level (first pass: the bench's .save lines name nets of the second, so the
+* first saves its own nodes; `delete all` drops those before the bench's own saves return)
+save v(wlv) v(xwlv_g.n1) v(xwlv_g.n2) v(xwlv_g.n3) v(xwlv_g.n4) v(xwlv_g.n5) v(xwlv_g.n6) v(xwlv_g.n7) v(xwlv_g.n8) v(xwlv_g.n9) v(xwlv_g.n10) v(xwlv_g.n11) v(xwlv_g.n12) v(xwlv_g.n13) v(xwlv_g.n14) v(xwlv_g.n15) v(xwlv_g.n16) v(xwlv_g.n17) v(xwlv_g.n18) v(xwlv_g.n19) v(xwlv_g.p1) v(xwlv_g.p2) v(xwlv_g.p3) v(xwlv_g.x) v(xwlv_g.y) v(xwlv_g.yb) v(xwlv_g.en) v(xwlv_g.nd) v(xwlv_g.a1)
+op
+let vnw0 = v(wlv)
+alterparam vnw0 = $&vnw0
+let wb = v(xwlv_g.n1)
+alterparam wb_n1 = $&wb
+let wb = v(xwlv_g.n2)
+alterparam wb_n2 = $&wb
+let wb = v(xwlv_g.n3)
+alterparam wb_n3 = $&wb
+let wb = v(xwlv_g.n4)
+alterparam wb_n4 = $&wb
+let wb = v(xwlv_g.n5)
+alterparam wb_n5 = $&wb
+let wb = v(xwlv_g.n6)
+alterparam wb_n6 = $&wb
+let wb = v(xwlv_g.n7)
+alterparam wb_n7 = $&wb
+let wb = v(xwlv_g.n8)
+alterparam wb_n8 = $&wb
+let wb = v(xwlv_g.n9)
+alterparam wb_n9 = $&wb
+let wb = v(xwlv_g.n10)
+alterparam wb_n10 = $&wb
+let wb = v(xwlv_g.n11)
+alterparam wb_n11 = $&wb
+let wb = v(xwlv_g.n12)
+alterparam wb_n12 = $&wb
+let wb = v(xwlv_g.n13)
+alterparam wb_n13 = $&wb
+let wb = v(xwlv_g.n14)
+alterparam wb_n14 = $&wb
+let wb = v(xwlv_g.n15)
+alterparam wb_n15 = $&wb
+let wb = v(xwlv_g.n16)
+alterparam wb_n16 = $&wb
+let wb = v(xwlv_g.n17)
+alterparam wb_n17 = $&wb
+let wb = v(xwlv_g.n18)
+alterparam wb_n18 = $&wb
+let wb = v(xwlv_g.n19)
+alterparam wb_n19 = $&wb
+let wb = v(xwlv_g.p1)
+alterparam wb_p1 = $&wb
+let wb = v(xwlv_g.p2)
+alterparam wb_p2 = $&wb
+let wb = v(xwlv_g.p3)
+alterparam wb_p3 = $&wb
+let wb = v(xwlv_g.x)
+alterparam wb_x = $&wb
+let wb = v(xwlv_g.y)
+alterparam wb_y = $&wb
+let wb = v(xwlv_g.yb)
+alterparam wb_yb = $&wb
+let wb = v(xwlv_g.en)
+alterparam wb_en = $&wb
+let wb = v(xwlv_g.nd)
+alterparam wb_nd = $&wb
+let wb = v(xwlv_g.a1)
+alterparam wb_a1 = $&wb
+alterparam wellpass = 0
+delete all
+reset
 run
 set tplot = $curplot
 * no figure from a run that stopped short (its vectors would cover less time)

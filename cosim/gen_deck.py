@@ -27,6 +27,8 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 from gen_levels import cell_path  # noqa: E402  the array's instance paths
+sys.path.insert(0, os.path.join(ROOT, "python"))
+from rhbd import wellpass  # noqa: E402
 
 VDD = 1.2            # V, typical corner
 TEMP = 27            # C
@@ -38,7 +40,7 @@ D_COSIM_DELAY = 0.1  # ns: controller output delay (a register's clock to output
 EDGE = 0.1           # ns: d/a bridge and clock source edges, as the benches' PWL sources
 # leaf blocks (signoff/sram.toml's cells used by the macro), then the levels above
 BLOCKS = ["cell12t", "tile2x4", "ctrl", "rowdec", "precharge", "wdrv", "senseamp", "sedelay",
-          "array", "sram16x16", "ses"]
+          "wellbias", "array", "sram16x16", "ses"]
 INIT_WORD = 0xFFFF   # every word's start value (the .ic below)
 
 
@@ -66,6 +68,7 @@ def kit_lines(pdk):
     return [f".lib {m}/cornerMOSlv.lib mos_tt\n",
             f".lib {m}/cornerCAP.lib cap_typ\n",
             f".lib {m}/cornerRES.lib res_typ\n",
+            f".lib {m}/cornerDIO.lib dio_tt\n",
             f".include {pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\n"]
 
 
@@ -170,7 +173,9 @@ def main(argv):
     # ngspice lowers the case of the model's strings: the compiled controller is named relative to
     # the run folder (ngspice runs there), in lower case
     vvp = "march.vvp"
-    for name, text in (("cosim.sp", deck(pdk, vvp, words)), (".spiceinit", spiceinit(pdk)),
+    # the well's first pass (rhbd.wellpass): the deck starts from uic with VNW at its level
+    cosim = wellpass.wrap("".join(deck(pdk, vvp, words)), "xdut.vnw", wellpass.macro_held())
+    for name, text in (("cosim.sp", cosim), (".spiceinit", spiceinit(pdk)),
                        ("plan.txt", plan(words))):
         with open(os.path.join(out, name), "w") as f:
             f.writelines(text)

@@ -6,11 +6,13 @@ times). Run with a Python that has the klayout module:  python3 layout/tile2x4.p
 
 The cell (row 0; row 1 is its mirror about the shared bitline contacts at y = H):
 
-  y = H      BL contact (P6) ................. WLN poly (P5, P6) ................ BLN contact (P5)
-             Q link (M1)      ntap   VDD (M3 rail)      ntap         QN link (M1)
+  y = H      BL contact (P6) .... VNW rail (M3), shared with the mirrored row .... BLN contact (P5)
+             ............................ WLN poly (P5, P6) ............................
+             Q link (M1)      ntap (VNW)                        ntap (VNW)   QN link (M1)
              S1 poly (P8 gate) <- S1 contact   S0 contact -> S0 poly (P7 gate)
+             VDD line (M1) and VDD rail (M3) over the P row's top
   P row      P8 | P4 | VDD ....... | P1: S1 | VDD | S1 | VDD (axis) | P3: S0 | VDD | S0 | ....... VDD | P2 | P7
-                                   (P1's and P3's second strip of fingers above the first)
+                                   (with ROWS = 2, P1's and P3's second strip above the first)
              Q track (M1), QN track (M1), S1 -> N3 gate (M1), S0 -> N1 gate (M1)
   N row      N4 | N1 (long) S1 || S0 (long) N3 | N2
   y = 0      VSS rail (M1 on ptap)
@@ -27,21 +29,36 @@ drain strips' ends (the drains carry fewer contacts than the sources); their gat
 bar on the QN (Q) track. Bitlines BL/BLN on Metal2 (vertical), S0/S1/M0/M1 links and the QN drop
 on Metal2, VDD rail on Metal3, VSS strap on Metal4.
 
+The n-well: the pMOS bodies are on VNW, the array's n-well, which a bias generator holds below
+VDD (forward body bias), so the well has its own ntaps and its own rail. The NWell covers the P
+row and the access devices and runs on to y = H, where it merges with the mirrored row's and,
+past the cell's ends, with the neighbours': one well for both rows of the tile. Each half has an
+ntap, an Activ island of its own between the S poly line and WLN, over the middle of the VDD
+diffusion, outside every pSD and clear of every p+ diffusion (the P row's, P6's): with the
+sources on VDD and the well below it, an ntap butted to a source (pSD.e-g) would short VNW to VDD
+through the silicide, which neither DRC nor LVS sees, so check_taps stops the script if an ntap
+lies within 30 nm of pSD or touches a p+ diffusion. A Metal2 strip takes each ntap up to y = H,
+where a Via2 meets the VNW rail (Metal3, along the row on y = H, shared by both rows). That rail
+crosses the place of the Metal3 bar that joined the two rows' VDD rails in the cell's middle: a
+Metal4 strap beside the VSS strap joins them instead. Metal3 thus carries VDD (a rail in each
+row) and VNW (one on y = H), Metal4 the VSS and VDD straps across both rows.
+
 What sets the pitch: along the wordline (x), per half, the P row: the Activ margin (0.105 um), P8
 (0.81), Act.b to P4 (0.21), P4's Q pad (0.37), the 1.55 um from P4's Q drain to P1's first S1
 drain (the specification's 1.5 um and a 50 nm margin), P1's remaining three finger pitches in a
 strip (3 x 0.51) and half the shared source (0.19): 4.765 um. Along the bitlines (y): the VSS rail
-and ptap, the N row, four Metal1 tracks (S0, S1, QN, Q), the P row (one 1.0 um strip),
-the S poly line over the P gates' end caps, the ntap, WLN and half the bitline contact: 5.175 um
-(49.3 um2). P1/P3's four 1.0 um fingers sit in one strip; with the eight fingers of an earlier
-sizing, two strips made the cell 9.53 x 6.385 um (60.9 um2).
+and ptap, the N row, four Metal1 tracks (S0, S1, QN, Q), the P row (one 0.75 um strip),
+the S poly line over the P gates' end caps, the ntap (VNW), WLN and half the bitline contact:
+4.925 um (46.9 um2). P1/P3's four 0.75 um fingers (3.0 um) sit in one strip; with four 1.0 um
+fingers (4.0 um) the cell was 9.53 x 5.175 um (49.3 um2), and with the eight fingers of an
+earlier sizing, two strips made it 9.53 x 6.385 um (60.9 um2).
 
 The sizes below are the schematic's (spice/cell12t.sp). LVS fails when w or l differ, but it
 matches a folded device's fingers as one device of total width W and never compares ng, so the
 script stops unless its w, l and ng equal the schematic's (check_sizes); the geometry follows
 them (x from the lengths and fingers, y from the finger widths; no stacks). Every size and
 placement is in nm; the rules used are the kit's ordinary logic rules (Act.a/b/c, Gat.a-d,
-Cnt.a-f, M1.a-d, V1.a-c, Mn.a-d, NW.c-e, pSD.c-e), quoted where they set a distance.
+Cnt.a-f, M1.a-d, V1.a-c, Mn.a-d, NW.c-e, pSD.c-g), quoted where they set a distance.
 """
 import os
 import sys
@@ -50,7 +67,7 @@ import klayout.db as db
 
 # ---------------------------------------------------------------- device sizes (nm), = cell12t.sp
 # W is a device's total width; NG its fingers (the schematic's ng), each W / NG wide
-W = {"P1": 4000, "P2": 150, "P3": 4000, "P4": 150, "P5": 450, "P6": 450, "P7": 600,
+W = {"P1": 3000, "P2": 150, "P3": 3000, "P4": 150, "P5": 450, "P6": 450, "P7": 600,
      "N2": 600, "P8": 600, "N4": 600, "N1": 150, "N3": 150}
 NG = {"P1": 4, "P3": 4}
 # stripes of a folded device: its fingers in ROWS Activ strips stacked along y (Act.b apart),
@@ -287,14 +304,25 @@ def draw_half(g, y, c):
     # M1-node link (N4's drain to P8's source) and S link (N1's pad to the S poly), Metal2
     half.box("Metal2", g["x_m1"] - M2W // 2, y["n_c"] - 145, g["x_m1"] + M2W // 2, yc0 + 145)
     half.box("Metal2", x_s - M2W // 2, y["n_c"] - 145, x_s + M2W // 2, y["ps"] + 145)
-    # ntap and the VDD stack to the Metal3 rail, in the middle of the VDD diffusion
+    # the VDD stack from the VDD line to the Metal3 rail, over the middle of the VDD diffusion
     x_nt = (x_vdd[0] + x_vdd[1]) // 2
-    half.box("Activ", x_nt - 175, y["nt_b"], x_nt + 175, y["nt_t"])
-    half.cont(x_nt, (y["nt_b"] + y["nt_t"]) // 2)
-    half.box("Metal1", x_nt - 150, y["v"] - M1W // 2, x_nt + 150, (y["nt_b"] + y["nt_t"]) // 2 + 150)
     half.via(1, x_nt, y["v"])
     half.sq("Metal2", x_nt, y["v"], M2PAD)
     half.via(2, x_nt, y["v"])
+    # ntap on VNW, above the stack: its own Activ island between the S poly line and WLN, 0.665 um
+    # above the P row's VDD strips, 0.61 um beside P6's diffusion, outside every pSD (pSD.d1
+    # 0.03; the pSD grown from P6 ends 0.31 um before it), so that no p+ diffusion touches it: an
+    # ntap butted to a VDD source (pSD.e-g) would short VNW to VDD through the silicide. Its
+    # Metal1 is a pad on its contact alone, 0.655 um clear of the VDD line; a Via1 and a Metal2
+    # strip up to y = h (joined there with the mirrored row's), where a Via2 meets the VNW rail
+    y_nt = (y["nt_b"] + y["nt_t"]) // 2
+    half.box("Activ", x_nt - 175, y["nt_b"], x_nt + 175, y["nt_t"])
+    half.cont(x_nt, y_nt)
+    half.sq("Metal1", x_nt, y_nt, PAD)
+    half.via(1, x_nt, y_nt)
+    half.box("Metal2", x_nt - BLW // 2, y_nt - 145, x_nt + BLW // 2, h)   # 0.24 wide: M2.d alone
+    half.via(2, x_nt, h)
+    half.x_nt = x_nt
     # ------------------------------------------------------------ access device P6 and BL
     x_bl = g["x_bl"]
     half.box("Activ", x_bl - W_["P6"] // 2, h - 675, x_bl + W_["P6"] // 2, h + 150)
@@ -392,11 +420,22 @@ def draw_cell():
     extra.box("Metal1", 0, 0, width, 300)
     for k in range(width // 520):
         extra.cont(260 + 520 * k, y["rail"])
-    # VDD rail (Metal3) over the VDD lines and a Metal3 bar to the mirrored row's rail; VSS strap
-    # (Metal4) from this row's rail to the mirrored row's, both in the middle
+    # VDD rail (Metal3) over the VDD lines. VNW rail (Metal3) on y = h, shared with the mirrored
+    # row, over both rows' ntap stacks: it runs along the row as the VDD rail does, so that the
+    # well bias reaches every cell's ntaps on metal, not through the well. 0.3 um wide (the well
+    # draws junction currents only; narrower than the 0.4 um rails, less coupling to the bitlines
+    # under it), 1.14 um from the VDD rails (Mn.b 0.21). It crosses the middle, where a
+    # Metal3 bar once joined the two rows' VDD rails: a Metal4 strap joins them instead, a Via3 on
+    # each rail, halfway between the VNW stack and the VSS strap (Metal4 has only the VSS strap
+    # besides, 0.84 um away)
     yv = y["v"]
+    x_nt = left.x_nt
+    x_vdd4 = (x_nt + c) // 2
     extra.box("Metal3", 0, yv - 200, width, yv + 200)
-    extra.box("Metal3", c - 200, yv, c + 200, 2 * h - yv)
+    extra.box("Metal3", 0, h - 150, width, h + 150)
+    extra.via(3, x_vdd4, yv)
+    extra.box("Metal4", x_vdd4 - 200, yv - 200, x_vdd4 + 200, 2 * h - yv + 200)
+    # VSS strap (Metal4) from this row's rail to the mirrored row's, in the middle
     extra.via(1, c, y["rail"])
     extra.sq("Metal2", c, y["rail"], M2PAD)
     extra.via(2, c, y["rail"])
@@ -419,7 +458,9 @@ def draw_cell():
                   "S1": ("Metal1", (x_s0 + x_n3p) // 2, yb)}
     cell.ports = {"BL": ("Metal2", x_bl, h // 2), "BLN": ("Metal2", xr(x_bl), h // 2),
                   "WLN": ("Metal1", c, yw), "VDD": ("Metal3", c // 2, yv),
-                  "VSS": ("Metal1", c // 2, y["rail"])}
+                  "VSS": ("Metal1", c // 2, y["rail"]),
+                  # on the VNW rail, between the ntap stack's Via2 and the VDD strap's crossing
+                  "VNW": ("Metal3", (x_nt + x_vdd4) // 2, h)}
     return cell, width, h
 
 
@@ -452,6 +493,26 @@ def check_sizes(path=SCHEMATIC):
                          + "; ".join(wrong or [f"devices {sorted(set(sch) ^ set(here))}"]))
 
 
+def check_taps(ly, top, cells=8):
+    """Fails unless the tile has two ntaps a cell (n+ Activ: Activ outside pSD, inside NWell),
+    each an island that touches no p+ diffusion and lies 30 nm or more from pSD (pSD.d1). The well
+    is on VNW and the pMOS sources on VDD: a butted tie would short the two through the silicide,
+    and neither DRC (butted ties are legal) nor LVS (no silicide in the extraction) would say so."""
+    def region(name):
+        return db.Region(top.begin_shapes_rec(ly.layer(*LAYERS[name]))).merged()
+    act, psd, nwell = region("Activ"), region("pSD"), region("NWell")
+    ntap = (act - psd).inside(nwell)
+    errors = []
+    if ntap.count() != 2 * cells:
+        errors.append(f"{ntap.count()} ntaps, not {2 * cells}")
+    if not ntap.interacting(psd.sized(30)).is_empty():
+        errors.append("an ntap within 30 nm of pSD (pSD.d1), or butted to a p+ diffusion")
+    if not ntap.interacting(act & psd).is_empty():
+        errors.append("an ntap touches a p+ diffusion")
+    if errors:
+        raise SystemExit("tile2x4: " + "; ".join(errors))
+
+
 def build(path):
     check_sizes()
     cell, width, h = draw_cell()
@@ -477,10 +538,11 @@ def build(path):
                 p = t * db.Point(x, y)
                 top.shapes(ly.layer(*LABEL[layer])).insert(db.Text(f"X{row}_{col}_{net}", p.x, p.y))
     for col in range(4):
-        for port in ("BL", "BLN"):
+        # BL, BLN and the VNW rail (on y = h: one label serves both rows)
+        for port in ("BL", "BLN", "VNW"):
             layer, x, y = cell.ports[port]
             top.shapes(ly.layer(*LABEL[layer])).insert(
-                db.Text(f"{port}{col}", col * width + x, y))
+                db.Text(port if port == "VNW" else f"{port}{col}", col * width + x, y))
     for row in range(2):
         for col in range(4):
             t = db.Trans(db.Trans.R0, col * width, 0) if row == 0 else \
@@ -490,11 +552,15 @@ def build(path):
                 p = t * db.Point(x, y)
                 text = f"WLN{row}" if port == "WLN" else port
                 top.shapes(ly.layer(*LABEL[layer])).insert(db.Text(text, p.x, p.y))
+    check_taps(ly, top)
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     ly.write(path)
+    # the n-well (VNW) as drawn, merged over the tile: its junction to the substrate follows it
+    well = db.Region(top.begin_shapes_rec(ly.layer(*LAYERS["NWell"]))).merged()
     print(f"tile2x4: cell pitch {width / 1000:.3f} um x {h / 1000:.3f} um "
           f"({width * h / 1e6:.2f} um2), tile {4 * width / 1000:.3f} um x {2 * h / 1000:.3f} um; "
-          f"wrote {path}")
+          f"n-well {well.area() / 1e6:.2f} um2, perimeter {well.perimeter() / 1000:.2f} um "
+          f"({well.count()} region); wrote {path}")
 
 
 if __name__ == "__main__":

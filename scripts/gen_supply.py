@@ -63,8 +63,10 @@ CLASSES = {
     "wdrv": ("VDD_WD", [f"Xwd{i}" for i in range(COLS)]),
     "senseamp": ("VDD_SA", [f"Xsa{i}" for i in range(COLS)]),
 }
-# instances that stay as they are: the array on VDDA, the control lines' wire to VSS
-KEPT = {"Xarr": "array", "XWPREN": "cparasitic", "XWWACT": "cparasitic", "XWSE": "cparasitic"}
+# instances that stay as they are: the array and its well bias generator on VDDA, the control
+# lines' wire to VSS
+KEPT = {"Xarr": "array", "Xwb": "wellbias", "XWPREN": "cparasitic", "XWWACT": "cparasitic",
+        "XWSE": "cparasitic"}
 EXPECTED = dict(KEPT)
 for _cls, (_pin, _insts) in CLASSES.items():
     for _i in _insts:
@@ -156,10 +158,10 @@ def split_level(text, ports=leaf_ports):
                 raise SplitError(f"{name}: its VDD port is not the one net on VDD")
             nets = list(nets)
             nets[k] = CLASSES[sub][0]
-        elif sub == "array":
+        elif sub in ("array", "wellbias"):
             p = ports(sub)
             if len(p) != len(nets) or nets[p.index("VDD")] != "VDDA" or "VDD" in nets:
-                raise SplitError(f"{name}: the array is not on VDDA alone")
+                raise SplitError(f"{name}: the {sub} is not on VDDA alone")
         elif "VDD" in nets:
             raise SplitError(f"{name}: a wire on VDD")
         out.append(" ".join([name] + nets + [sub] + params))
@@ -173,7 +175,8 @@ def split_level(text, ports=leaf_ports):
             "* sram16x16_split: the macro of spice/sram16x16.sp, the same instances and nets, with each\n"
             "* block class of the periphery on its own supply pin (VDD_CTRL ctrl, VDD_DEC rowdec,\n"
             "* VDD_SED sedelay, VDD_PC precharge x16, VDD_WD wdrv x16, VDD_SA senseamp x16) and VDDA\n"
-            "* on the array as in the macro; for the supply-current bench (benches/supply.sp).\n",
+            "* on the array and its well bias generator as in the macro; for the supply-current bench\n"
+            "* (benches/supply.sp).\n",
             ".subckt sram16x16_split " + " ".join(new_pins) + "\n"]
     text += [l + "\n" for l in out]
     text.append(".ends sram16x16_split\n")

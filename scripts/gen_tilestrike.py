@@ -2,7 +2,9 @@
 """Writes benches/tilestrike.sp: the drawn 2x4 tile alone, extracted, struck in hold.
 
 Kit buffers on vdrv drive the wordlines and the bitline pairs (no other block of the macro is in
-the deck). Each cell starts from the inverse of its data (.ic), is written through its access
+the deck); the tile's n-well is on its VDD (the well bias generator is not drawn, so it is not in
+the drawn tile's configuration: the well without its forward bias, the harder case for a
+recovery). Each cell starts from the inverse of its data (.ic), is written through its access
 path (row 0, then row 1: WLN low for 10 ns with BL = D and BLN = not D, both lines high
 otherwise), and 20 ns after the last wordline closes all eight cells are struck, each on one node:
 
@@ -58,9 +60,12 @@ def deck():
         nets.append((f"bln{c}", square(on, off, "{vdrv}", "0") if low_bln else pwl([(0, "{vdrv}")])))
     L += drivers(nets)
     L += ["* circuit: the tile alone\n",
-          "Xdut bl0 bl1 bl2 bl3 bln0 bln1 bln2 bln3 wln0 wln1 vdd 0 tile2x4\n"]
+          "* the n-well (VNW) on the tile's VDD: the well without its forward bias, the harder case\n"
+          "* for a recovery (the macro's benches take VNW from the well bias generator, which is not\n"
+          "* drawn and so is not in this configuration of the drawn tile)\n",
+          "Xdut bl0 bl1 bl2 bl3 bln0 bln1 bln2 bln3 wln0 wln1 vdd vdd 0 tile2x4\n"]
     L += tile_strikes(strikes, t_s, t_end,
-                      "the inverse of the data, so that the writes really flip every cell")
+                      "the inverse of the data, so that the writes really flip every cell", "vdd")
     L.append("let flips = " + " + ".join(f"f{k}" for k in range(len(strikes))) + "\n")
     L.append("let unwritten = " + " + ".join(f"u{k}" for k in range(len(strikes))) + "\n")
     L += ['echo "unwritten = $&unwritten"\n',

@@ -1,6 +1,7 @@
 """Shared by the tests that run a bench's own .control section on a toy circuit of ideal sources
-(test_checkerboard_deck, test_strike_deck, test_supply): the section cut from the deck, and the
-toy run through ngspice with its echoed `name = value` figures parsed."""
+(test_checkerboard_deck, test_strike_deck, test_reread_deck, test_supply): the section cut from
+the deck, and the toy run through ngspice with its echoed `name = value` figures parsed; and the
+strike decks' sources read."""
 import re
 import shutil
 import subprocess
@@ -12,6 +13,33 @@ def control_block(text):
     """The deck text's `.control` ... `.endc` section, both lines included."""
     i, j = text.index("\n.control\n"), text.index("\n.endc\n")
     return text[i + 1:j + len("\n.endc\n")]
+
+
+def strike_sources(deck, prefix):
+    """(group, node, into, amplitude param, td in ns) of each strike source I<g>_... of a strike
+    deck (benches/strike.sp, benches/reread.sp), the group named by prefix[g]. A strike into a 0
+    node runs from the n-well (vnw; the 6T cells' well is VDD: from VSS), one out of a 1 node to
+    VSS: any other return fails."""
+    out = []
+    for m in re.finditer(r"(?m)^I(\w)_\w+ (\S+) (\S+) EXP\(0 \{(\w+)\} (\S+) \{taur\} (\S+) \{tauf\}\)$",
+                         deck):
+        g, a, b, amp, td1, td2 = m.groups()
+        assert td1 == td2
+        into = a in ("0", "vnw")
+        assert (a == ("0" if b.startswith("x6") else "vnw")) if into else b == "0", m.group(0)
+        out.append((prefix[g], b if into else a, into, amp, float(td1) * 1e9))
+    return out
+
+
+def check_start_state(deck, cell, state):
+    """The deck's .ic line of CELL (a path such as xta.x0_1) sets Q and S1 to {vdd} and QN and S0
+    to 0 when STATE is 1, the reverse when it is 0."""
+    line = re.search(rf"(?m)^\.ic v\({re.escape(cell)}\.q\)=(\S+) .*$", deck).group(0)
+    hi = "{vdd}"
+    assert f"v({cell}.q)={hi if state else 0}" in line
+    assert f"v({cell}.s1)={hi if state else 0}" in line
+    assert f"v({cell}.qn)={0 if state else hi}" in line
+    assert f"v({cell}.s0)={0 if state else hi}" in line
 
 
 def run_toy(tmp_path, name, deck, timeout=120):

@@ -128,7 +128,8 @@ def _toy_read(tmp_path, q_falls: bool) -> str:
     """The read deck's own .control on a toy circuit: WLN15 falls 1 ns into each timed read's
     access phase (31 and 71 ns), SE 2 ns, Q15 rises at 33.5 ns and, if q_falls, falls at 74 ns."""
     d = mb.read_deck("H.spice", "N.spice")
-    control = d[d.index(".control"):]
+    # the deck's own .control from its run on (the well's first pass before it needs the macro)
+    control = ".control\n" + d[d.index("\nrun\n", d.index(".control")) + 1:]
     q = "0 0 33.4n 0 33.6n 1.2" + (" 73.9n 1.2 74.1n 0" if q_falls else "")
     deck = ("toy read\n"
             "Vdda vdda 0 1.2\n"

@@ -262,7 +262,8 @@ def test_decks_name_the_blocks_and_the_header():
     level = (ROOT / "spice" / "column16.sp").read_text()
     col = mp.column_deck("H.spice", "N.spice", "w.dat", level)
     assert '.include "H.spice"' in col and '.include "N.spice"' in col
-    assert "Vibl BL BLC 0" in col and "Xc_15 BLC BLNC WLN15 VDDA VSS cell12t" in col
+    assert "Vibl BL BLC 0" in col and "Xc_15 BLC BLNC WLN15 VDDA VNW VSS cell12t" in col
+    assert ".ic v(vnw)={vnw0}" in col and "Xwb VNW VDDA VSS wellbias" in col
     assert "Xsa BL BLN SE Q VDDCOL VSS senseamp" in col and "wrdata w.dat" in col
     assert "Xctrl CLK WE SE PREN ACT WACT SEEN VDD VSS ctrl" in col
     sa = mp.sa_deck("H.spice", "N.spice", 300.0)

@@ -12,7 +12,9 @@ import plot_access  # noqa: E402
 import plot_common as pc  # noqa: E402
 import plot_hsnm  # noqa: E402
 import plot_qcrit  # noqa: E402
+import plot_recovery  # noqa: E402
 import plot_strike  # noqa: E402
+import plot_wellbias  # noqa: E402
 from rhbd import snm  # noqa: E402
 
 SES_SP = """* ses_setting
@@ -148,3 +150,119 @@ def test_strike_times_and_probe(tmp_path):
         plot_strike.probe(run, "xta.x1_1", "q")
     with pytest.raises(pc.PlotError):
         plot_strike.strike_times(run, "xta.x0_0_qn")
+
+
+def test_wellbias_folder_point():
+    assert plot_wellbias.folder_point("ss_1v08_125c_temp_-40.0") == ("ss_1v08_125c", -40.0, None)
+    assert plot_wellbias.folder_point("ff_1v32_m40c_temp_125.0_vdd_1.08") == ("ff_1v32_m40c", 125.0, 1.08)
+    assert plot_wellbias.folder_point("xx_1v20_27c_temp_27.0") is None
+    for bad in ("tt_1v20_27c", "tt_1v20_27c_temp_", "tt_1v20_27c_temp_27.0_vdd_"):
+        with pytest.raises(pc.PlotError):
+            plot_wellbias.folder_point(bad)
+
+
+def _wellbias_runs(tmp_path, skip=None, text="dv_v = {v}\ni_ua = 0.1\n"):
+    """Run folders of the wellbias bench, VDD - VNW = 0.3 V + 1 mV a degree below 27 C."""
+    for c in pc.CORNERS:
+        for t in plot_wellbias.TEMPS:
+            for vdd in ("", "_vdd_1.08"):
+                name = f"{c}_temp_{t:.1f}{vdd}"
+                if name == skip:
+                    continue
+                d = tmp_path / "spec" / "wellbias" / name
+                d.mkdir(parents=True)
+                (d / "run.log").write_text(text.format(v=0.3 + (27 - t) * 1e-3))
+    return tmp_path
+
+
+def test_wellbias_levels_known_answer(tmp_path):
+    data = plot_wellbias.levels(_wellbias_runs(tmp_path))
+    assert data[("ss_1v08_125c", None)][-40.0] == pytest.approx(0.367)
+    assert data[("ff_1v32_m40c", 1.08)][125.0] == pytest.approx(0.202)
+    assert set(data[("tt_1v20_27c", None)]) == set(plot_wellbias.TEMPS)
+
+
+def test_wellbias_levels_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(pc.PlotError):
+        plot_wellbias.levels(_wellbias_runs(tmp_path / "a", skip="sf_1v08_125c_temp_85.0"))
+    with pytest.raises(pc.PlotError):
+        plot_wellbias.levels(_wellbias_runs(tmp_path / "b", text="dv_v = nan\n"))
+    with pytest.raises(pc.PlotError):
+        plot_wellbias.levels(_wellbias_runs(tmp_path / "c", text="i_ua = 0.1\n"))
+    with pytest.raises(pc.PlotError):
+        plot_wellbias.well_level({"dv_v": -0.2}, "tt")
+    with pytest.raises(pc.PlotError):
+        plot_wellbias.levels(tmp_path / "empty")
+
+
+def test_wbstart_figures_and_aid_release():
+    log = "dv_settled_v = 0.404517\nerr_2us_100ns_mv = 0.12498\naid_on_2us_100ns = 0\n"
+    assert plot_wellbias.start_figures(log, "ss")["dv_settled_v"] == pytest.approx(0.404517)
+    for bad in (log.replace("0.12498", "x"), log.replace("aid_on_2us_100ns = 0", "aid_on_2us_100ns = 2"),
+                log.replace("dv_settled_v = 0.404517\n", "")):
+        with pytest.raises(pc.PlotError):
+            plot_wellbias.start_figures(bad, "ss")
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    vdd = np.full(4, 1.0)
+    # enable 1, 1, 0.2, 0: it falls through VDD/2 at 1 + 0.5 / 0.8 us
+    assert plot_wellbias.aid_release_us(t, np.array([1, 1, 0.2, 0.0]), vdd) == pytest.approx(1.625)
+    assert plot_wellbias.aid_release_us(t, np.array([0, 1, 1, 1.0]), vdd) is None
+    assert plot_wellbias.aid_release_us(t, np.zeros(4), vdd) is None
+
+
+STRIKE_LOG = """flips_s0 = 0
+weak0_max_v = 0.0871
+vnw_max_v = 0.81
+recovery_ns = 1.234
+recovery_open = 0
+recovery_struck = 24
+write_complete_ns = 7.5
+write_open = 0
+write_cells = 48
+"""
+
+
+def test_recovery_condition():
+    assert plot_recovery.condition("tt_1v20_27c") == ("tt_1v20_27c", None)
+    assert plot_recovery.condition("ss_1v08_125c_temp_-40") == plot_recovery.COLD
+    assert plot_recovery.condition("ss_1v08_125c_temp_-40.0") == plot_recovery.COLD
+    for bad in ("ss_1v08_125c_temp_", "xx_1v20_27c", "tt_1v20_27c_vdd_1.08"):
+        with pytest.raises(pc.PlotError):
+            plot_recovery.condition(bad)
+
+
+def test_recovery_figures_known_answer_and_garbled():
+    f = plot_recovery.strike_figures(STRIKE_LOG, "tt")
+    assert f["recovery_ns"] == 1.234 and f["write_complete_ns"] == 7.5
+    assert f["weak0_max_v"] == pytest.approx(0.0871) and f["write_open"] == 0
+    for bad in (STRIKE_LOG.replace("write_complete_ns = 7.5", "write_complete_ns = failed"),
+                STRIKE_LOG.replace("recovery_ns = 1.234\n", ""),
+                STRIKE_LOG.replace("recovery_ns = 1.234", "recovery_ns = nan"),
+                STRIKE_LOG.replace("write_open = 0", "write_open = 0.5"),
+                STRIKE_LOG.replace("weak0_max_v = 0.0871", "weak0_max_v = -0.1"),
+                STRIKE_LOG.replace("weak0_max_v = 0.0871", "weak0_max_v = 87.1")):
+        with pytest.raises(pc.PlotError):
+            plot_recovery.strike_figures(bad, "tt")
+
+
+def test_recovery_collect(tmp_path):
+    names = list(pc.CORNERS) + ["ss_1v08_125c_temp_-40"]
+    for i, n in enumerate(names):
+        d = tmp_path / "spec" / "strike" / n
+        d.mkdir(parents=True)
+        (d / "run.log").write_text(STRIKE_LOG.replace("1.234", str(1 + i)))
+    data = plot_recovery.collect(tmp_path)
+    assert data[plot_recovery.COLD]["recovery_ns"] == 6
+    assert data[("tt_1v20_27c", None)]["recovery_ns"] == 1
+    extra = tmp_path / "spec" / "strike" / "tt_1v20_27c_temp_125"
+    extra.mkdir()
+    (extra / "run.log").write_text(STRIKE_LOG)
+    with pytest.raises(pc.PlotError):
+        plot_recovery.collect(tmp_path)
+    extra.rename(tmp_path / "elsewhere")
+    (tmp_path / "spec" / "strike" / "ff_1v32_m40c" / "run.log").unlink()
+    with pytest.raises(pc.PlotError):
+        plot_recovery.collect(tmp_path)
+    (tmp_path / "spec" / "strike" / "ff_1v32_m40c").rmdir()
+    with pytest.raises(pc.PlotError, match="no run at"):
+        plot_recovery.collect(tmp_path)

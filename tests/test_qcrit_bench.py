@@ -32,14 +32,15 @@ def test_strike_amplitude_is_q_over_tau_difference():
 
 
 @pytest.mark.parametrize("node, lines", [
-    ("qn", ["Is0 0 xa.qn ", "Is1 0 xb.q "]),
-    ("s0", ["Is0 0 xa.s0 ", "Is1 xb.s0 0 "]),
-    ("s1", ["Is0 xa.s1 0 ", "Is1 0 xb.s1 "]),
-    ("s0s1", ["Is0 0 xa.s0 ", "Is1 xa.s1 0 ", "Is2 xb.s0 0 ", "Is3 0 xb.s1 "]),
+    ("qn", ["Is0 vnw xa.qn ", "Is1 vnw xb.q "]),
+    ("s0", ["Is0 vnw xa.s0 ", "Is1 xb.s0 0 "]),
+    ("s1", ["Is0 xa.s1 0 ", "Is1 vnw xb.s1 "]),
+    ("s0s1", ["Is0 vnw xa.s0 ", "Is1 xa.s1 0 ", "Is2 xb.s0 0 ", "Is3 vnw xb.s1 "]),
     ("cell6t", ["Is0 0 xa.qn ", "Is1 0 xb.q "]),
 ])
 def test_strike_polarity_follows_the_stored_value(node, lines):
-    # cell a holds 1 (QN, S0 at 0: charge in; S1 at 1: charge out), cell b holds 0
+    # cell a holds 1 (QN, S0 at 0: charge in, from the n-well; S1 at 1: charge out, to VSS),
+    # cell b holds 0; the 6T cell's well is VDD, an ideal rail: ground serves
     d = qb.deck(NODE[node], "h.spice", "n.spice")
     strikes = [ln for ln in d.splitlines() if ln.startswith("Is")]
     assert len(strikes) == len(lines)
@@ -53,7 +54,7 @@ def test_cells_start_in_the_inverse_of_what_is_written():
     assert "v(xa.q)=0 v(xa.qn)={vdd} v(xa.s0)={vdd} v(xa.s1)=0" in ic[0]   # a: 0, written 1
     assert "v(xb.q)={vdd} v(xb.qn)=0 v(xb.s0)=0 v(xb.s1)={vdd}" in ic[1]   # b: 1, written 0
     assert '.include "h.spice"' in d and '.include "n.spice"' in d
-    assert "Xa bla blna wl vdd 0 cell12t" in d
+    assert "Xa bla blna wl vdd vnw 0 cell12t" in d and "Xwb vnw vdd 0 wellbias" in d
 
 
 def test_wordline_polarity_of_each_cell():

@@ -27,7 +27,7 @@ def test_split_changes_only_the_supplies():
     assert pins[-8:] == ["VDDA", "VDD_CTRL", "VDD_DEC", "VDD_SED", "VDD_PC", "VDD_WD", "VDD_SA", "VSS"]
     orig = {l.split()[0]: l.split() for l in gs.logical_lines(level()) if l.startswith("X")}
     new = {l.split()[0]: l.split() for l in gs.logical_lines(text) if l.startswith("X")}
-    assert set(orig) == set(new) and len(new) == 4 + 3 + 3 * 16
+    assert set(orig) == set(new) and len(new) == 5 + 3 + 3 * 16
     pin_of = {"ctrl": "VDD_CTRL", "rowdec": "VDD_DEC", "sedelay": "VDD_SED",
               "precharge": "VDD_PC", "wdrv": "VDD_WD", "senseamp": "VDD_SA"}
     for name, tok in orig.items():

@@ -34,6 +34,7 @@ import time
 from pathlib import Path
 
 from rhbd import model_params as mp
+from rhbd import wellpass
 
 ROOT = mp.ROOT
 MODEL_SV = ROOT / "model" / "sram16x16_rn.sv"
@@ -115,7 +116,7 @@ def read_deck(header: str, netlist: str) -> str:
           'echo "t_access_ns = $&t_access_ns"\n', 'echo "t_access_1_ns = $&ta1"\n',
           'echo "t_access_0_ns = $&ta0"\n', 'echo "se_after_wl_ns = $&se_ns"\n',
           ".endc\n", ".end\n"]
-    return "".join(L)
+    return wellpass.wrap("".join(L), "xdut.vnw", wellpass.macro_held())
 
 
 def run_model(params: dict[str, float], ses: int, work: Path) -> dict[str, float]:

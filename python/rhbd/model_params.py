@@ -58,6 +58,8 @@ from pathlib import Path
 
 import numpy as np
 
+from rhbd import wellpass
+
 ROOT = Path(__file__).resolve().parents[2]
 NGSPICE = "ngspice"
 
@@ -461,7 +463,7 @@ def column_deck(header: str, netlist: str, wave: str, level: str) -> str:
           "set wr_singlescale", "set wr_vecnames",
           f"wrdata {wave} {vecs}",
           "echo \"column_done = 1\"", ".endc", ".end", ""]
-    return "\n".join(L)
+    return wellpass.wrap("\n".join(L), "vnw", wellpass.column_held(prefix=""), gen="xwb")
 
 
 SED_T_IN_FALL, SED_T_IN_RISE, SED_T_STOP = 1.0, 19.0, 20.0
@@ -607,7 +609,7 @@ def extract(workdir: str | os.PathLike) -> dict[str, float]:
     col = work / "model_column.sp"
     text = column_deck(env.header, env.netlist, str(wave),
                        (ROOT / "spice" / "column16.sp").read_text())
-    text = text.replace(".option method=gear", f".include \"{ses_inc}\"\n.include \"{ROOT / 'spice' / 'cell12t_drawn.sp'}\"\n.option method=gear", 1)  # column16's cells
+    text = text.replace(".option method=gear", f".include \"{ses_inc}\"\n.include \"{ROOT / 'spice' / 'cell12t_drawn.sp'}\"\n.include \"{ROOT / 'spice' / 'wellload.sp'}\"\n.option method=gear", 1)  # column16's cells and its well's load
     col.write_text(text)
     parse_figures(run_deck(col, work), ("column_done",))
     figs = column_figures(read_wrdata(wave), env.vdd)

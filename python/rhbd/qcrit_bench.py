@@ -60,6 +60,8 @@ from pathlib import Path
 from rhbd import qcrit
 from rhbd.strike import TAU_F, TAU_R
 
+ROOT = Path(__file__).resolve().parents[2]
+
 # Timing of every deck, ns. The wordline opens for 10 ns (the macro's write phase); each
 # bitline pair carries its cell's data from before the wordline opens until after it closes.
 T_BL_ON, T_BL_OFF = 0.5, 11.5      # data on the bitlines (the other line stays at VDD)
@@ -203,8 +205,20 @@ def deck(node: Node, header: str, netlist: str) -> str:
         "XWblna blna 0 cparasitic c=4.8f",
         "XWblb blb 0 cparasitic c=4.8f",
         "XWblnb blnb 0 cparasitic c=4.8f",
-        f"Xa bla blna wl vdd 0 {node.cell}",
-        f"Xb blb blnb wl vdd 0 {node.cell}",
+    ]
+    if node.cell == "cell12t":
+        lines += [
+            "* the cells' n-well VNW (their pMOS bodies): the well bias generator with the well's load",
+            "* of the array's 254 other cells; the operating point (cells held by .ic) sets its level",
+            f".include \"{ROOT / 'spice' / 'wellload.sp'}\"",
+            "Xwb vnw vdd 0 wellbias",
+            "Xwl vnw vdd 0 wellload ncell=254 nbl=254",
+            "Xa bla blna wl vdd vnw 0 cell12t",
+            "Xb blb blnb wl vdd vnw 0 cell12t",
+        ]
+    else:
+        lines += [f"Xa bla blna wl vdd 0 {node.cell}", f"Xb blb blnb wl vdd 0 {node.cell}"]
+    lines += [
         f"* strikes at {T_STRIKE:g} ns, 20 ns after the wordline has closed",
     ]
     k = 0
@@ -212,7 +226,11 @@ def deck(node: Node, header: str, netlist: str) -> str:
         for net, pol in strikes:
             if pol not in (1, -1) or net not in STATE1[node.cell]:
                 raise BenchError(f"bad strike {net!r} {pol!r} in {node.cell}")
-            ends = f"0 {inst}.{net}" if pol == 1 else f"{inst}.{net} 0"
+            # into a 0 node: collected by its off pMOS's p+ drain, whose other side is the
+            # n-well (vnw in cell12t; the 6T cell's well is on VDD, an ideal rail, so ground
+            # serves); out of a 1 node: by an n+ drain, whose other side is the substrate (VSS)
+            src = "vnw" if node.cell == "cell12t" else "0"
+            ends = f"{src} {inst}.{net}" if pol == 1 else f"{inst}.{net} 0"
             lines.append(f"Is{k} {ends} EXP(0 {i0} {T_STRIKE:g}n {TAU_R:g} {T_STRIKE:g}n {TAU_F:g})"
                          f" ; {'into' if pol == 1 else 'out of'} {inst}.{net}")
             k += 1

@@ -357,11 +357,18 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
   and V7); at ss -40 C with the drawn wire
   on S0 and S1 that takes 14-17 ns, past the judge's 5 ns. The write's S pair completes by the
   same path, 15-18 ns after the wordline closes, up to 37 ns with the bitlines precharged.
-- **Not fixed:** stays on signoff/pending (strike_s0_cold 2, strike_s1_cold 2, strike_s0s1_cold
-  4). The lever is the one of design review V7: QN's weak 0 (by the review, 20 mV lower about
-  halves the recovery), then
-  P1/P3 from what is left. A write whose S pair completes 32-37 ns after its wordline means
-  that a strike in that time meets a half-written cell.
+- **Fixed by the well's forward bias** (design review V15; spice/wellbias.sp): every pMOS of the
+  array has its body on the n-well VNW, which the well bias generator holds 0.405 V below VDD at
+  ss 1.08 V -40 C. The weak 0 before a strike falls to 0.45 V after a write (0.53-0.55 V
+  before), and P1/P3 conduct more. With P1/P3 then cut to 3.0 um (below, "P1/P3 re-sized to the
+  margin the bias leaves") the strike bench on the drawn tile at ss 1.08 V -40 C gives flips 0
+  from every start, unwritten 0, recovery at most 3.72 ns, write completion at most 13.29 ns
+  from the wordline's opening; at the five corners recovery at most 1.25 ns and write completion
+  at most 3.53 ns (signoff sim signoff/sram.toml strike, all six conditions, 2026-12-25, working
+  tree after commit 9cd1dc6). The rows strike_*_cold are met and left signoff/pending; the new
+  rows strike_recovery(_cold), write_complete(_cold) and strike_unwritten(_cold) hold the
+  figures, and the re-read bench (benches/reread.sp) reads the struck row again in the next
+  cycle and 5 ns after the strike: flips 0 at ss -40 C (same date).
 
 ## Supply current at tt over the limit with the drawn tile's wire (supply_current, open)
 - **Failed:** checkerboard at tt_1v20_27c, clean-clone sign-off run of commit a68e7e7, 2026-12-24:
@@ -514,3 +521,92 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
   cell's assist at -0.105 V, checked at ss and ff only; a 0.15/1.0 um driver gave 1.442 V but a
   shallow VNEG (-0.122 V). Neither the ladder nor the change is in the macro yet
   (signoff/pending, wordline_resistance).
+
+## The well started far from its level in the benches that start from uic (rhbd.wellpass)
+- **Failed:** the first macro runs with the well bias (benches/sim.sp at tt, signoff sim,
+  2026-12-25) started VNW at 1.456 V, 0.26 V above VDD, where the generator's DC level is
+  0.945 V; the read cycle's VDDA current came out +2.5 uA (the well discharging into VDDA).
+- **Cause:** the generator holds the well with about 0.1 uA, so from power-up it settles in about
+  a microsecond, far longer than a bench. From uic every node without an .ic starts at 0 V; an
+  .ic on VNW alone is no help, since VDDA, the bitlines and the wordlines, starting at 0 and
+  rising to VDD in the first picoseconds, carry the well up through the junction and gate
+  capacitances (0.9447 V set, 2.1447 V at t = 0 in a one-device check: the .ic plus VDD). The
+  generator's own power-on timer, from 0 V, also runs its start-up aid (1-2.5 uA for
+  microseconds).
+- **Fix:** python/rhbd/wellpass.py: a first pass in the same ngspice session solves the generator
+  with the whole array's well as its load at DC; `alterparam` and `reset` then load the bench,
+  which starts from uic with VNW and the generator's inner nets at that solution (the timer at
+  rest) and with the well's supply, the bitlines and the wordlines at VDD. The sim run then
+  started 14 mV above the DC level 2 ns in, and the cycles moved it by some 15 mV, as the lines'
+  swings move the real well (tests/test_wellpass.py runs both passes on a stand-in).
+
+## The strikes lifted the shared well (benches/strike.sp)
+- **Failed:** the strike bench at ss 1.08 V -40 C on the drawn tile, the first run with the well
+  bias (P1/P3 4.0 um, 2026-12-25): flips_after_read 3 (flips_s1 1, flips_s0s1 2), recovery up to
+  6.82 ns; flips 0 from hold and after a write. VDD - VNW, 0.405 V at the start, was 0.332 V
+  after the hold start's strikes, 0.275 V after the written start's and 0.216 V at the
+  after-read strikes (the run's run.sp with VNW measured, same date).
+- **Cause:** the strike sources took their current from VSS. A strike into a node at 0 (QN or Q,
+  or the low S node) drives it above VDD and its p+ drain into forward bias against the well:
+  the charge ends in VNW, 21-25 mV a pair of struck cells, and the generator brings the well back
+  at about 1 mV in 20 ns. The bench strikes 30 times in 350 ns, each an isolated event in use,
+  so the after-read start met half the bias. Copies of that run: VNW an ideal source at the
+  generator's DC level, flips 0 and recovery at most 3.22 ns; 30 pF more on VNW, flips 0 and
+  3.47 ns (the well drifted 17 mV over the bench).
+- **Fix:** the current of a strike into a node at 0 is the collection of its off pMOS's p+
+  drain, whose other side is the n-well: holes to the node, electrons to the well, so the
+  sources now run from VNW into the node (strikes out of a node at 1, through an nMOS's n+ drain
+  in the substrate, still return to VSS). With the well on an ideal VDD the two returns had
+  been one. Same run, 4.0 um: flips 0, recovery at most 2.32 ns; the well then drifts the other
+  way over the bench's strikes, to 0.468 V of bias by the last (a lift in the bench's packing of
+  strikes, in the helping direction: the ideal-source copy above, with no drift, gives 3.22 ns).
+  The same return in benches/reread.sp, strikemc (scripts/gen_benches.py), the qcrit bench and
+  tilestrike (whose well is VDD).
+
+## P1/P3 re-sized to the margin the bias leaves (cell12t)
+- **Tried** (strike bench at ss 1.08 V -40 C, the struck cells' return through the well, the
+  drawn 4.0 um tile's extracted netlist with P1's and P3's fingers dropped, 2026-12-25): two of
+  four fingers (2.0 um): flips_after_read 3, recovery 4.85-6.65 ns in the four after-read cases
+  of the low S node and S0+S1; three of four (3.0 um): flips 0, recovery at most 3.43 ns;
+  four (4.0 um): 2.32 ns.
+- **Chosen:** 3.0/0.13 in four 0.75 um fingers, drawn (cell 9.53 x 4.925 um, 46.94 um2, from
+  49.32; tile DRC clean, LVS 96 devices): recovery at most 3.72 ns at ss 1.08 V -40 C and
+  1.25 ns at the five corners, write completion 13.29 / 3.53 ns (strike bench, drawn tile, all
+  six conditions, 2026-12-25). The supply current at tt fell from 65.02 uA (4.0 um with the
+  bias) to 64.41 uA (3.0 um), against 64.66 uA before the bias (supply bench, signoff sim,
+  2026-12-25). 2.0 um is out: it misses the 5 ns recovery at ss -40 C.
+- **Not tried:** pMOS length on P1/P3 or P7/P8 (the kit's pMOS is weaker at a longer length at
+  every corner but ss cold; tools notes), no longer needed for the cold rows.
+
+## The well bias generator settled slowly at 125 C (spice/wellbias.sp)
+- **Failed:** the diode and sink alone (10/0.13 diode pMOS, 0.15/200 sink) left VNW 8.0 / 9.4 mV
+  off its DC level 2 us after a 100 ns / 1 us supply ramp at ss 1.08 V 125 C (14-15 mV with an
+  earlier, larger well load), against the 10 mV budget, no margin for mismatch.
+- **Cause:** near its level VNW is held by the diode's conductance alone, I/(n VT) at about
+  0.07 uA: with 3 pF of well a time constant near 2 us, whatever the ramp.
+- **Fix:** a start-up aid: a copy of the generator, nine to ten times stronger, on its own node,
+  joined to VNW by a pMOS switch while a power-on timer runs; the switch opens first, then the
+  copy's sink stops. Start-up error at most 2.41 mV (nominal) and 7.3 mV (50 samples) at ss 125 C.
+  On the way: a copy with a 20-device sink coupled VDD's ramp into VNW (overshoot: its sink
+  became two devices); the copy's diode switched on its source side lifted VNW 11 mV after
+  release (now its own node and one switch); the copy's sink gated by the timer's first inverter
+  stepped VNW 7-9 mV at release (now a third stage, EN, after the switch's YB, and a feedback
+  pMOS for one clean edge); the copy at ten diodes sat 4.4-4.8 mV shallower at ss 125 C (the
+  well's leakage loads only the main diode: nine); without the feedback pMOS the timer's DC
+  operating point failed in 6 of 200 mismatch samples at ss -40 C (0 of 1600 with it); wbstart at
+  a 10 ns step stopped with 'timestep too small' at the aid's release in 1-4 of 100 samples (2 ns
+  step and vntol 1e-7: none in 900). All benches/wellbias.sp and benches/wbstart.sp, signoff sim,
+  2026-12-25.
+
+## The kit's well diode in a listed cell, and the undrawn generator in the tile's configuration
+- **Failed:** signoff refused spice/wellload.sp as a [[cell]] ("the schematic of wellload has no
+  .subckt ddnwpsub", the kit's n-well to substrate diode from its .lib sections); and the tile's
+  own configuration failed tile_strike with the generator in its bench ("wellbias has no layout
+  yet; met on the schematic").
+- **Cause:** signoff checks a listed cell's subcircuits against those it knows; a configuration
+  of kind analog holds its rows to drawn cells.
+- **Fix:** spice/wellload.sp is a load model, not a block of the macro: the decks and the levels
+  include it as they include spice/cell12t_drawn.sp. The tile's bench (tilestrike) ties the
+  tile's well to its VDD, the well without forward bias, the harder case for a recovery; the
+  macro's benches take VNW from the generator. Drawing the generator would bring it into the
+  tile's configuration.
