@@ -303,6 +303,7 @@ alterparam wb_a1 = $&wb
 alterparam wellpass = 0
 delete all
 reset
+setplot const
 * 1 on spice/array.sp (all 256 positions store), 0 on spice/array_crit.sp (the tiles alone)
 let full = 0
 * saved: the outputs, the supplies, and Q, QN, S0, S1 of every cell that stores

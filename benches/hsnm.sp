@@ -21,7 +21,7 @@
 * vsw (0..1) drives both forcing sources through gain {vdd}, so the step is VDD/200 at any supply.
 * the .ic: the rails of state st (1: Q high, QN low, S0 low, S1 high); the .nodeset: the node
 * voltages nq, nqn, ns0, ns1 of the held state found from them; forcing resistors
-.param st=0 nq=0 nqn=0 ns0=0 ns1=0 rq=1e15 rqn=1e15 vnw0=0
+.param st=0 nq=0 nqn=0 ns0=0 ns1=0 rq=1e15 rqn=1e15 vnw0=0 wellpass=1
 
 * supplies and hold biases
 Vdd vdd 0 {vdd}
@@ -29,14 +29,22 @@ Vwl wln 0 {vdd}
 Vbl bl 0 {vdd}
 Vbln bln 0 {vdd}
 
+* The cell's n-well VNW at the well bias generator's level: a first pass (wellpass = 1) solves the
+* generator with the whole array's well as its load (spice/wellload.sp, 256 cells in hold) at
+* DC; the cell's own bench (wellpass = 0, after alterparam and reset) holds VNW there. One cell of
+* the 256 moves the well's level little, and with the generator and its load in the bench itself
+* the 400 runs of the hold-SNM rows took 75 core-minutes instead of 17 (clean-clone run of commit
+* b1e35c8, 2026-12-25), and the first operating point of the free cell failed in 8 of 50 samples
+* at ss 0.9 V -40 C (docs/failures.md)
+.include spice/wellload.sp
+.if (wellpass == 1)
+Xwb vnw vdd 0 wellbias
+Xwl vnw vdd 0 wellload ncell=256 nbl=256
+.else
+Vvnw vnw 0 {vnw0}
+
 * the cell
 Xc bl bln wln vdd vnw 0 cell12t
-* the cell's n-well VNW from the well bias generator, with the well's load of the array's 255
-* other cells (spice/wellload.sp): the DC sweeps solve VNW with the cell; the transients that find
-* the held states start it at the generator's level (vnw0, from an operating point first)
-.include spice/wellload.sp
-Xwb vnw vdd 0 wellbias
-Xwl vnw vdd 0 wellload ncell=255 nbl=255
 
 * forcing: vsw is swept, Efq and Efqn scale it to the supply
 Vsw sw 0 0
@@ -46,20 +54,24 @@ Efqn fqn 0 sw 0 {vdd}
 Rfqn fqn xc.qn {rqn}
 
 * the transient's start (M0 and M1 from 0, under their conducting nMOS) and each sweep's first point
-.ic v(xc.q)={vdd*st} v(xc.qn)={vdd*(1-st)} v(xc.s0)={vdd*(1-st)} v(xc.s1)={vdd*st} v(vnw)={vnw0}
+.ic v(xc.q)={vdd*st} v(xc.qn)={vdd*(1-st)} v(xc.s0)={vdd*(1-st)} v(xc.s1)={vdd*st}
 .nodeset v(xc.q)={nq} v(xc.qn)={nqn} v(xc.s0)={ns0} v(xc.s1)={ns1}
+.endif
 
 .option method=gear reltol=1e-4
-.save v(xc.q) v(xc.qn) v(xc.s0) v(xc.s1) v(vnw)
+.save v(xc.q) v(xc.qn) v(xc.s0) v(xc.s1)
 
 .control
 set wr_singlescale
 set wr_vecnames
-* VNW's level: the operating point of the free cell with the generator and the well's load (one
-* cell of 256 on the well: the state it lands in moves the level little)
+* the well's level (first pass; the .save line names the cell's nets, so the pass saves its own
+* node, and `delete all` drops that before the cell's bench)
+save v(vnw)
 op
 let vnw_op = v(vnw)
 alterparam vnw0 = $&vnw_op
+alterparam wellpass = 0
+delete all
 * each sweep: (1) the free cell's transient from the rails of its state; (2) its last Q, QN, S0, S1
 * as the .nodeset, the forcing on, and the sweep from the held end
 * state 0: Q forced up from 0

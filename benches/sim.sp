@@ -196,6 +196,7 @@ alterparam wb_a1 = $&wb
 alterparam wellpass = 0
 delete all
 reset
+setplot const
 run
 * no figure from a run that stopped short (its vectors would cover less time)
 let ok = 1

@@ -217,6 +217,7 @@ alterparam wb_a1 = $&wb
 alterparam wellpass = 0
 delete all
 reset
+setplot const
 run
 set tplot = $curplot
 * no figure from a run that stopped short (its vectors would cover less time)

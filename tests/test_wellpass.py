@@ -17,7 +17,9 @@ Xg vnwx vdd 0 wellbias
 .tran 10p 1n 0 10p uic
 .save v(vnwx) v(xg.m)
 .control
+let k = 7
 run
+echo "k_after_run = $&k"
 meas tran v_start find v(vnwx) at=10p
 meas tran m_start find v(xg.m) at=10p
 echo "v_start = $&v_start"
@@ -47,9 +49,9 @@ def _run(tmp_path, text):
                        env={**os.environ, "SPICE_USERINIT_DIR": str(tmp_path)}, timeout=60)
     out = {}
     for ln in r.stdout.splitlines():
-        if " = " in ln and ln.split(" = ")[0] in ("v_start", "m_start"):
+        if " = " in ln and ln.split(" = ")[0] in ("v_start", "m_start", "k_after_run"):
             out[ln.split(" = ")[0]] = float(ln.split(" = ")[1])
-    assert len(out) == 2, r.stdout + r.stderr
+    assert len(out) == 3, r.stdout + r.stderr
     return out
 
 
@@ -70,6 +72,8 @@ def test_second_pass_starts_at_first_pass_solution(tmp_path):
     got = _run(tmp_path, _wrap(DECK))
     assert got["v_start"] == pytest.approx(0.9, abs=1e-3)
     assert got["m_start"] == pytest.approx(0.45, abs=1e-3)
+    # a vector the bench made before its run is still seen after it (the constant plot)
+    assert got["k_after_run"] == 7
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")

@@ -85,7 +85,9 @@ def _control(nets):
            "alterparam vnw0 = $&vnw0\n"]
     for n in nets:
         out += [f"let wb = v(xwlv_g.{n})\n", f"alterparam wb_{n} = $&wb\n"]
-    return out + ["alterparam wellpass = 0\n", "delete all\n", "reset\n"]
+    # back to the constant plot, where the bench's own `let` lines before its run stood before
+    # (a vector made in the operating point's plot is not seen from the transient's)
+    return out + ["alterparam wellpass = 0\n", "delete all\n", "reset\n", "setplot const\n"]
 
 
 class WellPassError(Exception):

@@ -199,12 +199,57 @@ earlier settings, where the split at SE is smaller. Setting 1 is used at every c
 
 ![the 2x4 tile](tile2x4.png)
 
-2 rows x 4 columns of cells under the kit's ordinary logic rules; cell pitch 9.53 um x 5.175 um
-(49.32 um2), tile 38.12 um x 10.35 um, P1 and P3 drawn as four 1 um fingers in one strip. DRC
-clean and LVS match, 96 devices (`signoff run signoff/tile.toml` in the clean-clone run of commit
-90a8c46, 2026-12-24); QN's and Q's drains are 1.55 um from S0's and S1's (spacing bench, same
-run). Extracted wire a cell: Q 4.0 fF, QN 4.3 fF, S0 3.2 fF, S1 3.5 fF; bitlines 0.66 fF (BL)
-and 0.77 fF (BLN), wordline 1.10 fF.
+2 rows x 4 columns of cells under the kit's ordinary logic rules; cell pitch 9.53 um x 4.925 um
+(46.94 um2), tile 38.12 um x 9.85 um, P1 and P3 drawn as four 0.75 um fingers in one strip. The
+cells' n-well is one well a tile on its own net, VNW, with two taps a cell on a Metal3 rail between
+the rows (the well bias below). DRC clean and LVS match, 96 devices and 13 ports (`signoff run
+signoff/tile.toml` in the clean-clone run of commit CICOMMIT, 2026-12-25); QN's and Q's drains are
+1.55 um from S0's and S1's (spacing bench, same run). Extracted wire a cell (`signoff run
+signoff/tile.toml --only drc,lvs,pex`, 2026-12-25, the same tile): Q 4.02 fF, QN 4.21 fF, S0
+2.98 fF, S1 3.27 fF; bitlines 0.67 fF (BL) and 0.78 fF (BLN), wordline 1.11 fF; the VNW net
+24.1 fF of wire in the tile.
+
+### The well bias
+
+![the n-well's bias](img/wellbias.png)
+
+Every pMOS of the array has its body on the n-well VNW, which the well bias generator
+(spice/wellbias.sp) holds below VDD: a diode-connected 10/0.13 pMOS from VDD to VNW and a
+0.15/200 nMOS sink, so that VDD - VNW is the diode's |Vgs| at the sink's current and follows
+|Vtp| over corner and temperature: most forward bias where the pMOS is slow and cold, least at
+fast and hot, where hold SNM has least margin. Left: the settled level, DC, the whole array's well
+(256 cells' junctions and the well's junction to the substrate, spice/wellload.sp) as its load;
+at ss 1.08 V -40 C 0.405 V (budget: at least 0.25 V), at most 0.405 V anywhere (budget 0.45 V),
+0.053 V at ff 1.32 V 125 C and 0.069 V at sf 125 C (budget 0.2 V at fast and hot). The
+generator draws 0.06-0.25 uA (0.13 uA at tt 27 C). Right: start-up from a 100 ns supply ramp at
+ss 1.08 V; near its level the well is held only by the diode's conductance (a time constant near
+2 us at 125 C), so a start-up aid, a copy of the generator about ten times stronger, is switched
+onto VNW while a power-on timer runs: 2 us after the ramp the level is within 2.41 mV of its DC
+value at 125 C and 0.12 mV at -40 C (1 us ramp; budget 10 mV; benches/wbstart.sp). Runs named in
+the plot's caption; the rows wellbias_floor, wellbias_ceiling, wellbias_fast_hot(_1v08),
+wellbias_current and wellbias_startup hold them at each sign-off (figure table above).
+
+The bias moves the array's figures: at ff 1.32 V 125 C the array's forward-biased source
+junctions draw more (standby STANDBY uA, 26.61 uA without the bias), hold SNM with the
+generator's level is in the table above, and with the well held at the 0.45 V ceiling itself at
+ff 1.08 V 125 C the worst of 50 samples is 167.25 mV (a copy of the hsnm bench, 2026-12-25). The
+kit's diode models give no bipolar action in forward direction: the latch-up margin of a well
+forward biased by up to 0.42 V (ss 1.32 V -40 C) is not simulated. A strike's charge collected
+by a p+ drain in the well reaches the well: a strike lifts or lowers VNW by about 23 mV, which the
+generator restores in about a microsecond (docs/failures.md, The strikes lifted the shared well).
+
+### Strike recovery and write completion
+
+![recovery and write completion](img/recovery.png)
+
+The strike bench's longest recovery (strike to the last instant at which Q - QN or S1 - S0 has
+the wrong sign) over its 24 struck cases and its longest write completion (wordline opening to
+both differences staying in the written sign beyond 90 % of their settled values) over its 48
+cell writes, at the five corners and at ss 1.08 V -40 C, the crossing where the weak 0 is highest.
+The hardest case is a strike 0.5 ns after a read at ss -40 C, with QN's weak 0 still lifted to
+0.55 V by the read: recovered in 3.70 ns (limit 5 ns, project row); the writes complete within
+13.31 ns of their wordline at ss -40 C (limit 20 ns) and 3.53 ns at the five corners. Runs named
+in the plot's caption; CI's figures in the table above.
 
 ## Supply current by block
 
@@ -252,9 +297,10 @@ The same bench at the other corners, outside CI (same date and tree): ss 125 C 5
 
 - Recovery: 70 fC on QN (Q in state 0), S0 and S1, and 50 fC on S0 and S1 together, both stored
   values, from three starts (.ic; written and struck 20 ns later; struck 0.5 ns after a read): no
-  flip at the five corners on the extracted tile (figure table). At ss, 1.08 V, -40 C, a crossing
-  that none of the five corners holds, the extracted tile flips (project rows strike_*_cold, on
-  signoff/pending); the schematic tile does not.
+  flip at the five corners on the extracted tile, and none at ss, 1.08 V, -40 C, a crossing that
+  none of the five corners holds (project rows strike_*_cold), every case back within 5 ns
+  (strike_recovery rows); a struck row read again in the next cycle or 5 ns after the strike
+  keeps its data (reread rows; figure table).
 - Failure probability: the strikemc bench strikes every cell of one drawn tile once after a real
   write, 70 fC on QN/Q, S0 and S1 and 50 fC on S0 and S1 together, both stored values, and counts
   a sample as failed if any cell flipped. The reference cell's published case (its Table I) is
@@ -292,17 +338,16 @@ temperature. Here it runs on 130 nm sg13_lv devices from 1.08 to 1.32 V and
    record: lowest V(Q) in a 10 ns wordline at VSS 0.537 V at ss -40 C, where the S pair does not
    flip (wrua bench, write_unassisted row; the table above, clean-clone sign-off run of commit
    90a8c46).
-2. **The S pair sized for the race and the current: P1/P3 4.0/0.13 um** (four 1 um fingers),
-   N1/N3 weak (0.15/2.0 um). Strikes right after a read at ss 1.08 V -40 C left S1 - S0 inverted
-   5 ns after the strike with P1/P3 at 1.0 to 3.0 um; 4.0 um met the strike rows at the five
-   corners, and 8.0 um also recovered the cold crossing on the schematic tile, not on the
-   extracted one (docs/failures.md, "The S pair stayed inverted after a strike at 1.08 V cold" and
-   "Strikes and writes at ss 1.08 V -40 C on the extracted tile"). The cell went back from 8.0 to
-   4.0 um for the supply current (docs/failures.md, "Supply current at tt over the limit"); the
-   cold rows stay open with either size. The access devices are 0.45/0.13 and P7/P8 and N2/N4
-   0.6/0.13 (a read lifts QN less and it settles sooner). Costs: the cell is 49.32 um2 drawn (the
-   reference cell is 3.45 um2 in 65 nm), and the wide gates on Q and QN add to every write's
-   charge.
+2. **The S pair sized for the race and the current: P1/P3 3.0/0.13 um** (four 0.75 um
+   fingers), N1/N3 weak (0.15/2.0 um). Without the well's bias (item 6) strikes right after a
+   read at ss 1.08 V -40 C left S1 - S0 inverted 5 ns after the strike with P1/P3 at 1.0 to 8.0 um
+   on the drawn tile; 4.0 um met the strike rows at the five corners (docs/failures.md, "The S
+   pair stayed inverted after a strike at 1.08 V cold" and "Strikes and writes at ss 1.08 V -40 C
+   on the extracted tile"). With the bias 3.0 um recovers every case there within 5 ns and 2.0 um
+   does not, so P1/P3 went to 3.0 um for the supply current (docs/failures.md, "P1/P3 re-sized to
+   the margin the bias leaves"). The access devices are 0.45/0.13 and P7/P8 and N2/N4 0.6/0.13 (a
+   read lifts QN less and it settles sooner). Costs: the cell is 46.94 um2 drawn (the reference
+   cell is 3.45 um2 in 65 nm), and the wide gates on Q and QN add to every write's charge.
 3. **A write assist.** In a write the selected wordline goes about 0.12-0.13 V below VSS: the row
    drivers' pull-down source is bootstrapped by a kit MIM capacitor. Its depth is set by the
    1.5 V rule for lv devices at 1.32 V (assistv bench: at most 1.461 V). With it every mismatch
@@ -315,12 +360,25 @@ temperature. Here it runs on 130 nm sg13_lv devices from 1.08 to 1.32 V and
 5. **The known weakness stays.** The reference cell's own Section III-B names the weak 0 through
    P7/P8 (a leaking P4-P8-N4 path) and a slow read through two series devices; both are here too.
    The read meets its limit with margin (2.21 ns at ss against 8 ns); the weak 0 is why 1 to 3
-   were needed.
+   and 6 were needed.
+6. **The weak 0 against |Vtp| at 1.08 V cold: a forward-biased n-well.** At 1.2 V and room
+   temperature in 65 nm the weak 0 that P7/P8 pass is a small fraction of the supply. Here, at
+   1.08 V and -40 C on the slow corner, it sits at about |Vtp|: 0.53-0.55 V after a write and
+   0.60 V right after a read, so P1/P3, gated by it, are subthreshold, and a strike into the low S
+   node stranded the S pair 14-17 ns, past the 5 ns judge, while a write's S pair completed
+   15-37 ns after its wordline. Wider P1/P3, other N1/N3 lengths, a wider P7 and the S/Q wiring
+   did not recover it in time (docs/failures.md). The array's n-well is therefore held below VDD
+   by the well bias generator (The well bias, above): 0.405 V at ss 1.08 V -40 C, little at fast
+   and hot. Every pMOS threshold of the array falls, the weak 0 falls to 0.45 V after a write, and
+   the cold crossing recovers within 3.7 ns with writes complete within 13.3 ns. The 65 nm cell
+   had one well on VDD; this one has its array's well on its own net, a generator with a start-up
+   aid, and the well's taps drawn apart from VDD.
 
 ## What does not apply
 
-The macro has no feedback amplifier (the sense amplifier is a clocked latch) and no self-biased
-block (no reference, bias or regulator), so no stability or start-up row applies. No noise figure
+The macro has no feedback amplifier (the sense amplifier is a clocked latch), so no stability
+row applies. Its one self-biased block is the well bias generator, whose start-up from power-up
+is a row (wellbias_startup, The well bias above). No noise figure
 is given: ngspice's devices are silent in transient and the macro is clocked.
 
 ## The real-number model

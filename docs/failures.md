@@ -610,3 +610,30 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
   tile's well to its VDD, the well without forward bias, the harder case for a recovery; the
   macro's benches take VNW from the generator. Drawing the generator would bring it into the
   tile's configuration.
+
+## Two benches broken by the well's first pass (checkerboard, hsnm)
+- **Failed:** the clean-clone `.ci/run` of commit b1e35c8 (2026-12-25): the checkerboard gave no
+  figure at any corner ("vector full is not available"); hold_0v9 was not measured in 8 of 200
+  runs (ss 0.9 V -40 C: "Transient op failed, timestep too small"); the 400 hsnm runs took 75
+  core-minutes against 17 before, and with the rest the run took over an hour.
+- **Cause:** the checkerboard sets `let full` before its run; after the first pass's `op` the
+  current plot was that operating point's, and a vector made there is not seen from the
+  transient's plot (before, `let` wrote into the constant plot, seen from every plot). hsnm
+  held the generator (37 devices) and the well's load beside a 12-device cell in each of its 400
+  runs, and its first operating point, of the free cell with the generator, failed in 8 of 50
+  samples at ss 0.9 V -40 C.
+- **Fix:** the first pass ends with `setplot const` (rhbd.wellpass; tests/test_wellpass.py now
+  checks that a vector made before the run is seen after it). hsnm takes the well's level from a
+  first pass of the generator and its load alone, then holds the cell's VNW there: 50 of 50
+  samples measured at ss 0.9 V -40 C (worst 309.89 mV) and about 1.5 s a run at ff 1.08 V 125 C
+  (signoff sim, 2026-12-25).
+
+## The planted spacing fault stopped building with the VNW taps (tests/faults/qn_near_s0.patch)
+- **Failed:** in the clean-clone `.ci/run` of commit b1e35c8 (2026-12-25) the fault's build
+  failed ("an ntap within 30 nm of pSD"), which is no catch.
+- **Cause:** the n-well taps now stand apart from every p+ diffusion (they are on VNW, the
+  sources on VDD), in the VDD diffusion's gap; the fault's QN-side spacing of 0.95 um shortens
+  that gap until the tap meets pSD, and the script's own tap check stops.
+- **Fix:** the slip typed as 1.15 um instead of 1.55 um (0.4 um nearer S0, still under the 1.5 um
+  rule): the tile builds and the spacing bench gives qn_min_um 1.15 um on the patched copy
+  (2026-12-25).
