@@ -202,8 +202,10 @@ If_ss0b vnw xt.x1_3.s1 EXP(0 {i50} 245e-9 {taur} 245e-9 {tauf})
 .ic v(xt.x1_2.q)=0 v(xt.x1_2.qn)={vdd} v(xt.x1_2.s1)=0 v(xt.x1_2.s0)={vdd}
 .ic v(xt.x1_3.q)=0 v(xt.x1_3.qn)={vdd} v(xt.x1_3.s1)=0 v(xt.x1_3.s0)={vdd}
 
-* step cap 25 ps, the strike bench's
-.tran 25p 280n
+* step cap 50 ps, the strike bench's: against 25 ps the same flips, unwritten and reads at ss
+* 1.08 V -40 C and fs_1v08_m40c, the at-5-ns re-read's opening within 3 ps (signoff sim,
+* 2026-12-25, commit ec3e119's bench against its clean-clone sign-off run)
+.tran 50p 280n
 .save v(xt.x0_0.q) v(xt.x0_0.qn) v(xt.x0_0.s0) v(xt.x0_0.s1)
 + v(xt.x0_1.q) v(xt.x0_1.qn) v(xt.x0_1.s0) v(xt.x0_1.s1)
 + v(xt.x0_2.q) v(xt.x0_2.qn) v(xt.x0_2.s0) v(xt.x0_2.s1)

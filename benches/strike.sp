@@ -210,10 +210,12 @@ Ir_ss0b vnw xtb.x1_2.s1 EXP(0 {i50} 345e-9 {taur} 345e-9 {tauf})
 .ic v(x6a.q)={vdd} v(x6a.qn)=0
 .ic v(x6b.q)=0 v(x6b.qn)={vdd}
 
-* Step cap 25 ps: against 20 ps the same flips and unwritten, every judged difference within
-* 35 mV, in 80 % of the CPU time (ss_1v08_125c at -40 C, 2026-12-25, working tree after commit
-* e71d55a, schedule of 16 cycles)
-.tran 25p 370n
+* Step cap 50 ps: against 25 ps the same flips and unwritten at ss_1v08_125c at -40 C and
+* fs_1v08_m40c, every recovery time within 0.01 ns, every write completion within 0.08 ns, the
+* weak 0 and the excursion within 1.5 mV, in about 60 % of the CPU time (signoff sim, 2026-12-25,
+* commit ec3e119's bench against its clean-clone sign-off run); 25 ps had matched 20 ps in the
+* same way (commit e71d55a)
+.tran 50p 370n
 .save v(xta.x0_0.q) v(xta.x0_0.qn) v(xta.x0_0.s0) v(xta.x0_0.s1)
 + v(xta.x0_1.q) v(xta.x0_1.qn) v(xta.x0_1.s0) v(xta.x0_1.s1)
 + v(xta.x0_2.q) v(xta.x0_2.qn) v(xta.x0_2.s0) v(xta.x0_2.s1)
