@@ -43,12 +43,15 @@ a("""* rowdec: row decoder of rhbd_sram16x16 (16 wordlines, active low) with add
 *            VNEG of the 16 row drivers' pull-down nMOS is let go from VSS and a kit MIM capacitor
 *            (cap_cmim) pulls it, and with it the selected WLN, below VSS by a capacitive divider:
 *            VNEG = -VDD x CB / (CB + C_WLN + C_VNEG). When WACT falls the capacitor is driven back
-*            and VNEG is tied to VSS again. Rule: no wordline-driver, assist or access device sees
-*            more than 1.5 V between any two terminals in a write at 1.32 V, ss and ff, -40 and
-*            125 C: the worst pairs are VDD to the boosted WLN or VNEG, so the depth at 1.32 V must
-*            stay under 0.18 V; the divider (no threshold clamp, which would move with the corner)
-*            gives a depth in proportion to VDD. Judged by benches/assistv.sp (project row
-*            assist_device_voltage).
+*            and VNEG is tied to VSS again. Rule: the depth was sized so that no wordline-driver,
+*            assist or access device sees more than 1.5 V between any two terminals in a write at
+*            1.32 V, ss and ff, -40 and 125 C, on benches/assistv.sp (project row
+*            assist_device_voltage: one column, the row's other 15 cells as gate loads): the worst
+*            pairs are VDD to the boosted WLN or VNEG, so the depth at 1.32 V must stay under
+*            0.18 V; the divider (no threshold clamp, which would move with the corner) gives a
+*            depth in proportion to VDD. With the whole row of cells on their bitlines the
+*            wordline falls further: on the whole macro the 1.5 V figure fails at 1.32 V, ss -40 C
+*            and tt 27 C.
 *   SEEN     high in read cycles; WLDUM falls only while ACT and SEEN are both high
 *   WLN0..15 wordlines, active low (the cell's access devices are pMOS): WLNi low while ACT is high
 *            and the latched address is i

@@ -119,7 +119,7 @@ def draw(rows: list[tuple[str, str, str]], name: str, reuse: bool) -> None:
 def main(argv: list[str]) -> int:
     reuse = "--reuse" in argv
     draw([(c, c, c) for c in CORNERS], "strike_s0", reuse)
-    # the crossing where the extracted tile still flips (signoff/pending: strike_*_cold)
+    # ss 1.08 V -40 C, the crossing where the weak 0 is highest (rows strike_*_cold)
     draw([("ss_1v08_125c", "ss_1v08_125c_temp_-40", "ss 1.08 V -40 C")], "strike_s0_cold", reuse)
     return 0
 

@@ -51,31 +51,31 @@ drawn tile's own configuration (DRC, LVS, extraction, tile_strike) is below.
 
 <!-- results: written by scripts/readme_table.py from a signoff run; do not edit -->
 
-Run: `signoff run signoff/sram.toml` (configuration sram, kind models; corners tt_1v20_27c, ss_1v08_125c, ff_1v32_m40c, sf_1v08_125c, fs_1v08_m40c; 50 fixed-seed mismatch samples where a row asks), commit b648336, 2026-12-25 (.ci/run on a clean clone, 03:14-04:00 UTC, 46 min on 8 cores); verdict SIGNOFF OPEN (open: spec, the rows on signoff/pending; faults 4 of 4 caught). Sources: the circuit rows simulate transistors, the 2x4 tiles from their drawn layout extracted with its capacitance and every other block from its schematic; the model's rows compare the real-number model with those transistors; the controller's rows come from its RTL and routed netlist, the spacing rows from the drawn GDS (docs/datasheet.md names the source of each row).
+Run: `signoff run signoff/sram.toml` (configuration sram, kind models; corners tt_1v20_27c, ss_1v08_125c, ff_1v32_m40c, sf_1v08_125c, fs_1v08_m40c; 50 fixed-seed mismatch samples where a row asks), commit ce1c67a, 2026-12-25 (.ci/run on a clean clone, 12:58-13:48 UTC, 45 min on 8 cores); verdict SIGNOFF OPEN (open: spec, the row on signoff/pending; faults 4 of 4 caught). Sources: the circuit rows simulate transistors, the 2x4 tiles from their drawn layout extracted with its capacitance and every other block from its schematic; the model's rows compare the real-number model with those transistors; the controller's rows come from its RTL and routed netlist, the spacing rows from the drawn GDS (docs/datasheet.md names the source of each row).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | checkerboard and inverse, every word, 50 MHz, typical (transistors; the array as its critical row and column from the extracted tile, the rest as loads) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic |
 | checkerboard and inverse written and read, 50 MHz, every corner (transistors; the array as its critical row and column from the extracted tile, the rest as loads) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic |
-| read access, wordline edge to valid latch output (transistors, extracted tile) | at most 8 | 2.2059 | ns | ss_1v08_125c | 2.2059 | 2.2059 | met on the schematic |
-| read access, stretch (transistors, extracted tile) | at most 5 | 2.2059 | ns | ss_1v08_125c | 2.2059 | 2.2059 | met on the schematic (stretch) |
+| read access, wordline edge to valid latch output (transistors, extracted tile) | at most 8 | 2.2049 | ns | ss_1v08_125c | 2.2049 | 2.2049 | met on the schematic |
+| read access, stretch (transistors, extracted tile) | at most 5 | 2.2049 | ns | ss_1v08_125c | 2.2049 | 2.2049 | met on the schematic (stretch) |
 | 70 fC on QN, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic |
 | 70 fC on S0, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic |
 | 70 fC on S1, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic |
 | simultaneous 50 fC on S0 and S1, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic |
 | a plain 6T cell on the same bench flips at the same 70 fC pulse, both stored values (transistors) | at least 2 | 2 |  | tt_1v20_27c | 2 | 2 | met on the schematic |
-| hold SNM, butterfly across Q and QN with S0 and S1 free, every sample (schematic) | at least 150 | 244.06 | mV | ff_1v32_m40c temp=125 vdd=1.08 sample 47 | 244.06 | 379.11 | met on the schematic |
+| hold SNM, butterfly across Q and QN with S0 and S1 free, every sample (schematic) | at least 150 | 254.43 | mV | ff_1v32_m40c temp=125 vdd=1.08 sample 4 | 254.43 | 404.14 | met on the schematic |
 | writes within a 10 ns wordline pulse and reads at the chosen sense-enable setting, every sample (schematic) | at most 0 | 0 |  | ss_1v08_125c temp=-40 vdd=1.08 sample 1 | 0 | 0 | met on the schematic |
-| hold retained at 0.9 V: signed hold SNM above zero in every sample, stretch (schematic) | at least 0 | 216.77 | mV | ff_1v32_m40c temp=125 vdd=0.9 sample 47 | 216.77 | 331.39 | met on the schematic (stretch) |
-| average supply current over the checkerboard pattern at 50 MHz: every one of the 256 cells as transistors with its drawn wire, as many writes as reads, each write flipping its word, the start-up cycle left out (transistors) | at most 60 | 64.663 | uA | tt_1v20_27c | 64.663 | 64.663 | missed on the schematic |
-| standby current of the whole macro, clock stopped, reported at fast, 1.32 V, 125 C (transistors) | no limit | 26.607 | uA | ff_1v32_m40c temp=125 vdd=1.32 | 26.607 | 26.607 | measured on the schematic (stretch) |
+| hold retained at 0.9 V: signed hold SNM above zero in every sample, stretch (schematic) | at least 0 | 226.57 | mV | ff_1v32_m40c temp=125 vdd=0.9 sample 4 | 226.57 | 344.03 | met on the schematic (stretch) |
+| average supply current over the checkerboard pattern at 50 MHz: every one of the 256 cells as transistors with its drawn wire, as many writes as reads, each write flipping its word, the start-up cycle left out (transistors) | at most 60 | 64.278 | uA | tt_1v20_27c | 64.278 | 64.278 | missed on the schematic |
+| standby current of the whole macro, clock stopped, reported at fast, 1.32 V, 125 C (transistors) | no limit | 30.468 | uA | ff_1v32_m40c temp=125 vdd=1.32 | 30.468 | 30.468 | measured on the schematic (stretch) |
 | failure probability: samples in which any strike of the set flipped a cell, over samples (transistors) | no limit | 0 |  | ss_1v08_125c, mean of 50 samples | 0 | 0 | measured on the schematic (stretch) |
 | critical charge of QN (state 1) and Q (state 0), the lower, by bisection (transistors) | no limit | > 2000 | fC | tt_1v20_27c | > 2000 | > 2000 | measured on the schematic (stretch) |
 | critical charge of S0, the lower of both stored values (transistors) | no limit | > 2000 | fC | tt_1v20_27c | > 2000 | > 2000 | measured on the schematic (stretch) |
 | critical charge of S1, the lower of both stored values (transistors) | no limit | > 2000 | fC | tt_1v20_27c | > 2000 | > 2000 | measured on the schematic (stretch) |
 | critical charge on each of S0 and S1 struck together (transistors) | no limit | > 2000 | fC | tt_1v20_27c | > 2000 | > 2000 | measured on the schematic (stretch) |
 | critical charge of the plain 6T cell (transistors) | no limit | 10.742 | fC | tt_1v20_27c | 6.8359 | 14.648 | measured on the schematic (stretch) |
-| model's read access time within 15 % of the transistors' at the same corner (model) | at most 15 | 10.007 | % | fs_1v08_m40c | 5.7917 | 10.007 | met on the schematic |
+| model's read access time within 15 % of the transistors' at the same corner (model) | at most 15 | 9.9519 | % | fs_1v08_m40c | 5.8248 | 9.9519 | met on the schematic |
 | full 256-bit March C- on the model with this corner's block parameters (model) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic |
 | QN's drains to S0's and S1's drains, least distance in any cell of the tile (layout) | at least 1.5 | 1.55 | um | tt_1v20_27c | 1.55 | 1.55 | met |
 | self-checking bench of the March C- controller around the model (RTL) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic |
@@ -84,11 +84,25 @@ Run: `signoff run signoff/sram.toml` (configuration sram, kind models; corners t
 | worst hold slack of the routed controller, slow and fast, 5 % derate | at least 0 | 0.1797 | ns | tt_1v20_27c | 0.1797 | 0.1797 | met |
 | detailed-router and antenna violations of the routed controller | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met |
 | Q's drains to S0's and S1's drains, least distance in any cell of the tile (layout) | at least 1.5 | 1.55 | um | tt_1v20_27c | 1.55 | 1.55 | met |
-| greatest voltage across any two terminals of the wordline-driver, assist and access devices during writes, 1.32 V (schematic) | at most 1.5 | 1.4616 | V | ss_1v08_125c temp=-40 vdd=1.32 | 1.4545 | 1.4616 | met on the schematic |
-| unassisted write: lowest V(Q) in a 10 ns wordline pulse at VSS, one cell (schematic; wrua also prints s_flipped) | no limit | 0.53694 | V | ss_1v08_125c temp=-40 | 0.33085 | 0.53694 | measured on the schematic (stretch) |
-| 70 fC on S0, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 2 |  | ss_1v08_125c temp=-40 | 2 | 2 | missed on the schematic |
-| 70 fC on S1, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 2 |  | ss_1v08_125c temp=-40 | 2 | 2 | missed on the schematic |
-| simultaneous 50 fC on S0 and S1, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 4 |  | ss_1v08_125c temp=-40 | 4 | 4 | missed on the schematic |
+| greatest voltage across any two terminals of the wordline-driver, assist and access devices during writes, 1.32 V (schematic) | at most 1.5 | 1.4616 | V | ss_1v08_125c temp=-40 vdd=1.32 | 1.4544 | 1.4616 | met on the schematic |
+| unassisted write: lowest V(Q) in a 10 ns wordline pulse at VSS, one cell (schematic; wrua also prints s_flipped) | no limit | 0.45945 | V | ss_1v08_125c temp=-40 | 0.30409 | 0.45945 | measured on the schematic (stretch) |
+| 70 fC on S0, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 0 |  | ss_1v08_125c temp=-40 | 0 | 0 | met on the schematic |
+| 70 fC on S1, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 0 |  | ss_1v08_125c temp=-40 | 0 | 0 | met on the schematic |
+| simultaneous 50 fC on S0 and S1, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 0 |  | ss_1v08_125c temp=-40 | 0 | 0 | met on the schematic |
+| n-well forward bias VDD - VNW, DC, the whole array's well as load, ss 1.08 V -40 C (schematic) | at least 0.25 | 0.40452 | V | ss_1v08_125c temp=-40 | 0.40452 | 0.40452 | met on the schematic |
+| n-well forward bias VDD - VNW, DC, the whole array's well as load, every corner at both temperature ends (schematic) | at most 0.45 | 0.40452 | V | ss_1v08_125c temp=-40 | 0.053259 | 0.40452 | met on the schematic |
+| n-well forward bias VDD - VNW at fast and hot, DC, the whole array's well as load (schematic) | at most 0.2 | 0.068726 | V | sf_1v08_125c temp=125 | 0.053259 | 0.068726 | met on the schematic |
+| n-well forward bias VDD - VNW, ff 1.08 V 125 C, DC, the whole array's well as load (schematic) | at most 0.2 | 0.043534 | V | ff_1v32_m40c temp=125 vdd=1.08 | 0.043534 | 0.043534 | met on the schematic |
+| the well bias generator's static current from VDD, DC, every corner at both temperature ends (schematic) | at most 0.3 | 0.24883 | uA | ff_1v32_m40c temp=-40 | 0.068952 | 0.24883 | met on the schematic |
+| VDD - VNW 2 us after a 100 ns and a 1 us supply ramp from 0 V, distance from its DC level, the worse ramp, the whole array's well as load (schematic) | at most 10 | 2.7223 | mV | ss_1v08_125c temp=125 | 0.077642 | 2.7223 | met on the schematic |
+| longest strike recovery over every struck node, stored value and start: strike to the last instant at which Q-QN or S1-S0 has the wrong sign; a case still wrong at its phase's end prints the phase's length, a lower bound (transistors, extracted tile) | at most 5 | 1.241 | ns | fs_1v08_m40c | 0.416 | 1.241 | met on the schematic |
+| longest strike recovery, as strike_recovery, ss 1.08 V -40 C (transistors, extracted tile) | at most 5 | 3.6925 | ns | ss_1v08_125c temp=-40 | 3.6925 | 3.6925 | met on the schematic |
+| longest write completion over the strike bench's 48 cell writes: wordline opening (WLN 50 % fall) to Q-QN and S1-S0 staying in the written sign beyond 90 % of their settled values (transistors, extracted tile) | at most 20 | 3.5297 | ns | ss_1v08_125c | 1.1981 | 3.5297 | met on the schematic |
+| longest write completion, as write_complete, ss 1.08 V -40 C (transistors, extracted tile) | at most 20 | 13.246 | ns | ss_1v08_125c temp=-40 | 13.246 | 13.246 | met on the schematic |
+| struck cells whose Q-QN or S1-S0 differed from the written data 50 ps before their strike, all three starts (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic |
+| struck cells not in their written state before the strike, ss 1.08 V -40 C (transistors, extracted tile) | at most 0 | 0 |  | ss_1v08_125c temp=-40 | 0 | 0 | met on the schematic |
+| cells flipped by a strike 0.5 ns after a read and a re-read of the row in the next cycle or 5 ns after the strike, 16 strikes, ss 1.08 V -40 C (transistors, extracted tile) | at most 0 | 0 |  | ss_1v08_125c temp=-40 | 0 | 0 | met on the schematic |
+| cells flipped by a strike 0.5 ns after a read and a re-read of the row in the next cycle or 5 ns after the strike, 16 strikes (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic |
 | row decoder and control: write cycles with a read's SE or WLDUM and read cycles with WACT, ss 1.08 V -40 C (transistors) | at most 0 | 0 |  | ss_1v08_125c temp=-40 | 0 | 0 | met on the schematic |
 
 <!-- end of results -->
@@ -145,10 +159,19 @@ only for the earlier eight-finger sizing (commit 301a981: 2.10 um2 and 5.68 um d
     make layout  # the drawn tile's GDS, build/gds/tile2x4.gds (needs the klayout Python module)
     make checkerboard-full CORNER=tt_1v20_27c   # the checkerboard on all 256 cells, outside CI
 
-`make sim` takes about 2 minutes on one core (1 min 36 s with the layout step, commit b648336,
-2026-12-25: t_access_ns 1.274, i_avg_ua 63.51 over its write and read cycles, errors 0). `make
-test` runs every bench at every corner and sample on all cores: 46 minutes on 8 cores in the
-clean-clone run of commit b648336 (docs/review.md, CI time). `make checkerboard-full` takes about
+`make sim` takes about 2 minutes on one core and ends with its figures (tree of commit b1e35c8,
+2026-12-25, 2 min 8 s with the layout step):
+
+    make sim: benches/sim.sp at tt_1v20_27c (tt, 1.20 V, 27 C)
+      read access, WLN15 (50 %) to Q15 (50 %), row 15 column 15: 1.272 ns
+      supply current of the write cycle (VDDA + VDD): 67.318 uA
+      supply current of the read cycle (VDDA + VDD): 59.454 uA
+      mean of the write and read cycles: 63.386 uA
+      errors (16 outputs and 16 cells of word 15): 0
+
+(three cycles: the row supply_current is the supply bench's mean over 4 writes and 4 reads.)
+`make test` runs every bench at every corner and sample on all cores: 45 minutes on 8 cores
+in the clean-clone run of commit ce1c67a (docs/review.md, CI time). `make checkerboard-full` takes about
 40 minutes a corner on one core and writes its record to runs/checkerboard_full/CORNER.md.
 
 ## Where things are

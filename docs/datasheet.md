@@ -57,19 +57,19 @@ Q         ========== previous read =========X====== this read ======
 - Read at each corner, row 15 column 15: the transistors' read in the model bench (the whole
   macro as the read bench builds it, the 2x4 tiles extracted; WLN15 50 % to Q15 50 %, reading 1
   after 0 and 0 after 1), and the split at SE in the same corner's column deck (column16, the
-  model's parameter run); clean-clone sign-off runs of commits 62b8512 and 90a8c46 (the same figures), 2026-12-24, nominal, SES = 1:
+  model's parameter run); clean-clone `.ci/run` of commit ce1c67a, 2026-12-25, nominal, SES = 1:
 
   | corner | access, worse of 0 and 1 (ns) | reading 1 / 0 (ns) | SE after WLN (ns) | split at SE (mV) |
   |---|---|---|---|---|
-  | tt_1v20_27c | 1.276 | 1.207 / 1.276 | 0.901 | 510 |
-  | ss_1v08_125c | 2.214 | 2.091 / 2.214 | 1.559 | 442 |
-  | ff_1v32_m40c | 0.804 | 0.762 / 0.804 | 0.571 | 602 |
-  | sf_1v08_125c | 1.711 | 1.610 / 1.711 | 1.218 | 515 |
-  | fs_1v08_m40c | 1.514 | 1.432 / 1.514 | 1.042 | 376 |
+  | tt_1v20_27c | 1.275 | 1.206 / 1.275 | 0.900 | 532 |
+  | ss_1v08_125c | 2.211 | 2.089 / 2.211 | 1.558 | 456 |
+  | ff_1v32_m40c | 0.803 | 0.761 / 0.803 | 0.571 | 628 |
+  | sf_1v08_125c | 1.712 | 1.610 / 1.712 | 1.217 | 517 |
+  | fs_1v08_m40c | 1.513 | 1.431 / 1.513 | 1.041 | 414 |
 
 - In the column deck at tt the selected wordline falls 0.94 ns after CLK falls (0.60 ns at ff,
-  1.56 ns at ss). The access limit is 8 ns at ss, 1.08 V, 125 C (stretch 5 ns): 2.21 ns, the
-  same figure in the read bench of that run (2.2058 ns).
+  1.53 ns at ss; same run). The access limit is 8 ns at ss, 1.08 V, 125 C (stretch 5 ns):
+  2.21 ns, the same figure in the read bench of that run (2.2049 ns).
 
 ## Figures
 
@@ -82,31 +82,31 @@ drawn. Each plot below names the commit of the circuits it shows.
 
 <!-- figures: written by scripts/datasheet.py from a signoff run; do not edit -->
 
-Run: `signoff run signoff/sram.toml` (configuration sram, kind models; the five corners; fixed-seed mismatch samples where a row asks), commit b648336, 2026-12-25; verdict SIGNOFF OPEN. (.ci/run on a clean clone, 03:14-04:00 UTC)
+Run: `signoff run signoff/sram.toml` (configuration sram, kind models; the five corners; fixed-seed mismatch samples where a row asks), commit ce1c67a, 2026-12-25; verdict SIGNOFF OPEN. .ci/run on a clean clone, 12:58-13:48 UTC
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
 | checkerboard and inverse, every word, 50 MHz, typical (transistors; the array as its critical row and column from the extracted tile, the rest as loads) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
 | checkerboard and inverse written and read, 50 MHz, every corner (transistors; the array as its critical row and column from the extracted tile, the rest as loads) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
-| read access, wordline edge to valid latch output (transistors, extracted tile) | at most 8 | 2.2059 | ns | ss_1v08_125c | 2.2059 | 2.2059 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
-| read access, stretch (transistors, extracted tile) | at most 5 | 2.2059 | ns | ss_1v08_125c | 2.2059 | 2.2059 | met on the schematic (stretch) | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| read access, wordline edge to valid latch output (transistors, extracted tile) | at most 8 | 2.2049 | ns | ss_1v08_125c | 2.2049 | 2.2049 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| read access, stretch (transistors, extracted tile) | at most 5 | 2.2049 | ns | ss_1v08_125c | 2.2049 | 2.2049 | met on the schematic (stretch) | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
 | 70 fC on QN, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
 | 70 fC on S0, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
 | 70 fC on S1, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
 | simultaneous 50 fC on S0 and S1, both stored values, cells flipped (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
 | a plain 6T cell on the same bench flips at the same 70 fC pulse, both stored values (transistors) | at least 2 | 2 |  | tt_1v20_27c | 2 | 2 | met on the schematic | schematic (the 6T reference cells of the strike bench) |
-| hold SNM, butterfly across Q and QN with S0 and S1 free, every sample (schematic) | at least 150 | 244.06 | mV | ff_1v32_m40c temp=125 vdd=1.08 sample 47 | 244.06 | 379.11 | met on the schematic | schematic |
+| hold SNM, butterfly across Q and QN with S0 and S1 free, every sample (schematic) | at least 150 | 254.43 | mV | ff_1v32_m40c temp=125 vdd=1.08 sample 4 | 254.43 | 404.14 | met on the schematic | schematic |
 | writes within a 10 ns wordline pulse and reads at the chosen sense-enable setting, every sample (schematic) | at most 0 | 0 |  | ss_1v08_125c temp=-40 vdd=1.08 sample 1 | 0 | 0 | met on the schematic | schematic |
-| hold retained at 0.9 V: signed hold SNM above zero in every sample, stretch (schematic) | at least 0 | 216.77 | mV | ff_1v32_m40c temp=125 vdd=0.9 sample 47 | 216.77 | 331.39 | met on the schematic (stretch) | schematic |
-| average supply current over the checkerboard pattern at 50 MHz: every one of the 256 cells as transistors with its drawn wire, as many writes as reads, each write flipping its word, the start-up cycle left out (transistors) | at most 60 | 64.663 | uA | tt_1v20_27c | 64.663 | 64.663 | missed on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
-| standby current of the whole macro, clock stopped, reported at fast, 1.32 V, 125 C (transistors) | no limit | 26.607 | uA | ff_1v32_m40c temp=125 vdd=1.32 | 26.607 | 26.607 | measured on the schematic (stretch) | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| hold retained at 0.9 V: signed hold SNM above zero in every sample, stretch (schematic) | at least 0 | 226.57 | mV | ff_1v32_m40c temp=125 vdd=0.9 sample 4 | 226.57 | 344.03 | met on the schematic (stretch) | schematic |
+| average supply current over the checkerboard pattern at 50 MHz: every one of the 256 cells as transistors with its drawn wire, as many writes as reads, each write flipping its word, the start-up cycle left out (transistors) | at most 60 | 64.278 | uA | tt_1v20_27c | 64.278 | 64.278 | missed on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| standby current of the whole macro, clock stopped, reported at fast, 1.32 V, 125 C (transistors) | no limit | 30.468 | uA | ff_1v32_m40c temp=125 vdd=1.32 | 30.468 | 30.468 | measured on the schematic (stretch) | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
 | failure probability: samples in which any strike of the set flipped a cell, over samples (transistors) | no limit | 0 |  | ss_1v08_125c, mean of 50 samples | 0 | 0 | measured on the schematic (stretch) | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
 | critical charge of QN (state 1) and Q (state 0), the lower, by bisection (transistors) | no limit | > 2000 | fC | tt_1v20_27c | > 2000 | > 2000 | measured on the schematic (stretch) | schematic |
 | critical charge of S0, the lower of both stored values (transistors) | no limit | > 2000 | fC | tt_1v20_27c | > 2000 | > 2000 | measured on the schematic (stretch) | schematic |
 | critical charge of S1, the lower of both stored values (transistors) | no limit | > 2000 | fC | tt_1v20_27c | > 2000 | > 2000 | measured on the schematic (stretch) | schematic |
 | critical charge on each of S0 and S1 struck together (transistors) | no limit | > 2000 | fC | tt_1v20_27c | > 2000 | > 2000 | measured on the schematic (stretch) | schematic |
 | critical charge of the plain 6T cell (transistors) | no limit | 10.742 | fC | tt_1v20_27c | 6.8359 | 14.648 | measured on the schematic (stretch) | schematic |
-| model's read access time within 15 % of the transistors' at the same corner (model) | at most 15 | 10.007 | % | fs_1v08_m40c | 5.7917 | 10.007 | met on the schematic | model |
+| model's read access time within 15 % of the transistors' at the same corner (model) | at most 15 | 9.9519 | % | fs_1v08_m40c | 5.8248 | 9.9519 | met on the schematic | model |
 | full 256-bit March C- on the model with this corner's block parameters (model) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic | model |
 | QN's drains to S0's and S1's drains, least distance in any cell of the tile (layout) | at least 1.5 | 1.55 | um | tt_1v20_27c | 1.55 | 1.55 | met | layout (drawn tile's GDS) |
 | self-checking bench of the March C- controller around the model (RTL) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic | RTL (bench around the model) |
@@ -115,11 +115,25 @@ Run: `signoff run signoff/sram.toml` (configuration sram, kind models; the five 
 | worst hold slack of the routed controller, slow and fast, 5 % derate | at least 0 | 0.1797 | ns | tt_1v20_27c | 0.1797 | 0.1797 | met | routed netlist (OpenROAD) |
 | detailed-router and antenna violations of the routed controller | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met | routed netlist (OpenROAD) |
 | Q's drains to S0's and S1's drains, least distance in any cell of the tile (layout) | at least 1.5 | 1.55 | um | tt_1v20_27c | 1.55 | 1.55 | met | layout (drawn tile's GDS) |
-| greatest voltage across any two terminals of the wordline-driver, assist and access devices during writes, 1.32 V (schematic) | at most 1.5 | 1.4616 | V | ss_1v08_125c temp=-40 vdd=1.32 | 1.4545 | 1.4616 | met on the schematic | schematic |
-| unassisted write: lowest V(Q) in a 10 ns wordline pulse at VSS, one cell (schematic; wrua also prints s_flipped) | no limit | 0.53694 | V | ss_1v08_125c temp=-40 | 0.33085 | 0.53694 | measured on the schematic (stretch) | schematic |
-| 70 fC on S0, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 2 |  | ss_1v08_125c temp=-40 | 2 | 2 | missed on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
-| 70 fC on S1, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 2 |  | ss_1v08_125c temp=-40 | 2 | 2 | missed on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
-| simultaneous 50 fC on S0 and S1, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 4 |  | ss_1v08_125c temp=-40 | 4 | 4 | missed on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| greatest voltage across any two terminals of the wordline-driver, assist and access devices during writes, 1.32 V (schematic) | at most 1.5 | 1.4616 | V | ss_1v08_125c temp=-40 vdd=1.32 | 1.4544 | 1.4616 | met on the schematic | schematic |
+| unassisted write: lowest V(Q) in a 10 ns wordline pulse at VSS, one cell (schematic; wrua also prints s_flipped) | no limit | 0.45945 | V | ss_1v08_125c temp=-40 | 0.30409 | 0.45945 | measured on the schematic (stretch) | schematic |
+| 70 fC on S0, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 0 |  | ss_1v08_125c temp=-40 | 0 | 0 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| 70 fC on S1, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 0 |  | ss_1v08_125c temp=-40 | 0 | 0 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| simultaneous 50 fC on S0 and S1, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 0 |  | ss_1v08_125c temp=-40 | 0 | 0 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| n-well forward bias VDD - VNW, DC, the whole array's well as load, ss 1.08 V -40 C (schematic) | at least 0.25 | 0.40452 | V | ss_1v08_125c temp=-40 | 0.40452 | 0.40452 | met on the schematic | schematic |
+| n-well forward bias VDD - VNW, DC, the whole array's well as load, every corner at both temperature ends (schematic) | at most 0.45 | 0.40452 | V | ss_1v08_125c temp=-40 | 0.053259 | 0.40452 | met on the schematic | schematic |
+| n-well forward bias VDD - VNW at fast and hot, DC, the whole array's well as load (schematic) | at most 0.2 | 0.068726 | V | sf_1v08_125c temp=125 | 0.053259 | 0.068726 | met on the schematic | schematic |
+| n-well forward bias VDD - VNW, ff 1.08 V 125 C, DC, the whole array's well as load (schematic) | at most 0.2 | 0.043534 | V | ff_1v32_m40c temp=125 vdd=1.08 | 0.043534 | 0.043534 | met on the schematic | schematic |
+| the well bias generator's static current from VDD, DC, every corner at both temperature ends (schematic) | at most 0.3 | 0.24883 | uA | ff_1v32_m40c temp=-40 | 0.068952 | 0.24883 | met on the schematic | schematic |
+| VDD - VNW 2 us after a 100 ns and a 1 us supply ramp from 0 V, distance from its DC level, the worse ramp, the whole array's well as load (schematic) | at most 10 | 2.7223 | mV | ss_1v08_125c temp=125 | 0.077642 | 2.7223 | met on the schematic | schematic |
+| longest strike recovery over every struck node, stored value and start: strike to the last instant at which Q-QN or S1-S0 has the wrong sign; a case still wrong at its phase's end prints the phase's length, a lower bound (transistors, extracted tile) | at most 5 | 1.241 | ns | fs_1v08_m40c | 0.416 | 1.241 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| longest strike recovery, as strike_recovery, ss 1.08 V -40 C (transistors, extracted tile) | at most 5 | 3.6925 | ns | ss_1v08_125c temp=-40 | 3.6925 | 3.6925 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| longest write completion over the strike bench's 48 cell writes: wordline opening (WLN 50 % fall) to Q-QN and S1-S0 staying in the written sign beyond 90 % of their settled values (transistors, extracted tile) | at most 20 | 3.5297 | ns | ss_1v08_125c | 1.1981 | 3.5297 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| longest write completion, as write_complete, ss 1.08 V -40 C (transistors, extracted tile) | at most 20 | 13.246 | ns | ss_1v08_125c temp=-40 | 13.246 | 13.246 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| struck cells whose Q-QN or S1-S0 differed from the written data 50 ps before their strike, all three starts (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| struck cells not in their written state before the strike, ss 1.08 V -40 C (transistors, extracted tile) | at most 0 | 0 |  | ss_1v08_125c temp=-40 | 0 | 0 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| cells flipped by a strike 0.5 ns after a read and a re-read of the row in the next cycle or 5 ns after the strike, 16 strikes, ss 1.08 V -40 C (transistors, extracted tile) | at most 0 | 0 |  | ss_1v08_125c temp=-40 | 0 | 0 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
+| cells flipped by a strike 0.5 ns after a read and a re-read of the row in the next cycle or 5 ns after the strike, 16 strikes (transistors, extracted tile) | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
 | row decoder and control: write cycles with a read's SE or WLDUM and read cycles with WACT, ss 1.08 V -40 C (transistors) | at most 0 | 0 |  | ss_1v08_125c temp=-40 | 0 | 0 | met on the schematic | schematic |
 
 <!-- end of figures -->
@@ -140,39 +154,39 @@ once SE has fired, so the bitline swing stops near 0.6 V. The cell's Q in the wr
 ![hold SNM butterfly](img/hsnm_butterfly.png)
 
 Butterfly across Q and QN with S0 and S1 free: each lobe from the two sweeps that start in its
-state (the curves are hysteretic), with its largest square, nominal. Over 50 fixed-seed mismatch
-samples the worst hold SNM is 244.06 mV (ff, 1.08 V, 125 C) against the 150 mV limit, and 216.77 mV
-at 0.9 V (ff, 125 C) (clean-clone sign-off run of commit 90a8c46, 2026-12-24).
+state (the curves are hysteretic), with its largest square, nominal (the plot: the cell before
+the well's forward bias, its run named in the caption). Over 50 fixed-seed mismatch samples, with
+the cell's well at the generator's level, the worst hold SNM is 254.43 mV (ff, 1.08 V, 125 C)
+against the 150 mV limit, and 226.57 mV at 0.9 V (ff, 125 C) (clean-clone `.ci/run` of commit
+ce1c67a, 2026-12-25; without the bias 244.06 and 216.77 mV, commit 90a8c46).
 
 ### A strike on S0 and its recovery
 
-![strike on S0](img/strike_s0.png)
+![strike on S0, the cell without the well bias](img/strike_s0.png)
 
 70 fC into S0 of a cell holding 1, in the strike bench (two extracted tiles, written through the
 real row decoder and write drivers; each struck cell written again before each start), at tt and
 ss: 20 ns after the write wordline closed, and 0.5 ns after a read wordline closed (QN still
 lifted by the read, the hardest start). Dashed: the unstruck twin in the next column. A cell
 counts as flipped when the sign of Q - QN or of S1 - S0 differs from its written state at
-strike + 5 ns or at the end of its start's phase. The same runs (`signoff sim signoff/sram.toml
-strike --corner tt_1v20_27c` and `--corner ss_1v08_125c` through scripts/plot_strike.py,
-2026-12-25, the bench of commit e99b636, tiles extracted): no flip of any strike from any start
-(unwritten 0), the 6T cells flip 2 of 2, largest excursion against the twin 2161 mV (tt) and
-1931 mV (ss). Each run also holds the project's cold rows at -40 C: at tt -40 C no flip; at ss
-1.08 V -40 C flips 0 from hold, 4 of 8 twenty ns after a write and 4 of 8 after a read
-(flips_s0 2, flips_s1 2, flips_s0s1 4), unwritten 1 (the rows strike_*_cold, open on
-signoff/pending).
+strike + 5 ns or at the end of its start's phase. This plot and the figures of this paragraph
+show the cell without the n-well's forward bias (its well on VDD, P1/P3 4.0 um): `signoff sim
+signoff/sram.toml strike --corner tt_1v20_27c` and `--corner ss_1v08_125c` through
+scripts/plot_strike.py, 2026-12-25, the bench of commit e99b636, tiles extracted: no flip of any
+strike from any start (unwritten 0), the 6T cells flip 2 of 2, largest excursion against the twin
+2161 mV (tt) and 1931 mV (ss). The cell as built, with the bias and P1/P3 3.0 um, is in the table
+above (strike rows at the five corners and at ss 1.08 V -40 C) and under Strike recovery and
+write completion.
 
-At ss, 1.08 V, -40 C, a crossing outside the five corners, the extracted tile does not recover in
-time (the rows strike_s0_cold, strike_s1_cold and strike_s0s1_cold, open on signoff/pending):
+The plot below and this paragraph also show the cell without the bias, at ss 1.08 V -40 C (the
+same run at ss, its -40 C case): QN's weak 0 before the strike was 0.55 V after the write and
+0.60 V after the read, and in both starts the strike left S1 below S0 past the judge at
+strike + 5 ns, with Q and QN in their written sign; the pair came back 16.7 ns after the strike
+that followed the write and 14.1 ns after the one that followed the read (outside the plot's
+9 ns). The cell as built recovers every case there within 5 ns (Strike recovery and write
+completion).
 
-![strike on S0 at ss -40 C](img/strike_s0_cold.png)
-
-Here (the cold rows' run of the ss panels above) QN's weak 0 before the strike is 0.55 V after
-the write and 0.60 V after the read. In both starts the strike leaves S1 below S0 past the judge
-at strike + 5 ns, with Q and QN in their written sign; the pair comes back 16.7 ns after the
-strike that followed the write and 14.1 ns after the one that followed the read (outside the
-plot's 9 ns), and every struck cell ends its start in its written state: none flips for good
-(docs/failures.md, Strikes and writes at ss 1.08 V -40 C, from the same bench's waveforms).
+![strike on S0 at ss -40 C, the cell without the well bias](img/strike_s0_cold.png)
 
 ### Critical charge
 
@@ -203,7 +217,7 @@ earlier settings, where the split at SE is smaller. Setting 1 is used at every c
 (46.94 um2), tile 38.12 um x 9.85 um, P1 and P3 drawn as four 0.75 um fingers in one strip. The
 cells' n-well is one well a tile on its own net, VNW, with two taps a cell on a Metal3 rail between
 the rows (the well bias below). DRC clean and LVS match, 96 devices and 13 ports (`signoff run
-signoff/tile.toml` in the clean-clone run of commit CICOMMIT, 2026-12-25); QN's and Q's drains are
+signoff/tile.toml` in the clean-clone run of commit ce1c67a, 2026-12-25); QN's and Q's drains are
 1.55 um from S0's and S1's (spacing bench, same run). Extracted wire a cell (`signoff run
 signoff/tile.toml --only drc,lvs,pex`, 2026-12-25, the same tile): Q 4.02 fF, QN 4.21 fF, S0
 2.98 fF, S1 3.27 fF; bitlines 0.67 fF (BL) and 0.78 fF (BLN), wordline 1.11 fF; the VNW net
@@ -224,13 +238,18 @@ at ss 1.08 V -40 C 0.405 V (budget: at least 0.25 V), at most 0.405 V anywhere (
 generator draws 0.06-0.25 uA (0.13 uA at tt 27 C). Right: start-up from a 100 ns supply ramp at
 ss 1.08 V; near its level the well is held only by the diode's conductance (a time constant near
 2 us at 125 C), so a start-up aid, a copy of the generator about ten times stronger, is switched
-onto VNW while a power-on timer runs: 2 us after the ramp the level is within 2.41 mV of its DC
-value at 125 C and 0.12 mV at -40 C (1 us ramp; budget 10 mV; benches/wbstart.sp). Runs named in
+onto VNW while a power-on timer runs: 2 us after the ramp the level is within 2.72 mV of its DC
+value at 125 C and 0.08 mV at -40 C (1 us ramp, the worse; budget 10 mV; benches/wbstart.sp,
+clean-clone `.ci/run` of commit ce1c67a). Runs named in
 the plot's caption; the rows wellbias_floor, wellbias_ceiling, wellbias_fast_hot(_1v08),
 wellbias_current and wellbias_startup hold them at each sign-off (figure table above).
 
-The bias moves the array's figures: at ff 1.32 V 125 C the array's forward-biased source
-junctions draw more (standby STANDBY uA, 26.61 uA without the bias), hold SNM with the
+The bias moves the array's figures: at ff 1.32 V 125 C the standby current rises above the
+26.61 uA measured without the bias (P1/P3 4.0 um, clean-clone run of commit b648336) to 30.47 uA
+(row standby_current, clean-clone `.ci/run` of commit ce1c67a): the bias forward-biases the
+array's p+ source junctions and lowers every pMOS threshold of the array, the generator adds
+its own current (at most 0.25 uA), and P1/P3 went from 4.0 to 3.0 um between the two runs; no run
+splits the rise among these. Hold SNM with the
 generator's level is in the table above, and with the well held at the 0.45 V ceiling itself at
 ff 1.08 V 125 C the worst of 50 samples is 167.25 mV (a copy of the hsnm bench, 2026-12-25). The
 kit's diode models give no bipolar action in forward direction: the latch-up margin of a well
@@ -247,8 +266,11 @@ the wrong sign) over its 24 struck cases and its longest write completion (wordl
 both differences staying in the written sign beyond 90 % of their settled values) over its 48
 cell writes, at the five corners and at ss 1.08 V -40 C, the crossing where the weak 0 is highest.
 The hardest case is a strike 0.5 ns after a read at ss -40 C, with QN's weak 0 still lifted to
-0.55 V by the read: recovered in 3.70 ns (limit 5 ns, project row); the writes complete within
-13.31 ns of their wordline at ss -40 C (limit 20 ns) and 3.53 ns at the five corners. Runs named
+0.55 V by the read: recovered in 3.69 ns (limit 5 ns, project row); the writes complete within
+13.25 ns of their wordline at ss -40 C (limit 20 ns) and 3.53 ns at the five corners (clean-clone
+`.ci/run` of commit ce1c67a). The writes of 1 in the bench's columns 0 and 1 take 12-13 ns at ss
+-40 C, those of 0 about 5 ns; the mismatch bench's write of its critical cell completes in
+3.52-4.11 ns there (wrmm, 50 samples, same run). Runs named
 in the plot's caption; CI's figures in the table above.
 
 ## Supply current by block
@@ -258,39 +280,38 @@ Average current of each block class at 50 MHz, tt, 1.2 V, 27 C, in uA, from the 
 (benches/supply.sp), whose mean is the figure of the row supply_current: the macro with each block
 class of the periphery on its own supply pin (spice/sram16x16_split.sp, generated from the macro
 level, same devices and nets) and all 256 cells as transistors with their drawn wire (the 11
-extracted tiles and 168 schematic cells carrying the tile's extracted node wire, Q 4.0, QN 4.3,
-S0 3.2, S1 3.5 fF: spice/cell12t_drawn.sp). A start-up read of word 15 is left out; then words 0-3
-are written with the checkerboard (every write flips its 16 cells, which start in the inverse) and
-words 4-7 read, so that A0-A3 toggle at the checkerboard's rates; each supply is averaged over the
-4 write cycles and over the 4 read cycles. Run: `signoff sim signoff/sram.toml supply --corner
-tt_1v20_27c`, 2026-12-25, working tree after commit e71d55a (the circuits of this release), tiles
-extracted, other blocks schematic; errors 0 over 64 read bits and 128 cells.
+extracted tiles and 168 schematic cells carrying the tile's extracted node wire, Q 4.02, QN 4.21,
+S0 2.98, S1 3.27 fF: spice/cell12t_drawn.sp), the array's n-well from the well bias generator on
+VDDA. A start-up read of word 15 is left out; then words 0-3 are written with the checkerboard
+(every write flips its 16 cells, which start in the inverse) and words 4-7 read, so that A0-A3
+toggle at the checkerboard's rates; each supply is averaged over the 4 write cycles and over the 4
+read cycles. Run: the clean-clone `.ci/run` of commit ce1c67a, 2026-12-25, tiles extracted, other
+blocks schematic.
 
 | block class (supply pin) | write cycles | read cycles | mean of the two |
 |---|---|---|---|
-| array (VDDA) | 21.78 | -0.16 | 10.81 |
-| ctrl: PREN, ACT, WACT, SEEN (VDD_CTRL) | 16.62 | 11.30 | 13.96 |
-| rowdec: latches, predecode, wordline drivers, dummy row, assist (VDD_DEC) | 6.84 | 9.24 | 8.04 |
+| array and its well bias generator (VDDA) | 20.37 | 0.95 | 10.66 |
+| ctrl: PREN, ACT, WACT, SEEN (VDD_CTRL) | 16.63 | 11.30 | 13.97 |
+| rowdec: latches, predecode, wordline drivers, dummy row, assist (VDD_DEC) | 6.85 | 9.27 | 8.06 |
 | sedelay (VDD_SED) | 0.00 | 5.00 | 2.50 |
-| precharge x16 (VDD_PC) | 14.62 | 9.82 | 12.22 |
-| wdrv x16 (VDD_WD) | 18.99 | 1.47 | 10.23 |
-| senseamp x16, with their output loads (VDD_SA) | 0.15 | 13.64 | 6.90 |
-| all supplies | 79.01 | 50.31 | 64.66 |
+| precharge x16 (VDD_PC) | 14.82 | 10.17 | 12.50 |
+| wdrv x16 (VDD_WD) | 17.93 | 1.48 | 9.70 |
+| senseamp x16, with their output loads (VDD_SA) | 0.15 | 13.64 | 6.89 |
+| all supplies | 76.74 | 51.81 | 64.28 |
 
 Writes cost most: each one flips 16 cells from VDDA and pulls one bitline of each column to
 ground, which the precharge restores at full swing, while the control swings PREN and WACT across
 the 16 columns; in reads the sense amps and the control take the largest shares, then the row
 decoder, the precharge (the return of the read split) and the SE delay. The array's read average
-is slightly negative: in reads it draws almost nothing and its supply takes a little charge back.
-The mean, 64.66 uA, misses the 60 uA limit (signoff/pending). Per cycle at tt: the start-up read
-146.5 uA (left out), the first write 71.7 and the later writes about 81.5, the first read after the
-writes 61.5 and the later reads about 47.0; the 8 measured cycles hold one turn from reads to
-writes and one back, where the 64-cycle checkerboard holds four, so the figure is about 0.3 uA
-above a long run's. The earlier figure, 63.48 uA (the full checkerboard averaged from t = 0 on
-schematic cells without node wire; clean-clone run of commit 90a8c46), held the uic start-up cycle
-(about 1.9 uA) and lacked the drawn node wire of the 168 schematic cells (about 9 fC a flipped cell).
-The same bench at the other corners, outside CI (same date and tree): ss 125 C 59.36, ff -40 C
-71.14, sf 125 C 65.49, fs -40 C 65.56 uA.
+is now 0.95 uA (it was -0.16 before the well bias): the swings of a write's lines move the n-well,
+which the well's junctions to VDDA bring back in the reads that follow. The mean, 64.28 uA, misses
+the 60 uA limit (signoff/pending). Per cycle at tt: the start-up read 158.2 uA (left out), the
+first write 68.8 and the later writes about 79.4, the first read after the writes 63.2 and the
+later reads about 48.7. Against the run before the well bias (64.66 uA, P1/P3 4.0 um, clean-clone
+run of commit b648336): the array's write share fell 21.78 to 20.37 uA with P1/P3 at 3.0 um, the
+read share rose -0.16 to 0.95 uA, the write drivers 18.99 to 17.93 uA. The same bench at the other
+corners was run with the earlier cell only (2026-12-25, working tree after commit e71d55a: ss 125 C
+59.36, ff -40 C 71.14, sf 125 C 65.49, fs -40 C 65.56 uA), not with the well bias.
 <!-- end of supply current by block -->
 
 ## Radiation hardness
@@ -349,9 +370,12 @@ temperature. Here it runs on 130 nm sg13_lv devices from 1.08 to 1.32 V and
    read lifts QN less and it settles sooner). Costs: the cell is 46.94 um2 drawn (the reference
    cell is 3.45 um2 in 65 nm), and the wide gates on Q and QN add to every write's charge.
 3. **A write assist.** In a write the selected wordline goes about 0.12-0.13 V below VSS: the row
-   drivers' pull-down source is bootstrapped by a kit MIM capacitor. Its depth is set by the
-   1.5 V rule for lv devices at 1.32 V (assistv bench: at most 1.461 V). With it every mismatch
-   sample writes within the 10 ns wordline at ss 1.08 V, both temperature ends (wrmm bench).
+   drivers' pull-down source is bootstrapped by a kit MIM capacitor. Its depth was sized on the
+   one-column assistv bench, where the row's other cells are gate loads, to keep every lv device
+   within 1.5 V at 1.32 V (row assist_device_voltage, table above). With the whole row of cells
+   on their bitlines the wordline falls further, and on the whole macro the 1.5 V figure fails at
+   1.32 V at ss -40 C and at tt 27 C. With the assist every mismatch sample writes within the
+   10 ns wordline at ss 1.08 V, both temperature ends (wrmm bench).
 4. **The drawn spacing rule.** The pairs S0-QN and S1-QN (state 1), and S0-Q and S1-Q (state 0),
    cannot recover from a charge shared between them; the reference cell keeps QN's drains 1.5 um
    (its charge-sharing range) from S0 and S1. The drawn tile keeps QN's and Q's drains at least

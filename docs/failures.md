@@ -362,13 +362,13 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
   ss 1.08 V -40 C. The weak 0 before a strike falls to 0.45 V after a write (0.53-0.55 V
   before), and P1/P3 conduct more. With P1/P3 then cut to 3.0 um (below, "P1/P3 re-sized to the
   margin the bias leaves") the strike bench on the drawn tile at ss 1.08 V -40 C gives flips 0
-  from every start, unwritten 0, recovery at most 3.72 ns, write completion at most 13.29 ns
-  from the wordline's opening; at the five corners recovery at most 1.25 ns and write completion
-  at most 3.53 ns (signoff sim signoff/sram.toml strike, all six conditions, 2026-12-25, working
-  tree after commit 9cd1dc6). The rows strike_*_cold are met and left signoff/pending; the new
-  rows strike_recovery(_cold), write_complete(_cold) and strike_unwritten(_cold) hold the
-  figures, and the re-read bench (benches/reread.sp) reads the struck row again in the next
-  cycle and 5 ns after the strike: flips 0 at ss -40 C (same date).
+  from every start, unwritten 0, recovery at most 3.69 ns, write completion at most 13.25 ns
+  from the wordline's opening; at the five corners recovery at most 1.24 ns and write completion
+  at most 3.53 ns (clean-clone `.ci/run` of commit ce1c67a, 2026-12-25). The rows
+  strike_*_cold are met and left signoff/pending; the new rows strike_recovery(_cold),
+  write_complete(_cold) and strike_unwritten(_cold) hold the figures, and the re-read bench
+  (benches/reread.sp) reads the struck row again in the next cycle and 5 ns after the strike:
+  flips 0 at ss -40 C and at the five corners (same run).
 
 ## Supply current at tt over the limit with the drawn tile's wire (supply_current, open)
 - **Failed:** checkerboard at tt_1v20_27c, clean-clone sign-off run of commit a68e7e7, 2026-12-24:
@@ -637,3 +637,15 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
 - **Fix:** the slip typed as 1.15 um instead of 1.55 um (0.4 um nearer S0, still under the 1.5 um
   rule): the tile builds and the spacing bench gives qn_min_um 1.15 um on the patched copy
   (2026-12-25).
+
+## CI over an hour with the well bias (design review R9, CI time)
+- **Failed:** the clean-clone `.ci/run` of commit b1e35c8 took 3929 s and that of ec3e119 3851 s
+  (2026-12-25), against the 60-minute bound.
+- **Cause:** hsnm carried the generator in each of its 400 runs (75 core-minutes, 17 before;
+  "Two benches broken by the well's first pass"); the strike and re-read benches ran at a 25 ps
+  step (46 core-minutes); the cold strike, needed only by the project's rows, started behind
+  every locked row's runs, 47.5 minutes in. The second run also shared the machine with a
+  checkerboard run beside it for its first 27 minutes (its checkerboards took 36.7 minutes).
+- **Fix:** hsnm's first pass of the generator alone; the strike and re-read benches at a 50 ps
+  step (the same judgments, benches' comments). The clean-clone `.ci/run` of commit ce1c67a,
+  alone on the machine: 2715 s (45 min), spec rows 36 min, faults 8 min (docs/review.md, CI time).
