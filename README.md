@@ -51,7 +51,7 @@ drawn tile's own configuration (DRC, LVS, extraction, tile_strike) is below.
 
 <!-- results: written by scripts/readme_table.py from a signoff run; do not edit -->
 
-Run: `signoff run signoff/sram.toml` (configuration sram, kind models; corners tt_1v20_27c, ss_1v08_125c, ff_1v32_m40c, sf_1v08_125c, fs_1v08_m40c; 50 fixed-seed mismatch samples where a row asks), commit ce1c67a, 2026-12-25 (.ci/run on a clean clone, 12:58-13:48 UTC, 45 min on 8 cores); verdict SIGNOFF OPEN (open: spec, the row on signoff/pending; faults 4 of 4 caught). Sources: the circuit rows simulate transistors, the 2x4 tiles from their drawn layout extracted with its capacitance and every other block from its schematic; the model's rows compare the real-number model with those transistors; the controller's rows come from its RTL and routed netlist, the spacing rows from the drawn GDS (docs/datasheet.md names the source of each row).
+Run: `signoff run signoff/sram.toml` (configuration sram, kind models; corners tt_1v20_27c, ss_1v08_125c, ff_1v32_m40c, sf_1v08_125c, fs_1v08_m40c; 50 fixed-seed mismatch samples where a row asks), commit 1ecf983, 2026-12-25 (.ci/run on a clean clone, 21:58-23:28 UTC, 90 min on 8 cores); verdict SIGNOFF OPEN (open: spec, the row on signoff/pending; faults 4 of 4 caught). Sources: the circuit rows simulate transistors, the 2x4 tiles from their drawn layout extracted with its capacitance and every other block from its schematic; the model's rows compare the real-number model with those transistors; the controller's rows come from its RTL and routed netlist, the spacing rows from the drawn GDS (docs/datasheet.md names the source of each row).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -84,7 +84,7 @@ Run: `signoff run signoff/sram.toml` (configuration sram, kind models; corners t
 | worst hold slack of the routed controller, slow and fast, 5 % derate | at least 0 | 0.1797 | ns | tt_1v20_27c | 0.1797 | 0.1797 | met |
 | detailed-router and antenna violations of the routed controller | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met |
 | Q's drains to S0's and S1's drains, least distance in any cell of the tile (layout) | at least 1.5 | 1.55 | um | tt_1v20_27c | 1.55 | 1.55 | met |
-| greatest voltage across any two terminals of the wordline-driver, assist and access devices during writes, 1.32 V (schematic) | at most 1.5 | 1.4616 | V | ss_1v08_125c temp=-40 vdd=1.32 | 1.4544 | 1.4616 | met on the schematic |
+| greatest voltage across any two terminals of the wordline-driver, assist and access devices during writes, 1.32 V (schematic; one column, the row's other 15 cells as gate loads) | at most 1.5 | 1.4616 | V | ss_1v08_125c temp=-40 vdd=1.32 | 1.4544 | 1.4616 | met on the schematic |
 | unassisted write: lowest V(Q) in a 10 ns wordline pulse at VSS, one cell (schematic; wrua also prints s_flipped) | no limit | 0.45945 | V | ss_1v08_125c temp=-40 | 0.30409 | 0.45945 | measured on the schematic (stretch) |
 | 70 fC on S0, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 0 |  | ss_1v08_125c temp=-40 | 0 | 0 | met on the schematic |
 | 70 fC on S1, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 0 |  | ss_1v08_125c temp=-40 | 0 | 0 | met on the schematic |
@@ -171,7 +171,9 @@ only for the earlier eight-finger sizing (commit 301a981: 2.10 um2 and 5.68 um d
 
 (three cycles: the row supply_current is the supply bench's mean over 4 writes and 4 reads.)
 `make test` runs every bench at every corner and sample on all cores: 45 minutes on 8 cores
-in the clean-clone run of commit ce1c67a (docs/review.md, CI time). `make checkerboard-full` takes about
+in the clean-clone run of commit ce1c67a (docs/review.md, CI time); the clean-clone run of
+commit 1ecf983, the same circuits and benches, took 90 minutes on the same 8 cores, which then
+ran `make sim` in 3 min 24 s against the 2 min 8 s above. `make checkerboard-full` takes about
 40 minutes a corner on one core and writes its record to runs/checkerboard_full/CORNER.md.
 
 ## Where things are

@@ -82,7 +82,7 @@ drawn. Each plot below names the commit of the circuits it shows.
 
 <!-- figures: written by scripts/datasheet.py from a signoff run; do not edit -->
 
-Run: `signoff run signoff/sram.toml` (configuration sram, kind models; the five corners; fixed-seed mismatch samples where a row asks), commit ce1c67a, 2026-12-25; verdict SIGNOFF OPEN. .ci/run on a clean clone, 12:58-13:48 UTC
+Run: `signoff run signoff/sram.toml` (configuration sram, kind models; the five corners; fixed-seed mismatch samples where a row asks), commit 1ecf983, 2026-12-25; verdict SIGNOFF OPEN. .ci/run on a clean clone, 21:58-23:28 UTC
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -115,7 +115,7 @@ Run: `signoff run signoff/sram.toml` (configuration sram, kind models; the five 
 | worst hold slack of the routed controller, slow and fast, 5 % derate | at least 0 | 0.1797 | ns | tt_1v20_27c | 0.1797 | 0.1797 | met | routed netlist (OpenROAD) |
 | detailed-router and antenna violations of the routed controller | at most 0 | 0 |  | tt_1v20_27c | 0 | 0 | met | routed netlist (OpenROAD) |
 | Q's drains to S0's and S1's drains, least distance in any cell of the tile (layout) | at least 1.5 | 1.55 | um | tt_1v20_27c | 1.55 | 1.55 | met | layout (drawn tile's GDS) |
-| greatest voltage across any two terminals of the wordline-driver, assist and access devices during writes, 1.32 V (schematic) | at most 1.5 | 1.4616 | V | ss_1v08_125c temp=-40 vdd=1.32 | 1.4544 | 1.4616 | met on the schematic | schematic |
+| greatest voltage across any two terminals of the wordline-driver, assist and access devices during writes, 1.32 V (schematic; one column, the row's other 15 cells as gate loads) | at most 1.5 | 1.4616 | V | ss_1v08_125c temp=-40 vdd=1.32 | 1.4544 | 1.4616 | met on the schematic | schematic |
 | unassisted write: lowest V(Q) in a 10 ns wordline pulse at VSS, one cell (schematic; wrua also prints s_flipped) | no limit | 0.45945 | V | ss_1v08_125c temp=-40 | 0.30409 | 0.45945 | measured on the schematic (stretch) | schematic |
 | 70 fC on S0, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 0 |  | ss_1v08_125c temp=-40 | 0 | 0 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
 | 70 fC on S1, both stored values, cells flipped, ss 1.08 V -40 C (transistors) | at most 0 | 0 |  | ss_1v08_125c temp=-40 | 0 | 0 | met on the schematic | extracted tile (2x4 tiles from layout, C only; other blocks schematic) |
@@ -353,12 +353,14 @@ temperature. Here it runs on 130 nm sg13_lv devices from 1.08 to 1.32 V and
    access devices P5/P6 in a write, P7/P8 in hold), which pass a 0 only down to about |Vtp|. On
    SG13G2 |Vtp| is 0.45 V at tt 27 C and up to 0.57 V at ss -40 C (one-device DC runs of the
    design review), about half of a 1.08 V supply. Two things follow that the 65 nm figures do not
-   show: a write cannot flip the S0/S1 pair at 1.08 V cold (P3, gated by Q's weak 0, has no
-   overdrive against N3), and after a strike on S0 or S1 at cold the pull-up P1 (gated by QN's
-   weak 0) barely holds S1 against N1 (the S-pair race). The unassisted write margin is kept on
-   record: lowest V(Q) in a 10 ns wordline at VSS 0.537 V at ss -40 C, where the S pair does not
-   flip (wrua bench, write_unassisted row; the table above, clean-clone sign-off run of commit
-   90a8c46).
+   show, with the cell's well on VDD: a write without the assist cannot flip the S0/S1 pair at
+   1.08 V cold (P3, gated by Q's weak 0, has no overdrive against N3), and after a strike on S0 or
+   S1 at cold the pull-up P1 (gated by QN's weak 0) barely holds S1 against N1 (the S-pair race).
+   The unassisted write is kept on record (wrua bench, row write_unassisted: lowest V(Q) in a
+   10 ns wordline at VSS): with the well on VDD 0.537 V at ss -40 C, where the S pair did not flip
+   (clean-clone sign-off run of commit 90a8c46); with the well's bias (item 6) 0.459 V there, and
+   the whole cell, S pair included, flips at ss and fs at both temperature ends (clean-clone
+   `.ci/run` of commit 1ecf983, wrua's flipped and s_flipped).
 2. **The S pair sized for the race and the current: P1/P3 3.0/0.13 um** (four 0.75 um
    fingers), N1/N3 weak (0.15/2.0 um). Without the well's bias (item 6) strikes right after a
    read at ss 1.08 V -40 C left S1 - S0 inverted 5 ns after the strike with P1/P3 at 1.0 to 8.0 um

@@ -15,7 +15,7 @@ covers it, and its state. Figures are schematic, from the runs named beside them
 | R6 | critical charge that never brackets | python/rhbd/qcrit.py returns (bound, bracketed = 0) when the upper bound does not flip and fails on a crashed or undecided step, in a bounded number of steps; tests/test_qcrit.py; the qcrit command bench (python/rhbd/qcrit_bench.py: one ngspice session per struck node, alterparam and reset, cells written through their access path, the strike bench's judge, upper bound 2000 fC) prints qcrit.*_bracketed beside each figure; an unbracketed figure is written "> 2000" in the tables (python/rhbd/bounds.py, V11); tests/test_qcrit_bench.py with a stand-in simulator | covered. 12T: no node flips at the 2000 fC bound at any of the five corners (bracketed 0, written "> 2000"); 6T 6.84 fC (sf), 7.81 (ss 125 C), 10.74 (tt, fs), 14.65 (ff), bracketed 1 (clean-clone `.ci/run` of commit b648336, 2026-12-25); at ss 1.08 V -40 C last run with the 200 fC bound (commit b337204; docs/crossings.md) |
 | R7 | the write cannot flip S0/S1 at 1.08 V cold | write assist in rowdec (VNEG bootstrap on a kit MIM capacitor, selected WLN about 0.12 V below VSS in writes); wrmm at ss both temperature ends (50 samples); the unassisted margin kept as the stretch row write_unassisted (benches/wrua.sp) | covered: mismatch_write_read fails 0 of 50 at ss 1.08 V -40 C (write 2.86-3.42 ns of the 10 ns pulse, complete 3.52-4.11 ns) and 125 C (2.51-2.78 ns, complete 3.80-4.24 ns), with the well's forward bias (clean-clone `.ci/run` of commit ce1c67a, 2026-12-25); before the bias 6.03-9.13 / 2.85-3.15 ns (clean-clone runs of b648336 and 7700e31); unassisted lowest V(Q) 0.459 V at ss -40 C, 0.304-0.459 V over ss and fs at both ends (row write_unassisted, same run) |
 | R8 | the current budget did not add up | benches/supply.sp (row supply_current): each block class on its own supply, write and read averages apart (datasheet, Supply current by block); read wordline closed once SE fires (ctrl) | **missed**: supply.i_avg_ua 64.28 uA at tt against 60 (writes 76.74, reads 51.81; clean-clone `.ci/run` of commit ce1c67a, 2026-12-25); by class in the datasheet and M3; signoff/pending |
-| R9 | CI time | each bench timed in the clean-clone run (below); `make test` prints its run time | **under the 60-minute bound, over the 30-minute aim**: the clean-clone `.ci/run` of commit ce1c67a, 2026-12-25 took 2715 s (45 min) on 8 cores: set-up, pytest and the tile's configuration about 1.5 min, the macro's spec rows 2146 s (36 min), the four planted faults 477 s (8 min). Two earlier clean-clone runs that day took 65 and 64 min (commits b1e35c8 and ec3e119: the hsnm bench with the generator inside, the strike benches at 25 ps, and in the second a checkerboard run beside it; docs/failures.md) |
+| R9 | CI time | each bench timed in the clean-clone run (below); `make test` prints its run time | **over the 30-minute aim; under the 60-minute bound in the run of ce1c67a, over it in that of 1ecf983 (the machine slower)**: the clean-clone `.ci/run` of commit ce1c67a, 2026-12-25 took 2715 s (45 min) on 8 cores: set-up, pytest and the tile's configuration about 1.5 min, the macro's spec rows 2146 s (36 min), the four planted faults 477 s (8 min). Two earlier clean-clone runs that day took 65 and 64 min (commits b1e35c8 and ec3e119: the hsnm bench with the generator inside, the strike benches at 25 ps, and in the second a checkerboard run beside it; docs/failures.md). The clean-clone `.ci/run` of commit 1ecf983 (the same circuits and benches, 2026-12-25) took 5411 s (90 min), over the bound: every bench about twice as long (checkerboard 47 min a corner against 25), and the machine then ran `make sim` in 204 s against 128 s |
 | C1 | a read that destroys the stored bit passes every row | checkerboard: every cell's Q-QN and S1-S0 signs against the written data just before the cycle after each read sweep (errors_cells); wrmm: all 16 cells after each read | fixed in the benches |
 | C2 | inputs may change at CLK rise while the write wordline is still open | A latched in rowdec, WE in ctrl, D in each wdrv, transparent only while PREN is low; ctrl lets PREN fall only after a replica of the wordline path has closed; benches change every input right at CLK rise | fixed in the circuit; checked by the checkerboard at every corner |
 | C3 | no bench judges the 1.5 V device limit under the write assist | benches/assistv.sp (generated): two writes of column16 at 1.32 V, every terminal pair of the selected and an unselected wordline driver, the assist's devices and the access devices; project row assist_device_voltage (at most 1.5 V, ss and ff, -40 and 125 C); tests/test_assistv.py | covered on one column only: at most 1.4616 V (ss and ff, -40 and 125 C, 1.32 V, the row's other 15 cells as gate loads; clean-clone `.ci/run` of commit ce1c67a, 2026-12-25). On the whole macro the 1.5 V figure fails at 1.32 V, ss -40 C and tt 27 C; no project bench judges the whole row |
