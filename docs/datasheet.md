@@ -422,16 +422,16 @@ runs the full 256-bit March C- (three backgrounds) on it.
 
 | corner | transistors' access (ns) | model's access (ns) | error (%) | model's split at SE (mV) | March errors |
 |---|---|---|---|---|---|
-| tt_1v20_27c | 1.276 | 1.187 | 7.0 | 489 | 0 of 3840 bits |
-| ss_1v08_125c | 2.214 | 2.046 | 7.6 | 423 | 0 |
-| ff_1v32_m40c | 0.804 | 0.756 | 6.0 | 578 | 0 |
-| sf_1v08_125c | 1.711 | 1.612 | 5.8 | 491 | 0 |
-| fs_1v08_m40c | 1.514 | 1.363 | 10.0 | 357 | 0 |
+| tt_1v20_27c | 1.275 | 1.186 | 7.0 | 526 | 0 of 3840 bits |
+| ss_1v08_125c | 2.211 | 2.047 | 7.4 | 453 | 0 |
+| ff_1v32_m40c | 0.803 | 0.757 | 5.8 | 615 | 0 |
+| sf_1v08_125c | 1.712 | 1.612 | 5.8 | 508 | 0 |
+| fs_1v08_m40c | 1.513 | 1.363 | 10.0 | 405 | 0 |
 
-Clean-clone sign-off run of commit 62b8512, 2026-12-24 (rows model_access, at most 15 %, and
-model_march, 0); the run of commit 90a8c46 gave the same figures (figure table). That run's model took its inputs at CLK's rise and accessed one cycle later than
-the macro; the access figures above do not depend on it, and the model bench at ss_1v08_125c with
-the model as it is now gave the same 7.56 % and 0 errors (signoff sim, 2026-12-24). The model is
+Clean-clone `.ci/run` of commit 1ecf983, 2026-12-25, the cell with the well's bias and P1/P3
+3.0 um (rows model_access, at most 15 %, and model_march, 0; the model bench's printed figures);
+the figures before the bias, with the P1/P3 4.0 um cell, are in docs/model.md (run of commit
+62b8512). The model is
 optimistic by 6-10 %: its sense amp resolves from the split at SE alone. The planted fault
 sa_pair_length (one sense amp input 2.0 um long) must make the model's March fail: its offset
 bound then exceeds the split.

@@ -649,3 +649,25 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
 - **Fix:** hsnm's first pass of the generator alone; the strike and re-read benches at a 50 ps
   step (the same judgments, benches' comments). The clean-clone `.ci/run` of commit ce1c67a,
   alone on the machine: 2715 s (45 min), spec rows 36 min, faults 8 min (docs/review.md, CI time).
+- **Again over the bound, with no change to the benches:** the clean-clone `.ci/run` of commit
+  1ecf983 (2026-12-25/26) took 5411 s and that of 1a1e552 5113 s, with the same spec table as
+  ce1c67a's. Cause: the machine; every bench took about twice as long (checkerboard 47 min a
+  corner against 25), and `make sim` alone on an idle core took 204 s against 128 s. Fix: none in
+  the project; what would bring CI under the bound on such a machine is in docs/review.md (V10).
+
+## The write assist's 1.5 V figure holds on one column only (rowdec, benches/assistv.sp)
+- **Failed:** the 1.5 V rule across any two terminals of the wordline-driver, assist and access
+  devices at 1.32 V holds on the assistv bench (at most 1.4616 V, row assist_device_voltage) but
+  not on the whole macro, at ss -40 C and at tt 27 C. No bench of the project simulates the whole
+  row of cells in a write at 1.32 V, so the macro's figure is not in its runs.
+- **Cause:** assistv is built on column16, where the selected row has one real cell and its
+  other 15 cells are gate loads (access-device gates with source, drain and body on VDD). In the
+  macro each of the row's 16 cells is on its own bitline pair, one line of which its write driver
+  pulls low; under the boosted wordline their access devices' channels and the cells' low nodes
+  couple into the floating VNEG/WLN net, so the wordline keeps falling through the write phase.
+- **Fix:** not made. The datasheet, the conventions, rowdec's header and the row's description
+  say that the depth was sized on one column and that the figure fails on the macro. What is
+  left: an assistv on the whole row (every cell on its bitlines, precharge and write driver), and
+  an assist whose depth holds with the row's cells loading VNEG, at every corner and both
+  temperature ends.
+
